@@ -1,0 +1,38 @@
+* korlin-boost regulation under load
+.include ../cells/korlin_boost.spice
+.param iload=0
+
+* supply
+VDD vdd 0 {vdd}
+
+* clock and enable, 1 ns edges through 1 kohm
+Vclk clk_src 0 pulse(0 {vdd} 10n 1n 1n 24n 50n)
+Rclk clk_src clk 1k
+Ven en_src 0 pwl(0 0 0.2u 0 0.201u {vdd})
+Ren en_src en 1k
+
+* bandgap reference model
+Vbg rref_p 0 1.2
+Vam rref_n 0 0
+Fref 0 iref Vam 1
+Rshunt iref 0 1G
+Cshunt iref 0 50f
+
+* pump and its loads
+Xdut vdd 0 en clk iref rref_p rref_n vout trip korlin_boost
+Cload vout 0 20p
+Iload vout 0 {iload}
+Ctrip trip 0 10f
+.ic v(vout)=0
+
+.save v(vout) v(trip) i(VDD)
+.control
+tran 1n 12u
+set wr_singlescale
+set wr_vecnames
+let vout = v(vout)
+let trip = v(trip)
+let ivdd = -i(VDD)
+wrdata regulation.txt vout trip ivdd
+.endc
+.end

@@ -1,0 +1,30 @@
+* korlin-boost shutdown current with VOUT precharged
+.include ../cells/korlin_boost.spice
+
+* supply
+VDD vdd 0 {vdd}
+
+* clock running at the pin, enable held low
+Vclk clk_src 0 pulse(0 {vdd} 10n 1n 1n 24n 50n)
+Rclk clk_src clk 1k
+Ven en_src 0 0
+Ren en_src en 1k
+
+* bandgap reference model
+Vbg rref_p 0 1.2
+Vam rref_n 0 0
+Fref 0 iref Vam 1
+Rshunt iref 0 1G
+Cshunt iref 0 50f
+
+* pump precharged, no DC load
+Xdut vdd 0 en clk iref rref_p rref_n vout trip korlin_boost
+Cload vout 0 20p
+Ctrip trip 0 10f
+.ic v(vout)=3.3
+
+.save i(VDD) v(vout)
+.tran 1n 3u
+.meas tran supply_na avg par('-i(VDD)*1e9') from=2u to=3u
+.meas tran vout_end_v find v(vout) at=3u
+.end

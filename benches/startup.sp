@@ -1,0 +1,37 @@
+* korlin-boost start-up from 0 V and re-enable with VOUT charged
+.include ../cells/korlin_boost.spice
+
+* supply
+VDD vdd 0 {vdd}
+
+* clock and enable, 1 ns edges through 1 kohm
+Vclk clk_src 0 pulse(0 {vdd} 10n 1n 1n 24n 50n)
+Rclk clk_src clk 1k
+Ven en_src 0 pwl(0 0 0.2u 0 0.201u {vdd} 12u {vdd} 12.001u 0 12.5u 0 12.501u {vdd})
+Ren en_src en 1k
+
+* bandgap reference model
+Vbg rref_p 0 1.2
+Vam rref_n 0 0
+Fref 0 iref Vam 1
+Rshunt iref 0 1G
+Cshunt iref 0 50f
+
+* pump and its loads
+Xdut vdd 0 en clk iref rref_p rref_n vout trip korlin_boost
+Cload vout 0 20p
+Ctrip trip 0 10f
+.ic v(vout)=0
+
+.save v(vout) v(trip) v(en) v(xdut.in)
+.control
+tran 1n 15u
+set wr_singlescale
+set wr_vecnames
+let vout = v(vout)
+let trip = v(trip)
+let en = v(en)
+let vin = v(xdut.in)
+wrdata startup.txt vout trip en vin
+.endc
+.end

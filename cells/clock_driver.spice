@@ -1,0 +1,185 @@
+* clock_driver: clock gate, half-period gating and phase drivers
+
+* Every pfet_01v8 here is drawn at L=0.25. At L=0.15 the ff corner leaks
+* about 57 nA/um at 85 C, against 5 pA/um at L=0.25, and the shutdown
+* current would be lost in the phase drivers alone.
+
+* inverter
+.subckt clock_driver_inv A Y VDD VSS wn=0.42 wp=0.84 lenn=0.15 lenp=0.25
+XN Y A VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l={lenn} ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+XP Y A VDD VDD sky130_fd_pr__pfet_01v8 w={wp} l={lenp} ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+.ends clock_driver_inv
+
+* two-input NAND, B next to VSS
+.subckt clock_driver_nand2 A B Y VDD VSS
+XNA Y A MID VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XNB MID B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XPA Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XPB Y B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.24 as=0.24 pd=2.26 ps=2.26
+.ends clock_driver_nand2
+
+* three-input NAND, C next to VSS
+.subckt clock_driver_nand3 A B C Y VDD VSS
+XNA Y A M1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XNB M1 B M2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XNC M2 C VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XPA Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XPB Y B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XPC Y C VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.24 as=0.24 pd=2.26 ps=2.26
+.ends clock_driver_nand3
+
+* two-input NOR, B next to VDD
+.subckt clock_driver_nor2 A B Y VDD VSS
+XNA Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XNB Y B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XPA Y A MID VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.25 ad=0.37 as=0.37 pd=3.1 ps=3.1
+XPB MID B VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.25 ad=0.37 as=0.37 pd=3.1 ps=3.1
+.ends clock_driver_nor2
+
+* three-input NOR, C next to VDD
+.subckt clock_driver_nor3 A B C Y VDD VSS
+XNA Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XNB Y B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XNC Y C VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XPA Y A M1 VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.25 ad=0.37 as=0.37 pd=3.1 ps=3.1
+XPB M1 B M2 VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.25 ad=0.37 as=0.37 pd=3.1 ps=3.1
+XPC M2 C VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.25 ad=0.37 as=0.37 pd=3.1 ps=3.1
+.ends clock_driver_nor3
+
+* exclusive OR of A and B from both polarities
+.subckt clock_driver_xor2 A B AB BB Y VDD VSS
+XN1 Y A M1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XN2 M1 B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XN3 Y AB M2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XN4 M2 BB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XP1 M3 A VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.25 ad=0.37 as=0.37 pd=3.1 ps=3.1
+XP2 M3 B VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.25 ad=0.37 as=0.37 pd=3.1 ps=3.1
+XP3 Y AB M3 VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.25 ad=0.37 as=0.37 pd=3.1 ps=3.1
+XP4 Y BB M3 VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.25 ad=0.37 as=0.37 pd=3.1 ps=3.1
+.ends clock_driver_xor2
+
+* transmission gate
+.subckt clock_driver_tg A B GN GP VDD VSS
+XN A GN B VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XP A GP B VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
+.ends clock_driver_tg
+
+* toggle flip-flop with reset, toggles on the rising edge of CK while T is high
+.subckt clock_driver_tff T TB CK CKB R Q QB VDD VSS
+
+* select Q or QB
+XMQ Q D TB T VDD VSS clock_driver_tg
+XMQB QB D T TB VDD VSS clock_driver_tg
+
+* master, open while CK is low
+XTM D M1 CKB CK VDD VSS clock_driver_tg
+XGM M1 R M2 VDD VSS clock_driver_nor2
+XIM M2 M3 VDD VSS clock_driver_inv
+XTMF M3 M1 CK CKB VDD VSS clock_driver_tg
+
+* slave, open while CK is high
+XTS M2 S1 CK CKB VDD VSS clock_driver_tg
+XGS S1 R Q VDD VSS clock_driver_nor2
+XIS Q S2 VDD VSS clock_driver_inv
+XTSF S2 S1 CKB CK VDD VSS clock_driver_tg
+XIQ Q QB VDD VSS clock_driver_inv
+
+Cwire_D D VSS 0.5f
+Cwire_M1 M1 VSS 0.5f
+Cwire_S1 S1 VSS 0.5f
+Cwire_Q Q VSS 1f
+.ends clock_driver_tff
+
+* slow inverter for the non-overlap delay
+.subckt clock_driver_slow A Y VDD VSS
+XN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+.ends clock_driver_slow
+
+* phase driver for two 0.5 pF flying capacitors
+.subckt clock_driver_phase A Y VDD VSS
+XI1 A B VDD VSS clock_driver_inv wn=1.5 wp=3.5
+* W=10/24 swings 1.05 pF in about 2 ns at ss_cold
+XI2 B Y VDD VSS clock_driver_inv wn=10 wp=24
+Cwire_B B VSS 1f
+.ends clock_driver_phase
+
+.subckt clock_driver CLK EN PUMP_EN TRIP BIAS_OK CLKG PH1 PH2 G1 G1B G2 G2B VDD VSS
+
+* latch-based clock gate
+* The latch loads EN only while CLK is low and is built from NOR gates whose
+* CLK transistors sit next to the output, so a running CLK toggles nothing
+* while EN is low.
+XIEN EN ENB VDD VSS clock_driver_inv
+XSET CLK ENL ENB SET VDD VSS clock_driver_nor3
+XRST CLK EN ENLB RST VDD VSS clock_driver_nor3
+XLQ RST ENLB ENL VDD VSS clock_driver_nor2
+XLQB SET ENL ENLB VDD VSS clock_driver_nor2
+XGATE CLK ENL CLKGB VDD VSS clock_driver_nand2
+XCLKG CLKGB CLKG VDD VSS clock_driver_inv wn=0.84 wp=1.68
+XCKB CLKG CKB VDD VSS clock_driver_inv wn=0.84 wp=1.68
+
+* transfer enable
+XIPE PUMP_EN PEB VDD VSS clock_driver_inv
+XITR TRIP TRIPB VDD VSS clock_driver_inv
+XEN TRIPB BIAS_OK PUMP_EN TB VDD VSS clock_driver_nand3
+XIT TB T VDD VSS clock_driver_inv
+
+* one toggle on each clock edge
+XFR T TB CLKG CKB PEB Q1 Q1B VDD VSS clock_driver_tff
+XFF T TB CKB CLKG PEB Q2 Q2B VDD VSS clock_driver_tff
+
+* phase state and first-transfer flag
+* RUN holds PH2 low after reset until the first transfer, so enabling the
+* pump does not itself make a transfer.
+XP Q1 Q2 Q1B Q2B P VDD VSS clock_driver_xor2
+XRUN PEB RUNB RUN VDD VSS clock_driver_nor2
+XRUNB P RUN RUNB VDD VSS clock_driver_nor2
+XIP P PB VDD VSS clock_driver_inv
+XA1 PB A1 VDD VSS clock_driver_inv
+XA2 P RUNB A2 VDD VSS clock_driver_nor2
+
+* non-overlap delay
+XD11 A1 D11 VDD VSS clock_driver_slow
+XD12 D11 D12 VDD VSS clock_driver_slow
+XD13 D12 D13 VDD VSS clock_driver_slow
+XD14 D13 D14 VDD VSS clock_driver_slow
+XD15 D14 A1DB VDD VSS clock_driver_inv
+XD21 A2 D21 VDD VSS clock_driver_slow
+XD22 D21 D22 VDD VSS clock_driver_slow
+XD23 D22 D23 VDD VSS clock_driver_slow
+XD24 D23 D24 VDD VSS clock_driver_slow
+XD25 D24 A2DB VDD VSS clock_driver_inv
+
+* capacitor phases, each rising only after the other has fallen
+XN1 A1DB PH2 N1 VDD VSS clock_driver_nor2
+XN2 A2DB PH1 N2 VDD VSS clock_driver_nor2
+XPH1 N1 PH1 VDD VSS clock_driver_phase
+XPH2 N2 PH2 VDD VSS clock_driver_phase
+
+* gate phases, inside the capacitor phases
+* Each rises after its capacitor phase is up and falls at once with the
+* phase state, a delay line ahead of the capacitor phase.
+XG1 A1 PH1 G1B VDD VSS clock_driver_nand2
+XG1I G1B G1 VDD VSS clock_driver_inv wn=0.84 wp=1.68
+XG2 A2 PH2 G2B VDD VSS clock_driver_nand2
+XG2I G2B G2 VDD VSS clock_driver_inv wn=0.84 wp=1.68
+
+* wire loads
+Cwire_CLKGB CLKGB VSS 1f
+Cwire_CLKG CLKG VSS 5f
+Cwire_CKB CKB VSS 5f
+Cwire_ENL ENL VSS 1f
+Cwire_T T VSS 3f
+Cwire_TB TB VSS 3f
+Cwire_PEB PEB VSS 3f
+Cwire_P P VSS 1f
+Cwire_A1 A1 VSS 1f
+Cwire_A2 A2 VSS 1f
+Cwire_PH1 PH1 VSS 20f
+Cwire_PH2 PH2 VSS 20f
+Cwire_G1 G1 VSS 5f
+Cwire_G1B G1B VSS 5f
+Cwire_G2 G2 VSS 5f
+Cwire_G2B G2B VSS 5f
+.ends clock_driver

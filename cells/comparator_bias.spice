@@ -1,0 +1,88 @@
+* Comparator bias
+
+.subckt comparator_bias VN VP VCN VCP BIAS_OK EN VDD VSS
+
+* enable inverter
+XMenp enb EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMenn enb EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* beta multiplier, about 0.65 uA a branch
+XMb_n1 vbn vbn VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMb_n2 vbp vbn vr VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ K = 8, weak inversion
+XMb_p1 vbn vbp VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMb_p2 vbp vbp VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRb1 vr vr1 VSS sky130_fd_pr__res_high_po w=0.35 l=45
+XRb2 vr1 vr2 VSS sky130_fd_pr__res_high_po w=0.35 l=45
+XRb3 vr2 vr3 VSS sky130_fd_pr__res_high_po w=0.35 l=45
+XRb4 vr3 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=45
+
+* start-up kick
+* st is precharged to VDD while EN is low. After EN rises it pulls vbp down
+* until the multiplier's own current discharges st, and then draws nothing.
+XMst_pre st EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMst_kick vbp st sx VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMst_en sx EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMst_dis st vbn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* shutdown pulls
+XMoff_vbp vbp EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMoff_vbn vbn enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMoff_vcp VCP EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMoff_vcn VCN enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMoff_vp VP EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMoff_vn VN enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMoff_ok okx enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* VCP, replica of the amplifier's PMOS half with its input fully on
+XMcp_i cpi VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMcp_c VCP VCP cpi VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMcp_s VCP vbn VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* VCN, replica of the amplifier's NMOS half with its input fully on
+XMcn_i cni VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMcn_c VCN VCN cni VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMcn_s VCN vbp VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* amplifier replica, input shorted to output, sets E
+XMe_ip ep e VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMe_cp e VCP ep VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMe_cn e VCN en VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMe_in en e VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* VN and VP, clamp replicas standing on E
+* The replicas are ten times wider than Mn and Mp, so the pair carries about
+* 3 nA at E and leaves a dead zone of about 150 mV either side.
+XMvn_d VN VN e VSS sky130_fd_pr__nfet_01v8 w=4.2 l=0.15 ad=1.22 as=1.22 pd=8.98 ps=8.98
+XMvn_s VN vbp VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ about 35 nA
+XMvp_d VP VP e VDD sky130_fd_pr__pfet_01v8 w=8.4 l=0.15 ad=2.44 as=2.44 pd=17.4 ps=17.4
+XMvp_s VP vbn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ about 35 nA
+
+* BIAS_OK detector
+* A third branch repeats the degenerated side of the multiplier against a
+* 1.17x PMOS copy. Below about 80% of the final current the degenerated
+* device wins and okx stays low.
+XMok_p okx vbp VDD VDD sky130_fd_pr__pfet_01v8 w=1.17 l=2 ad=0.339 as=0.339 pd=2.92 ps=2.92
+XMok_n okx vbn okr VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
+XRok1 okr okr1 VSS sky130_fd_pr__res_high_po w=0.35 l=45
+XRok2 okr1 okr2 VSS sky130_fd_pr__res_high_po w=0.35 l=45
+XRok3 okr2 okr3 VSS sky130_fd_pr__res_high_po w=0.35 l=45
+XRok4 okr3 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=45
+
+* BIAS_OK buffer
+XMok_p1 okb okx VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMok_n1 okb okx VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMok_p2 BIAS_OK okb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMok_n2 BIAS_OK okb VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* wire loads
+Cwire_vbn vbn VSS 3f
+Cwire_vbp vbp VSS 3f
+Cwire_vcp VCP VSS 5f
+Cwire_vcn VCN VSS 5f
+Cwire_e e VSS 1f
+Cwire_vn VN VSS 4f
+Cwire_vp VP VSS 4f
+Cwire_okx okx VSS 1f
+Cwire_st st VSS 0.5f
+
+.ends comparator_bias
