@@ -1,7 +1,7 @@
 pump_open: open-loop pump start-up and step
 
 * supplies and pins
-VVDD VDD 0 {vdd}
+VVDD VDD 0 pwl(0 0 50n {vdd})
 VVSS VSS 0 0
 VCLKSRC CLKSRC 0 pulse(0 {vdd} 20n 1n 1n 24n 50n)
 RCLK CLKSRC CLK 1k
@@ -15,14 +15,13 @@ VTRIP TRIP 0 pwl(0 0 5.4u 0 5.401u {vdd})
 * pump, wired as in korlin_boost
 XDRV CLK EN EN TRIP BIAS_OK CLKG PH1 PH2 G1 G1B G2 G2B VDD VSS clock_driver
 XLOW VDD V1 PH1 PH2 GA1 GB1 FA1 FB1 G1 G1B G2 G2B HA1 HB1 VSS VSS pump_stage
-XUP V1 VOUT PH1 PH2 GA2 GB2 FA2 FB2 HA1 GA1 HB1 GB1 HA2 HB2 VDD VSS pump_stage
+XUP V1 VOUT PH1 PH2 GA2 GB2 FA2 FB2 G1 G1B G2 G2B HA2 HB2 VDD VSS pump_stage wpu=2 lpu=0.5
 
 * load and sense-path stand-in
 * The 1 uA sink fades out below 0.1 V so that it cannot pull VOUT negative.
 CLOAD VOUT 0 20p
 BSENSE VOUT 0 i=1u*min(max(v(VOUT),0)/0.1,1)
 
-.ic v(VOUT)=0 v(V1)=0
 .option method=gear
 .tran 0.1n 6u
 .save v(VOUT) v(V1) i(VVDD)

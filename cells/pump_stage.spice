@@ -2,18 +2,14 @@
 
 * The PMOS switch gates come from two cross-coupled level shifters on OUT, so
 * each gate swings from GL to OUT instead of following the opposite flying
-* node. The lower stage takes GL = VSS and its inputs from the clock driver's
-* gate phases. The upper stage takes GL = VDD and its inputs from the lower
-* stage's shifter outputs, which swing 0 to V1. A conducting PMOS then sees
-* a gate drive of 2 VDD (lower) or V1 (upper) rather than VDD, so every
-* transfer runs to completion at ss_cold.
-* With GL = VDD in the upper stage no gate-source or gate-drain pair exceeds
+* node. The lower stage takes GL = VSS, the upper stage GL = VDD, and both
+* take the clock driver's gate phases. A conducting PMOS then sees at least
+* OUT - GL of gate drive, so every transfer runs to completion at ss_cold,
+* while no gate-source or gate-drain pair of the upper stage exceeds
 * VOUT - VDD (3.9 V with VOUT at its 5.9 V open-circuit level at ff_hot).
-* The shifter pull-downs sit under cascodes gated by IN, which keeps their
-* drains below IN and so their gate-drain voltage below 5 V.
 * The gate phases sit inside the capacitor phases, so a PMOS gate is back at
 * OUT before its flying node falls.
-.subckt pump_stage IN OUT PHA PHB GA GB FA FB INA INAB INB INBB HA HB GL VSS
+.subckt pump_stage IN OUT PHA PHB GA GB FA FB INA INAB INB INBB HA HB GL VSS wpu=1 lpu=1
 
 * flying capacitors
 * 16 x 16 um gives 0.5 pF, sized for a 35 mV step at ff_hot
@@ -22,52 +18,86 @@ XCB FB PHB sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 * Bottom plate on the driven node: 0.04 fF/um2 over 256 um2 plus fringe
 Cbot_PHA PHA VSS 13f
 Cbot_PHB PHB VSS 13f
+Cbot_PHA_gate PHA VSS 4f
+Cbot_PHB_gate PHB VSS 4f
 
 * NMOS switches, p-well on IN
-* W=5 gives about 1 kohm at VGS = 1.62 V, well under 25 ns / 0.5 pF
-XNA FA FB IN IN sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XNB FB FA IN IN sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* W=5 gives about 1 kohm at VGS = 1.3 V, well under 25 ns / 0.5 pF
+XNA FA NGA IN IN sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XNB FB NGB IN IN sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* NMOS gate bootstrap
+* The NMOS gates swing from IN to IN + 0.8 VDD on their own unloaded
+* doubler. Taken from the opposite flying node instead, a gate falls to OUT
+* during each transfer, which leaves no drive while OUT is still near IN at
+* start-up.
+XCGA NGA PHB sky130_fd_pr__cap_mim_m3_1 w=9 l=9 $ 160 fF against about 25 fF of gate and wire
+XCGB NGB PHA sky130_fd_pr__cap_mim_m3_1 w=9 l=9
+XNGA NGA NGB IN IN sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ only restores the gate charge
+XNGB NGB NGA IN IN sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * PMOS switches, n-well on OUT
 * W=10 gives under 1 kohm with the boosted gate drive
 XPA OUT GA FA OUT sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XPB OUT GB FB OUT sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
+* shifter input bootstrap
+* The pull-down gates swing from GL to GL + 0.85 VDD on kicked nodes, so the
+* upper stage, whose pull-downs stand on VDD, is driven as hard as the lower.
+XCKA KA INA sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ 72 fF against about 12 fF of gate and wire
+XCKAB KAB INAB sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+XCKB KB INB sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+XCKBB KBB INBB sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+XRKA KA KAB GL GL sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ restores the low level only
+XRKAB KAB KA GL GL sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRKB KB KBB GL GL sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XRKBB KBB KB GL GL sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
 * level shifter for GA
-* Small cross-coupled pull-ups so the W=3 pull-downs win at ss_cold
-XLPA GA HA OUT OUT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XLPHA HA GA OUT OUT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XLCA GA IN CA GL sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XLCHA HA IN CHA GL sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XLNA CA INA GL GL sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XLNHA CHA INAB GL GL sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* The pull-ups are set per stage, weak enough that a W=6 pull-down with
+* 1.4 V of drive wins at ss_cold and strong enough to turn the switch off
+* within the 4 ns between the gate phase and the capacitor phase.
+* Without cascodes no gate-drain pair exceeds OUT - GL, under 4 V.
+XLPA GA HA OUT OUT sky130_fd_pr__pfet_g5v0d10v5 w={wpu} l={lpu} ad={0.29*wpu} as={0.29*wpu} pd={2*wpu+0.58} ps={2*wpu+0.58}
+XLPHA HA GA OUT OUT sky130_fd_pr__pfet_g5v0d10v5 w={wpu} l={lpu} ad={0.29*wpu} as={0.29*wpu} pd={2*wpu+0.58} ps={2*wpu+0.58}
+XLNA GA KA GL GL sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XLNHA HA KAB GL GL sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * level shifter for GB
-XLPB GB HB OUT OUT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XLPHB HB GB OUT OUT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XLCB GB IN CB GL sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XLCHB HB IN CHB GL sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XLNB CB INB GL GL sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XLNHB CHB INBB GL GL sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XLPB GB HB OUT OUT sky130_fd_pr__pfet_g5v0d10v5 w={wpu} l={lpu} ad={0.29*wpu} as={0.29*wpu} pd={2*wpu+0.58} ps={2*wpu+0.58}
+XLPHB HB GB OUT OUT sky130_fd_pr__pfet_g5v0d10v5 w={wpu} l={lpu} ad={0.29*wpu} as={0.29*wpu} pd={2*wpu+0.58} ps={2*wpu+0.58}
+XLNB GB KB GL GL sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XLNHB HB KBB GL GL sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * well junctions
 * The switch p-well (on IN) and the shifter p-well (on GL) sit in one deep
 * n-well on OUT. The PMOS n-well on OUT merges with that deep n-well, so one
 * deep-n-well diode to substrate carries the whole 30 x 22 um region.
-XDSW IN OUT sky130_fd_pr__model__parasitic__diode_pw2dn area=72 perim=36
-XDLS GL OUT sky130_fd_pr__model__parasitic__diode_pw2dn area=84 perim=40
+* The two p-well junctions are their capacitance alone (the kit's pw2dn
+* model at -1 V for 72 and 84 um2), because every kit junction model of
+* this kind stalls ngspice's transient once it is forward biased, as both
+* are while OUT is still below them at start-up. The PMOS drain junctions
+* on OUT still carry that forward current.
+Cjunction_IN IN OUT 30f
+Cjunction_GL GL OUT 33f
 XDNW VSS OUT sky130_fd_pr__model__parasitic__diode_ps2dn area=660 perim=104
 
 * wire loads
 Cwire_FA FA VSS 5f
 Cwire_FB FB VSS 5f
+Cwire_NGA NGA VSS 3f
+Cwire_NGB NGB VSS 3f
 Cwire_GA GA VSS 3f
 Cwire_GB GB VSS 3f
 Cwire_HA HA VSS 2f
 Cwire_HB HB VSS 2f
-Cwire_CA CA VSS 0.5f
-Cwire_CB CB VSS 0.5f
-Cwire_CHA CHA VSS 0.5f
-Cwire_CHB CHB VSS 0.5f
+Cwire_KA KA VSS 1f
+Cwire_KAB KAB VSS 1f
+Cwire_KB KB VSS 1f
+Cwire_KBB KBB VSS 1f
+Cbot_INA INA VSS 2f
+Cbot_INAB INAB VSS 2f
+Cbot_INB INB VSS 2f
+Cbot_INBB INBB VSS 2f
 Cwire_OUT OUT VSS 5f
 .ends pump_stage

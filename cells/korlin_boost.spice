@@ -1,0 +1,35 @@
+* korlin_boost top cell
+
+.subckt korlin_boost VDD VSS EN CLK IREF RREF_P RREF_N VOUT TRIP
+
+* clock path
+* PUMP_EN is tied to EN here. The enable sequencer takes it over once it is
+* part of the macro, and EN then opens only the first clock gate.
+Xclock CLK EN EN TRIP BIAS_OK CLKG PH1 PH2 G1 G1B G2 G2B VDD VSS clock_driver
+
+* pump stages
+Xlower VDD V1 PH1 PH2 GA1 GB1 FA1 FB1 G1 G1B G2 G2B HA1 HB1 VSS VSS pump_stage
+Xupper V1 VOUT PH1 PH2 GA2 GB2 FA2 FB2 G1 G1B G2 G2B HA2 HB2 VDD VSS pump_stage wpu=2 lpu=0.5
+
+* sense path
+Xswitch VOUT SNS VCMP EN VDD VSS sense_switch
+Xresistor SNS VCMP IN RREF_P RREF_N VSS sense_resistor
+Xmirror IREF IN VSS reference_mirror
+
+* comparator and its bias
+Xbias VN VP VCN VCP BIAS_OK EN VDD VSS comparator_bias
+Xcomparator IN TRIP VN VP VCN VCP EN BIAS_OK VDD VSS comparator
+
+* wire loads between the leaves
+Cwire_v1 V1 VSS 10f
+Cwire_vout VOUT VSS 10f
+Cwire_trip TRIP VSS 5f
+Cwire_bias_ok BIAS_OK VSS 5f
+Cwire_vn VN VSS 2f
+Cwire_vp VP VSS 2f
+Cwire_vcn VCN VSS 3f
+Cwire_vcp VCP VSS 3f
+Cwire_ph1 PH1 VSS 10f
+Cwire_ph2 PH2 VSS 10f
+
+.ends korlin_boost
