@@ -24,23 +24,33 @@ Xbias VN VP VCN VCP BIAS_OK EN VDD_BIAS VSS comparator_bias
 Xcomparator IN TRIP VN VP VCN VCP EN BIAS_OK VDD_CMP VSS comparator
 CTRIP TRIP 0 10f
 
-.tran 0.5n 2u
-.save v(EN) v(BIAS_OK) v(xbias.vr) i(VDDB) i(VDDC)
+.save v(EN) v(BIAS_OK) v(VDD) v(xbias.vr) i(VDDB) i(VDDC)
+
+.control
+tran 0.5n 2u
 
 * read the multiplier current as the drop on its degeneration resistor
-.meas tran t_en when v(EN)='vdd/2' rise=1
-.meas tran vr_final avg v(xbias.vr) from=1.5u to=2u
-.meas tran t_90 when v(xbias.vr)='0.9*vr_final' cross=last
-.meas tran settle_ns param='(t_90-t_en)*1e9'
+* Settling is the last time that the current lies outside 10% of its final
+* value, so an overshoot of the kick counts too.
+meas tran supply find v(VDD) at=50n
+let half = supply/2
+set half = "$&half"
+meas tran t_en when v(EN)=$half rise=1
+meas tran vr_final avg v(xbias.vr) from=1.5u to=2u
+let outside = abs(v(xbias.vr) - vr_final) gt 0.1*vr_final
+let t_out = vecmax(time*outside)
+let settle_ns = (t_out - t_en)*1e9
 
 * check BIAS_OK against the current it saw
-.meas tran t_ok when v(BIAS_OK)='vdd/2' rise=1
-.meas tran vr_at_ok find v(xbias.vr) when v(BIAS_OK)='vdd/2' rise=1
-.meas tran bias_ok_ns param='(t_ok-t_en)*1e9'
-.meas tran bias_ok_pct param='100*vr_at_ok/vr_final'
+meas tran t_ok when v(BIAS_OK)=$half rise=1
+meas tran vr_at_ok find v(xbias.vr) at=t_ok
+let bias_ok_ns = (t_ok - t_en)*1e9
+let bias_ok_pct = 100*vr_at_ok/vr_final
 
 * supply of the core when settled
-.meas tran bias_ua avg i(VDDB) from=1.5u to=2u
-.meas tran comparator_ua avg i(VDDC) from=1.5u to=2u
-.meas tran bias_supply_ua param='bias_ua*1e6'
-.meas tran comparator_supply_ua param='comparator_ua*1e6'
+meas tran bias_a avg i(VDDB) from=1.5u to=2u
+meas tran comparator_a avg i(VDDC) from=1.5u to=2u
+let bias_ua = bias_a*1e6
+let comparator_ua = comparator_a*1e6
+print settle_ns bias_ok_ns bias_ok_pct bias_ua comparator_ua
+.endc

@@ -34,10 +34,10 @@ XMcl IN enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.
 * first restoring inverter
 * An exact copy of the amplifier and of the replica that sets E in the bias
 * cell, so that its threshold sits in the middle of the clamp's dead zone.
-XMri_p rp out VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMri_p rp out VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMrc_p rst VCP rp VDD sky130_fd_pr__pfet_01v8 w=2.52 l=1 ad=0.731 as=0.731 pd=5.6 ps=5.6
 XMrc_n rst VCN rn VSS sky130_fd_pr__nfet_01v8 w=2.52 l=1 ad=0.731 as=0.731 pd=5.6 ps=5.6
-XMri_n rn out VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMri_n rn out VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * gate the decision with BIAS_OK
 XMg_pa tripb rst VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42

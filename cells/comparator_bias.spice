@@ -20,7 +20,7 @@ XRb4 vr3 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=45
 * st is precharged to VDD while EN is low. After EN rises it pulls vbp down
 * until the multiplier's own current discharges st, and then draws nothing.
 XMst_pre st EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMst_kick vbp st sx VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMst_kick vbp st sx VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMst_en sx EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMst_dis st vbn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
@@ -68,9 +68,15 @@ XRok2 okr1 okr2 VSS sky130_fd_pr__res_high_po w=0.35 l=45
 XRok3 okr2 okr3 VSS sky130_fd_pr__res_high_po w=0.35 l=45
 XRok4 okr3 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=45
 
-* BIAS_OK buffer
-XMok_p1 okb okx VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMok_n1 okb okx VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* BIAS_OK gate
+* The kick current also flows in the PMOS diode, so okx reads high while
+* the kick is on. BIAS_OK therefore also waits for st to fall.
+XMst_ip stb st VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMst_in stb st VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMok_pa okb okx VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMok_pb okb stb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMok_na okb okx okg VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMok_nb okg stb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMok_p2 BIAS_OK okb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMok_n2 BIAS_OK okb VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
