@@ -15,28 +15,35 @@ XMenp enb EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=
 XMenn enb EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * cascoded inverter amplifier
-* The input pair is sized for E near VDD/2 and under 3 uA at E at every
-* corner, so the cascodes only limit the current away from E and never set
-* the threshold. An lvt PMOS is needed because pfet_01v8 is nearly off at
-* VDD/2 at ss_cold.
-XMai_p ap IN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMac_p out VCP ap VDD sky130_fd_pr__pfet_01v8 w=2.52 l=1 ad=0.731 as=0.731 pd=5.6 ps=5.6 $ 6x the VCP replica, about 3.4 uA limit
-XMac_n out VCN an VSS sky130_fd_pr__nfet_01v8 w=2.52 l=1 ad=0.731 as=0.731 pd=5.6 ps=5.6 $ 6x the VCN replica
-XMai_n an IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* The input pair is sized so that E sits near VDD/2 and the current at E
+* stays under the cascodes' limit at every corner. Where both halves are
+* current-limited at E, the threshold is set by the two limits instead of
+* the inverter, and E moves by hundreds of millivolts.
+XMai_p ap IN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt, pfet_01v8 is nearly off at VDD/2 at ss_cold
+XMac_p out VCP ap VDD sky130_fd_pr__pfet_01v8 w=2.52 l=1 ad=0.731 as=0.731 pd=5.6 ps=5.6
+XMac_n out VCN an VSS sky130_fd_pr__nfet_01v8 w=2.52 l=1 ad=0.731 as=0.731 pd=5.6 ps=5.6
+XMai_n an IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long L keeps the current at E near 1 uA
 
 * common-gate clamp pair
 XMn IN VN fb VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ a tenth of its bias replica, a few nA at E
-XMp IN VP fb VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ a tenth of its bias replica, sources 1.7 uA at ss_cold
+XMp IN VP fb VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ a tenth of its bias replica
+
+* input capacitor
+* About 100 fF on IN lowers the amplifier's gm/C_in below the clamp pole
+* gm_clamp/C_o at 100 nA, which the clamp loop needs for 45 degrees. The
+* bottom plate is on VSS.
+XCin IN VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 98 fF, margin 49 deg at tt instead of 33
 
 * shutdown clamp
 XMcl IN enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long L for low leakage on IN
 
 * first restoring inverter
-* An exact copy of the amplifier and of the replica that sets E in the bias
-* cell, so that its threshold sits in the middle of the clamp's dead zone.
-XMri_p rp out VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMrc_p rst VCP rp VDD sky130_fd_pr__pfet_01v8 w=2.52 l=1 ad=0.731 as=0.731 pd=5.6 ps=5.6
-XMrc_n rst VCN rn VSS sky130_fd_pr__nfet_01v8 w=2.52 l=1 ad=0.731 as=0.731 pd=5.6 ps=5.6
+* The amplifier's W/L at half its gate area, so that its threshold stays
+* at E while it loads out with less capacitance. The cascodes are twice as
+* wide because it carries twice the current.
+XMri_p rp out VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the gate area on out for clamp-loop margin
+XMrc_p rst VCP rp VDD sky130_fd_pr__pfet_01v8 w=5.04 l=1 ad=1.46 as=1.46 pd=10.6 ps=10.6 $ same current density as the amplifier cascode
+XMrc_n rst VCN rn VSS sky130_fd_pr__nfet_01v8 w=5.04 l=1 ad=1.46 as=1.46 pd=10.6 ps=10.6
 XMri_n rn out VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * gate the decision with BIAS_OK

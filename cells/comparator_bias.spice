@@ -34,16 +34,18 @@ XMoff_vn VN enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 
 XMoff_ok okx enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * VCP, replica of the amplifier's PMOS half with its input fully on
-XMcp_i cpi VSS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMcp_c VCP VCP cpi VDD sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMcp_i cpi VSS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same device as the amplifier input
+XMcp_c VCP VCP cpi VDD sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long L lowers VCP, which leaves the amplifier input device in saturation
 XMcp_s VCP vbn VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * VCN, replica of the amplifier's NMOS half with its input fully on
-XMcn_i cni VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMcn_c VCN VCN cni VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMcn_i cni VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ same device as the amplifier input
+XMcn_c VCN VCN cni VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long L raises VCN for the same reason
 XMcn_s VCN vbp VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * amplifier replica, input shorted to output, sets E
+* An exact copy of the comparator's amplifier. Its source node is e_n, since
+* a node named en would be the port EN in ngspice.
 XMe_ip ep e VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMe_cp e VCP ep VDD sky130_fd_pr__pfet_01v8 w=2.52 l=1 ad=0.731 as=0.731 pd=5.6 ps=5.6
 XMe_cn e VCN e_n VSS sky130_fd_pr__nfet_01v8 w=2.52 l=1 ad=0.731 as=0.731 pd=5.6 ps=5.6
@@ -59,9 +61,9 @@ XMvp_s VP vbn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1
 
 * BIAS_OK detector
 * A third branch repeats the degenerated side of the multiplier against a
-* 1.17x PMOS copy. Below about 80% of the final current the degenerated
-* device wins and okx stays low.
-XMok_p okx vbp VDD VDD sky130_fd_pr__pfet_01v8 w=1.17 l=2 ad=0.339 as=0.339 pd=2.92 ps=2.92
+* 1.5x PMOS copy. Below the design point the degenerated device wins and
+* okx stays low.
+XMok_p okx vbp VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 1.5x, since 1.17x read low at the final current in 14 of 40 mismatch samples
 XMok_n okx vbn okr VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
 XRok1 okr okr1 VSS sky130_fd_pr__res_high_po w=0.35 l=45
 XRok2 okr1 okr2 VSS sky130_fd_pr__res_high_po w=0.35 l=45
