@@ -1,0 +1,20 @@
+TRIP high for 100 ns after BIAS_OK
+==================================
+
+Seen in the start-up bench at tt (schematic), after the clamp-pair gates
+VP and VN were made to rest on the side from which their diodes settle
+them: the first trip came at VOUT = 0.70 V, 40 ns after BIAS_OK rose,
+and TRIP stayed high for 100 ns.
+
+Cause. In shutdown VCP rests at VDD and VCN at VSS, so every cascode of
+the amplifier and of the restoring inverter is off and their outputs float.
+After enable VCP came down on its 0.65 uA source through about 140 fF of
+cascode gates, which took 150 ns, while BIAS_OK rose after 45 ns. Until then
+the amplifier's PMOS half was off, its output sat low with IN below E, and
+the restoring inverter read that as a trip.
+
+Fix. The start-up kick of the comparator bias (while st is high) now also
+holds VCP low and VCN high, through minimum devices in series with the
+enable. Every cascode is on from the first nanoseconds, and when st falls
+the replicas settle from that side through their diodes. The next start-up
+run at tt gave the first trip at VOUT = 3.328 V.
