@@ -29,13 +29,8 @@ XMoff_vbp vbp EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122
 XMoff_vbn vbn enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMoff_vcp VCP EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMoff_vcn VCN enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* VP rests low and VN high, on the side from which their diodes settle them
-* fast. Resting on the other side, they slewed back on 35 nA for 400 ns
-* after enable, and the pump ran blind on a re-enable with VOUT charged.
-* While both rest there the pair ties IN to the amplifier output, which
-* therefore starts IN at E instead of at the shutdown clamp's 0 V.
-XMoff_vp VP enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMoff_vn VN EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMoff_vp VP EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMoff_vn VN enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMoff_ok okx enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * VCP, replica of the amplifier's PMOS half with its input fully on
@@ -64,18 +59,31 @@ XMvn_s VN vbp VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1
 XMvp_d VP VP e VDD sky130_fd_pr__pfet_01v8 w=8.4 l=0.15 ad=2.44 as=2.44 pd=17.4 ps=17.4
 XMvp_s VP vbn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ about 35 nA
 
-* cascode kick
-* While st is high the kick holds VCP low and VCN high, with every cascode
-* of the comparator fully on, so that the amplifier and the restoring
-* inverter read IN from the first nanoseconds. When st falls the cascode
-* replicas settle from that side, through their diodes, in a few tens of
-* nanoseconds. Left to their 0.65 uA sources from the shutdown levels they
-* took 150 ns, and TRIP read high for 100 ns after BIAS_OK.
-* st is high in shutdown as well, so each kick is in series with an enable
-* switch: the start kick's own sx on the NMOS side, and kcn on the PMOS side.
+* cascode and clamp kick
+* While st is high the kick holds VCP and VP low and VCN and VN high, with
+* every cascode of the comparator fully on and the clamp pair tying IN to
+* the amplifier output. The amplifier and the restoring inverter read IN
+* from the first nanoseconds, and IN starts at E rather than at the shutdown
+* clamp's 0 V. When st falls the replicas settle from that side, through
+* their diodes, in a few tens of nanoseconds. From their shutdown levels
+* they slewed on their own sources for 150 to 400 ns. The kick is in series
+* with the enable (sx, kcn), since st is high in shutdown too. The replica
+* path from VN through E to VP carries current while the kick lasts.
 XMk_cp VCP st sx VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, it only needs to beat the replica diode for the kick's 40 ns
+XMk_vp VP st sx VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, as XMk_cp
 XMk_cn VCN stb kcn VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, as XMk_cp
-XMk_en kcn enb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ off in shutdown, where XMoff_vcn holds VCN low
+XMk_vn VN stb kcn VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, as XMk_cp
+XMk_en kcn enb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ off in shutdown, twice the width since it feeds two kicks
+
+* bias decoupling
+* The comparator's switching couples through the cascode and clamp gates
+* into these high-impedance lines and moves E, VN and VP by up to 70 mV.
+* The clamp then dragged IN back across the threshold and TRIP chattered at
+* 8 MHz. Each line gets about 0.5 pF of gate oxide, inverted at its level.
+XCd_vcp VDD VCP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 64 um2, VCP near 0.1 V
+XCd_vcn VSS VCN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 64 um2, VCN near 1 V
+XCd_vn VSS VN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 64 um2, VN near 1.5 V
+XCd_vp VDD VP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 64 um2, VP near 0.7 V
 
 * BIAS_OK detector
 * A third branch repeats the degenerated side of the multiplier against a
