@@ -1,10 +1,8 @@
 TRIP high for 100 ns after BIAS_OK
 ==================================
 
-Seen in the start-up bench at tt (schematic), after the clamp-pair gates
-VP and VN were made to rest on the side from which their diodes settle
-them: the first trip came at VOUT = 0.70 V, 40 ns after BIAS_OK rose,
-and TRIP stayed high for 100 ns.
+Seen in the start-up bench at tt (schematic): the first trip came at
+VOUT = 0.70 V, 40 ns after BIAS_OK rose, and TRIP stayed high for 100 ns.
 
 Cause. In shutdown VCP rests at VDD and VCN at VSS, so every cascode of
 the amplifier and of the restoring inverter is off and their outputs float.
