@@ -67,13 +67,14 @@ XMvp_s VP vbn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1
 * clamp's 0 V. When st falls the replicas settle from that side, through
 * their diodes, in a few tens of nanoseconds. From their shutdown levels
 * they slewed on their own sources for 150 to 400 ns. The kick is in series
-* with the enable (sx, kcn), since st is high in shutdown too. The replica
+* with the enable (ksx, kcn), since st is high in shutdown too. The replica
 * path from VN through E to VP carries current while the kick lasts.
-XMk_cp VCP st sx VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, it only needs to beat the replica diode for the kick's 40 ns
-XMk_vp VP st sx VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, as XMk_cp
-XMk_cn VCN stb kcn VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, as XMk_cp
-XMk_vn VN stb kcn VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, as XMk_cp
-XMk_en kcn enb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ off in shutdown, twice the width since it feeds two kicks
+XMk_cp VCP st ksx VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ moves VCP and its 0.5 pF in a few nanoseconds
+XMk_vp VP st ksx VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ VP and its 0.5 pF, against the VP diode
+XMk_sx ksx EN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ enable for both, wider than the two together
+XMk_cn VCN stb kcn VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the NMOS width for the same speed
+XMk_vn VN stb kcn VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XMk_vp
+XMk_en kcn enb VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ enable for both
 
 * bias decoupling
 * The comparator's switching couples through the cascode and clamp gates
@@ -105,8 +106,22 @@ XMok_pa okb okx VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 
 XMok_pb okb stb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMok_na okb okx okg VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMok_nb okg stb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMok_p2 BIAS_OK okb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMok_n2 BIAS_OK okb VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* settling delay
+* After the kick the amplifier still has to bring IN from 0 V to E through
+* the clamp pair, on its own starved current of a few microamps into the
+* 98 fF input capacitor. The delay charges okd from a copy of the bias
+* current, so it tracks that slew over the corners.
+XMdl_s dls vbp VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of the multiplier's PMOS, about 0.65 uA
+XMdl_sw okd okb dls VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMdl_rst okd okb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ empties okd at once when okb rises
+XCdl VDD okd VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 0.14 pF, 100 ns at tt, inverted from 0 V to past the inverter threshold
+
+* output buffer
+XMok_p1 okdb okd VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMok_n1 okdb okd VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMok_p2 BIAS_OK okdb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMok_n2 BIAS_OK okdb VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * wire loads
 Cwire_vbn vbn VSS 3f
@@ -118,5 +133,7 @@ Cwire_vn VN VSS 4f
 Cwire_vp VP VSS 4f
 Cwire_okx okx VSS 1f
 Cwire_st st VSS 0.5f
+Cwire_okd okd VSS 1f
+Cwire_okdb okdb VSS 1f
 
 .ends comparator_bias

@@ -1,0 +1,159 @@
+Design review
+=============
+
+The plan of korlin-boost was reviewed before design by reading and hand
+calculation, against the specification and the kit's model files. The
+thirteen findings below changed the plan. A second reading of the plan
+gave four more cases, each of which was then simulated on the transistors
+at one corner before it was accepted. Every figure quoted here comes from
+the schematic (no block is drawn yet) in the sign-off run named in the
+README's table of results, unless a row says otherwise.
+
+Findings of the plan review
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - Plain cross-coupled stages at ss_cold stop each transfer at
+       IN + abs(Vtp), about 0.4 V of charge, and start-up takes about 5 us.
+     - serious
+     - NMOS switch gates on bootstrap nodes of their own, PMOS gates from
+       level shifters on OUT with kicked pull-downs, so that each transfer
+       follows the charge law.
+     - startup at ss_cold (startup_time row). model_agreement is not built
+       and stands in signoff/pending.
+   * - 2
+     - A re-enable with VOUT still charged runs the pump blind until the
+       bias settles.
+     - serious
+     - Transfers need BIAS_OK as well as a low TRIP. The start-up kick also
+       ties IN to E through the clamp pair, so the comparator decides from
+       the first transfer, and BIAS_OK waits for IN to get there.
+     - startup bench, which re-enables with VOUT charged at every corner and
+       prints the worse start time and the overshoot. The level shifter of
+       the sense switch is exercised by the same run at ss_cold.
+   * - 3
+     - The sequencer's flip-flops are clocked in shutdown, and d_cosim draws
+       no supply current.
+     - serious
+     - The clock driver's first gate is opened by EN alone and its gated
+       clock CLKG is a port. The sequencer is not built yet.
+     - Not run. The sequencer and its shutdown current stand in
+       signoff/pending.
+   * - 4
+     - The clamp loop was benched at plus and minus 1.1 uA and hid a margin
+       of about 19 degrees at 100 nA.
+     - serious
+     - clamp_loop biases IN at plus and minus 100 nA about the trip. 98 fF on
+       IN keeps gm/C_in of the amplifier below the clamp pole. The bias
+       lines carry 0.5 pF each, which ended TRIP chatter at ff_hot.
+     - clamp_margin_sink and clamp_margin_source rows; the regulation
+       transient at ff_hot was read for chatter (see the note on TRIP
+       chatter).
+   * - 5
+     - The ripple budget left out the sense RC, the gate pipeline and the
+       transfers needed to cross the trip.
+     - serious
+     - TRIP is sampled on both clock edges and each half-period is gated.
+     - ripple row at every corner.
+   * - 6
+     - The no-load sawtooth breaks a final level taken from the last
+       microsecond.
+     - serious
+     - Final is the mean over whole TRIP cycles, at least two, and start
+       time is the last entry into 3% of it.
+     - startup bench, and the pytest cases of measure.startup with a known
+       sawtooth.
+   * - 7
+     - 50 Mohm beside IREF read as an offset of 18 nA.
+     - serious
+     - 1 Gohm beside the bench's current source, and the reference is the
+       current that enters IREF.
+     - comparator_offset, which prints the mean beside the 3-sigma figure.
+   * - 8
+     - The output budget was mis-added and the VDD term of E was the
+       largest entry.
+     - minor
+     - R_c, matched to R_s, from a switched VDD into IN.
+     - vout_mean at every corner. The crossing runs at sf and fs are not run
+       and stand in signoff/pending.
+   * - 9
+     - The mirror device was unnamed.
+     - minor
+     - nfet_01v8, two L=16 devices in series a side, W*L 42 um2.
+     - comparator_offset.
+   * - 10
+     - The clamp's current range was wrong (-1.7 to +1.5 uA).
+     - minor
+     - Mp and the amplifier source the range at every corner.
+     - startup from 0 V prints the lowest IN voltage before the first trip
+       (vin_min_v). A static sweep of the whole range is not run.
+   * - 11
+     - With the sense path open FAULT did not stop the pump, and VOUT reaches
+       5.7 to 5.9 V at ff_hot.
+     - minor
+     - An output clamp of 5 V devices holds VOUT under 5 V. FAULT is the
+       sequencer's and is not built yet.
+     - sense_open bench and its goal (VOUT at most 5.0 V). The sequencer
+       case with no trip stands in signoff/pending.
+   * - 12
+     - The shutdown bench's starting state was undefined.
+     - minor
+     - VOUT precharged to 3.3 V with no DC load.
+     - shutdown_current row.
+   * - 13
+     - The restoring inverter conducts all the time and took the total to
+       30 to 35 uA.
+     - minor
+     - The amplifier and the first restoring inverter are current-starved
+       through cascodes biased from comparator_bias.
+     - supply_current row.
+
+Cases of the second reading
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 36 30
+
+   * - No.
+     - Case
+     - Outcome
+     - Test or run
+   * - 1
+     - With the sense path open at ff_hot, FAULT at 128 clocks comes too late
+       to keep VOUT under 5 V.
+     - The open-loop pump run at ff_hot (pump_open) reached 4.26 V at 5.2 us,
+       slower than the plan's estimate, but without FAULT VOUT tends to
+       5.9 V. The output clamp (output_clamp) is off at 3.53 V, where a DC
+       sweep of the cell at ff_hot drew 3 nA, and sinks 13 uA at 4.4 V.
+     - sense_open at every corner, EN held for 10 us with the reference
+       doubled, with the goal that VOUT stays at or under 5.0 V.
+   * - 2
+     - READY can latch on a TRIP that the comparator gives before it is
+       biased.
+     - Held: the start-up bench read the first trip at 0.70 V at tt. TRIP
+       is now low until BIAS_OK, and BIAS_OK waits for the kick to end and
+       for a delay that tracks the amplifier's slew (see the note on TRIP
+       before settling).
+     - startup, with the goal that VOUT at the first trip is at least
+       3.069 V.
+   * - 3
+     - The enabled supply current row leaves out the sequencer.
+     - Not built yet. The sequencer's routed netlist must be added to the
+       tt no-load regulation run or measured alone and added to supply_ua.
+     - Stands in signoff/pending.
+   * - 4
+     - The sequencer's clock is gated by the enable that it generates.
+     - Already handled: clock_driver has EN (first gate only) and PUMP_EN
+       (transfers), and its gated clock CLKG is a port. korlin_boost ties
+       PUMP_EN to EN until the sequencer is part of the macro.
+     - The ports of the clock_driver cell. No run depends on them yet.
