@@ -26,22 +26,24 @@ XMai_n an IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.4
 
 * common-gate clamp pair
 XMn IN VN fb VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ a tenth of its bias replica, a few nA at E
-XMp IN VP fb VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ a tenth of its bias replica
+XMp IN VP fb VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ a tenth of its bias replica, lvt so that VP stays above VSS at ss_cold
 
 * input capacitor
-* About 100 fF on IN lowers the amplifier's gm/C_in below the clamp pole
-* gm_clamp/C_o at 100 nA, which the clamp loop needs for 45 degrees. The
-* bottom plate is on VSS.
-XCin IN VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 98 fF, margin 49 deg at tt instead of 33
+* The capacitor lowers the amplifier's gm/C_in below the clamp pole
+* gm_clamp/C_o at 100 nA, which the clamp loop needs for 45 degrees. With
+* the pole fixed by the clamp device's weak-inversion gm, the delay at a
+* given margin scales with C_o, so out is kept light and C_in follows it.
+* The bottom plate is on VSS.
+XCin IN VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF
 
 * shutdown clamp
 XMcl IN enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long L for low leakage on IN
 
 * first restoring inverter
-* The amplifier's W/L at half its gate area, so that its threshold stays
-* at E while it loads out with less capacitance. The cascodes are twice as
-* wide because it carries twice the current.
-XMri_p rp out VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the gate area on out for clamp-loop margin
+* Twice the amplifier's W/L in both halves, so that its threshold stays at
+* E, at a fraction of its gate area, so that it loads out lightly. The
+* cascodes are twice as wide because it carries twice the current.
+XMri_p rp out VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ the amplifier's W/L ratio at an eighth of its area, to keep out light
 XMrc_p rst VCP rp VDD sky130_fd_pr__pfet_01v8 w=5.04 l=1 ad=1.46 as=1.46 pd=10.6 ps=10.6 $ same current density as the amplifier cascode
 XMrc_n rst VCN rn VSS sky130_fd_pr__nfet_01v8 w=5.04 l=1 ad=1.46 as=1.46 pd=10.6 ps=10.6
 XMri_n rn out VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42

@@ -56,7 +56,7 @@ XMe_in e_n e VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.4
 * 3 nA at E and leaves a dead zone of about 150 mV either side.
 XMvn_d VN VN e VSS sky130_fd_pr__nfet_01v8 w=4.2 l=0.15 ad=1.22 as=1.22 pd=8.98 ps=8.98
 XMvn_s VN vbp VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ about 35 nA
-XMvp_d VP VP e VDD sky130_fd_pr__pfet_01v8 w=8.4 l=0.15 ad=2.44 as=2.44 pd=17.4 ps=17.4
+XMvp_d VP VP e VDD sky130_fd_pr__pfet_01v8_lvt w=8.4 l=0.35 ad=2.44 as=2.44 pd=17.4 ps=17.4 $ lvt, as Mp: pfet_01v8 ran VP into VSS at ss_cold
 XMvp_s VP vbn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ about 35 nA
 
 * cascode and clamp kick
@@ -88,9 +88,11 @@ XCd_vp VDD VP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 p
 
 * BIAS_OK detector
 * A third branch repeats the degenerated side of the multiplier against a
-* 1.5x PMOS copy. Below the design point the degenerated device wins and
-* okx stays low.
-XMok_p okx vbp VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=2 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 1.5x, since 1.17x read low at the final current in 14 of 40 mismatch samples
+* 2x PMOS copy. Well below the design point the degenerated device wins and
+* okx stays low. The copy trips near half the final current, and the
+* settling delay below, which charges from the bias current, does the rest.
+XMok_pa2 okx vbp VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two exact copies of Mb_p2, 2x
+XMok_pb2 okx vbp VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a 1.5x device (w=1.5) read 1.0x in one of 40 mismatch samples
 XMok_n okx vbn okr VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
 XRok1 okr okr1 VSS sky130_fd_pr__res_high_po w=0.35 l=45
 XRok2 okr1 okr2 VSS sky130_fd_pr__res_high_po w=0.35 l=45
@@ -110,7 +112,7 @@ XMok_nb okg stb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 
 * settling delay
 * After the kick the amplifier still has to bring IN from 0 V to E through
 * the clamp pair, on its own starved current of a few microamps into the
-* 98 fF input capacitor. The delay charges okd from a copy of the bias
+* 50 fF input capacitor. The delay charges okd from a copy of the bias
 * current, so it tracks that slew over the corners.
 XMdl_s dls vbp VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of the multiplier's PMOS, about 0.65 uA
 XMdl_sw okd okb dls VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42

@@ -16,3 +16,15 @@ the 17% margin. The copy is now 1.5x and every sample tripped. You should
 check the resulting BIAS_OK threshold against the 80% of final current
 that the bias cell must meet, because the bench reports only the current
 at the moment BIAS_OK rises (``bias_ok_pct``).
+
+In a later 40-sample run, with the kit's HSPICE compatibility mode that
+signoff sets, sample 20 again never tripped. Currents read through 0 V
+sources in that sample showed the 1.5x PMOS copy (w=1.5) delivering 1.0x
+of the multiplier's diode current (w=1), so the detector read low with the
+bias settled. The copy is now two exact instances of the diode device, a
+true 2x that shares its model bin. A weak-inversion estimate puts the trip
+of a 2x copy near half the final current, well below the 80% that the plan
+asks, and the settling delay that BIAS_OK now passes through, which charges
+from a copy of the bias current, covers the rest. bias_startup reads the
+current when BIAS_OK rises (bias_ok_pct): 115% at tt, 108% at ss_cold and
+145% at ff_hot, on the start-up kick's overshoot.
