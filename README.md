@@ -40,7 +40,7 @@ The rows of the model and of the sequencer are not built yet. signoff/pending li
 
 You need the machine's EDA tools on the PATH: `signoff`, the project's sign-off command, ngspice 45 and the SKY130 kit under `PDK_ROOT`, plus `python3` and `make`. The measurements run in a Python environment that the Makefile makes under build/.
 
-Run the whole pump from enable at tt, print its figures and write doc/startup_tt.png:
+Run the whole pump from enable at tt, print its figures and write doc/startup_tt.png (the committed plot was made this way):
 
     make startup
 
@@ -50,7 +50,15 @@ Run the measurement tests, print the open items and then the whole sign-off:
 
 The last line of `signoff run` is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-A whole-pump transient is the longest run. On this machine, with one ngspice thread a run, the start-up deck at tt (15 us) took 104 s of CPU time and the regulation deck at tt with no load (12 us) 87 s, both timed with `time` on the decks that signoff wrote. The open-sense deck (10 us) reported 143 to 146 s of analysis time and the shutdown deck 10 to 12 s at each corner. The whole `signoff run` takes about 5 minutes on 8 cores, 15 whole-pump runs among its 64.
+A whole-pump transient is the longest run. The CPU times below were taken with `time` on the decks that `signoff run` wrote, one ngspice thread a run, nine runs side by side on this machine's 8 cores. The open-sense and shutdown decks report their own analysis time in their logs. The whole `signoff run` takes about 5 minutes on 8 cores, 15 whole-pump runs among its 64.
+
+| Bench | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| startup, 15 us | 101 s | 114 s | 105 s |
+| regulation, no load, 12 us | 84 s | 100 s | 88 s |
+| regulation, 5 uA, 12 us | 120 s | 146 s | 119 s |
+| sense_open, 10.2 us (analysis time) | 144 s | 146 s | 143 s |
+| shutdown, at 85 C (analysis time) | 10 s | 10 s | 12 s |
 
 ![VOUT and TRIP from enable and re-enable at tt](doc/startup_tt.png)
 
@@ -80,4 +88,4 @@ A whole-pump transient is the longest run. On this machine, with one ngspice thr
 | comparator_bias | beta multiplier on res_high_po with a start-up kick, cascode and clamp replicas, decoupling, BIAS_OK detector and settling delay |
 | output_clamp | shunt of 5 V devices that is off in regulation and holds VOUT under 5 V if TRIP never comes |
 
-Each cell is one SPICE file in cells/. The benches are plain ngspice decks in benches/, and the waveform measurements are Python in measure/, with their tests in tests/. doc/design_review.rst holds the review of the plan, and doc/ has a short note on each design failure met so far.
+Each cell is one SPICE file in cells/. The benches are plain ngspice decks in benches/ (pump_open, the two stages with TRIP forced, is a design bench that no row uses: run it with `signoff sim signoff/korlin_boost.toml pump_open --corner tt`), and the waveform measurements are Python in measure/, with their tests in tests/. doc/design_review.rst holds the review of the plan, and doc/ has a short note on each design failure met so far.
