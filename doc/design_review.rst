@@ -134,9 +134,9 @@ Cases of the second reading
        to keep VOUT under 5 V.
      - The open-loop pump run at ff_hot (pump_open) reached 4.26 V at 5.2 us,
        slower than the plan's estimate, but without FAULT VOUT tends to
-       5.9 V. The output clamp (output_clamp) is off at 3.53 V, where a DC
-       sweep of the cell alone at ff_hot drew 2.8 nA, and sinks 8.6 uA at
-       4.5 V and 27 uA at 4.6 V.
+       5.9 V. The output clamp is off at 3.53 V: the DC sweep of the cell
+       alone (design bench output_clamp, run with signoff sim) drew 2.7 nA
+       there at ff_hot, and 8.6 uA at 4.5 V and 27 uA at 4.6 V.
      - sense_open at every corner, EN held for 10 us with the reference
        doubled, with the goal that VOUT stays at or under 5.0 V.
    * - 2

@@ -88,4 +88,4 @@ A whole-pump transient is the longest run. The CPU times below were taken with `
 | comparator_bias | beta multiplier on res_high_po with a start-up kick, cascode and clamp replicas, decoupling, BIAS_OK detector and settling delay |
 | output_clamp | shunt of 5 V devices that is off in regulation and holds VOUT under 5 V if TRIP never comes |
 
-Each cell is one SPICE file in cells/. The benches are plain ngspice decks in benches/ (pump_open, the two stages with TRIP forced, is a design bench that no row uses: run it with `signoff sim signoff/korlin_boost.toml pump_open --corner tt`), and the waveform measurements are Python in measure/, with their tests in tests/. doc/design_review.rst holds the review of the plan, and doc/ has a short note on each design failure met so far.
+Each cell is one SPICE file in cells/. The benches are plain ngspice decks in benches/ (pump_open, the two stages with TRIP forced, and output_clamp, a DC sweep of the clamp, are design benches that no row uses: run them with `signoff sim signoff/korlin_boost.toml BENCH`), and the waveform measurements are Python in measure/, with their tests in tests/. doc/design_review.rst holds the review of the plan, and doc/ has a short note on each design failure met so far.
