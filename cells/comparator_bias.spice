@@ -71,10 +71,10 @@ XMvp_s VP vbn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1
 * path from VN through E to VP carries current while the kick lasts.
 XMk_cp VCP st ksx VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ moves VCP and its 0.5 pF in a few nanoseconds
 XMk_vp VP st ksx VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ VP and its 0.5 pF, against the VP diode
-XMk_sx ksx EN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ enable for both, wider than the two together
+XMk_sx ksx EN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ enable for both, wider than the two together; L=0.25 for low off current
 XMk_cn VCN stb kcn VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the NMOS width for the same speed
 XMk_vn VN stb kcn VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XMk_vp
-XMk_en kcn enb VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ enable for both
+XMk_en kcn enb VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ enable for both; L=0.25, since at L=0.15 its off current at ff_hot added about 115 nA in shutdown
 
 * bias decoupling
 * The comparator's switching couples through the cascode and clamp gates
@@ -117,7 +117,7 @@ XMok_nb okg stb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 
 XMdl_s dls vbp VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of the multiplier's PMOS, about 0.65 uA
 XMdl_sw okd okb dls VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMdl_rst okd okb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ empties okd at once when okb rises
-XCdl VDD okd VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 0.14 pF, 100 ns at tt, inverted from 0 V to past the inverter threshold
+XCdl VDD okd VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 0.14 pF, inverted from 0 V to past the inverter threshold; 70 ns after the kick at tt
 
 * output buffer
 XMok_p1 okdb okd VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42

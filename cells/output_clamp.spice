@@ -24,9 +24,11 @@ Xwell5 VSS STACK4 sky130_fd_pr__model__parasitic__diode_pd2nw area=36 perim=46
 Xwell6 VSS STACK5 sky130_fd_pr__model__parasitic__diode_pd2nw area=36 perim=46
 
 * GATE sink
-* The gate is held at VSS, so the sink carries only its off current. That
-* current tracks the stack's subthreshold current with process and sets the
-* threshold, and it keeps the stack current, the leakage, in picoamps.
+* The gate is held at VSS, so the sink carries only its off current, which
+* sets the threshold and keeps the stack current in picoamps. The threshold
+* rests on the ratio of two leakage currents, so it moves with process and
+* temperature: it is highest at ss_cold (no conduction below 5.5 V), where
+* the pump cannot pass 4.9 V.
 Xsink GATE VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ wider moves the threshold up, about 0.2 V for 4x at ff_hot
 
 * reset

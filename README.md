@@ -19,18 +19,18 @@ Every figure below is from the schematic (no block is drawn yet), made by `signo
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| Output regulated after enable, no load | 3.069 to 3.531 V | 3.298 | 3.244 | 3.345 | met |
-| Mean output, 0 and 5 uA load | 3.069 to 3.531 V | 3.298, 3.281 | 3.244, 3.215 | 3.345, 3.337 | met |
-| Start-up, enable to within 3% of final | 4 us (stretch 2.5 us) | 2.17 | 2.70 | 1.82 | met, stretch missed at ss_cold |
-| Ripple at 5 uA | 150 mV | 59 | 75 | 73 | met |
+| Output regulated after enable, no load | 3.069 to 3.531 V | 3.297 | 3.243 | 3.345 | met |
+| Mean output, 0 and 5 uA load | 3.069 to 3.531 V | 3.297, 3.278 | 3.243, 3.215 | 3.345, 3.336 | met |
+| Start-up, enable to within 3% of final | 4 us (stretch 2.5 us) | 2.14 | 2.70 | 1.82 | met, stretch missed at ss_cold |
+| Ripple at 5 uA | 150 mV | 59 | 75 | 60 | met |
 | Comparator delay, -100 to +100 nA | 60 ns | 38.1 | 57.5 | 32.7 | met on the schematic, not yet on the extracted core |
 | Comparator offset, 3 sigma about the mean | -30 to +30 nA | -26.6 to +12.5 | | | met |
 | Supply current, enabled, no load | 40 uA | 13.5 | | | met without the sequencer, which is not built |
-| Shutdown current at 85 C | 500 nA (stretch 100 nA) | 26 | 3.8 | 244 | met, stretch missed at ff_hot |
-| Bias start-up to 90% of final current | 500 ns | 163 | 201 | 129 | met |
+| Shutdown current at 85 C | 500 nA (stretch 100 nA) | 15 | 3.0 | 111 | met, stretch missed at ff_hot |
+| Bias start-up to 90% of final current | 500 ns | 161 | 201 | 130 | met |
 | Clamp-loop phase margin, sinking and sourcing | 45 deg | 57.5, 52.9 | 68.0, 66.7 | 50.9, 46.8 | met |
 | Highest output, sense current too small to trip (project row) | 5.0 V | 4.04 | 3.45 | 4.37 | met |
-| Output at the first trip after enable (project row) | at least 3.069 V | 3.31 | 3.26 | 3.36 | met |
+| Output at the first trip after enable (project row) | at least 3.069 V | 3.30 | 3.26 | 3.36 | met |
 | Model start-up against the transistors | -10 to +10 % | | | | not built |
 | Sequencer bench, reset test and flow | 0 failures, 0 unknowns, slack 0 ns, 0 violations | | | | not built |
 
