@@ -21,7 +21,7 @@ CIN IN 0 30f
 * bias cell with the comparator as its load
 Xmirror IREF IN VSS reference_mirror
 Xbias VN VP VCN VCP BIAS_OK EN VDD_BIAS VSS comparator_bias
-Xcomparator IN TRIP VN VP VCN VCP EN BIAS_OK VDD_CMP VSS comparator
+Xcomparator IN TRIP VN VP VCN VCP EN BIAS_OK VDD_CMP VSS AMP AMP comparator
 CTRIP TRIP 0 10f
 
 .save v(EN) v(BIAS_OK) v(VDD) v(xbias.vr) i(VDDB) i(VDDC)

@@ -21,7 +21,7 @@ CIN IN 0 30f
 * core blocks, the comparator with its clamp loop open
 Xmirror IREF IN VSS reference_mirror
 Xbias VN VP VCN VCP BIAS_OK EN VDD VSS comparator_bias
-Xcomparator IN TRIP VN VP VCN VCP EN BIAS_OK VDD VSS AMP FB comparator_loop
+Xcomparator IN TRIP VN VP VCN VCP EN BIAS_OK VDD VSS AMP FB comparator
 CTRIP TRIP 0 10f
 
 * loop probe
@@ -29,11 +29,6 @@ CTRIP TRIP 0 10f
 * loop gain is formed from both runs, so that the loading of AMP by FB is kept.
 VPROBE AMP FB 0 ac 0
 IPROBE 0 AMP 0 ac 0
-
-* closed-loop copy, which makes the deck reach the comparator cell
-Xreference IN2 TRIP2 VN VP VCN VCP EN BIAS_OK VDD VSS comparator
-CIN2 IN2 0 30f
-CTRIP2 TRIP2 0 10f
 
 .control
 * sink side, IN 100 nA above the reference

@@ -26,7 +26,7 @@ CIN IN 0 30f
 * core blocks
 Xmirror IREF IN VSS reference_mirror
 Xbias VN VP VCN VCP BIAS_OK EN VDD VSS comparator_bias
-Xcomparator IN TRIP VN VP VCN VCP EN BIAS_OK VDD VSS comparator
+Xcomparator IN TRIP VN VP VCN VCP EN BIAS_OK VDD VSS AMP AMP comparator
 CTRIP TRIP 0 10f
 
 .save v(TRIP) v(SIG) v(VDD) i(VIN)

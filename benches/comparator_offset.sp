@@ -23,11 +23,11 @@ CIN IN 0 30f
 * core blocks
 Xmirror IREF IN VSS reference_mirror
 Xbias VN VP VCN VCP BIAS_OK EN VDD_BIAS VSS comparator_bias
-Xcomparator IN TRIP VN VP VCN VCP EN BIAS_OK VDD_CMP VSS comparator
+Xcomparator IN TRIP VN VP VCN VCP EN BIAS_OK VDD_CMP VSS AMP AMP comparator
 CTRIP TRIP 0 10f
 
 .tran 2n 13u
-.save v(TRIP) v(IN) i(VIN) i(VIREF) i(VDDB) i(VDDC) v(xcomparator.out)
+.save v(TRIP) v(IN) i(VIN) i(VIREF) i(VDDB) i(VDDC) v(AMP)
 
 * read the input and the reference at each TRIP edge
 .meas tran in_rise find i(VIN) when v(TRIP)='vdd/2' rise=1 from=1u

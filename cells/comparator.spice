@@ -1,14 +1,10 @@
 * Current-steering comparator
 
-.subckt comparator IN TRIP VN VP VCN VCP EN BIAS_OK VDD VSS
-Xloop IN TRIP VN VP VCN VCP EN BIAS_OK VDD VSS out out comparator_loop
-.ends comparator
-
-* comparator with the clamp loop open
-* OUT is the amplifier output and FB the sources of the clamp pair. The
-* comparator ties them together, and the clamp_loop testbench opens them with
-* its loop probe, so that the loop it measures is exactly this netlist.
-.subckt comparator_loop IN TRIP VN VP VCN VCP EN BIAS_OK VDD VSS out fb
+* The amplifier output (out) and the sources of the clamp pair (fb) are
+* separate ports. Every instance ties them together one level up, and the
+* clamp_loop testbench opens them with its loop probe, so that the loop it
+* measures is exactly this netlist, drawn or not.
+.subckt comparator IN TRIP VN VP VCN VCP EN BIAS_OK VDD VSS out fb
 
 * enable inverter
 XMenp enb EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -67,4 +63,4 @@ Cwire_rst rst VSS 1f
 Cwire_tripb tripb VSS 1f
 Cwire_in IN VSS 1f
 
-.ends comparator_loop
+.ends comparator

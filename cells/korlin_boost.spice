@@ -21,7 +21,7 @@ Xmirror IREF IN VSS reference_mirror
 
 * comparator and its bias
 Xbias VN VP VCN VCP BIAS_OK EN VDD VSS comparator_bias
-Xcomparator IN TRIP VN VP VCN VCP EN BIAS_OK VDD VSS comparator
+Xcomparator IN TRIP VN VP VCN VCP EN BIAS_OK VDD VSS CMP_OUT CMP_OUT comparator
 
 * wire loads between the leaves
 Cwire_v1 V1 VSS 10f
@@ -32,6 +32,7 @@ Cwire_vn VN VSS 2f
 Cwire_vp VP VSS 2f
 Cwire_vcn VCN VSS 3f
 Cwire_vcp VCP VSS 3f
+Cwire_cmp_out CMP_OUT VSS 0.5f
 Cwire_ph1 PH1 VSS 10f
 Cwire_ph2 PH2 VSS 10f
 
