@@ -34,26 +34,26 @@ XMoff_vn VN enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 
 XMoff_ok okx enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * VCP, replica of the amplifier's PMOS half with its input fully on
-XMcp_i cpi VSS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same device as the amplifier input
+XMcp_i cpi VSS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ same device as the amplifier input
 XMcp_c VCP VCP cpi VDD sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long L lowers VCP, which leaves the amplifier input device in saturation
 XMcp_s VCP vbn VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * VCN, replica of the amplifier's NMOS half with its input fully on
-XMcn_i cni VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ same device as the amplifier input
+XMcn_i cni VDD VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=4 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ same device as the amplifier input
 XMcn_c VCN VCN cni VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long L raises VCN for the same reason
 XMcn_s VCN vbp VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * amplifier replica, input shorted to output, sets E
 * An exact copy of the comparator's amplifier. Its source node is e_n, since
 * a node named en would be the port EN in ngspice.
-XMe_ip ep e VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMe_cp e VCP ep VDD sky130_fd_pr__pfet_01v8 w=2.52 l=1 ad=0.731 as=0.731 pd=5.6 ps=5.6
-XMe_cn e VCN e_n VSS sky130_fd_pr__nfet_01v8 w=2.52 l=1 ad=0.731 as=0.731 pd=5.6 ps=5.6
-XMe_in e_n e VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMe_ip ep e VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMe_cp e VCP ep VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMe_cn e VCN e_n VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMe_in e_n e VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=4 ad=0.365 as=0.365 pd=3.1 ps=3.1
 
 * VN and VP, clamp replicas standing on E
-* The replicas are ten times wider than Mn and Mp, so the pair carries about
-* 3 nA at E and leaves a dead zone of about 150 mV either side.
+* The replicas are 40 times the W/L of Mn and Mp, so the pair carries about
+* 1 nA at E and leaves a dead zone of about 200 mV either side.
 XMvn_d VN VN e VSS sky130_fd_pr__nfet_01v8 w=4.2 l=0.15 ad=1.22 as=1.22 pd=8.98 ps=8.98
 XMvn_s VN vbp VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ about 35 nA
 XMvp_d VP VP e VDD sky130_fd_pr__pfet_01v8_lvt w=8.4 l=0.35 ad=2.44 as=2.44 pd=17.4 ps=17.4 $ lvt, as Mp: pfet_01v8 ran VP into VSS at ss_cold
