@@ -48,25 +48,27 @@ def final_level(table, segment):
     return time_mean(time, table["vout"], *span), span, len(chosen)
 
 
-def start_time(table, segment, final):
-    """Time from the EN edge to the last entry of VOUT into the band, and whether it settled."""
+def start_time(table, segment, final, label):
+    """Time from the EN edge to the last entry of VOUT into the band."""
     start, stop = segment
     time, vout = clip(table["time"], table["vout"], start, stop)
     deviation = vout - final
     limit = BAND * abs(final)
     outside = np.abs(deviation) > limit
 
+    # refuse a segment that ends outside the band, since its length is no start time
     if outside[-1]:
-        return stop - start, False
+        raise MeasureError(f"VOUT has not settled within 3% of final ({final:.4f} V) by the end of the "
+                           f"{label} segment ({stop * 1e6:.3f} us, VOUT {vout[-1]:.4f} V)")
     if not outside.any():
-        return 0.0, True
+        return 0.0
 
     # interpolate across the band edge that was crossed last
     last = int(np.nonzero(outside)[0][-1])
     edge = final + limit if deviation[last] > 0 else final - limit
     fraction = (edge - vout[last]) / (vout[last + 1] - vout[last])
     entry = time[last] + fraction * (time[last + 1] - time[last])
-    return float(entry - start), True
+    return float(entry - start)
 
 
 def measure(table):
@@ -79,11 +81,7 @@ def measure(table):
     # start time and overshoot per segment
     starts, overshoots = [], []
     for label, segment in zip(("first enable", "re-enable"), segments):
-        delay, settled = start_time(table, segment, final)
-        if not settled:
-            notes.append(f"VOUT had not settled within 3% of final by the end of the {label} "
-                         f"segment ({segment[1] * 1e6:.3f} us)")
-        starts.append(delay)
+        starts.append(start_time(table, segment, final, label))
         overshoots.append(span_extremes(time, vout, *segment)[1] - final)
 
     # first trip after the first enable
@@ -98,6 +96,8 @@ def measure(table):
         ("start_time_reenable_us", starts[1] * 1e6),
         ("vout_final_v", final),
         ("overshoot_mv", max(overshoots) * 1e3),
+        ("overshoot_first_mv", overshoots[0] * 1e3),
+        ("overshoot_reenable_mv", overshoots[1] * 1e3),
         ("vin_min_v", vin_min),
         ("vout_first_trip_v", value_at(time, vout, first_trip)),
     ]

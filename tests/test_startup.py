@@ -189,7 +189,8 @@ class StartupCase:
 
 
 TOLERANCES = {"start_time_us": 1e-3, "start_time_first_us": 1e-3, "start_time_reenable_us": 1e-3,
-              "vout_final_v": 1e-5, "overshoot_mv": 0.01, "vin_min_v": 1e-6, "vout_first_trip_v": 1e-5}
+              "vout_final_v": 1e-5, "overshoot_mv": 0.01, "overshoot_first_mv": 0.01,
+              "overshoot_reenable_mv": 0.01, "vin_min_v": 1e-6, "vout_first_trip_v": 1e-5}
 
 
 def measure_case(case, tmp_path, call_main):
@@ -242,14 +243,33 @@ def test_reenable_inside_band_starts_at_zero(tmp_path, call_main):
     assert figures["start_time_reenable_us"] == 0.0
 
 
-def test_unsettled_reenable_takes_whole_segment(tmp_path, call_main):
+def test_unsettled_reenable_fails(tmp_path, call_main):
     case = StartupCase(reenable_peak=3.6, reenable_settle_delay=4.0e-6)
-    figures, expected, output = measure_case(case, tmp_path, call_main)
+    table, _ = case.build()
+    path = write_wrdata(tmp_path / "startup.txt", table)
+    status, figures, output, errors = call_main(startup.main, path)
+    print(errors.strip())
+    assert (case.stop - case.reenable) < 4e-6
+    assert status != 0
+    assert figures == {} and output.strip() == ""
+    assert str(path) in errors and "not settled" in errors and "re-enable" in errors
+
+
+def test_reenable_settling_just_in_time_passes(tmp_path, call_main):
+    case = StartupCase(reenable_peak=3.6, reenable_settle_delay=2.5e-6)
+    figures, expected, _ = measure_case(case, tmp_path, call_main)
     check_figures(figures, expected)
-    segment = (case.stop - case.reenable) * 1e6
-    assert figures["start_time_reenable_us"] == pytest.approx(segment, abs=1e-6)
-    assert figures["start_time_us"] == pytest.approx(segment, abs=1e-6)
-    assert "not settled" in output
+    assert case.reenable + case.reenable_settle_delay < case.stop
+    assert figures["start_time_reenable_us"] > 1.5
+
+
+def test_unsettled_reenable_fails_from_command_line(tmp_path, run_module):
+    table, _ = StartupCase(reenable_peak=3.6, reenable_settle_delay=4.0e-6).build()
+    write_wrdata(tmp_path / "startup.txt", table)
+    result = run_module("measure.startup", signoff_dir=tmp_path)
+    assert result.returncode == 1
+    assert result.stdout.strip() == ""
+    assert "not settled" in result.stderr
 
 
 def test_final_is_time_weighted_over_late_cycles(tmp_path, call_main):
