@@ -1,5 +1,6 @@
 * korlin-boost start-up from 0 V and re-enable with VOUT charged
 .include ../cells/korlin_boost.spice
+.param gap=0.5u
 
 * supply
 VDD vdd 0 {vdd}
@@ -7,7 +8,8 @@ VDD vdd 0 {vdd}
 * clock and enable, 1 ns edges through 1 kohm
 Vclk clk_src 0 pulse(0 {vdd} 10n 1n 1n 24n 50n)
 Rclk clk_src clk 1k
-Ven en_src 0 pwl(0 0 0.2u 0 0.201u {vdd} 12u {vdd} 12.001u 0 12.5u 0 12.501u {vdd})
+* EN falls at 12 us and stays low for gap before the re-enable
+Ven en_src 0 pwl(0 0 0.2u 0 0.201u {vdd} 12u {vdd} 12.001u 0 {12u+gap} 0 {12.001u+gap} {vdd})
 Ren en_src en 1k
 
 * bandgap reference model
@@ -25,7 +27,10 @@ Ctrip trip 0 10f
 
 .save v(vout) v(trip) v(en) v(xdut.in)
 .control
-tran 1n 15u
+* run 6 us past the re-enable, read from the EN source, for two TRIP cycles there
+let stop = @Ven[pwl][10] + 6u
+set stop = "$&stop"
+tran 1n $stop
 set wr_singlescale
 set wr_vecnames
 let vout = v(vout)

@@ -1,0 +1,55 @@
+* korlin-boost trip point, VOUT ramped slowly up and down through the trip
+* The sense path, mirror and comparator are wired as in the top cell, without
+* the pump. The ramps of 0.53 V/us are slow against the sense RC (about 30 ns)
+* and the comparator delay, and their lag cancels in the mean of both edges.
+
+* supply
+VDD vdd 0 {vdd}
+
+* enable, 1 ns edges through 1 kohm
+Ven en_src 0 pwl(0 0 0.2u 0 0.201u {vdd})
+Ren en_src en 1k
+
+* bandgap reference model
+Vbg rref_p 0 1.2
+Vam rref_n 0 0
+Fref 0 iref Vam 1
+Rshunt iref 0 1G
+Cshunt iref 0 50f
+
+* output from a source through 1 kohm into the 20 pF load
+* VOUT starts from 0 V, as in the whole pump, because an operating point
+* with the off sense switch at 2.9 V can run the behavioural res_xhigh_po
+* out of range in some mismatch samples.
+Vsrc vout_src 0 pwl(0 0 0.1u 2.9 1u 2.9 2.5u 3.7 2.6u 3.7 4.1u 2.9 4.3u 2.9)
+Rsrc vout_src vout 1k
+Cload vout 0 20p
+
+* sense path and comparator as in the top cell
+Xswitch vout sns vcmp en vdd 0 sense_switch
+Xresistor sns vcmp in rref_p rref_n 0 sense_resistor
+Xmirror iref in 0 reference_mirror
+Xbias vn vp vcn vcp bias_ok en vdd 0 comparator_bias
+Xcomparator in trip vn vp vcn vcp en bias_ok vdd 0 cmp_out cmp_out comparator
+
+* wire loads of the top cell
+Cwire_vout vout 0 10f
+Cwire_trip trip 0 5f
+Cwire_bias_ok bias_ok 0 5f
+Cwire_vn vn 0 2f
+Cwire_vp vp 0 2f
+Cwire_vcn vcn 0 3f
+Cwire_vcp vcp 0 3f
+Cwire_cmp_out cmp_out 0 0.5f
+Ctrip trip 0 10f
+
+.save v(vout) v(trip)
+.control
+tran 4n 4.3u
+set wr_singlescale
+set wr_vecnames
+let vout = v(vout)
+let trip = v(trip)
+wrdata trip_point.txt vout trip
+.endc
+.end
