@@ -17,6 +17,13 @@ def measure(table):
     if not time[0] < turn < time[-1]:
         raise MeasureError("VOUT does not ramp up and then down")
 
+    # check TRIP at the turn and at the end, so that a reversed decision fails
+    half = 0.5 * float(np.max(trip))
+    if value_at(time, trip, turn) < half:
+        raise MeasureError(f"TRIP is low at the top of the ramp ({turn * 1e6:.3f} us)")
+    if trip[-1] > half:
+        raise MeasureError("TRIP is still high at the end of the ramp down")
+
     # take the last edge on each ramp, since a pulse at enable or chatter can come first
     rises = logic_edges(time, trip, "rise")
     falls = logic_edges(time, trip, "fall")
@@ -31,12 +38,6 @@ def measure(table):
         notes.append(f"{len(others)} more TRIP edge(s), at " +
                      ", ".join(f"{edge * 1e6:.4f} us" for edge in sorted(others)))
 
-    # check TRIP at the turn and at the end, so that a reversed decision fails
-    half = 0.5 * float(np.max(trip))
-    if value_at(time, trip, turn) < half:
-        raise MeasureError(f"TRIP is low at the top of the ramp ({turn * 1e6:.3f} us)")
-    if trip[-1] > half:
-        raise MeasureError("TRIP is still high at the end of the ramp down")
     vout_rise = value_at(time, vout, rise)
     vout_fall = value_at(time, vout, fall)
 
