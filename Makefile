@@ -4,7 +4,7 @@ VENV := build/venv
 VPY := $(VENV)/bin/python
 CONFIG := signoff/korlin_boost.toml
 
-.PHONY: all venv startup pytest signoff test clean
+.PHONY: all venv startup pytest signoff test reenable-gaps crossings clean
 
 all: startup
 
@@ -33,6 +33,21 @@ test: $(VPY)
 	$(VPY) -m pytest -v tests
 	@echo "== signoff/pending"; cat signoff/pending
 	signoff run $(CONFIG)
+
+# sweeps outside CI, each writing its page in doc/
+# Narrow them while working, e.g. make crossings BENCHES=trip_point CROSSINGS=ss_hot
+GAPS ?= 0.1u,0.3u,1u,3u,10u
+BENCHES ?= startup,regulation,comparator_delay,clamp_loop,clamp_range,bias_startup,trip_point,output_clamp,shutdown
+CROSSINGS ?= ss_hot,ff_cold,ff_low_hot,ss_cold_low_rc,ff_hot_high_rc,sf_hot,fs_cold
+JOBS ?= 4
+
+# start-up bench at tt for each re-enable gap
+reenable-gaps: $(VPY)
+	$(VPY) -m measure.reenable_gaps --gaps $(GAPS) --jobs $(JOBS)
+
+# each block's shortest bench at the crossings beyond the locked corners
+crossings: $(VPY)
+	$(VPY) -m measure.crossings --benches $(BENCHES) --crossings $(CROSSINGS) --jobs $(JOBS)
 
 clean:
 	rm -rf build/signoff

@@ -1,6 +1,6 @@
-* korlin-boost trip point, VOUT ramped slowly up and down through the trip
+* korlin-boost trip point, VOUT ramped slowly from 2.7 to 3.9 V and back
 * The sense path, mirror and comparator are wired as in the top cell, without
-* the pump. The ramps of 0.53 V/us are slow against the sense RC (about 30 ns)
+* the pump. The ramps of 0.6 V/us are slow against the sense RC (about 30 ns)
 * and the comparator delay, and their lag cancels in the mean of both edges.
 
 * supply
@@ -19,9 +19,9 @@ Cshunt iref 0 50f
 
 * output from a source through 1 kohm into the 20 pF load
 * VOUT starts from 0 V, as in the whole pump, because an operating point
-* with the off sense switch at 2.9 V can run the behavioural res_xhigh_po
+* with VOUT already up and the sense switch off can run the behavioural res_xhigh_po
 * out of range in some mismatch samples.
-Vsrc vout_src 0 pwl(0 0 0.1u 2.9 1u 2.9 2.5u 3.7 2.6u 3.7 4.1u 2.9 4.3u 2.9)
+Vsrc vout_src 0 pwl(0 0 0.1u 2.7 1u 2.7 3u 3.9 3.1u 3.9 5.1u 2.7 5.3u 2.7)
 Rsrc vout_src vout 1k
 Cload vout 0 20p
 
@@ -45,7 +45,7 @@ Ctrip trip 0 10f
 
 .save v(vout) v(trip)
 .control
-tran 4n 4.3u
+tran 4n 5.3u
 set wr_singlescale
 set wr_vecnames
 let vout = v(vout)

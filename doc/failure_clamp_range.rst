@@ -1,0 +1,26 @@
+Comparator decision reversed at a large input current
+=====================================================
+
+Seen in the clamp_range testbench (schematic, `signoff sim` one corner at a
+time), which steps the net input current from -3.0 to +2.5 uA and reads
+TRIP at the end of each 400 ns step. At tt, ff_hot and fs_hot every step
+had the right polarity. At ss_cold TRIP was high for every sink from
+-2.0 uA down and low for every source from +2.0 uA up (8 wrong steps). At
+sf_cold it was wrong from -1.5 uA down and from +2.24 uA up (9 steps), and
+at the crossing ss, 1.62 V, -40 C with low resistors and capacitors from
+-2.0 uA down and from +2.24 uA up (7 steps).
+
+Cause. The clamp pair returns the input current into out, which is also the
+amplifier output. At a large sink Mp must draw the whole current from out,
+and the amplifier's cascoded pull-up is limited by VCP to less than that at
+the slow cold corners, so out falls instead of rising (IN 0.23 V, out
+0.24 V at -3.0 uA, sf_cold). The restoring inverter then reads out as a
+high input, and TRIP asserts. A large source current does the same through
+Mn and the cascoded pull-down (IN 1.04 V, out 0.92 V at +2.5 uA, sf_cold).
+The reversal at sf_cold starts inside the sink that the pump itself
+produces at enable, when VOUT is 0 V and the mirror sinks the whole
+reference.
+
+Fix. Not made yet: the comparator cell is being changed. The clamp_polarity
+row (at most 0 wrong steps at every corner) holds it, and stays on the
+pending list until the row is met.

@@ -1,0 +1,21 @@
+TRIP pulse at enable with VOUT below its trip point
+===================================================
+
+Seen in the trip_point testbench (schematic), which enables the sense path
+and the comparator at 0.2 us with VOUT held at 2.9 V, below its trip point.
+At fs_hot TRIP rose at 0.295 us and fell at 0.364 us. At sf_cold it rose at
+0.361 us and fell at 0.412 us. tt and ss_cold showed no pulse, and
+ff_hot was not probed.
+
+Cause. BIAS_OK rose at about 0.29 us at fs_hot, while VP was still at 0.80 V
+on its way to 1.02 V and out was still rising through the restoring
+inverter's threshold (1.10 V at 0.30 us, 1.17 V at 0.8 us). The gate on
+BIAS_OK then passed a decision that the amplifier had not yet made. In the
+whole pump a false trip at enable skips a transfer, and the enable
+sequencer's READY, which is set by the first synchronised trip, would be
+set early.
+
+Fix. Not made yet: BIAS_OK belongs to the comparator bias cell, which is
+being changed. The trip_point measurement takes the last TRIP edge on each
+ramp, so the trip point itself is read correctly, and it reports the extra
+edges in its notes.
