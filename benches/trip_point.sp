@@ -2,6 +2,9 @@
 * The sense path, mirror and comparator are wired as in the top cell, without
 * the pump. The ramps of 0.6 V/us are slow against the sense RC (about 30 ns)
 * and the comparator delay, and their lag cancels in the mean of both edges.
+* At ss_cold ramps three times slower (ramp=6u) moved the mean by 3 mV.
+
+.param ramp=2u
 
 * supply
 VDD vdd 0 {vdd}
@@ -21,7 +24,7 @@ Cshunt iref 0 50f
 * VOUT starts from 0 V, as in the whole pump, because an operating point
 * with VOUT already up and the sense switch off can run the behavioural res_xhigh_po
 * out of range in some mismatch samples.
-Vsrc vout_src 0 pwl(0 0 0.1u 2.7 1u 2.7 3u 3.9 3.1u 3.9 5.1u 2.7 5.3u 2.7)
+Vsrc vout_src 0 pwl(0 0 0.1u 2.7 1u 2.7 {1u+ramp} 3.9 {1.1u+ramp} 3.9 {1.1u+2*ramp} 2.7 {1.3u+2*ramp} 2.7)
 Rsrc vout_src vout 1k
 Cload vout 0 20p
 
@@ -45,7 +48,10 @@ Ctrip trip 0 10f
 
 .save v(vout) v(trip)
 .control
-tran 4n 5.3u
+* stop 0.2 us after the ramp down, read from the source
+let stop = @Vsrc[pwl][12]
+set stop = "$&stop"
+tran 4n $stop
 set wr_singlescale
 set wr_vecnames
 let vout = v(vout)
