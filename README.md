@@ -36,6 +36,17 @@ Every figure below is from the schematic (no block is drawn yet), made by `signo
 
 The rows of the model and of the sequencer are not built yet. signoff/pending lists them, with every other item that is not met, and CI prints it.
 
+The project rows below hold the sense path and the comparator over their range. Their figures are from `signoff sim` runs of one bench at one corner on the schematic, not from a whole `signoff run`. The trip point is the mean VOUT at the two TRIP edges of a slow ramp from 2.7 to 3.9 V and back, with the sense path, mirror and comparator alone. The clamp range steps the net input current from -3.0 to +2.5 uA in 0.25 uA steps and counts the steps outside +-0.1 uA where TRIP has the wrong polarity.
+
+| Row | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | Status |
+|---|---|---|---|---|---|---|---|
+| Output at the trip | 3.069 to 3.531 V | 3.278 | 3.219 | 3.328 | 3.099 | 3.399 | met |
+| Output at the trip, 3 sigma about the mean, 40 mismatch samples | 3.069 to 3.531 V | 3.185 to 3.360 | | | | | met |
+| Wrong TRIP polarity, -3.0 to +2.5 uA | 0 steps | 0 | 8 | 0 | 9 | 0 | missed at ss_cold and sf_cold |
+| Highest TRIP in the open-sense run | 0.3 V | 0.00007 | 0.00005 | 0.00019 | 1.62 | 0.00016 | missed at sf_cold |
+
+The IN node stayed between 0.62 and 1.16 V at tt over the clamp range sweep (0.27 to 1.15 V at ss_cold, 0.23 to 1.04 V at sf_cold, with the decision reversed at the ends). The failure notes in doc/ describe the three faults found (Comparator decision reversed at a large input current, TRIP pulse at enable with VOUT below its trip point, TRIP stuck high in two mismatch samples at sf_cold).
+
 ## Getting started
 
 You need the machine's EDA tools on the PATH: `signoff`, the project's sign-off command, ngspice 45 and the SKY130 kit under `PDK_ROOT`, plus `python3` and `make`. The measurements run in a Python environment that the Makefile makes under build/.
@@ -47,6 +58,13 @@ Run the whole pump from enable at tt, print its figures and write doc/startup_tt
 Run the measurement tests, print the open items and then the whole sign-off:
 
     make test
+
+Two sweeps run outside CI and write their pages in doc/. Each run has a scratch configuration of its own under build/, so runs don't share a folder.
+
+    make reenable-gaps    # startup at tt for gaps of 0.1, 0.3, 1, 3 and 10 us, into doc/reenable_gaps.md
+    make crossings        # each block's shortest bench at the seven crossings, into doc/crossings.md
+
+You can narrow them while working, for example `make reenable-gaps GAPS=3u JOBS=1` or `make crossings BENCHES=trip_point CROSSINGS=ss_hot JOBS=2`. `JOBS` is the number of simulations at a time (4 by default). The crossings run from a copy of the limits in which the crossings replace the locked corners other than tt. The locked file is never edited. Both pages keep every failure, and each target exits with an error when a run gave no value. The pages committed now come from the narrowed runs that they name.
 
 The last line of `signoff run` is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
