@@ -10,10 +10,14 @@ ff_hot was not probed.
 Cause. BIAS_OK rose at about 0.29 us at fs_hot, while VP was still at 0.80 V
 on its way to 1.02 V and out was still rising through the restoring
 inverter's threshold (1.10 V at 0.30 us, 1.17 V at 0.8 us). The gate on
-BIAS_OK then passed a decision that the amplifier had not yet made. In the
-whole pump a false trip at enable skips a transfer, and the enable
-sequencer's READY, which is set by the first synchronised trip, would be
-set early.
+BIAS_OK then passed a decision that the amplifier had not yet made.
+
+The whole pump shows the same pulse. The startup testbench at fs_hot
+(`signoff sim`, schematic) had its first trip at VOUT = 1.084 V, against
+the first_trip_vout row's 3.069 V, although the pump still settled at
+3.420 V within 1.49 us. A false trip at enable skips a transfer, and the
+enable sequencer's READY, which is set by the first synchronised trip,
+would be set early.
 
 Fix. Not made yet: BIAS_OK belongs to the comparator bias cell, which is
 being changed. The trip_point measurement takes the last TRIP edge on each

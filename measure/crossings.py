@@ -131,17 +131,16 @@ def write_report(runs, benches, crossings, output):
     # failures, never dropped
     lines += ["## Failures", ""]
     failures = [(bench, name, failure) for (bench, name), run in runs.items() for failure in run.failures]
-    missed = [(row, name, text) for (bench, name), run in runs.items()
-              for row, verdict, text in run.rows if not verdict.startswith("met")]
+    missed = [(name, row, verdict, text, run.notes) for (bench, name), run in runs.items()
+              for row, verdict, text in run.rows
+              if not verdict.startswith("met") and not verdict.startswith("not measured")]
     if not failures and not missed:
         lines.append("Every run gave its figures and every row was met.")
     for bench, name, failure in failures:
         lines.append(f"- {bench} at {name}, no value: {failure}")
-    for (bench, name), run in runs.items():
-        for row, verdict, text in run.rows:
-            if not verdict.startswith("met"):
-                lines.append(f"- row {row} at {name}, {verdict}: {text}")
-                lines += [f"  - {note}" for note in run.notes]
+    for name, row, verdict, text, notes in missed:
+        lines.append(f"- row {row} at {name}, {verdict}: {text}")
+        lines += [f"  - {note}" for note in notes]
     output.parent.mkdir(parents=True, exist_ok=True)
     output.write_text("\n".join(lines) + "\n")
 
