@@ -14,9 +14,10 @@ VIREF REFSRC IREF 0
 
 * net input staircase, 1 V of LEVEL per uA, -3.0 to +2.5 uA in 0.25 uA steps
 * A transient staircase stands in for a DC sweep because an operating point
-* of the self-biased cell can sit at zero current. Each step is held 400 ns,
-* and the first one until the bias has settled.
-VLEVEL LEVEL 0 pwl(0 -3 1900n -3 1901n -2.75 2300n -2.75 2301n -2.5 2700n -2.5
+* of the self-biased cell can sit at zero current. The input sinks 1 uA, as
+* in the pump at enable from 0 V, until the bias has settled at 1.5 us, and
+* each step is then held 400 ns.
+VLEVEL LEVEL 0 pwl(0 -1 1500n -1 1501n -3 1900n -3 1901n -2.75 2300n -2.75 2301n -2.5 2700n -2.5
 + 2701n -2.25 3100n -2.25 3101n -2 3500n -2 3501n -1.75 3900n -1.75 3901n -1.5 4300n -1.5
 + 4301n -1.25 4700n -1.25 4701n -1 5100n -1 5101n -0.75 5500n -0.75 5501n -0.5 5900n -0.5
 + 5901n -0.25 6300n -0.25 6301n 0 6700n 0 6701n 0.25 7100n 0.25 7101n 0.5 7500n 0.5 7501n 0.75

@@ -6,7 +6,13 @@ Each block's shortest testbench below was run once at each crossing below, from 
 
 | Crossing | Process | VDD (V) | Temperature (C) | Resistors and capacitors |
 |---|---|---|---|---|
+| ss_hot | ss | 1.62 | 85 | high |
+| ff_cold | ff | 1.98 | -40 | low |
+| ff_low_hot | ff | 1.62 | 85 | low |
 | ss_cold_low_rc | ss | 1.62 | -40 | low |
+| ff_hot_high_rc | ff | 1.98 | 85 | high |
+| sf_hot | sf | 1.62 | 85 | low |
+| fs_cold | fs | 1.98 | -40 | high |
 
 Netlists, as signoff reported them:
 
@@ -17,35 +23,61 @@ Netlists, as signoff reported them:
 
 ### clamp_range
 
-| Figure | ss_cold_low_rc |
-|---|---|
-| polarity_errors | 7 |
-| in_min_v | 0.2869 |
-| in_max_v | 1.102 |
+| Figure | ss_hot | ff_cold | ff_low_hot | ss_cold_low_rc | ff_hot_high_rc | sf_hot | fs_cold |
+|---|---|---|---|---|---|---|---|
+| polarity_errors | 3 | 0 | 1 | 7 | 0 | 4 | 0 |
+| in_min_v | 0.3645 | 0.7648 | 0.5076 | 0.2868 | 0.7562 | 0.3338 | 0.7863 |
+| in_max_v | 1.194 | 1.168 | 1.111 | 1.102 | 1.312 | 1.069 | 1.256 |
 
 ### trip_point
 
-| Figure | ss_cold_low_rc |
-|---|---|
-| vout_trip_v | 3.223 |
-| vout_trip_rise_v | 3.275 |
-| vout_trip_fall_v | 3.172 |
+| Figure | ss_hot | ff_cold | ff_low_hot | ss_cold_low_rc | ff_hot_high_rc | sf_hot | fs_cold |
+|---|---|---|---|---|---|---|---|
+| vout_trip_v | 3.309 | 3.252 | 3.332 | 3.224 | 3.334 | 3.19 | 3.364 |
+| vout_trip_rise_v | 3.365 | 3.268 | 3.366 | 3.28 | 3.369 | 3.23 | 3.381 |
+| vout_trip_fall_v | 3.254 | 3.237 | 3.297 | 3.167 | 3.299 | 3.15 | 3.347 |
 
 ## Rows
 
 | Row | Crossing | Verdict | Detail |
 |---|---|---|---|
+| clamp_polarity | ss_hot | missed on the schematic | 3 (at most 0) at ss_hot |
+| clamp_polarity | ff_cold | met on the schematic | 0 (at most 0) at ff_cold |
+| clamp_polarity | ff_low_hot | missed on the schematic | 1 (at most 0) at ff_low_hot |
 | clamp_polarity | ss_cold_low_rc | missed on the schematic | 7 (at most 0) at ss_cold_low_rc |
-| trip_point | ss_cold_low_rc | met on the schematic | 3.22344 V (at least 3.069, at most 3.531) at ss_cold_low_rc |
+| clamp_polarity | ff_hot_high_rc | met on the schematic | 0 (at most 0) at ff_hot_high_rc |
+| clamp_polarity | sf_hot | missed on the schematic | 4 (at most 0) at sf_hot |
+| clamp_polarity | fs_cold | met on the schematic | 0 (at most 0) at fs_cold |
+| trip_point | ss_hot | met on the schematic | 3.30923 V (at least 3.069, at most 3.531) at ss_hot |
+| trip_point | ff_cold | met on the schematic | 3.25242 V (at least 3.069, at most 3.531) at ff_cold |
+| trip_point | ff_low_hot | met on the schematic | 3.33155 V (at least 3.069, at most 3.531) at ff_low_hot |
+| trip_point | ss_cold_low_rc | met on the schematic | 3.22358 V (at least 3.069, at most 3.531) at ss_cold_low_rc |
+| trip_point | ff_hot_high_rc | met on the schematic | 3.33447 V (at least 3.069, at most 3.531) at ff_hot_high_rc |
+| trip_point | sf_hot | met on the schematic | 3.18998 V (at least 3.069, at most 3.531) at sf_hot |
+| trip_point | fs_cold | met on the schematic | 3.36423 V (at least 3.069, at most 3.531) at fs_cold |
 
 ## Failures
 
+- row clamp_polarity at ss_hot, missed on the schematic: 3 (at most 0) at ss_hot
+  - wrong polarity at -3.002 uA: TRIP 1.620 V at 1.900 us
+  - wrong polarity at -2.753 uA: TRIP 1.620 V at 2.300 us
+  - wrong polarity at +2.489 uA: TRIP 0.000 V at 10.700 us
+  - 23 of 24 steps judged, 1 in the dead band
+- row clamp_polarity at ff_low_hot, missed on the schematic: 1 (at most 0) at ff_low_hot
+  - wrong polarity at -3.004 uA: TRIP 1.620 V at 1.900 us
+  - 23 of 24 steps judged, 1 in the dead band
 - row clamp_polarity at ss_cold_low_rc, missed on the schematic: 7 (at most 0) at ss_cold_low_rc
-  - wrong polarity at -3.062 uA: TRIP 1.620 V at 1.900 us
+  - wrong polarity at -3.002 uA: TRIP 1.620 V at 1.900 us
   - wrong polarity at -2.752 uA: TRIP 1.620 V at 2.300 us
   - wrong polarity at -2.503 uA: TRIP 1.620 V at 2.700 us
   - wrong polarity at -2.253 uA: TRIP 1.620 V at 3.100 us
   - wrong polarity at -2.003 uA: TRIP 1.620 V at 3.500 us
   - wrong polarity at +2.240 uA: TRIP -0.000 V at 10.300 us
   - wrong polarity at +2.490 uA: TRIP 0.000 V at 10.700 us
-  - 22 of 23 steps judged, 1 in the dead band
+  - 23 of 24 steps judged, 1 in the dead band
+- row clamp_polarity at sf_hot, missed on the schematic: 4 (at most 0) at sf_hot
+  - wrong polarity at -3.002 uA: TRIP 1.620 V at 1.900 us
+  - wrong polarity at -2.753 uA: TRIP 1.620 V at 2.300 us
+  - wrong polarity at -2.503 uA: TRIP 1.620 V at 2.700 us
+  - wrong polarity at -2.254 uA: TRIP 1.620 V at 3.100 us
+  - 23 of 24 steps judged, 1 in the dead band
