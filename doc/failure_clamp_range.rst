@@ -17,9 +17,10 @@ the slow cold corners, so out falls instead of rising (IN 0.23 V, out
 0.24 V at -3.0 uA, sf_cold). The restoring inverter then reads out as a
 high input, and TRIP asserts. A large source current does the same through
 Mn and the cascoded pull-down (IN 1.04 V, out 0.92 V at +2.5 uA, sf_cold).
-The reversal at sf_cold starts inside the sink that the pump itself
-produces at enable, when VOUT is 0 V and the mirror sinks the whole
-reference.
+The reversal at sf_cold starts at a sink of 1.5 uA. The open-sense testbench,
+whose reference is doubled to 2 uA, shows it in the whole pump at sf_cold:
+IN sat at 0.43 V and TRIP at 1.62 V from 0.5 us to the end, so the pump
+stopped with VOUT at 0.70 V and the output clamp was never tested there.
 
 Fix. Not made yet: the comparator cell is being changed. The clamp_polarity
 row (at most 0 wrong steps at every corner) holds it, and stays on the
