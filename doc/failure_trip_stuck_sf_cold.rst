@@ -11,8 +11,7 @@ Cause, as far as it was probed in sample 29. VCN settled at 0.938 V, and the
 amplifier output then moved only from 0.69 to 0.73 V while IN moved from
 0.70 to 0.75 V over the whole ramp, never reaching the threshold of the
 restoring inverter. The same deck and seed, run by hand without signoff's
-ngspice start-up file (so without ngbehavior=hsa and with several threads),
-settled with VCN at 1.01 V, and TRIP then rose at 1.81 us and fell at
+ngspice start-up file (which sets ngbehavior=hsa and one thread), settled with VCN at 1.01 V, and TRIP then rose at 1.81 us and fell at
 4.54 us. The cascode bias line therefore either has a second operating
 point or sits on a steep edge that the numerical settings decide. Both are
 faults of the bias cell at this corner.
