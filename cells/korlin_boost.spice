@@ -5,7 +5,7 @@
 * clock path
 * PUMP_EN is tied to EN here. The enable sequencer takes it over once it is
 * part of the macro, and EN then opens only the first clock gate.
-Xclock CLK EN EN TRIP BIAS_OK CLKG PH1 PH2 G1 G1B G2 G2B VDD VSS clock_driver
+Xclock CLK EN EN TRIP BIAS_SETTLED CLKG PH1 PH2 G1 G1B G2 G2B VDD VSS clock_driver
 
 * pump stages
 Xlower VDD V1 PH1 PH2 GA1 GB1 FA1 FB1 G1 G1B G2 G2B HA1 HB1 VSS VSS pump_stage
@@ -20,14 +20,18 @@ Xresistor SNS VCMP IN RREF_P RREF_N VSS sense_resistor
 Xmirror IREF IN VSS reference_mirror
 
 * comparator and its bias
+* Decisions and transfers wait for the settle timer as well as for BIAS_OK.
 Xbias VN VP VCN VCP BIAS_OK EN VDD VSS comparator_bias
-Xcomparator IN TRIP VN VP VCN VCP EN BIAS_OK VDD VSS CMP_OUT CMP_OUT comparator
+Xtimer CLKG EN BIAS_OK BIAS_SETTLED VDD VSS settle_timer
+Xcomparator IN TRIP VN VP VCN VCP EN BIAS_SETTLED VDD VSS CMP_OUT CMP_OUT comparator
 
 * wire loads between the leaves
 Cwire_v1 V1 VSS 10f
 Cwire_vout VOUT VSS 10f
 Cwire_trip TRIP VSS 5f
-Cwire_bias_ok BIAS_OK VSS 5f
+Cwire_bias_ok BIAS_OK VSS 2f
+Cwire_bias_settled BIAS_SETTLED VSS 5f
+Cwire_clkg CLKG VSS 3f
 Cwire_vn VN VSS 2f
 Cwire_vp VP VSS 2f
 Cwire_vcn VCN VSS 3f

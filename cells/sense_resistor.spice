@@ -7,8 +7,8 @@
 * 0.69 um because the narrow unit has a quarter of the substrate capacitance,
 * which keeps the sense delay near 20 ns instead of over 100 ns.
 
-* R_s, 11 units from SNS
-Xs1 SNS s1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=40.6 $ 300k unit, 11 in series for 3.3 Mohm
+* R_s, 10 units from SNS
+Xs1 SNS s1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=40.6 $ 300k unit, 10 in series for 3.0 Mohm
 Xs2 s1 s2 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=40.6
 Xs3 s2 s3 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=40.6
 Xs4 s3 s4 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=40.6
@@ -17,11 +17,10 @@ Xs6 s5 s6 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=40.6
 Xs7 s6 s7 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=40.6
 Xs8 s7 s8 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=40.6
 Xs9 s8 s9 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=40.6
-Xs10 s9 s10 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=40.6
-Xs11 s10 IN VSS sky130_fd_pr__res_xhigh_po w=0.35 l=40.6
+Xs10 s9 IN VSS sky130_fd_pr__res_xhigh_po w=0.35 l=40.6
 
-* R_c, 11 units from switched VDD
-Xc1 VCMP c1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=40.6 $ equal to R_s so VOUT_trip carries 2E - VDD
+* R_c, 10 units from the switched supply diode
+Xc1 VCMP c1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=40.6 $ equal to R_s, so VDD cancels from the trip point
 Xc2 c1 c2 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=40.6
 Xc3 c2 c3 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=40.6
 Xc4 c3 c4 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=40.6
@@ -30,11 +29,10 @@ Xc6 c5 c6 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=40.6
 Xc7 c6 c7 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=40.6
 Xc8 c7 c8 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=40.6
 Xc9 c8 c9 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=40.6
-Xc10 c9 c10 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=40.6
-Xc11 c10 IN VSS sky130_fd_pr__res_xhigh_po w=0.35 l=40.6
+Xc10 c9 IN VSS sky130_fd_pr__res_xhigh_po w=0.35 l=40.6
 
 * R_r, 4 units for 1.2 Mohm
-Xr1 RREF_P r1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=40.6 $ ratio R_s/R_r = 2.75 sets 3.3 V from 1.2 V
+Xr1 RREF_P r1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=40.6 $ ratio R_s/R_r = 2.5 sets 3.0 V from 1.2 V, and the supply diode adds about 0.3 V
 Xr2 r1 r2 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=40.6
 Xr3 r2 r3 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=40.6
 Xr4 r3 RREF_N VSS sky130_fd_pr__res_xhigh_po w=0.35 l=40.6
