@@ -36,12 +36,12 @@ XMoff_ok okx enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122
 * VCP, replica of the amplifier's PMOS half with its input fully on
 XMcp_i cpi VSS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ same device as the amplifier input
 XMcp_c VCP VCP cpi VDD sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long L lowers VCP, which leaves the amplifier input device in saturation
-XMcp_s VCP vbn VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMcp_s VCP vbn VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the multiplier current, so VCP sits low enough for the three-times input pair
 
 * VCN, replica of the amplifier's NMOS half with its input fully on
 XMcn_i cni VDD VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=4 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ same device as the amplifier input
 XMcn_c VCN VCN cni VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long L raises VCN for the same reason
-XMcn_s VCN vbp VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMcn_s VCN vbp VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the multiplier current; at 0.65 uA the input NMOS left saturation at fs_hot and E drifted for 500 ns after enable
 
 * amplifier replica, input shorted to output, sets E
 * An exact copy of the comparator's amplifier. Its source node is e_n, since
