@@ -22,6 +22,11 @@ whose reference is doubled to 2 uA, shows it in the whole pump at sf_cold:
 IN sat at 0.43 V and TRIP at 1.62 V from 0.5 us to the end, so the pump
 stopped with VOUT at 0.70 V and the output clamp was never tested there.
 
-Fix. Not made yet: the comparator cell is being changed. The clamp_polarity
-row (at most 0 wrong steps at every corner) holds it, and stays on the
-pending list until the row is met.
+Fix. The amplifier's input pair and its replica in the bias cell are three
+times wider (PMOS W=3, NMOS W=1.26, both L=4), so the amplifier sources
+3 uA with IN only 0.17 V under E at sf_cold. To keep the clamp loop's
+margin the input MIM capacitor grew from 50 fF to 200 fF, and the output
+node was lightened (cascodes W=2 L=0.5, restoring inverter at half its L),
+which also cut the delay. With the change the clamp_range testbench gave no
+wrong step at any of the five locked corners (`signoff sim`, schematic);
+IN stayed between 0.55 and 1.18 V. The clamp_polarity row holds the case.

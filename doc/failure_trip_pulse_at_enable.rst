@@ -19,7 +19,12 @@ the first_trip_vout row's 3.069 V, although the pump still settled at
 enable sequencer's READY, which is set by the first synchronised trip,
 would be set early.
 
-Fix. Not made yet: BIAS_OK belongs to the comparator bias cell, which is
-being changed. The trip_point measurement takes the last TRIP edge on each
-ramp, so the trip point itself is read correctly, and it reports the extra
+Fix. In the whole pump the comparator's BIAS_OK input and the clock
+driver's transfer enable now come from the settle timer, which passes
+BIAS_OK only after eight edges of the gated clock (see the note on the
+re-enable overshoot). The amplifier has settled by then at every corner.
+The startup testbench at fs_hot then gave its first trip at VOUT = 3.31 V
+(`signoff sim`, schematic). The trip_point testbench has no clock and wires
+BIAS_OK straight to the comparator, so the pulse still shows there. Its
+measurement takes the last TRIP edge on each ramp and reports the extra
 edges in its notes.
