@@ -1,0 +1,362 @@
+# Core leaf layouts
+
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+# SKY130 GDS layers (libs.tech/klayout/tech)
+NWELL, DIFF, TAP = (64, 20), (65, 20), (65, 44)
+POLY, POLYRES, LICON, NPC = (66, 20), (66, 13), (66, 44), (95, 20)
+NSDM, PSDM, LVTN = (93, 44), (94, 20), (125, 44)
+RPM, URPM = (86, 20), (79, 20)
+LI, MCON, MET1, VIA1 = (67, 20), (67, 44), (68, 20), (68, 44)
+MET2, VIA2, MET3, VIA3, MET4, CAPM = (69, 20), (69, 44), (70, 20), (70, 44), (71, 20), (89, 44)
+LABEL = {LI: (67, 5), MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5)}
+
+# Wiring pitches in nm
+TRACK_PITCH = 500
+TRACK_WIDTH = 280
+PIN_WIDTH = 260
+RISER_PITCH = 700
+DEVICE_GAP = 1200
+
+
+def nm(value):
+    return int(round(value * 1000))
+
+
+class Drawing:
+    """One leaf cell and the wiring helpers shared by its devices."""
+
+    def __init__(self, layout, name):
+        self.layout = layout
+        self.cell = layout.create_cell(name)
+
+    def box(self, layer, x1, y1, x2, y2):
+        self.cell.shapes(self.layout.layer(*layer)).insert(db.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+    def label(self, layer, text, x, y):
+        self.cell.shapes(self.layout.layer(*LABEL[layer])).insert(db.Text(text, x, y))
+
+    def merged(self, layer):
+        region = db.Region(self.cell.begin_shapes_rec(self.layout.layer(*layer)))
+        return region.merged()
+
+    # contact helpers
+    def licons(self, x1, y1, x2, y2, along_y=True):
+        """A column (or row) of licons centred in the given span."""
+        span = (y2 - y1) if along_y else (x2 - x1)
+        count = max(1, (span - 170) // 340 + 1)
+        start = (y1 if along_y else x1) + (span - (170 + (count - 1) * 340)) // 2
+        for index in range(count):
+            low = start + index * 340
+            if along_y:
+                self.box(LICON, x1, low, x1 + 170, low + 170)
+            else:
+                self.box(LICON, low, y1, low + 170, y1 + 170)
+
+    def mcons(self, x1, y1, x2, y2, along_y=True):
+        span = (y2 - y1) if along_y else (x2 - x1)
+        count = max(1, (span - 170) // 360 + 1)
+        start = (y1 if along_y else x1) + (span - (170 + (count - 1) * 360)) // 2
+        for index in range(count):
+            low = start + index * 360
+            if along_y:
+                self.box(MCON, x1, low, x1 + 170, low + 170)
+            else:
+                self.box(MCON, low, y1, low + 170, y1 + 170)
+
+    def via1(self, x, y):
+        self.box(VIA1, x - 75, y - 75, x + 75, y + 75)
+
+    def via2(self, x, y):
+        self.box(VIA2, x - 100, y - 100, x + 100, y + 100)
+
+    def pin(self, x, y_from, y_to):
+        """A met1 riser of one pin, from its contacts to a track or rail."""
+        self.box(MET1, x - PIN_WIDTH // 2, y_from, x + PIN_WIDTH // 2, y_to)
+
+
+class Pin:
+    def __init__(self, net, x, low, high):
+        self.net, self.x, self.low, self.high = net, x, low, high
+
+
+def mosfet(drawing, x, y, width, length, nets, pmos=False, lvt=False):
+    """A one-finger MOSFET with its gate contact beside the source.
+
+    The diffusion's edge next to the rail sits on y. Returns the pins
+    (drain, gate, source) with the y span that their met1 already covers,
+    and the channel side of the device.
+    """
+    w, l = nm(width), nm(length)
+    side = 1 if pmos else -1  # the channel and the gate contact lie on this side of y
+
+    def at(offset):
+        return y + side * offset
+
+    # diffusion and gate
+    drawing.box(DIFF, x - 285, at(0), x + l + 285, at(w))
+    drawing.box(POLY, x, at(-130), x + l, at(w + 130))
+    centre = x + l // 2
+    drawing.box(POLY, centre - 165, at(w + 130), centre + 165, at(w + 460))
+    drawing.box(LICON, centre - 85, at(w + 210), centre + 85, at(w + 380))
+    drawing.box(NPC, centre - 185, at(w + 110), centre + 185, at(w + 480))
+    if lvt:
+        drawing.box(LVTN, x - 180, at(-180), x + l + 180, at(w + 180))
+
+    # gate strap in li to the gate column
+    gate_x = x - 560
+    drawing.box(LI, gate_x - 85, at(w + 210), centre + 165, at(w + 380))
+    drawing.box(MCON, gate_x - 85, at(w + 210), gate_x + 85, at(w + 380))
+    pins = []
+    drain, gate, source = nets
+
+    # source and drain columns
+    for net, column in ((drain, x + l + 140), (source, x - 140)):
+        low, high = sorted((at(40), at(w - 40)))
+        drawing.licons(column - 85, low, column + 85, high)
+        drawing.box(LI, column - 85, low - 80, column + 85, high + 80)
+        drawing.mcons(column - 85, low - 80, column + 85, high + 80)
+        pins.append(Pin(net, column, low - 140, high + 140))
+    gate_low, gate_high = sorted((at(w + 150), at(w + 440)))
+    pins.insert(1, Pin(gate, gate_x, gate_low, gate_high))
+    return pins
+
+
+def resistor(drawing, x, y, length, width=0.35):
+    """A poly resistor unit, body from y upwards. Returns its two head pins (low, high)."""
+    l, w = nm(length), nm(width)
+    drawing.box(POLYRES, x, y, x + w, y + l)
+    drawing.box(POLY, x, y - 2080, x + w, y + l + 2080)
+    pins = []
+    for low in (y - 2000, y + l):
+        drawing.box(LICON, x + (w - 190) // 2, low, x + (w + 190) // 2, low + 2000)
+        drawing.box(LI, x, low, x + w, low + 2000)
+        drawing.mcons(x + w // 2 - 85, low + 100, x + w // 2 + 85, low + 1900)
+        pins.append(Pin(None, x + w // 2, low + 40, low + 1960))
+    return pins
+
+
+def tap_strip(drawing, x1, y1, x2, y2, ntap=False):
+    """A tap strip 290 nm across, along its longer side, with met1 over it 80 nm wider."""
+    drawing.box(TAP, x1, y1, x2, y2)
+    drawing.box(NSDM if ntap else PSDM, x1 - 125, y1 - 125, x2 + 125, y2 + 125)
+    along_y = (y2 - y1) > (x2 - x1)
+    if along_y:
+        drawing.licons(x1 + 60, y1 + 120, x1 + 230, y2 - 120)
+        drawing.box(LI, x1 + 60, y1 + 40, x1 + 230, y2 - 40)
+        drawing.mcons(x1 + 60, y1 + 120, x1 + 230, y2 - 120)
+    else:
+        drawing.licons(x1 + 120, y1 + 60, x2 - 120, y1 + 230, along_y=False)
+        drawing.box(LI, x1 + 40, y1 + 60, x2 - 40, y1 + 230)
+        drawing.mcons(x1 + 120, y1 + 60, x2 - 120, y1 + 230, along_y=False)
+    drawing.box(MET1, x1 - 80, y1 - 80, x2 + 80, y2 + 80)
+
+
+class Channel:
+    """Horizontal met2 tracks, one for each net, on one side of a row."""
+
+    def __init__(self, drawing, nets, top, down=True):
+        self.drawing, self.down = drawing, down
+        step = -TRACK_PITCH if down else TRACK_PITCH
+        self.y = {net: top + step * index for index, net in enumerate(nets)}
+        self.span = {}
+
+    def reach(self, pin):
+        """Run the pin's met1 to its net's track and drop a via there."""
+        track = self.y[pin.net]
+        if pin.high > track:
+            self.drawing.pin(pin.x, track - 160, pin.high)
+        else:
+            self.drawing.pin(pin.x, pin.low, track + 160)
+        self.drawing.via1(pin.x, track)
+        self.extend(pin.net, pin.x)
+
+    def extend(self, net, x):
+        low, high = self.span.get(net, (x, x))
+        self.span[net] = (min(low, x), max(high, x))
+
+    def draw(self):
+        for net, (low, high) in self.span.items():
+            track = self.y[net]
+            self.drawing.box(MET2, low - 250, track - TRACK_WIDTH // 2, high + 250, track + TRACK_WIDTH // 2)
+
+    def label(self, net):
+        low, high = self.span[net]
+        self.drawing.label(MET2, net, (low + high) // 2, self.y[net])
+
+
+def riser(drawing, x, channels, net):
+    """A met3 riser that joins one net's tracks in several channels."""
+    ys = [channel.y[net] for channel in channels]
+    drawing.box(MET3, x - 165, min(ys) - 165, x + 165, max(ys) + 165)
+    for channel, y in zip(channels, ys):
+        drawing.via2(x, y)
+        channel.extend(net, x)
+
+
+class Row:
+    """MOSFETs side by side, diffusion edges on y, rail on one side and a channel on the other."""
+
+    def __init__(self, drawing, x, y, devices, pmos, rail, lvt=()):
+        self.drawing, self.pins, self.rail, self.pmos = drawing, [], rail, pmos
+        self.left = x - 800
+        for name, width, length, *nets in devices:
+            self.pins += mosfet(drawing, x + 700, y, width, length, nets, pmos, name in lvt)
+            x += nm(length) + DEVICE_GAP + 700
+        self.right = x - DEVICE_GAP + 800
+        self.depth = max(nm(width) for _, width, *_ in devices) + 460
+        self.y = y
+        side = 1 if pmos else -1
+
+        # implant, well and tap strip on the rail side
+        drawing.box(PSDM if pmos else NSDM, self.left + 300, y - side * 205, self.right - 300, y + side * (self.depth - 460 + 125))
+        tap_y = y - 620 if pmos else y + 330
+        tap_strip(drawing, self.left, tap_y, self.right, tap_y + 290, ntap=pmos)
+        self.rail_low, self.rail_high = tap_y - 80, tap_y + 370
+        if pmos:
+            drawing.box(NWELL, self.left - 180, y - 800, self.right + 180, y + self.depth + 200)
+
+    def edge(self):
+        """The y beyond the gate contacts where the channel may start."""
+        return self.y + (self.depth + 700 if self.pmos else -(self.depth + 700))
+
+    def wire(self, channel):
+        for pin in self.pins:
+            if pin.net == self.rail:
+                if self.pmos:
+                    self.drawing.pin(pin.x, self.rail_low + 100, pin.high)
+                else:
+                    self.drawing.pin(pin.x, pin.low, self.rail_high - 100)
+            else:
+                channel.reach(pin)
+
+
+# sense_resistor
+# Units in each row, left to right, between the row's two end dummies.
+# R_s (s) and R_c (c) alternate, and the four R_r units (r) sit at the
+# same places in both rows.
+SENSE_ROWS = ["scscrscscrscs", "cscsrcscsrcsc"]
+SENSE_CHAINS = {"s": ("SNS", "IN", "middle"), "c": ("VCMP", "IN", "top"), "r": ("RREF_P", "RREF_N", "middle")}
+SENSE_UNIT = (52.32, 0.35)  # l, w of every unit, 300 kohm in res_xhigh_po_0p35
+UNIT_PITCH = 830
+# Tracks in each channel, keyed by chain and by the row whose unit ends
+# meet there ("x" for a link between rows). In the middle channel the upper
+# row's tracks lie above the links between rows and the lower row's below
+# them, so that risers from the two rows never share a column.
+SENSE_TRACKS = {
+    "top": {("s", 0): 0, ("c", 0): 1, ("r", 0): 2},
+    "middle": {("s", 0): 0, ("c", 0): 1, ("r", 0): 2, ("s", "x"): 3, ("c", "x"): 4, ("r", "x"): 5,
+               ("s", 1): 6, ("c", 1): 7, ("r", 1): 8},
+    "bottom": {("s", 1): 0, ("c", 1): 1, ("r", 1): 2},
+}
+
+
+def sense_resistor(layout):
+    drawing = Drawing(layout, "sense_resistor")
+    length, width = SENSE_UNIT
+    body = nm(length)
+    units = len(SENSE_ROWS[0]) + 2
+    row_height = body + 2 * 2080
+    middle_tracks = 1 + max(SENSE_TRACKS["middle"].values())
+    gap = middle_tracks * TRACK_PITCH + 1400
+    bottom_y = 0
+    row_y = [bottom_y + row_height + gap, bottom_y]  # body bottom of row 0 (upper) and row 1
+    left = 2000
+
+    # draw both rows and their implants
+    heads = {}
+    for row, order in enumerate(SENSE_ROWS):
+        y = row_y[row]
+        for position in range(-1, units - 1):
+            x = left + (position + 1) * UNIT_PITCH
+            heads[row, position] = resistor(drawing, x, y, length, width)
+        x1, x2 = left, left + (units - 1) * UNIT_PITCH + nm(width)
+        drawing.box(URPM, x1 - 200, y - 2280, x2 + 200, y + body + 2280)
+        drawing.box(NPC, x1 - 95, y - 2175, x2 + 95, y + body + 2175)
+        drawing.box(PSDM, x1 - 110, y - 2190, x2 + 110, y + body + 2190)
+
+    # channels above, between and below the rows
+    top = Channel(drawing, list(range(3)), row_y[0] + body + 2080 + 900, down=False)
+    middle = Channel(drawing, list(range(middle_tracks)), row_y[0] - 2080 - 900)
+    bottom = Channel(drawing, list(range(3)), row_y[1] - 2080 - 900)
+    channels = {"top": top, "middle": middle, "bottom": bottom}
+    sides = {0: ("top", "middle"), 1: ("middle", "bottom")}
+
+    # walk each chain through its units, joining unit ends on tracks
+    tracks = {name: {} for name in channels}  # channel: {track: [(net, pin)]}
+    for chain, (start, end, side) in SENSE_CHAINS.items():
+        units_of = [(row, position) for row, order in enumerate(SENSE_ROWS) for position, kind in enumerate(order) if kind == chain]
+        net, previous_row = start, units_of[0][0]
+        for index, (row, position) in enumerate(units_of):
+            if row != previous_row:
+                assert side == "middle", f"{chain} leaves row {previous_row} away from the middle channel"
+            low_pin, high_pin = heads[row, position]
+            enter = low_pin if side == "middle" and row == 0 or side == "bottom" else high_pin
+            leave = high_pin if enter is low_pin else low_pin
+            key = (chain, "x") if row != previous_row else (chain, row)
+            tracks[side].setdefault(SENSE_TRACKS[side][key], []).append((net, enter))
+            exit_side = sides[row][1] if side == sides[row][0] else sides[row][0]
+            net = end if index == len(units_of) - 1 else f"{chain}{index + 1}"
+            next_row = units_of[index + 1][0] if index + 1 < len(units_of) else row
+            key = (chain, "x") if next_row != row else (chain, row)
+            tracks[exit_side].setdefault(SENSE_TRACKS[exit_side][key], []).append((net, leave))
+            side, previous_row = exit_side, row
+
+    # draw the tracks; a track may carry several nets side by side
+    for name, channel in channels.items():
+        for track, ends in tracks[name].items():
+            for net, pin in ends:
+                channel.y[net, track] = channel.y[track]
+                channel.reach(Pin((net, track), pin.x, pin.low, pin.high))
+
+    # join IN in the middle and bottom channels beside the array
+    in_keys = [key for channel in (middle, bottom) for key in channel.y if isinstance(key, tuple) and key[0] == "IN"]
+    riser_x = left + units * UNIT_PITCH + 600
+    middle_key, bottom_key = (key for key in in_keys)
+    ys = (middle.y[middle_key], bottom.y[bottom_key])
+    drawing.box(MET3, riser_x - 165, min(ys) - 165, riser_x + 165, max(ys) + 165)
+    drawing.via2(riser_x, ys[0])
+    drawing.via2(riser_x, ys[1])
+    middle.extend(middle_key, riser_x)
+    bottom.extend(bottom_key, riser_x)
+    for channel in channels.values():
+        channel.draw()
+
+    # tie the dummies to the substrate taps at both sides
+    tap_low, tap_high = bottom.y[2] - 600, top.y[2] + 600
+    tap_left, tap_right = left - 1600, left + units * UNIT_PITCH + 1300
+    for x in (tap_left, tap_right):
+        tap_strip(drawing, x, tap_low, x + 290, tap_high)
+    for row in (0, 1):
+        for position, tap_x in ((-1, tap_left + 290), (units - 2, tap_right)):
+            for pin in heads[row, position]:
+                drawing.box(MET1, min(pin.x - 130, tap_x), pin.low, max(pin.x + 130, tap_x), pin.high)
+
+    # label the ports
+    for channel in (top, middle, bottom):
+        for key, (low, high) in channel.span.items():
+            if key[0] in ("SNS", "VCMP", "IN", "RREF_P", "RREF_N"):
+                drawing.label(MET2, key[0], (low + high) // 2, channel.y[key])
+    drawing.label(MET1, "VSS", tap_left + 145, (tap_low + tap_high) // 2)
+    return drawing.cell
+
+
+CELLS = {"sense_resistor": sense_resistor}
+
+
+def main():
+    folder = Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds")
+    folder.mkdir(parents=True, exist_ok=True)
+    for name, draw in CELLS.items():
+        layout = db.Layout()
+        layout.dbu = 0.001
+        draw(layout)
+        layout.write(str(folder / f"{name}.gds"))
+        print(f"layout: wrote {folder / name}.gds")
+
+
+if __name__ == "__main__":
+    main()
