@@ -35,6 +35,8 @@ Cwire_vcp VCP VSS 3f
 Cwire_cmp_out CMP_OUT VSS 0.5f
 Cwire_in_sense IN VSS 3f $ about 30 um of metal1 from the resistor array to the comparator input
 Cwire_sns SNS VSS 2f $ sense switch to the array
+Cwire_in_mirror IN VSS 2f $ mirror output to the comparator input
+Cwire_iref IREF VSS 2f
 Cwire_ph1 PH1 VSS 10f
 Cwire_ph2 PH2 VSS 10f
 

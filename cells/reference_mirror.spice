@@ -9,8 +9,4 @@ XMdiode2 diode_mid IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.3 l=16 ad=0.377 as=0
 XMout1 OUT IREF out_mid VSS sky130_fd_pr__nfet_01v8 w=1.3 l=16 ad=0.377 as=0.377 pd=3.18 ps=3.18
 XMout2 out_mid IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.3 l=16 ad=0.377 as=0.377 pd=3.18 ps=3.18
 
-* wire loads
-Cwire_iref IREF VSS 2f
-Cwire_out OUT VSS 2f
-
 .ends reference_mirror

@@ -344,7 +344,59 @@ def sense_resistor(layout):
     return drawing.cell
 
 
-CELLS = {"sense_resistor": sense_resistor}
+def mos_cell(layout, name, nmos, pmos, nmos_tracks, pmos_tracks, ports, lvt=()):
+    """NMOS row over its channel, PMOS row under its own, rails in between; met3 risers at the left join the channels."""
+    drawing = Drawing(layout, name)
+    rows, channels = [], []
+    if nmos:
+        rows.append(Row(drawing, 0, 0, nmos, pmos=False, rail="VSS", lvt=lvt))
+        channels.append(Channel(drawing, nmos_tracks, rows[-1].edge()))
+    if pmos:
+        rows.append(Row(drawing, 0, 2100 if nmos else 0, pmos, pmos=True, rail="VDD", lvt=lvt))
+        channels.append(Channel(drawing, pmos_tracks, rows[-1].edge(), down=False))
+    for row, channel in zip(rows, channels):
+        row.wire(channel)
+
+    # join the nets that both channels carry
+    if len(channels) == 2:
+        shared = [net for net in nmos_tracks if net in pmos_tracks]
+        left = min(row.left for row in rows)
+        for index, net in enumerate(shared):
+            riser(drawing, left - 600 - index * RISER_PITCH, channels, net)
+    for channel in channels:
+        channel.draw()
+
+    # label the ports
+    for port in ports:
+        channel = next((channel for channel in channels if port in channel.span), None)
+        if channel:
+            channel.label(port)
+        else:
+            row = next(row for row in rows if row.rail == port)
+            drawing.label(MET1, port, row.left + 400, (row.rail_low + row.rail_high) // 2)
+    return drawing
+
+
+# reference_mirror
+# Common centroid along one row: dummy, A1 B1 B2 A2, dummy. Each side is the
+# series pair of the schematic, the upper device of A beside that of B.
+MIRROR_NMOS = [
+    # name, W, L, drain, gate, source
+    ("Mdummy1", 1.3, 16, "VSS", "VSS", "VSS"),
+    ("Mdiode1", 1.3, 16, "IREF", "IREF", "diode_mid"),
+    ("Mout1", 1.3, 16, "OUT", "IREF", "out_mid"),
+    ("Mout2", 1.3, 16, "out_mid", "IREF", "VSS"),
+    ("Mdiode2", 1.3, 16, "diode_mid", "IREF", "VSS"),
+    ("Mdummy2", 1.3, 16, "VSS", "VSS", "VSS"),
+]
+MIRROR_TRACKS = ["IREF", "OUT", "diode_mid", "out_mid"]
+
+
+def reference_mirror(layout):
+    return mos_cell(layout, "reference_mirror", MIRROR_NMOS, [], MIRROR_TRACKS, [], ["IREF", "OUT", "VSS"]).cell
+
+
+CELLS = {"sense_resistor": sense_resistor, "reference_mirror": reference_mirror}
 
 
 def main():
