@@ -6,47 +6,43 @@
 * depends only on the unit counts. The units are 0.35 um wide rather than
 * 0.69 um because the narrow unit has a quarter of the substrate capacitance,
 * which keeps the sense delay near 20 ns instead of over 100 ns.
-* The units use the kit's fixed-width res_xhigh_po_0p35, which is what the
-* drawn units extract to. Its model reads about 22% lower than the generic
-* res_xhigh_po at the same length, so the unit is 52.32 um long, which gives
-* the generic model's 299.3 kohm at 40.6 um (ngspice operating point, tt).
 
 * R_s, 11 units from SNS
-Xs1 SNS s1 VSS sky130_fd_pr__res_xhigh_po_0p35 l=52.32 $ 300k unit, 11 in series for 3.3 Mohm
-Xs2 s1 s2 VSS sky130_fd_pr__res_xhigh_po_0p35 l=52.32
-Xs3 s2 s3 VSS sky130_fd_pr__res_xhigh_po_0p35 l=52.32
-Xs4 s3 s4 VSS sky130_fd_pr__res_xhigh_po_0p35 l=52.32
-Xs5 s4 s5 VSS sky130_fd_pr__res_xhigh_po_0p35 l=52.32
-Xs6 s5 s6 VSS sky130_fd_pr__res_xhigh_po_0p35 l=52.32
-Xs7 s6 s7 VSS sky130_fd_pr__res_xhigh_po_0p35 l=52.32
-Xs8 s7 s8 VSS sky130_fd_pr__res_xhigh_po_0p35 l=52.32
-Xs9 s8 s9 VSS sky130_fd_pr__res_xhigh_po_0p35 l=52.32
-Xs10 s9 s10 VSS sky130_fd_pr__res_xhigh_po_0p35 l=52.32
-Xs11 s10 IN VSS sky130_fd_pr__res_xhigh_po_0p35 l=52.32
+Xs1 SNS s1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=40.6 $ 300k unit, 11 in series for 3.3 Mohm
+Xs2 s1 s2 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=40.6
+Xs3 s2 s3 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=40.6
+Xs4 s3 s4 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=40.6
+Xs5 s4 s5 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=40.6
+Xs6 s5 s6 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=40.6
+Xs7 s6 s7 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=40.6
+Xs8 s7 s8 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=40.6
+Xs9 s8 s9 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=40.6
+Xs10 s9 s10 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=40.6
+Xs11 s10 IN VSS sky130_fd_pr__res_xhigh_po w=0.35 l=40.6
 
 * R_c, 11 units from switched VDD
-Xc1 VCMP c1 VSS sky130_fd_pr__res_xhigh_po_0p35 l=52.32 $ equal to R_s so VOUT_trip carries 2E - VDD
-Xc2 c1 c2 VSS sky130_fd_pr__res_xhigh_po_0p35 l=52.32
-Xc3 c2 c3 VSS sky130_fd_pr__res_xhigh_po_0p35 l=52.32
-Xc4 c3 c4 VSS sky130_fd_pr__res_xhigh_po_0p35 l=52.32
-Xc5 c4 c5 VSS sky130_fd_pr__res_xhigh_po_0p35 l=52.32
-Xc6 c5 c6 VSS sky130_fd_pr__res_xhigh_po_0p35 l=52.32
-Xc7 c6 c7 VSS sky130_fd_pr__res_xhigh_po_0p35 l=52.32
-Xc8 c7 c8 VSS sky130_fd_pr__res_xhigh_po_0p35 l=52.32
-Xc9 c8 c9 VSS sky130_fd_pr__res_xhigh_po_0p35 l=52.32
-Xc10 c9 c10 VSS sky130_fd_pr__res_xhigh_po_0p35 l=52.32
-Xc11 c10 IN VSS sky130_fd_pr__res_xhigh_po_0p35 l=52.32
+Xc1 VCMP c1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=40.6 $ equal to R_s so VOUT_trip carries 2E - VDD
+Xc2 c1 c2 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=40.6
+Xc3 c2 c3 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=40.6
+Xc4 c3 c4 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=40.6
+Xc5 c4 c5 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=40.6
+Xc6 c5 c6 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=40.6
+Xc7 c6 c7 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=40.6
+Xc8 c7 c8 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=40.6
+Xc9 c8 c9 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=40.6
+Xc10 c9 c10 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=40.6
+Xc11 c10 IN VSS sky130_fd_pr__res_xhigh_po w=0.35 l=40.6
 
 * R_r, 4 units for 1.2 Mohm
-Xr1 RREF_P r1 VSS sky130_fd_pr__res_xhigh_po_0p35 l=52.32 $ ratio R_s/R_r = 2.75 sets 3.3 V from 1.2 V
-Xr2 r1 r2 VSS sky130_fd_pr__res_xhigh_po_0p35 l=52.32
-Xr3 r2 r3 VSS sky130_fd_pr__res_xhigh_po_0p35 l=52.32
-Xr4 r3 RREF_N VSS sky130_fd_pr__res_xhigh_po_0p35 l=52.32
+Xr1 RREF_P r1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=40.6 $ ratio R_s/R_r = 2.75 sets 3.3 V from 1.2 V
+Xr2 r1 r2 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=40.6
+Xr3 r2 r3 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=40.6
+Xr4 r3 RREF_N VSS sky130_fd_pr__res_xhigh_po w=0.35 l=40.6
 
 * end dummies, shorted to substrate
-Xdummy1 VSS VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=52.32 $ edge dummies of the interleaved row
-Xdummy2 VSS VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=52.32
-Xdummy3 VSS VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=52.32
-Xdummy4 VSS VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=52.32
+Xdummy1 VSS VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=40.6 $ edge dummies of the interleaved row
+Xdummy2 VSS VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=40.6
+Xdummy3 VSS VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=40.6
+Xdummy4 VSS VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=40.6
 
 .ends sense_resistor

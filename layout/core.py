@@ -240,7 +240,7 @@ class Row:
 # same places in both rows.
 SENSE_ROWS = ["scscrscscrscs", "cscsrcscsrcsc"]
 SENSE_CHAINS = {"s": ("SNS", "IN", "middle"), "c": ("VCMP", "IN", "top"), "r": ("RREF_P", "RREF_N", "middle")}
-SENSE_UNIT = (52.32, 0.35)  # l, w of every unit, 300 kohm in res_xhigh_po_0p35
+SENSE_UNIT = (40.6, 0.35)  # l, w of every unit, 300 kohm
 UNIT_PITCH = 830
 # Tracks in each channel, keyed by chain and by the row whose unit ends
 # meet there ("x" for a link between rows). In the middle channel the upper
