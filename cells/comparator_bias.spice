@@ -125,17 +125,4 @@ XMok_n1 okdb okd VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122
 XMok_p2 BIAS_OK okdb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMok_n2 BIAS_OK okdb VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* wire loads
-Cwire_vbn vbn VSS 3f
-Cwire_vbp vbp VSS 3f
-Cwire_vcp VCP VSS 5f
-Cwire_vcn VCN VSS 5f
-Cwire_e e VSS 1f
-Cwire_vn VN VSS 4f
-Cwire_vp VP VSS 4f
-Cwire_okx okx VSS 1f
-Cwire_st st VSS 0.5f
-Cwire_okd okd VSS 1f
-Cwire_okdb okdb VSS 1f
-
 .ends comparator_bias

@@ -96,20 +96,23 @@ def mosfet(drawing, x, y, width, length, nets, pmos=False, lvt=False):
     def at(offset):
         return y + side * offset
 
-    # diffusion and gate
+    # diffusion, implant and gate
+    # The gate contact sits 250 nm from the diffusion, so that a PMOS gate
+    # contact clears the device's own p+ implant (licon.9).
     drawing.box(DIFF, x - 285, at(0), x + l + 285, at(w))
+    drawing.box(PSDM if pmos else NSDM, x - 410, at(-205), x + l + 410, at(w + 125))
     drawing.box(POLY, x, at(-130), x + l, at(w + 130))
     centre = x + l // 2
-    drawing.box(POLY, centre - 165, at(w + 130), centre + 165, at(w + 460))
-    drawing.box(LICON, centre - 85, at(w + 210), centre + 85, at(w + 380))
-    drawing.box(NPC, centre - 185, at(w + 110), centre + 185, at(w + 480))
+    drawing.box(POLY, centre - 165, at(w + 130), centre + 165, at(w + 500))
+    drawing.box(LICON, centre - 85, at(w + 250), centre + 85, at(w + 420))
+    drawing.box(NPC, centre - 185, at(w + 150), centre + 185, at(w + 520))
     if lvt:
         drawing.box(LVTN, x - 180, at(-180), x + l + 180, at(w + 180))
 
     # gate strap in li to the gate column
     gate_x = x - 560
-    drawing.box(LI, gate_x - 85, at(w + 210), centre + 165, at(w + 380))
-    drawing.box(MCON, gate_x - 85, at(w + 210), gate_x + 85, at(w + 380))
+    drawing.box(LI, gate_x - 85, at(w + 250), centre + 165, at(w + 420))
+    drawing.box(MCON, gate_x - 85, at(w + 250), gate_x + 85, at(w + 420))
     pins = []
     drain, gate, source = nets
 
@@ -120,7 +123,7 @@ def mosfet(drawing, x, y, width, length, nets, pmos=False, lvt=False):
         drawing.box(LI, column - 85, low - 80, column + 85, high + 80)
         drawing.mcons(column - 85, low - 80, column + 85, high + 80)
         pins.append(Pin(net, column, low - 140, high + 140))
-    gate_low, gate_high = sorted((at(w + 150), at(w + 440)))
+    gate_low, gate_high = sorted((at(w + 190), at(w + 480)))
     pins.insert(1, Pin(gate, gate_x, gate_low, gate_high))
     return pins
 
@@ -207,12 +210,11 @@ class Row:
             self.pins += mosfet(drawing, x + 700, y, width, length, nets, pmos, name in lvt)
             x += nm(length) + DEVICE_GAP + 700
         self.right = x - DEVICE_GAP + 800
-        self.depth = max(nm(width) for _, width, *_ in devices) + 460
+        self.depth = max(nm(width) for _, width, *_ in devices) + 500
         self.y = y
         side = 1 if pmos else -1
 
         # implant, well and tap strip on the rail side
-        drawing.box(PSDM if pmos else NSDM, self.left + 300, y - side * 205, self.right - 300, y + side * (self.depth - 460 + 125))
         tap_y = y - 620 if pmos else y + 330
         tap_strip(drawing, self.left, tap_y, self.right, tap_y + 290, ntap=pmos)
         self.rail_low, self.rail_high = tap_y - 80, tap_y + 370
@@ -344,7 +346,7 @@ def sense_resistor(layout):
     return drawing.cell
 
 
-def mos_cell(layout, name, nmos, pmos, nmos_tracks, pmos_tracks, ports, lvt=()):
+def mos_cell(layout, name, nmos, pmos, nmos_tracks, pmos_tracks, ports, lvt=(), extra=None):
     """NMOS row over its channel, PMOS row under its own, rails in between; met3 risers at the left join the channels."""
     drawing = Drawing(layout, name)
     rows, channels = [], []
@@ -357,23 +359,37 @@ def mos_cell(layout, name, nmos, pmos, nmos_tracks, pmos_tracks, ports, lvt=()):
     for row, channel in zip(rows, channels):
         row.wire(channel)
 
+    # tie a rail to its own track where a gate in the other row needs it
+    for row, channel in zip(rows, channels):
+        if row.rail in channel.y:
+            x = row.left + 330
+            track = channel.y[row.rail]
+            if row.pmos:
+                drawing.pin(x, row.rail_low + 100, track + 160)
+            else:
+                drawing.pin(x, track - 160, row.rail_high - 100)
+            drawing.via1(x, track)
+            channel.extend(row.rail, x)
+
     # join the nets that both channels carry
     if len(channels) == 2:
         shared = [net for net in nmos_tracks if net in pmos_tracks]
         left = min(row.left for row in rows)
         for index, net in enumerate(shared):
             riser(drawing, left - 600 - index * RISER_PITCH, channels, net)
+    if extra:
+        extra(drawing, rows, channels)
     for channel in channels:
         channel.draw()
 
     # label the ports
     for port in ports:
-        channel = next((channel for channel in channels if port in channel.span), None)
-        if channel:
-            channel.label(port)
+        row = next((row for row in rows if row.rail == port), None)
+        if row:
+            drawing.label(MET1, port, row.left + 1000, (row.rail_low + row.rail_high) // 2)
         else:
-            row = next(row for row in rows if row.rail == port)
-            drawing.label(MET1, port, row.left + 400, (row.rail_low + row.rail_high) // 2)
+            channel = next(channel for channel in channels if port in channel.span)
+            channel.label(port)
     return drawing
 
 
@@ -396,7 +412,130 @@ def reference_mirror(layout):
     return mos_cell(layout, "reference_mirror", MIRROR_NMOS, [], MIRROR_TRACKS, [], ["IREF", "OUT", "VSS"]).cell
 
 
-CELLS = {"sense_resistor": sense_resistor, "reference_mirror": reference_mirror}
+# comparator_bias
+# Rows left to right. The multiplier and its replicas sit at the left, the
+# kick in the middle, and BIAS_OK with its delay at the right.
+BIAS_NMOS = [
+    # name, W, L, drain, gate, source
+    ("Menn", 0.42, 0.15, "enb", "EN", "VSS"),
+    ("Moff_vbn", 0.42, 0.15, "vbn", "enb", "VSS"),
+    ("Mb_n1", 1, 2, "vbn", "vbn", "VSS"),
+    ("Mb_n2", 8, 2, "vbp", "vbn", "vr"),
+    ("Mok_n", 8, 2, "okx", "vbn", "okr"),
+    ("Mcp_s", 1, 2, "VCP", "vbn", "VSS"),
+    ("Mvp_s", 0.42, 16, "VP", "vbn", "VSS"),
+    ("Mcn_i", 0.42, 4, "cni", "VDD", "VSS"),
+    ("Mcn_c", 0.42, 16, "VCN", "VCN", "cni"),
+    ("Me_in", 0.42, 4, "e_n", "e", "VSS"),
+    ("Me_cn", 2.52, 1, "e", "VCN", "e_n"),
+    ("Mvn_d", 4.2, 0.15, "VN", "VN", "e"),
+    ("Mst_dis", 0.42, 2, "st", "vbn", "VSS"),
+    ("Mst_kick", 0.42, 2, "vbp", "st", "sx"),
+    ("Mst_en", 0.42, 0.15, "sx", "EN", "VSS"),
+    ("Mk_cp", 2, 0.15, "VCP", "st", "ksx"),
+    ("Mk_vp", 1, 0.15, "VP", "st", "ksx"),
+    ("Mk_sx", 4, 0.25, "ksx", "EN", "VSS"),
+    ("Moff_vcn", 0.42, 0.15, "VCN", "enb", "VSS"),
+    ("Moff_vn", 0.42, 0.15, "VN", "enb", "VSS"),
+    ("Moff_ok", 0.42, 0.15, "okx", "enb", "VSS"),
+    ("Mst_in", 0.42, 0.15, "stb", "st", "VSS"),
+    ("Mok_na", 0.42, 0.15, "okb", "okx", "okg"),
+    ("Mok_nb", 0.42, 0.15, "okg", "stb", "VSS"),
+    ("Mdl_rst", 0.42, 0.15, "okd", "okb", "VSS"),
+    ("Mok_n1", 0.42, 0.15, "okdb", "okd", "VSS"),
+    ("Mok_n2", 0.5, 0.15, "BIAS_OK", "okdb", "VSS"),
+    ("Cd_vcn", 8, 8, "VSS", "VCN", "VSS"),
+    ("Cd_vn", 8, 8, "VSS", "VN", "VSS"),
+]
+BIAS_PMOS = [
+    ("Menp", 0.42, 0.15, "enb", "EN", "VDD"),
+    ("Moff_vbp", 0.42, 0.15, "vbp", "EN", "VDD"),
+    ("Mb_p1", 1, 2, "vbn", "vbp", "VDD"),
+    ("Mb_p2", 1, 2, "vbp", "vbp", "VDD"),
+    ("Mok_pa2", 1, 2, "okx", "vbp", "VDD"),
+    ("Mok_pb2", 1, 2, "okx", "vbp", "VDD"),
+    ("Mcn_s", 1, 2, "VCN", "vbp", "VDD"),
+    ("Mvn_s", 0.42, 16, "VN", "vbp", "VDD"),
+    ("Mcp_i", 1, 4, "cpi", "VSS", "VDD"),
+    ("Mcp_c", 0.42, 16, "VCP", "VCP", "cpi"),
+    ("Me_ip", 1, 4, "ep", "e", "VDD"),
+    ("Me_cp", 2.52, 1, "e", "VCP", "ep"),
+    ("Mvp_d", 8.4, 0.35, "VP", "VP", "e"),
+    ("Mst_pre", 0.42, 0.15, "st", "EN", "VDD"),
+    ("Moff_vcp", 0.42, 0.15, "VCP", "EN", "VDD"),
+    ("Moff_vp", 0.42, 0.15, "VP", "EN", "VDD"),
+    ("Mk_cn", 4, 0.15, "VCN", "stb", "kcn"),
+    ("Mk_vn", 2, 0.15, "VN", "stb", "kcn"),
+    ("Mk_en", 8, 0.25, "kcn", "enb", "VDD"),
+    ("Mst_ip", 0.42, 0.15, "stb", "st", "VDD"),
+    ("Mok_pa", 0.42, 0.15, "okb", "okx", "VDD"),
+    ("Mok_pb", 0.42, 0.15, "okb", "stb", "VDD"),
+    ("Mdl_s", 1, 2, "dls", "vbp", "VDD"),
+    ("Mdl_sw", 0.42, 0.15, "okd", "okb", "dls"),
+    ("Cdl", 4, 4, "VDD", "okd", "VDD"),
+    ("Mok_p1", 0.42, 0.15, "okdb", "okd", "VDD"),
+    ("Mok_p2", 1, 0.15, "BIAS_OK", "okdb", "VDD"),
+    ("Cd_vcp", 8, 8, "VDD", "VCP", "VDD"),
+    ("Cd_vp", 8, 8, "VDD", "VP", "VDD"),
+]
+BIAS_LVT = ("Mcp_i", "Me_ip", "Mvp_d")
+# strings of res_high_po units at the right, first net at the bottom of the first unit
+BIAS_RESISTORS = [("vr", 4), ("okr", 4)]
+BIAS_UNIT = (45, 0.35)  # l, w
+
+
+def track_nets(devices, rail, first=()):
+    nets = list(first)
+    for _, _, _, *pins in devices:
+        nets += [net for net in pins if net != rail and net not in nets]
+    return nets
+
+
+def resistor_strings(drawing, x, y, strings, unit, channel):
+    """Series strings of poly units side by side, strapped at alternate heads.
+
+    Each string starts at the bottom head of its first unit, on its channel
+    track, and ends at the substrate tap below the block.
+    """
+    length, width = unit
+    body = nm(length)
+    count = sum(units for _, units in strings)
+    x2 = x + (count - 1) * UNIT_PITCH + nm(width)
+    drawing.box(RPM, x - 200, y - 2280, x2 + 200, y + body + 2280)
+    drawing.box(NPC, x - 95, y - 2175, x2 + 95, y + body + 2175)
+    drawing.box(PSDM, x - 110, y - 2190, x2 + 110, y + body + 2190)
+    tap_y = y - 2080 - 1300
+    tap_strip(drawing, x - 400, tap_y, x2 + 400, tap_y + 290)
+    position = 0
+    for net, units in strings:
+        heads = [resistor(drawing, x + (position + index) * UNIT_PITCH, y, length, width) for index in range(units)]
+        position += units
+        channel.reach(Pin(net, heads[0][0].x, heads[0][0].low, heads[0][0].high))
+        for index in range(units - 1):
+            side = (index + 1) % 2  # top straps first, then bottom
+            a, b = heads[index][side], heads[index + 1][side]
+            drawing.box(MET1, a.x - 130, a.low, b.x + 130, a.high)
+        assert units % 2 == 0, "a string must end at the bottom, beside the tap"
+        last = heads[-1][0]
+        drawing.box(MET1, last.x - 130, tap_y, last.x + 130, last.high)
+    return tap_y
+
+
+def comparator_bias(layout):
+    nmos_tracks = track_nets(BIAS_NMOS, "VSS", first=["VDD", "VSS"])
+    pmos_tracks = track_nets(BIAS_PMOS, "VDD", first=["VSS", "VDD"])
+
+    def strings(drawing, rows, channels):
+        channel = channels[0]
+        bottom = min(channel.y.values())
+        right = max(row.right for row in rows) + 2000
+        resistor_strings(drawing, right, bottom - 1500, BIAS_RESISTORS, BIAS_UNIT, channel)
+
+    return mos_cell(layout, "comparator_bias", BIAS_NMOS, BIAS_PMOS, nmos_tracks, pmos_tracks,
+                    ["VN", "VP", "VCN", "VCP", "BIAS_OK", "EN", "VDD", "VSS"], lvt=BIAS_LVT, extra=strings).cell
+
+
+CELLS = {"sense_resistor": sense_resistor, "reference_mirror": reference_mirror, "comparator_bias": comparator_bias}
 
 
 def main():
