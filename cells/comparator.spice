@@ -54,13 +54,4 @@ XMg_nb gn BIAS_OK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.12
 XMo_p TRIP tripb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMo_n TRIP tripb VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* wire loads
-Cwire_out out VSS 1f
-Cwire_fb fb VSS 0.5f
-Cwire_ap ap VSS 0.5f
-Cwire_an an VSS 0.5f
-Cwire_rst rst VSS 1f
-Cwire_tripb tripb VSS 1f
-Cwire_in IN VSS 1f
-
 .ends comparator

@@ -102,7 +102,7 @@ def mosfet(drawing, x, y, width, length, nets, pmos=False, lvt=False):
     drawing.box(DIFF, x - 285, at(0), x + l + 285, at(w))
     drawing.box(PSDM if pmos else NSDM, x - 410, at(-205), x + l + 410, at(w + 125))
     drawing.box(POLY, x, at(-130), x + l, at(w + 130))
-    centre = x + l // 2
+    centre = x + min(l, 330) // 2 if l > 330 else x + l // 2  # long gates are contacted at their left end
     drawing.box(POLY, centre - 165, at(w + 130), centre + 165, at(w + 500))
     drawing.box(LICON, centre - 85, at(w + 250), centre + 85, at(w + 420))
     drawing.box(NPC, centre - 185, at(w + 150), centre + 185, at(w + 520))
@@ -205,11 +205,16 @@ class Row:
 
     def __init__(self, drawing, x, y, devices, pmos, rail, lvt=()):
         self.drawing, self.pins, self.rail, self.pmos = drawing, [], rail, pmos
+        self.band_pins = []
         self.left = x - 800
-        for name, width, length, *nets in devices:
-            self.pins += mosfet(drawing, x + 700, y, width, length, nets, pmos, name in lvt)
-            x += nm(length) + DEVICE_GAP + 700
-        self.right = x - DEVICE_GAP + 800
+        cursor = right = x + 700
+        for name, width, length, *rest in devices:
+            nets, place = rest[:3], rest[3:]
+            origin = nm(place[0]) if place else cursor
+            self.pins += mosfet(drawing, origin, y, width, length, nets, pmos, name in lvt)
+            cursor = origin + nm(length) + DEVICE_GAP + 700
+            right = max(right, origin + nm(length) + 800)
+        self.right = right
         self.depth = max(nm(width) for _, width, *_ in devices) + 500
         self.y = y
         side = 1 if pmos else -1
@@ -225,9 +230,11 @@ class Row:
         """The y beyond the gate contacts where the channel may start."""
         return self.y + (self.depth + 700 if self.pmos else -(self.depth + 700))
 
-    def wire(self, channel):
+    def wire(self, channel, band=()):
         for pin in self.pins:
-            if pin.net == self.rail:
+            if pin.net in band:
+                self.band_pins.append(pin)
+            elif pin.net == self.rail:
                 if self.pmos:
                     self.drawing.pin(pin.x, self.rail_low + 100, pin.high)
                 else:
@@ -346,8 +353,16 @@ def sense_resistor(layout):
     return drawing.cell
 
 
-def mos_cell(layout, name, nmos, pmos, nmos_tracks, pmos_tracks, ports, lvt=(), extra=None):
-    """NMOS row over its channel, PMOS row under its own, rails in between; met3 risers at the left join the channels."""
+BAND_Y = 1050
+
+
+def mos_cell(layout, name, nmos, pmos, nmos_tracks, pmos_tracks, ports, lvt=(), extra=None, band=()):
+    """NMOS row over its channel, PMOS row under its own, rails in between.
+
+    Met3 risers join the nets that both channels carry. The nets in band
+    instead run in met2 over the rails, between the rows, each on its own
+    stretch of x.
+    """
     drawing = Drawing(layout, name)
     rows, channels = [], []
     if nmos:
@@ -357,7 +372,7 @@ def mos_cell(layout, name, nmos, pmos, nmos_tracks, pmos_tracks, ports, lvt=(), 
         rows.append(Row(drawing, 0, 2100 if nmos else 0, pmos, pmos=True, rail="VDD", lvt=lvt))
         channels.append(Channel(drawing, pmos_tracks, rows[-1].edge(), down=False))
     for row, channel in zip(rows, channels):
-        row.wire(channel)
+        row.wire(channel, band)
 
     # tie a rail to its own track where a gate in the other row needs it
     for row, channel in zip(rows, channels):
@@ -372,20 +387,66 @@ def mos_cell(layout, name, nmos, pmos, nmos_tracks, pmos_tracks, ports, lvt=(), 
             channel.extend(row.rail, x)
 
     # join the nets that both channels carry
+    # Each riser stands near the middle of its net's pins, moved sideways
+    # until it clears the risers already placed, to keep the tracks short.
     if len(channels) == 2:
         shared = [net for net in nmos_tracks if net in pmos_tracks]
-        left = min(row.left for row in rows)
-        for index, net in enumerate(shared):
-            riser(drawing, left - 600 - index * RISER_PITCH, channels, net)
+        placed = []
+        for net in shared:
+            xs = sorted(pin.x for row in rows for pin in row.pins if pin.net == net) or [rows[0].left + 330]
+            wanted = xs[len(xs) // 2]
+            x = next(wanted + sign * step * RISER_PITCH // 2 for step in range(200) for sign in (1, -1)
+                     if all(abs(wanted + sign * step * RISER_PITCH // 2 - other) >= RISER_PITCH for other in placed))
+            placed.append(x)
+            riser(drawing, x, channels, net)
+    # take the band nets' pins to met2 over the rails
+    # Each band net is an H in met2: a line along the NMOS row's edge, one
+    # along the PMOS row's edge, and one spine between them at the middle
+    # pin, which keeps it clear of the next net.
+    drawing.band, lines = {}, {}
+    for row in rows:
+        via_y = row.y + 100 if row.pmos else row.y - 100
+        for pin in row.band_pins:
+            drawing.pin(pin.x, min(pin.low, via_y - 160), max(pin.high, via_y + 160))
+            drawing.via1(pin.x, via_y)
+            drawing.band.setdefault(pin.net, []).append(pin.x)
+            lines.setdefault((pin.net, via_y), []).append(pin.x)
+    both = {net for net in drawing.band if len({via_y for other, via_y in lines if other == net}) == 2}
+    drawing.spine = {net: sorted(drawing.band[net])[len(drawing.band[net]) // 2] for net in both}
     if extra:
         extra(drawing, rows, channels)
     for channel in channels:
         channel.draw()
 
+    # draw the H of each band net; a net of one row needs only its line
+    stretches = {}
+    for (net, via_y), xs in lines.items():
+        ends = xs + ([drawing.spine[net]] if net in drawing.spine else [])
+        low, high = min(ends) - 140, max(ends) + 140
+        drawing.box(MET2, low, via_y - 160, high, via_y + 160)
+        stretches.setdefault(via_y, []).append((low, high, net))
+    for net, x in drawing.spine.items():
+        ys = [via_y for (other, via_y) in lines if other == net] + [BAND_Y]
+        drawing.box(MET2, x - 140, min(ys) - 160, x + 140, max(ys) + 160)
+        for side in stretches.values():
+            side.append((x - 140, x + 140, net))
+
+    # check that no two band nets share x on either side
+    for side in stretches.values():
+        merged = {}
+        for low, high, net in side:
+            old_low, old_high = merged.get(net, (low, high))
+            merged[net] = (min(low, old_low), max(high, old_high))
+        ordered = sorted((low, high, net) for net, (low, high) in merged.items())
+        for (_, end, net), (start, _, other) in zip(ordered, ordered[1:]):
+            assert start - end >= 140, f"band nets {net} and {other} overlap"
+
     # label the ports
     for port in ports:
         row = next((row for row in rows if row.rail == port), None)
-        if row:
+        if port in drawing.spine:
+            drawing.label(MET2, port, drawing.spine[port], BAND_Y)
+        elif row:
             drawing.label(MET1, port, row.left + 1000, (row.rail_low + row.rail_high) // 2)
         else:
             channel = next(channel for channel in channels if port in channel.span)
@@ -487,7 +548,7 @@ BIAS_UNIT = (45, 0.35)  # l, w
 def track_nets(devices, rail, first=()):
     nets = list(first)
     for _, _, _, *pins in devices:
-        nets += [net for net in pins if net != rail and net not in nets]
+        nets += [net for net in pins[:3] if net != rail and net not in nets]
     return nets
 
 
@@ -535,7 +596,93 @@ def comparator_bias(layout):
                     ["VN", "VP", "VCN", "VCP", "BIAS_OK", "EN", "VDD", "VSS"], lvt=BIAS_LVT, extra=strings).cell
 
 
-CELLS = {"sense_resistor": sense_resistor, "reference_mirror": reference_mirror, "comparator_bias": comparator_bias}
+# comparator
+# The clamp pair, the amplifier, the first restoring inverter and the gate
+# sit at the left, each NMOS under its PMOS partner, and the nets between
+# the rows (COMPARATOR_BAND) run in met2 between them, a few um long.
+COMPARATOR_NMOS = [
+    # name, W, L, drain, gate, source, x of the gate in um
+    ("Mn", 0.42, 0.15, "IN", "VN", "fb", 1.0),
+    ("Mcl", 0.42, 0.5, "IN", "enb", "VSS", 3.3),
+    ("Mai_n", 0.42, 4, "an", "IN", "VSS", 5.7),
+    ("Mac_n", 2.52, 1, "out", "VCN", "an", 11.6),
+    ("Mri_n", 0.42, 2, "rn", "out", "VSS", 14.5),
+    ("Mrc_n", 5.04, 1, "rst", "VCN", "rn", 18.4),
+    ("Mg_na", 0.42, 0.15, "tripb", "rst", "gn", 21.3),
+    ("Mg_nb", 0.42, 0.15, "gn", "BIAS_OK", "VSS", 23.4),
+    ("Mo_n", 0.5, 0.15, "TRIP", "tripb", "VSS", 25.5),
+    ("Menn", 0.42, 0.15, "enb", "EN", "VSS", 27.6),
+]
+COMPARATOR_PMOS = [
+    ("Mp", 0.84, 0.35, "IN", "VP", "fb", 1.0),
+    ("Mai_p", 1, 4, "ap", "IN", "VDD", 5.7),
+    ("Mac_p", 2.52, 1, "out", "VCP", "ap", 11.6),
+    ("Mri_p", 0.5, 1, "rp", "out", "VDD", 14.5),
+    ("Mrc_p", 5.04, 1, "rst", "VCP", "rp", 18.4),
+    ("Mg_pa", 0.42, 0.15, "tripb", "rst", "VDD", 21.3),
+    ("Mg_pb", 0.42, 0.15, "tripb", "BIAS_OK", "VDD", 23.4),
+    ("Mo_p", 1, 0.15, "TRIP", "tripb", "VDD", 25.5),
+    ("Menp", 0.42, 0.15, "enb", "EN", "VDD", 27.6),
+]
+COMPARATOR_BAND = ["fb", "IN", "an", "ap", "out", "rn", "rp", "rst", "tripb", "TRIP"]
+COMPARATOR_LVT = ("Mp", "Mai_p", "Mri_p")
+COMPARATOR_CAP = ("IN", "VSS", 5, 5)  # top plate, bottom plate, w, l of cap_mim_m3_1, 50 fF
+
+
+def mim_cap(drawing, x, y, width, length, island_x, bottom):
+    """A cap_mim_m3_1 whose top plate reaches its band net at island_x and whose bottom plate reaches a track.
+
+    The top plate's met4 leaves to the left, to a met3 island 1.2 um clear
+    of the bottom plate, and the island rises to BAND_Y. bottom is
+    (channel, net).
+    """
+    w, l = nm(width), nm(length)
+    drawing.box(CAPM, x, y, x + w, y + l)
+    drawing.box(MET3, x - 140, y - 140, x + w + 140, y + l + 140)
+    drawing.box(MET4, x + 100, y + 100, x + w - 100, y + l - 100)
+    for column in range(x + 600, x + w - 500, 800):
+        for row in range(y + 600, y + l - 500, 800):
+            drawing.box(VIA3, column, row, column + 200, row + 200)
+
+    # top plate out to its island and up to the band
+    assert x - 140 - (island_x + 200) >= 1200, "the island must clear the bottom plate by 1.2 um"
+    middle = y + l // 2
+    drawing.box(MET4, island_x - 200, middle - 400, x + 1000, middle + 400)
+    drawing.box(VIA3, island_x - 100, middle - 100, island_x + 100, middle + 100)
+    drawing.box(MET3, island_x - 200, middle - 200, island_x + 200, middle + 200)
+    drawing.box(MET3, island_x - 165, middle, island_x + 165, BAND_Y + 165)
+    drawing.via2(island_x, BAND_Y)
+
+    # bottom plate up to its track
+    channel, net = bottom
+    track = channel.y[net]
+    plate_x = x + w // 2
+    edge = y + l if track > y else y
+    drawing.box(MET3, plate_x - 165, min(track - 165, edge), plate_x + 165, max(track + 165, edge))
+    drawing.via2(plate_x, track)
+    channel.extend(net, plate_x)
+
+
+def comparator(layout):
+    nmos_tracks = track_nets(COMPARATOR_NMOS, "VSS", first=["VSS"])
+    pmos_tracks = track_nets(COMPARATOR_PMOS, "VDD", first=["VDD"])
+    nmos_tracks = [net for net in nmos_tracks if net not in COMPARATOR_BAND]
+    pmos_tracks = [net for net in pmos_tracks if net not in COMPARATOR_BAND]
+    top, bottom, width, length = COMPARATOR_CAP
+
+    def capacitor(drawing, rows, channels):
+        nmos_channel = channels[0]
+        island_x = drawing.spine[top]
+        y = min(nmos_channel.y.values()) - 2000 - nm(length)
+        mim_cap(drawing, island_x + 1740, y, width, length, island_x, (nmos_channel, bottom))
+
+    return mos_cell(layout, "comparator", COMPARATOR_NMOS, COMPARATOR_PMOS, nmos_tracks, pmos_tracks,
+                    ["IN", "TRIP", "VN", "VP", "VCN", "VCP", "EN", "BIAS_OK", "VDD", "VSS", "out", "fb"],
+                    lvt=COMPARATOR_LVT, extra=capacitor, band=COMPARATOR_BAND).cell
+
+
+CELLS = {"sense_resistor": sense_resistor, "reference_mirror": reference_mirror, "comparator_bias": comparator_bias,
+         "comparator": comparator}
 
 
 def main():
