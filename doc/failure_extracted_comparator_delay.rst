@@ -1,0 +1,35 @@
+Comparator delay on the extracted core
+======================================
+
+The first drawn comparator put every net between its NMOS and PMOS rows on
+met2 tracks below and above the rows, joined by met3 risers at the left
+edge of the cell. With the extracted comparator, bias and mirror,
+comparator_delay gave 66.6 ns at tt (37.9 ns on the schematic) and 76.1 ns
+at ss_cold (54.5 ns). The extraction held 4.5 fF between IN and out and
+1.8 fF between IN and fb, 10.9 fF on out and 8.4 fF on fb, against the
+schematic's estimate of about 2 fF on the tied out and fb.
+
+Cause. IN, out and fb lay on adjacent tracks, and every riser ran from the
+cell edge to its devices, so IN and the amplifier output ran side by side
+for most of the cell's width. Each femtofarad between IN and out (or fb,
+which is tied to out one level up) is multiplied by the amplifier's gain.
+A schematic run at ss_cold with added capacitors gave about 1 ns of delay
+per fF on out, 2 ns per fF between IN and fb, 0.5 ns per fF on rst and
+0.2 ns per fF on IN.
+
+Fix. Each NMOS of the amplifier, the clamp pair, the first restoring
+inverter and the gate now sits under its PMOS partner, and the nets of
+those stages run in met2 over the rails between the two rows, each on its
+own stretch of x. The other risers stand next to their pins. The input
+capacitor's top plate rises straight to IN's spine. Out now carries
+3.0 fF, fb 0.95 fF, rst 3.5 fF and IN 9.0 fF of wiring (besides the
+50 fF MIM), with 0.31 fF between IN and fb and none left between IN and
+out. comparator_delay gives 41.9 ns at tt, 36.0 ns at ff_hot, 49.2 ns at
+sf_cold and 44.6 ns at fs_hot, but still 63.2 ns at ss_cold against the
+specification's 60 ns (signoff sim of a copy of the main configuration,
+extracted comparator, bias and mirror).
+
+The row stays open at ss_cold. The remaining wiring is mostly the
+devices' own contact columns and gate straps, and the schematic itself
+leaves only 5.5 ns at that corner. Closing it needs delay margin in the
+circuit (the design review asked for 50 ns on the schematic).

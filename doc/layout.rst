@@ -1,0 +1,212 @@
+Core layout
+===========
+
+The four leaves of the core (sense_resistor, reference_mirror,
+comparator_bias and comparator) are drawn by one script, layout/core.py,
+straight from klayout.db with the layer numbers of the PDK's KLayout tech
+files. The kit's own device generators are not used. Each leaf is written
+to build/gds/CELL.gds with its top cell named as the subcircuit, and no
+GDS is committed.
+
+.. image:: layout_core.png
+   :alt: sense_resistor, reference_mirror, comparator_bias and comparator, left to right
+
+Building and checking
+---------------------
+
+You draw the leaves and the picture above with::
+
+    make layout          # build/gds/*.gds
+    make layout-plot     # doc/layout_core.png
+
+Each leaf has its own configuration of kind analog, signoff/CELL.toml,
+with a copy of the five locked corners (signoff/core_corners.toml), DRC in
+the kit's KLayout deck and Magic's full rules, LVS by Magic and netgen,
+extraction and one row on the leaf alone. Run one of them with
+``signoff run signoff/CELL.toml``, and write the extracted netlist that the
+benches simulate with ``signoff extract signoff/CELL.toml CELL``
+(build/extracted/CELL.spice). The main configuration lists the four GDS
+files as the layouts of its cells, so every bench of the pump simulates the
+extracted leaves (capacitance only). `make test` runs every configuration
+in signoff/.
+
+Devices
+-------
+
+Every device is drawn by a small helper:
+
+* MOSFET: one finger, the gate contact 0.25 um beyond the diffusion on the
+  side away from the rail, strapped in li to a gate column beside the
+  source. A pfet_01v8_lvt is the plain pfet_01v8 with lvtn 0.18 um around
+  its gate. Long gates are contacted at their left end.
+* Poly resistor unit: 0.35 um poly with the POLYRES marker over exactly
+  its length l, 0.19 by 2.0 um contact slots, and URPM (res_xhigh_po) or RPM
+  (res_high_po) with PSDM and NPC over the whole row. Magic extracts these
+  as res_xhigh_po_0p35 and res_high_po_0p35, which the simulated models
+  define as the generic device at w=0.35, so the schematics keep the
+  generic names and lengths.
+* cap_mim_m3_1: capm on a met3 bottom plate, met4 top plate, and the top
+  plate taken to a met3 island 1.2 um clear of the bottom plate.
+* Taps: p+ tap strips under the VSS rails and n+ tap strips under the VDD
+  rails. Only VSS taps the substrate.
+
+The MOSFET cells share one arrangement. The NMOS row sits on its VSS rail
+with its met2 tracks below it, and the PMOS row sits under its VDD rail
+with its tracks above it. Every pin runs straight in met1 to its net's
+track or to the rail, and met3 risers join the nets that both rows need.
+In the comparator, the nets between its stages run in met2 over the rails,
+between the two rows (see Comparator below).
+
+A later size change in comparator_bias or comparator is a one-line edit of
+its device table in layout/core.py (W, L, nets and, in the comparator, the
+x of the gate). Devices without an x are placed in table order, so a
+longer gate shifts only the devices after it.
+
+Matching
+--------
+
+The sense resistor has two rows of 13 res_xhigh_po units (w=0.35, l=40.6,
+300 kohm) with a dummy unit tied to VSS at both ends of each row:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Units, left to right
+   * - upper
+     - dummy s c s c r s c s c r s c s dummy
+   * - lower
+     - dummy c s c s r c s c s r c s c dummy
+
+R_s (s, 11 units) and R_c (c, 11 units) alternate, and the four R_r units
+(r) take the same places in both rows. Each string runs in series through
+its units, with the links on met2 tracks above, between and below the
+rows.
+
+The reference mirror is one row of nfet_01v8 (w=1.3, l=16): dummy, A1, B1,
+B2, A2, dummy. A is the diode side and B the output side, 1 and 2 the
+upper and lower devices of each series pair, so both sides share one
+centroid. The dummies have gate, drain and source on VSS.
+
+Comparator
+----------
+
+Each NMOS of the clamp pair, the amplifier, the first restoring inverter
+and the BIAS_OK gate sits under its PMOS partner, at the x given in the
+table. The nets IN, fb, an, ap, out, rn, rp, rst, tripb and TRIP run in met2
+between the rows, each along its own stretch of x, and the script stops if
+two of them overlap. IN is kept away from out and fb because every
+femtofarad between them is multiplied by the amplifier's gain (see the
+note on the comparator delay on the extracted core). The 50 fF input
+capacitor lies under the IN pins. The ports out and fb are separate nets
+in the layout, and every instance ties them together one level up.
+
+Results
+-------
+
+All figures below come from the extracted layouts. DRC, LVS and the leaf's
+own row come from ``signoff run signoff/CELL.toml``, and the wiring
+capacitance from ``signoff extract`` (capacitance of the net's wiring to
+every other net, device capacitance not included).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Size (um)
+     - Area (um2)
+     - DRC
+     - LVS
+     - Row, worst corner
+     - Wiring on IN and out
+   * - sense_resistor
+     - 15.9 x 100.7
+     - 1600
+     - clean
+     - match
+     - R_s/R_r 2.7477 (2.7225 to 2.7775)
+     - IN 7.2 fF
+   * - reference_mirror
+     - 108.0 x 4.9
+     - 530
+     - clean
+     - match
+     - 0.9974 at ss_cold (0.99 to 1.01)
+     - OUT 0.66 fF
+   * - comparator_bias
+     - 139.9 x 50.8
+     - 7106
+     - clean
+     - match
+     - 3.82 uA supply at tt (at most 5 uA)
+     - none
+   * - comparator
+     - 29.7 x 27.4
+     - 814
+     - clean
+     - match
+     - threshold 0.438 of VDD at sf_cold (0.4 to 0.6)
+     - IN 9.0 fF besides the 50 fF MIM, out 3.0 fF, fb 0.95 fF
+
+The R_s/R_r ratio lies between 2.7477 and 2.7479 at the five corners,
+against 2.75 for the unit counts, because R_s (2.4 V across 11 units) and
+R_r (1.2 V across 4) sit at different voltage coefficients. The supply
+limit of comparator_bias is its share of the 40 uA supply budget and is
+judged at tt, as the specification states the supply current.
+
+The core benches of the main configuration, run one corner at a time with
+``signoff sim`` on a copy of signoff/korlin_boost.toml, simulate all four
+extracted leaves:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_cold
+     - fs_hot
+     - Limit
+   * - comparator_delay (ns)
+     - 41.9
+     - 63.2
+     - 36.0
+     - 49.2
+     - 44.6
+     - at most 60
+   * - clamp_margin_sink (deg)
+     - 56.8
+     - 67.5
+     - 50.4
+     - 64.3
+     - 53.1
+     - at least 45
+   * - clamp_margin_source (deg)
+     - 52.4
+     - 66.1
+     - 46.5
+     - 61.7
+     - 51.5
+     - at least 45
+   * - bias_startup (ns)
+     - 200
+     - 236
+     - 180
+     - 221
+     - 195
+     - at most 500
+
+comparator_offset gave -25.5 nA (mean minus 3 sigma of 40 fixed-seed
+samples at tt) against 30 nA. comparator_delay misses the specification at
+ss_cold (63.2 ns, 54.5 ns on the schematic), and that row stands in
+signoff/pending. The whole-pump rows (mean output, start-up, ripple) were
+not run on the extracted core here.
+
+Planted fault
+-------------
+
+tests/faults/layout_open_rs_unit.patch leaves the entry head of the sixth
+R_s unit off its track, which opens R_s. signoff/sense_resistor.toml lists
+it as a fault that LVS must catch, and ``signoff run
+signoff/sense_resistor.toml`` reports it caught by LVS.
