@@ -27,7 +27,7 @@ extraction and one row on the leaf alone. Run one of them with
 benches simulate with ``signoff extract signoff/CELL.toml CELL``
 (build/extracted/CELL.spice). The main configuration lists the four GDS
 files as the layouts of its cells, so every bench of the pump simulates the
-extracted leaves (capacitance only). `make test` runs every configuration
+extracted leaves (capacitance only). ``make test`` runs every configuration
 in signoff/.
 
 Devices
