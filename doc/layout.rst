@@ -35,9 +35,9 @@ Devices
 
 Every device is drawn by a small helper:
 
-* MOSFET: one finger, the gate contact 0.25 um beyond the diffusion on the
-  side away from the rail, strapped in li to a gate column beside the
-  source. A pfet_01v8_lvt is the plain pfet_01v8 with lvtn 0.18 um around
+* MOSFET: one or more fingers, each gate contacted 0.25 um beyond the
+  diffusion on the side away from the rail, strapped in li to a gate
+  column beside the first source. A pfet_01v8_lvt is the plain pfet_01v8 with lvtn 0.18 um around
   its gate. Long gates are contacted at their left end.
 * Poly resistor unit: 0.35 um poly with the POLYRES marker over exactly
   its length l, 0.19 by 2.0 um contact slots, and URPM (res_xhigh_po) or RPM
@@ -93,9 +93,10 @@ Comparator
 
 Each NMOS of the clamp pair, the amplifier, the first restoring inverter
 and the BIAS_OK gate sits under its PMOS partner, at the x given in the
-table. The nets IN, fb, an, ap, out, rn, rp, rst, tripb and TRIP run in met2
-between the rows, each along its own stretch of x, and the script stops if
-two of them overlap. IN is kept away from out and fb because every
+table. The nets IN, fb, out, rst, tripb and TRIP run in met2 between the
+rows, each along its own stretch of x, and the script stops if two of them
+overlap. The four cascodes are drawn as two fingers around one drain,
+which halves the drain diffusion on out and rst. IN is kept away from out and fb because every
 femtofarad between them is multiplied by the amplifier's gain (see the
 note on the comparator delay on the extracted core). The 50 fF input
 capacitor lies under the IN pins. The ports out and fb are separate nets
@@ -141,12 +142,12 @@ every other net, device capacitance not included).
      - 3.82 uA supply at tt (at most 5 uA)
      - none
    * - comparator
-     - 29.7 x 27.4
-     - 814
+     - 32.3 x 29.4
+     - 949
      - clean
      - match
      - threshold 0.438 of VDD at sf_cold (0.4 to 0.6)
-     - IN 9.0 fF besides the 50 fF MIM, out 3.0 fF, fb 0.95 fF
+     - IN 9.0 fF besides the 50 fF MIM, out 3.2 fF, fb 0.95 fF
 
 The R_s/R_r ratio lies between 2.7477 and 2.7479 at the five corners,
 against 2.75 for the unit counts, because R_s (2.4 V across 11 units) and
@@ -169,25 +170,25 @@ extracted leaves:
      - fs_hot
      - Limit
    * - comparator_delay (ns)
-     - 41.9
-     - 63.2
-     - 36.0
-     - 49.2
-     - 44.6
+     - 41.2
+     - 62.2
+     - 35.2
+     - 48.2
+     - 43.4
      - at most 60
    * - clamp_margin_sink (deg)
-     - 56.8
-     - 67.5
-     - 50.4
-     - 64.3
-     - 53.1
+     - 57.2
+     - 67.3
+     - 50.5
+     - 64.0
+     - 53.0
      - at least 45
    * - clamp_margin_source (deg)
-     - 52.4
-     - 66.1
-     - 46.5
-     - 61.7
-     - 51.5
+     - 52.6
+     - 65.8
+     - 46.2
+     - 61.4
+     - 51.2
      - at least 45
    * - bias_startup (ns)
      - 200
@@ -198,9 +199,10 @@ extracted leaves:
      - at most 500
 
 comparator_offset gave -25.5 nA (mean minus 3 sigma of 40 fixed-seed
-samples at tt) against 30 nA. comparator_delay misses the specification at
-ss_cold (63.2 ns, 54.5 ns on the schematic), and that row stands in
-signoff/pending. The whole-pump rows (mean output, start-up, ripple) were
+samples at tt) against 30 nA, with the comparator as drawn before its
+cascodes were split into two fingers. comparator_delay misses the
+specification at ss_cold (62.2 ns, 54.5 ns on the schematic), and that row
+stands in signoff/pending. The whole-pump rows (mean output, start-up, ripple) were
 not run on the extracted core here.
 
 Planted fault

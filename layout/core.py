@@ -83,49 +83,55 @@ class Pin:
         self.net, self.x, self.low, self.high = net, x, low, high
 
 
-def mosfet(drawing, x, y, width, length, nets, pmos=False, lvt=False):
-    """A one-finger MOSFET with its gate contact beside the source.
+def mosfet(drawing, x, y, width, length, nets, pmos=False, lvt=False, fingers=1):
+    """A MOSFET of one or more fingers with its gate contacts on the side away from the rail.
 
-    The diffusion's edge next to the rail sits on y. Returns the pins
-    (drain, gate, source) with the y span that their met1 already covers,
-    and the channel side of the device.
+    The diffusion's edge next to the rail sits on y. Fingers share their
+    source and drain columns (source, drain, source, ...), and one li strap
+    joins their gates to a gate column left of the first source. Returns
+    the pins (drain, gate and sources, with the y span that their met1
+    already covers) and the device's length along x.
     """
-    w, l = nm(width), nm(length)
-    side = 1 if pmos else -1  # the channel and the gate contact lie on this side of y
+    w, l = nm(width) // fingers, nm(length)
+    side = 1 if pmos else -1  # the channel and the gate contacts lie on this side of y
+    pitch = l + 280
+    span = fingers * pitch - 280
 
     def at(offset):
         return y + side * offset
 
-    # diffusion, implant and gate
-    # The gate contact sits 250 nm from the diffusion, so that a PMOS gate
+    # diffusion, implant and gates
+    # The gate contacts sit 250 nm from the diffusion, so that a PMOS gate
     # contact clears the device's own p+ implant (licon.9).
-    drawing.box(DIFF, x - 285, at(0), x + l + 285, at(w))
-    drawing.box(PSDM if pmos else NSDM, x - 410, at(-205), x + l + 410, at(w + 125))
-    drawing.box(POLY, x, at(-130), x + l, at(w + 130))
-    centre = x + min(l, 330) // 2 if l > 330 else x + l // 2  # long gates are contacted at their left end
-    drawing.box(POLY, centre - 165, at(w + 130), centre + 165, at(w + 500))
-    drawing.box(LICON, centre - 85, at(w + 250), centre + 85, at(w + 420))
-    drawing.box(NPC, centre - 185, at(w + 150), centre + 185, at(w + 520))
+    drawing.box(DIFF, x - 285, at(0), x + span + 285, at(w))
+    drawing.box(PSDM if pmos else NSDM, x - 410, at(-205), x + span + 410, at(w + 125))
+    for finger in range(fingers):
+        gate = x + finger * pitch
+        drawing.box(POLY, gate, at(-130), gate + l, at(w + 130))
+        centre = gate + 165 if l > 330 else gate + l // 2  # long gates are contacted at their left end
+        drawing.box(POLY, centre - 165, at(w + 130), centre + 165, at(w + 500))
+        drawing.box(LICON, centre - 85, at(w + 250), centre + 85, at(w + 420))
+        drawing.box(NPC, centre - 185, at(w + 150), centre + 185, at(w + 520))
     if lvt:
-        drawing.box(LVTN, x - 180, at(-180), x + l + 180, at(w + 180))
+        drawing.box(LVTN, x - 180, at(-180), x + span + 180, at(w + 180))
 
     # gate strap in li to the gate column
     gate_x = x - 560
     drawing.box(LI, gate_x - 85, at(w + 250), centre + 165, at(w + 420))
     drawing.box(MCON, gate_x - 85, at(w + 250), gate_x + 85, at(w + 420))
-    pins = []
     drain, gate, source = nets
+    gate_low, gate_high = sorted((at(w + 190), at(w + 480)))
+    pins = [Pin(gate, gate_x, gate_low, gate_high)]
 
     # source and drain columns
-    for net, column in ((drain, x + l + 140), (source, x - 140)):
+    columns = [(source, x - 140)] + [(drain if finger % 2 == 0 else source, x + finger * pitch + l + 140) for finger in range(fingers)]
+    for net, column in columns:
         low, high = sorted((at(40), at(w - 40)))
         drawing.licons(column - 85, low, column + 85, high)
         drawing.box(LI, column - 85, low - 80, column + 85, high + 80)
         drawing.mcons(column - 85, low - 80, column + 85, high + 80)
         pins.append(Pin(net, column, low - 140, high + 140))
-    gate_low, gate_high = sorted((at(w + 190), at(w + 480)))
-    pins.insert(1, Pin(gate, gate_x, gate_low, gate_high))
-    return pins
+    return pins, span
 
 
 def resistor(drawing, x, y, length, width=0.35):
@@ -209,11 +215,12 @@ class Row:
         self.left = x - 800
         cursor = right = x + 700
         for name, width, length, *rest in devices:
-            nets, place = rest[:3], rest[3:]
-            origin = nm(place[0]) if place else cursor
-            self.pins += mosfet(drawing, origin, y, width, length, nets, pmos, name in lvt)
-            cursor = origin + nm(length) + DEVICE_GAP + 700
-            right = max(right, origin + nm(length) + 800)
+            nets, place, fingers = rest[:3], rest[3:4], (rest[4] if len(rest) > 4 else 1)
+            origin = nm(place[0]) if place and place[0] is not None else cursor
+            pins, span = mosfet(drawing, origin, y, width, length, nets, pmos, name in lvt, fingers)
+            self.pins += pins
+            cursor = origin + span + DEVICE_GAP + 700
+            right = max(right, origin + span + 800)
         self.right = right
         self.depth = max(nm(width) for _, width, *_ in devices) + 500
         self.y = y
@@ -599,32 +606,34 @@ def comparator_bias(layout):
 # comparator
 # The clamp pair, the amplifier, the first restoring inverter and the gate
 # sit at the left, each NMOS under its PMOS partner, and the nets between
-# the rows (COMPARATOR_BAND) run in met2 between them, a few um long.
+# the rows (COMPARATOR_BAND) run in met2 between them, a few um long. The
+# cascodes are two fingers around one drain, which halves the drain
+# diffusion and metal on out and rst.
 COMPARATOR_NMOS = [
-    # name, W, L, drain, gate, source, x of the gate in um
+    # name, W, L, drain, gate, source, x of the gate in um, fingers
     ("Mn", 0.42, 0.15, "IN", "VN", "fb", 1.0),
     ("Mcl", 0.42, 0.5, "IN", "enb", "VSS", 3.3),
     ("Mai_n", 0.42, 4, "an", "IN", "VSS", 5.7),
-    ("Mac_n", 2.52, 1, "out", "VCN", "an", 11.6),
-    ("Mri_n", 0.42, 2, "rn", "out", "VSS", 14.5),
-    ("Mrc_n", 5.04, 1, "rst", "VCN", "rn", 18.4),
-    ("Mg_na", 0.42, 0.15, "tripb", "rst", "gn", 21.3),
-    ("Mg_nb", 0.42, 0.15, "gn", "BIAS_OK", "VSS", 23.4),
-    ("Mo_n", 0.5, 0.15, "TRIP", "tripb", "VSS", 25.5),
-    ("Menn", 0.42, 0.15, "enb", "EN", "VSS", 27.6),
+    ("Mac_n", 2.52, 1, "out", "VCN", "an", 11.6, 2),
+    ("Mri_n", 0.42, 2, "rn", "out", "VSS", 15.8),
+    ("Mrc_n", 5.04, 1, "rst", "VCN", "rn", 19.7, 2),
+    ("Mg_na", 0.42, 0.15, "tripb", "rst", "gn", 23.9),
+    ("Mg_nb", 0.42, 0.15, "gn", "BIAS_OK", "VSS", 26.0),
+    ("Mo_n", 0.5, 0.15, "TRIP", "tripb", "VSS", 28.1),
+    ("Menn", 0.42, 0.15, "enb", "EN", "VSS", 30.2),
 ]
 COMPARATOR_PMOS = [
     ("Mp", 0.84, 0.35, "IN", "VP", "fb", 1.0),
     ("Mai_p", 1, 4, "ap", "IN", "VDD", 5.7),
-    ("Mac_p", 2.52, 1, "out", "VCP", "ap", 11.6),
-    ("Mri_p", 0.5, 1, "rp", "out", "VDD", 14.5),
-    ("Mrc_p", 5.04, 1, "rst", "VCP", "rp", 18.4),
-    ("Mg_pa", 0.42, 0.15, "tripb", "rst", "VDD", 21.3),
-    ("Mg_pb", 0.42, 0.15, "tripb", "BIAS_OK", "VDD", 23.4),
-    ("Mo_p", 1, 0.15, "TRIP", "tripb", "VDD", 25.5),
-    ("Menp", 0.42, 0.15, "enb", "EN", "VDD", 27.6),
+    ("Mac_p", 2.52, 1, "out", "VCP", "ap", 11.6, 2),
+    ("Mri_p", 0.5, 1, "rp", "out", "VDD", 15.8),
+    ("Mrc_p", 5.04, 1, "rst", "VCP", "rp", 19.7, 2),
+    ("Mg_pa", 0.42, 0.15, "tripb", "rst", "VDD", 23.9),
+    ("Mg_pb", 0.42, 0.15, "tripb", "BIAS_OK", "VDD", 26.0),
+    ("Mo_p", 1, 0.15, "TRIP", "tripb", "VDD", 28.1),
+    ("Menp", 0.42, 0.15, "enb", "EN", "VDD", 30.2),
 ]
-COMPARATOR_BAND = ["fb", "IN", "an", "ap", "out", "rn", "rp", "rst", "tripb", "TRIP"]
+COMPARATOR_BAND = ["fb", "IN", "out", "rst", "tripb", "TRIP"]
 COMPARATOR_LVT = ("Mp", "Mai_p", "Mri_p")
 COMPARATOR_CAP = ("IN", "VSS", 5, 5)  # top plate, bottom plate, w, l of cap_mim_m3_1, 50 fF
 
