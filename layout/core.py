@@ -104,7 +104,7 @@ def mosfet(drawing, x, y, width, length, nets, pmos=False, lvt=False, fingers=1)
     # The gate contacts sit 250 nm from the diffusion, so that a PMOS gate
     # contact clears the device's own p+ implant (licon.9).
     drawing.box(DIFF, x - 285, at(0), x + span + 285, at(w))
-    drawing.box(PSDM if pmos else NSDM, x - 410, at(-205), x + span + 410, at(w + 125))
+    drawing.box(PSDM if pmos else NSDM, x - 600, at(-205), x + span + 600, at(w + 125))  # wide enough to merge with a close neighbour
     for finger in range(fingers):
         gate = x + finger * pitch
         drawing.box(POLY, gate, at(-130), gate + l, at(w + 130))
@@ -165,12 +165,13 @@ def tap_strip(drawing, x1, y1, x2, y2, ntap=False):
 
 
 class Channel:
-    """Horizontal met2 tracks, one for each net, on one side of a row."""
+    """Horizontal met2 tracks on one side of a row; slots, if given, puts nets that never meet on one track."""
 
-    def __init__(self, drawing, nets, top, down=True):
+    def __init__(self, drawing, nets, top, down=True, slots=None):
         self.drawing, self.down = drawing, down
         step = -TRACK_PITCH if down else TRACK_PITCH
-        self.y = {net: top + step * index for index, net in enumerate(nets)}
+        slots = slots or {net: index for index, net in enumerate(nets)}
+        self.y = {net: top + step * slots[net] for net in nets}
         self.span = {}
 
     def reach(self, pin):
@@ -195,6 +196,16 @@ class Channel:
     def label(self, net):
         low, high = self.span[net]
         self.drawing.label(MET2, net, (low + high) // 2, self.y[net])
+
+
+def pack(spans):
+    """Give each net the first track whose last net ends well before it starts (left-edge packing)."""
+    ends, slots = [], {}
+    for net, (low, high) in sorted(spans.items(), key=lambda item: (item[1], str(item[0]))):
+        slot = next((slot for slot, end in enumerate(ends) if low - 250 - end >= 200), len(ends))
+        ends[slot:slot + 1] = [high + 250]
+        slots[net] = slot
+    return slots
 
 
 def riser(drawing, x, channels, net):
@@ -363,21 +374,29 @@ def sense_resistor(layout):
 BAND_Y = 1050
 
 
-def mos_cell(layout, name, nmos, pmos, nmos_tracks, pmos_tracks, ports, lvt=(), extra=None, band=()):
+def mos_cell(layout, name, nmos, pmos, nmos_tracks, pmos_tracks, ports, lvt=(), extra=None, band=(), slots=None):
     """NMOS row over its channel, PMOS row under its own, rails in between.
 
     Met3 risers join the nets that both channels carry. The nets in band
     instead run in met2 over the rails, between the rows, each on its own
-    stretch of x.
+    stretch of x. The cell is drawn twice: the first drawing, on a scratch
+    layout, gives each net's stretch of its channel, so that the second can
+    share tracks between nets that never meet.
     """
+    if slots is None:
+        scratch = db.Layout()
+        scratch.dbu = layout.dbu
+        first = mos_cell(scratch, name, nmos, pmos, nmos_tracks, pmos_tracks, ports, lvt, extra, band, slots=[{}, {}])
+        slots = [pack(channel.span) for channel in first.channels]
     drawing = Drawing(layout, name)
     rows, channels = [], []
     if nmos:
         rows.append(Row(drawing, 0, 0, nmos, pmos=False, rail="VSS", lvt=lvt))
-        channels.append(Channel(drawing, nmos_tracks, rows[-1].edge()))
+        channels.append(Channel(drawing, nmos_tracks, rows[-1].edge(), slots=slots[0]))
     if pmos:
         rows.append(Row(drawing, 0, 2100 if nmos else 0, pmos, pmos=True, rail="VDD", lvt=lvt))
-        channels.append(Channel(drawing, pmos_tracks, rows[-1].edge(), down=False))
+        channels.append(Channel(drawing, pmos_tracks, rows[-1].edge(), down=False, slots=slots[len(channels)]))
+    drawing.channels = channels
     for row, channel in zip(rows, channels):
         row.wire(channel, band)
 
@@ -547,7 +566,7 @@ BIAS_PMOS = [
     ("Cd_vp", 8, 8, "VDD", "VP", "VDD"),
 ]
 BIAS_LVT = ("Mcp_i", "Me_ip", "Mvp_d")
-# strings of res_high_po units at the right, first net at the bottom of the first unit
+# strings of res_high_po units under the NMOS channel, first net at the start of the first unit
 BIAS_RESISTORS = [("vr", 4), ("okr", 4)]
 BIAS_UNIT = (45, 0.35)  # l, w
 
@@ -559,34 +578,66 @@ def track_nets(devices, rail, first=()):
     return nets
 
 
-def resistor_strings(drawing, x, y, strings, unit, channel):
-    """Series strings of poly units side by side, strapped at alternate heads.
+def resistor_strings(drawing, right, top, strings, unit, channel):
+    """Series strings of poly units lying along x, stacked in y, strapped at alternate heads.
 
-    Each string starts at the bottom head of its first unit, on its channel
-    track, and ends at the substrate tap below the block.
+    The units are drawn upright in a scratch cell and turned by 90 degrees
+    into the drawing, with the block's right edge at right and its top at
+    top. Each string starts at the right head of its first unit, which
+    rises in met3 to its channel track, and ends at the right head of its
+    last unit, tied to a substrate tap right of the block.
     """
     length, width = unit
     body = nm(length)
     count = sum(units for _, units in strings)
-    x2 = x + (count - 1) * UNIT_PITCH + nm(width)
-    drawing.box(RPM, x - 200, y - 2280, x2 + 200, y + body + 2280)
-    drawing.box(NPC, x - 95, y - 2175, x2 + 95, y + body + 2175)
-    drawing.box(PSDM, x - 110, y - 2190, x2 + 110, y + body + 2190)
-    tap_y = y - 2080 - 1300
-    tap_strip(drawing, x - 400, tap_y, x2 + 400, tap_y + 290)
-    position = 0
+    block = Drawing(drawing.layout, drawing.cell.name + "_resistors")
+    x2 = (count - 1) * UNIT_PITCH + nm(width)
+    block.box(RPM, -200, -2280, x2 + 200, body + 2280)
+    block.box(NPC, -95, -2175, x2 + 95, body + 2175)
+    block.box(PSDM, -110, -2190, x2 + 110, body + 2190)
+
+    # draw and strap the units, upright
+    position, starts, ends = 0, [], []
     for net, units in strings:
-        heads = [resistor(drawing, x + (position + index) * UNIT_PITCH, y, length, width) for index in range(units)]
+        assert units % 2 == 0, "a string must end on the side where it starts"
+        heads = [resistor(block, (position + index) * UNIT_PITCH, 0, length, width) for index in range(units)]
         position += units
-        channel.reach(Pin(net, heads[0][0].x, heads[0][0].low, heads[0][0].high))
         for index in range(units - 1):
-            side = (index + 1) % 2  # top straps first, then bottom
+            side = (index + 1) % 2  # far straps first, then near ones
             a, b = heads[index][side], heads[index + 1][side]
-            drawing.box(MET1, a.x - 130, a.low, b.x + 130, a.high)
-        assert units % 2 == 0, "a string must end at the bottom, beside the tap"
-        last = heads[-1][0]
-        drawing.box(MET1, last.x - 130, tap_y, last.x + 130, last.high)
-    return tap_y
+            block.box(MET1, a.x - 130, a.low, b.x + 130, a.high)
+        for pin in (heads[0][0], heads[-1][0]):
+            block.box(MET1, pin.x - 130, pin.low, pin.x + 130, pin.high)
+        # each string's riser leaves from its own place along the head
+        start = heads[0][0]
+        middle = start.low + 300 + len(starts) * 1300
+        block.via1(start.x, middle)
+        block.box(MET2, start.x - 140, middle - 200, start.x + 140, middle + 200)
+        block.via2(start.x, middle)
+        starts.append((net, db.Point(start.x, middle)))
+        ends.append(heads[-1][0])
+
+    # turn the block into the drawing
+    turn = db.Trans(db.Trans.R90, right - 2280, top - x2 - 200)
+    instance = drawing.cell.insert(db.CellInstArray(block.cell.cell_index(), turn))
+    instance.flatten()
+    drawing.layout.delete_cell(block.cell.cell_index())
+
+    # take each string's start up to its track
+    for net, point in starts:
+        point = turn * point
+        track = channel.y[net]
+        drawing.box(MET3, point.x - 165, point.y - 165, point.x + 165, track + 165)
+        drawing.via2(point.x, track)
+        channel.extend(net, point.x)
+
+    # tie each string's end to the tap
+    tap_x = right + 800
+    low, high = top - x2 - 600, top + 400
+    tap_strip(drawing, tap_x, low, tap_x + 290, high)
+    for pin in ends:
+        a, b = turn * db.Point(pin.x, pin.low), turn * db.Point(pin.x, pin.high)
+        drawing.box(MET1, min(a.x, b.x), a.y - 130, tap_x + 290, a.y + 130)
 
 
 def comparator_bias(layout):
@@ -612,26 +663,26 @@ def comparator_bias(layout):
 COMPARATOR_NMOS = [
     # name, W, L, drain, gate, source, x of the gate in um, fingers
     ("Mn", 0.42, 0.15, "IN", "VN", "fb", 1.0),
-    ("Mcl", 0.42, 0.5, "IN", "enb", "VSS", 3.3),
-    ("Mai_n", 0.42, 4, "an", "IN", "VSS", 5.7),
-    ("Mac_n", 2.52, 1, "out", "VCN", "an", 11.6, 2),
-    ("Mri_n", 0.42, 2, "rn", "out", "VSS", 15.8),
-    ("Mrc_n", 5.04, 1, "rst", "VCN", "rn", 19.7, 2),
-    ("Mg_na", 0.42, 0.15, "tripb", "rst", "gn", 23.9),
-    ("Mg_nb", 0.42, 0.15, "gn", "BIAS_OK", "VSS", 26.0),
-    ("Mo_n", 0.5, 0.15, "TRIP", "tripb", "VSS", 28.1),
-    ("Menn", 0.42, 0.15, "enb", "EN", "VSS", 30.2),
+    ("Mcl", 0.42, 0.5, "IN", "enb", "VSS", 2.3),
+    ("Mai_n", 0.42, 4, "an", "IN", "VSS", 3.9),
+    ("Mac_n", 2.52, 1, "out", "VCN", "an", 9.0, 2),
+    ("Mri_n", 0.42, 2, "rn", "out", "VSS", 12.4),
+    ("Mrc_n", 5.04, 1, "rst", "VCN", "rn", 15.5, 2),
+    ("Mg_na", 0.42, 0.15, "tripb", "rst", "gn", 18.9),
+    ("Mg_nb", 0.42, 0.15, "gn", "BIAS_OK", "VSS", 20.2),
+    ("Mo_n", 0.5, 0.15, "TRIP", "tripb", "VSS", 21.5),
+    ("Menn", 0.42, 0.15, "enb", "EN", "VSS", 22.8),
 ]
 COMPARATOR_PMOS = [
     ("Mp", 0.84, 0.35, "IN", "VP", "fb", 1.0),
-    ("Mai_p", 1, 4, "ap", "IN", "VDD", 5.7),
-    ("Mac_p", 2.52, 1, "out", "VCP", "ap", 11.6, 2),
-    ("Mri_p", 0.5, 1, "rp", "out", "VDD", 15.8),
-    ("Mrc_p", 5.04, 1, "rst", "VCP", "rp", 19.7, 2),
-    ("Mg_pa", 0.42, 0.15, "tripb", "rst", "VDD", 23.9),
-    ("Mg_pb", 0.42, 0.15, "tripb", "BIAS_OK", "VDD", 26.0),
-    ("Mo_p", 1, 0.15, "TRIP", "tripb", "VDD", 28.1),
-    ("Menp", 0.42, 0.15, "enb", "EN", "VDD", 30.2),
+    ("Mai_p", 1, 4, "ap", "IN", "VDD", 3.9),
+    ("Mac_p", 2.52, 1, "out", "VCP", "ap", 9.0, 2),
+    ("Mri_p", 0.5, 1, "rp", "out", "VDD", 12.4),
+    ("Mrc_p", 5.04, 1, "rst", "VCP", "rp", 15.5, 2),
+    ("Mg_pa", 0.42, 0.15, "tripb", "rst", "VDD", 18.9),
+    ("Mg_pb", 0.42, 0.15, "tripb", "BIAS_OK", "VDD", 20.2),
+    ("Mo_p", 1, 0.15, "TRIP", "tripb", "VDD", 21.5),
+    ("Menp", 0.42, 0.15, "enb", "EN", "VDD", 22.8),
 ]
 COMPARATOR_BAND = ["fb", "IN", "out", "rst", "tripb", "TRIP"]
 COMPARATOR_LVT = ("Mp", "Mai_p", "Mri_p")
