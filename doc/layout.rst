@@ -53,9 +53,14 @@ Every device is drawn by a small helper:
 The MOSFET cells share one arrangement. The NMOS row sits on its VSS rail
 with its met2 tracks below it, and the PMOS row sits under its VDD rail
 with its tracks above it. Every pin runs straight in met1 to its net's
-track or to the rail, and met3 risers join the nets that both rows need.
-In the comparator, the nets between its stages run in met2 over the rails,
-between the two rows (see Comparator below).
+track or to the rail, and met3 risers, each standing near its net's pins,
+join the nets that both rows need. The script draws each cell twice: the
+first drawing gives the stretch of x that each net needs on its track, and
+the second puts nets whose stretches never meet on one track. In
+comparator_bias the two res_high_po strings (Rb and Rok, four units each)
+lie flat under the NMOS tracks, and in the comparator the nets between its
+stages run in met2 over the rails, between the two rows (see Comparator
+below).
 
 A later size change in comparator_bias or comparator is a one-line edit of
 its device table in layout/core.py (W, L, nets and, in the comparator, the
@@ -135,19 +140,19 @@ every other net, device capacitance not included).
      - 0.9974 at ss_cold (0.99 to 1.01)
      - OUT 0.66 fF
    * - comparator_bias
-     - 139.9 x 50.8
-     - 7106
+     - 134.4 x 41.0
+     - 5506
      - clean
      - match
      - 3.82 uA supply at tt (at most 5 uA)
      - none
    * - comparator
-     - 32.3 x 29.4
-     - 949
+     - 24.9 x 23.4
+     - 582
      - clean
      - match
      - threshold 0.438 of VDD at sf_cold (0.4 to 0.6)
-     - IN 9.0 fF besides the 50 fF MIM, out 3.2 fF, fb 0.95 fF
+     - IN 8.4 fF besides the 50 fF MIM, out 3.2 fF, fb 0.96 fF
 
 The R_s/R_r ratio lies between 2.7477 and 2.7479 at the five corners,
 against 2.75 for the unit counts, because R_s (2.4 V across 11 units) and
@@ -170,39 +175,38 @@ extracted leaves:
      - fs_hot
      - Limit
    * - comparator_delay (ns)
-     - 41.2
-     - 62.2
-     - 35.2
-     - 48.2
-     - 43.4
+     - 40.9
+     - 61.8
+     - 35.0
+     - 47.8
+     - 43.2
      - at most 60
    * - clamp_margin_sink (deg)
-     - 57.2
-     - 67.3
-     - 50.5
-     - 64.0
-     - 53.0
+     - 57.3
+     - 67.5
+     - 50.6
+     - 64.1
+     - 53.1
      - at least 45
    * - clamp_margin_source (deg)
-     - 52.6
-     - 65.8
-     - 46.2
-     - 61.4
+     - 52.7
+     - 66.0
+     - 46.3
+     - 61.6
      - 51.2
      - at least 45
    * - bias_startup (ns)
-     - 200
-     - 236
-     - 180
-     - 221
-     - 195
+     - 201
+     - 241
+     - 181
+     - 219
+     - 196
      - at most 500
 
-comparator_offset gave -25.5 nA (mean minus 3 sigma of 40 fixed-seed
-samples at tt) against 30 nA, with the comparator as drawn before its
-cascodes were split into two fingers. comparator_delay misses the
-specification at ss_cold (62.2 ns, 54.5 ns on the schematic), and that row
-stands in signoff/pending. The whole-pump rows (mean output, start-up, ripple) were
+comparator_offset gave -21.8 nA (mean minus 3 sigma of 40 fixed-seed
+samples at tt) against 30 nA. comparator_delay misses the specification at
+ss_cold (61.8 ns, 54.5 ns on the schematic), and that row stands in
+signoff/pending. The whole-pump rows (mean output, start-up, ripple) were
 not run on the extracted core here.
 
 Planted fault
