@@ -23,10 +23,10 @@ those stages run in met2 over the rails between the two rows, each on its
 own stretch of x. The other risers stand next to their pins. The input
 capacitor's top plate rises straight to IN's spine, the cascodes are two
 fingers around one drain, and the stages stand 1.1 um apart. Out now
-carries 3.2 fF, fb 0.96 fF, rst 3.3 fF and IN 8.4 fF of wiring (besides
+carries 3.2 fF, fb 0.95 fF, rst 3.3 fF and IN 8.2 fF of wiring (besides
 the 50 fF MIM), with about 0.3 fF between IN and fb and none left between
-IN and out. comparator_delay gives 40.9 ns at tt, 35.0 ns at ff_hot,
-47.8 ns at sf_cold and 43.2 ns at fs_hot, but still 61.8 ns at ss_cold
+IN and out. comparator_delay gives 40.7 ns at tt, 34.8 ns at ff_hot,
+47.5 ns at sf_cold and 43.0 ns at fs_hot, but still 61.4 ns at ss_cold
 against the specification's 60 ns (signoff sim of a copy of the main
 configuration, extracted comparator, bias and mirror).
 

@@ -147,12 +147,12 @@ every other net, device capacitance not included).
      - 3.82 uA supply at tt (at most 5 uA)
      - none
    * - comparator
-     - 24.9 x 23.4
-     - 582
+     - 24.9 x 18.3
+     - 457
      - clean
      - match
      - threshold 0.438 of VDD at sf_cold (0.4 to 0.6)
-     - IN 8.4 fF besides the 50 fF MIM, out 3.2 fF, fb 0.96 fF
+     - IN 8.2 fF besides the 50 fF MIM, out 3.2 fF, fb 0.95 fF
 
 The R_s/R_r ratio lies between 2.7477 and 2.7479 at the five corners,
 against 2.75 for the unit counts, because R_s (2.4 V across 11 units) and
@@ -175,25 +175,25 @@ extracted leaves:
      - fs_hot
      - Limit
    * - comparator_delay (ns)
-     - 40.9
-     - 61.8
-     - 35.0
-     - 47.8
-     - 43.2
+     - 40.7
+     - 61.4
+     - 34.8
+     - 47.5
+     - 43.0
      - at most 60
    * - clamp_margin_sink (deg)
-     - 57.3
-     - 67.5
-     - 50.6
-     - 64.1
-     - 53.1
+     - 57.5
+     - 67.8
+     - 50.7
+     - 64.4
+     - 53.2
      - at least 45
    * - clamp_margin_source (deg)
-     - 52.7
-     - 66.0
-     - 46.3
-     - 61.6
-     - 51.2
+     - 52.8
+     - 66.3
+     - 46.4
+     - 61.9
+     - 51.4
      - at least 45
    * - bias_startup (ns)
      - 201
@@ -205,7 +205,7 @@ extracted leaves:
 
 comparator_offset gave -21.8 nA (mean minus 3 sigma of 40 fixed-seed
 samples at tt) against 30 nA. comparator_delay misses the specification at
-ss_cold (61.8 ns, 54.5 ns on the schematic), and that row stands in
+ss_cold (61.4 ns, 54.5 ns on the schematic), and that row stands in
 signoff/pending. The whole-pump rows (mean output, start-up, ripple) were
 not run on the extracted core here.
 

@@ -39,10 +39,6 @@ class Drawing:
     def label(self, layer, text, x, y):
         self.cell.shapes(self.layout.layer(*LABEL[layer])).insert(db.Text(text, x, y))
 
-    def merged(self, layer):
-        region = db.Region(self.cell.begin_shapes_rec(self.layout.layer(*layer)))
-        return region.merged()
-
     # contact helpers
     def licons(self, x1, y1, x2, y2, along_y=True):
         """A column (or row) of licons centred in the given span."""
@@ -168,7 +164,7 @@ class Channel:
     """Horizontal met2 tracks on one side of a row; slots, if given, puts nets that never meet on one track."""
 
     def __init__(self, drawing, nets, top, down=True, slots=None):
-        self.drawing, self.down = drawing, down
+        self.drawing = drawing
         step = -TRACK_PITCH if down else TRACK_PITCH
         slots = slots or {net: index for index, net in enumerate(nets)}
         self.y = {net: top + step * slots[net] for net in nets}
@@ -225,19 +221,20 @@ class Row:
         self.band_pins = []
         self.left = x - 800
         cursor = right = x + 700
+        widest = 0
         for name, width, length, *rest in devices:
             nets, place, fingers = rest[:3], rest[3:4], (rest[4] if len(rest) > 4 else 1)
-            origin = nm(place[0]) if place and place[0] is not None else cursor
+            origin = nm(place[0]) if place else cursor
             pins, span = mosfet(drawing, origin, y, width, length, nets, pmos, name in lvt, fingers)
             self.pins += pins
             cursor = origin + span + DEVICE_GAP + 700
             right = max(right, origin + span + 800)
+            widest = max(widest, nm(width) // fingers)
         self.right = right
-        self.depth = max(nm(width) for _, width, *_ in devices) + 500
+        self.depth = widest + 500
         self.y = y
-        side = 1 if pmos else -1
 
-        # implant, well and tap strip on the rail side
+        # tap strip on the rail side, and the well
         tap_y = y - 620 if pmos else y + 330
         tap_strip(drawing, self.left, tap_y, self.right, tap_y + 290, ntap=pmos)
         self.rail_low, self.rail_high = tap_y - 80, tap_y + 370
@@ -725,7 +722,7 @@ def mim_cap(drawing, x, y, width, length, island_x, bottom):
 
 def comparator(layout):
     nmos_tracks = track_nets(COMPARATOR_NMOS, "VSS", first=["VSS"])
-    pmos_tracks = track_nets(COMPARATOR_PMOS, "VDD", first=["VDD"])
+    pmos_tracks = track_nets(COMPARATOR_PMOS, "VDD")
     nmos_tracks = [net for net in nmos_tracks if net not in COMPARATOR_BAND]
     pmos_tracks = [net for net in pmos_tracks if net not in COMPARATOR_BAND]
     top, bottom, width, length = COMPARATOR_CAP
