@@ -203,11 +203,16 @@ extracted leaves:
      - 196
      - at most 500
 
-comparator_offset gave -21.8 nA (mean minus 3 sigma of 40 fixed-seed
+comparator_offset gave -19.3 nA (mean minus 3 sigma of 40 fixed-seed
 samples at tt) against 30 nA. comparator_delay misses the specification at
 ss_cold (61.4 ns, 54.5 ns on the schematic), and that row stands in
-signoff/pending. The whole-pump rows (mean output, start-up, ripple) were
-not run on the extracted core here.
+signoff/pending.
+
+The regulation bench of the whole pump, run the same way at tt with the
+four extracted leaves and the rest on the schematic, gave a mean output of
+3.306 V with no load and 3.285 V at 5 uA, 67 and 75 mV of ripple, and
+13.4 uA of supply current with no load. The other whole-pump benches and
+the other corners were not run on the extracted core here.
 
 Planted fault
 -------------

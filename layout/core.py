@@ -422,6 +422,7 @@ def mos_cell(layout, name, nmos, pmos, nmos_tracks, pmos_tracks, ports, lvt=(), 
                      if all(abs(wanted + sign * step * RISER_PITCH // 2 - other) >= RISER_PITCH for other in placed))
             placed.append(x)
             riser(drawing, x, channels, net)
+
     # take the band nets' pins to met2 over the rails
     # Each band net is an H in met2: a line along the NMOS row's edge, one
     # along the PMOS row's edge, and one spine between them at the middle
