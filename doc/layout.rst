@@ -37,8 +37,9 @@ Every device is drawn by a small helper:
 
 * MOSFET: one or more fingers, each gate contacted 0.25 um beyond the
   diffusion on the side away from the rail, strapped in li to a gate
-  column beside the first source. A pfet_01v8_lvt is the plain pfet_01v8 with lvtn 0.18 um around
-  its gate. Long gates are contacted at their left end.
+  column beside the first source. A pfet_01v8_lvt is the plain pfet_01v8
+  with lvtn 0.18 um around its gate. Long gates are contacted at their
+  left end.
 * Poly resistor unit: 0.35 um poly with the POLYRES marker over exactly
   its length l, 0.19 by 2.0 um contact slots, and URPM (res_xhigh_po) or RPM
   (res_high_po) with PSDM and NPC over the whole row. Magic extracts these
@@ -89,9 +90,9 @@ its units, with the links on met2 tracks above, between and below the
 rows.
 
 The reference mirror is one row of nfet_01v8 (w=1.3, l=16): dummy, A1, B1,
-B2, A2, dummy. A is the diode side and B the output side, 1 and 2 the
-upper and lower devices of each series pair, so both sides share one
-centroid. The dummies have gate, drain and source on VSS.
+B2, A2, dummy. A is the diode side and B the output side, 1 the device at
+the drain end of each series pair and 2 the one at VSS, so both sides
+share one centroid. The dummies have gate, drain and source on VSS.
 
 Comparator
 ----------
@@ -101,9 +102,9 @@ and the BIAS_OK gate sits under its PMOS partner, at the x given in the
 table. The nets IN, fb, out, rst, tripb and TRIP run in met2 between the
 rows, each along its own stretch of x, and the script stops if two of them
 overlap. The four cascodes are drawn as two fingers around one drain,
-which halves the drain diffusion on out and rst. IN is kept away from out and fb because every
-femtofarad between them is multiplied by the amplifier's gain (see the
-note on the comparator delay on the extracted core). The 50 fF input
+which halves the drain diffusion on out and rst. IN is kept away from out,
+because every femtofarad between them is multiplied by the amplifier's
+gain (see the note on the comparator delay on the extracted core). The 50 fF input
 capacitor lies under the IN pins. The ports out and fb are separate nets
 in the layout, and every instance ties them together one level up.
 
@@ -157,12 +158,13 @@ every other net, device capacitance not included).
 The R_s/R_r ratio lies between 2.7477 and 2.7479 at the five corners,
 against 2.75 for the unit counts, because R_s (2.4 V across 11 units) and
 R_r (1.2 V across 4) sit at different voltage coefficients. The supply
-limit of comparator_bias is its share of the 40 uA supply budget and is
-judged at tt, as the specification states the supply current.
+limit of comparator_bias is its 5 uA line in the supply budget of the
+korlin-boost architecture (section Budgets) and is judged at tt, as the
+specification states the supply current.
 
 The core benches of the main configuration, run one corner at a time with
-``signoff sim`` on a copy of signoff/korlin_boost.toml, simulate all four
-extracted leaves:
+``signoff sim`` on a copy of signoff/korlin_boost.toml, simulate the
+extracted mirror, bias and comparator:
 
 .. list-table::
    :header-rows: 1
