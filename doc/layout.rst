@@ -64,9 +64,10 @@ stages run in met2 over the rails, between the two rows (see Comparator
 below).
 
 A later size change in comparator_bias or comparator is a one-line edit of
-its device table in layout/core.py (W, L, nets and, in the comparator, the
-x of the gate). Devices without an x are placed in table order, so a
-longer gate shifts only the devices after it.
+its device table in layout/core.py (W, L and nets, and in the comparator
+the column and the number of fingers). The devices are placed in table
+order, and in the comparator the devices of one column share their x, so
+a longer gate moves the devices after it and keeps each pair aligned.
 
 Matching
 --------
@@ -148,8 +149,8 @@ every other net, device capacitance not included).
      - 3.82 uA supply at tt (at most 5 uA)
      - none
    * - comparator
-     - 24.9 x 18.3
-     - 457
+     - 24.4 x 18.3
+     - 447
      - clean
      - match
      - threshold 0.438 of VDD at sf_cold (0.4 to 0.6)

@@ -216,15 +216,15 @@ def riser(drawing, x, channels, net):
 class Row:
     """MOSFETs side by side, diffusion edges on y, rail on one side and a channel on the other."""
 
-    def __init__(self, drawing, x, y, devices, pmos, rail, lvt=()):
+    def __init__(self, drawing, x, y, devices, pmos, rail, lvt=(), origins=None):
         self.drawing, self.pins, self.rail, self.pmos = drawing, [], rail, pmos
         self.band_pins = []
         self.left = x - 800
         cursor = right = x + 700
         widest = 0
         for name, width, length, *rest in devices:
-            nets, place, fingers = rest[:3], rest[3:4], (rest[4] if len(rest) > 4 else 1)
-            origin = nm(place[0]) if place else cursor
+            nets, fingers = rest[:3], (rest[4] if len(rest) > 4 else 1)
+            origin = (origins or {}).get(name, cursor)
             pins, span = mosfet(drawing, origin, y, width, length, nets, pmos, name in lvt, fingers)
             self.pins += pins
             cursor = origin + span + DEVICE_GAP + 700
@@ -369,6 +369,26 @@ def sense_resistor(layout):
 
 
 BAND_Y = 1050
+COLUMN_GAP = 1100  # diffusion to diffusion 0.53 um, gate column to the last drain column 0.14 um
+
+
+def columns(nmos, pmos):
+    """The gate x of every device that a table puts in a numbered column.
+
+    Devices of one column, one in each row, share their x, which is the
+    first x that both rows leave free. A device without a column is placed
+    by its row.
+    """
+    origins, cursors = {}, [700, 700]
+    numbered = [(entry[6], side, entry) for side, devices in enumerate((nmos, pmos)) for entry in devices if len(entry) > 6]
+    for column in sorted({number for number, _, _ in numbered}):
+        members = [(side, entry) for number, side, entry in numbered if number == column]
+        x = max(cursors[side] for side, _ in members)
+        for side, (name, width, length, *rest) in members:
+            fingers = rest[4] if len(rest) > 4 else 1
+            origins[name] = x
+            cursors[side] = x + fingers * (nm(length) + 280) - 280 + COLUMN_GAP
+    return origins
 
 
 def mos_cell(layout, name, nmos, pmos, nmos_tracks, pmos_tracks, ports, lvt=(), extra=None, band=(), slots=None):
@@ -386,12 +406,13 @@ def mos_cell(layout, name, nmos, pmos, nmos_tracks, pmos_tracks, ports, lvt=(), 
         first = mos_cell(scratch, name, nmos, pmos, nmos_tracks, pmos_tracks, ports, lvt, extra, band, slots=[{}, {}])
         slots = [pack(channel.span) for channel in first.channels]
     drawing = Drawing(layout, name)
+    origins = columns(nmos, pmos)
     rows, channels = [], []
     if nmos:
-        rows.append(Row(drawing, 0, 0, nmos, pmos=False, rail="VSS", lvt=lvt))
+        rows.append(Row(drawing, 0, 0, nmos, pmos=False, rail="VSS", lvt=lvt, origins=origins))
         channels.append(Channel(drawing, nmos_tracks, rows[-1].edge(), slots=slots[0]))
     if pmos:
-        rows.append(Row(drawing, 0, 2100 if nmos else 0, pmos, pmos=True, rail="VDD", lvt=lvt))
+        rows.append(Row(drawing, 0, 2100 if nmos else 0, pmos, pmos=True, rail="VDD", lvt=lvt, origins=origins))
         channels.append(Channel(drawing, pmos_tracks, rows[-1].edge(), down=False, slots=slots[len(channels)]))
     drawing.channels = channels
     for row, channel in zip(rows, channels):
@@ -654,33 +675,33 @@ def comparator_bias(layout):
 
 # comparator
 # The clamp pair, the amplifier, the first restoring inverter and the gate
-# sit at the left, each NMOS under its PMOS partner, and the nets between
-# the rows (COMPARATOR_BAND) run in met2 between them, a few um long. The
-# cascodes are two fingers around one drain, which halves the drain
-# diffusion and metal on out and rst.
+# sit at the left, each NMOS under its PMOS partner in the same column, and
+# the nets between the rows (COMPARATOR_BAND) run in met2 between them, a
+# few um long. The cascodes are two fingers around one drain, which halves
+# the drain diffusion and metal on out and rst.
 COMPARATOR_NMOS = [
-    # name, W, L, drain, gate, source, x of the gate in um, fingers
-    ("Mn", 0.42, 0.15, "IN", "VN", "fb", 1.0),
-    ("Mcl", 0.42, 0.5, "IN", "enb", "VSS", 2.3),
-    ("Mai_n", 0.42, 4, "an", "IN", "VSS", 3.9),
-    ("Mac_n", 2.52, 1, "out", "VCN", "an", 9.0, 2),
-    ("Mri_n", 0.42, 2, "rn", "out", "VSS", 12.4),
-    ("Mrc_n", 5.04, 1, "rst", "VCN", "rn", 15.5, 2),
-    ("Mg_na", 0.42, 0.15, "tripb", "rst", "gn", 18.9),
-    ("Mg_nb", 0.42, 0.15, "gn", "BIAS_OK", "VSS", 20.2),
-    ("Mo_n", 0.5, 0.15, "TRIP", "tripb", "VSS", 21.5),
-    ("Menn", 0.42, 0.15, "enb", "EN", "VSS", 22.8),
+    # name, W, L, drain, gate, source, column, fingers
+    ("Mn", 0.42, 0.15, "IN", "VN", "fb", 0),
+    ("Mcl", 0.42, 0.5, "IN", "enb", "VSS", 1),
+    ("Mai_n", 0.42, 4, "an", "IN", "VSS", 2),
+    ("Mac_n", 2.52, 1, "out", "VCN", "an", 3, 2),
+    ("Mri_n", 0.42, 2, "rn", "out", "VSS", 4),
+    ("Mrc_n", 5.04, 1, "rst", "VCN", "rn", 5, 2),
+    ("Mg_na", 0.42, 0.15, "tripb", "rst", "gn", 6),
+    ("Mg_nb", 0.42, 0.15, "gn", "BIAS_OK", "VSS", 7),
+    ("Mo_n", 0.5, 0.15, "TRIP", "tripb", "VSS", 8),
+    ("Menn", 0.42, 0.15, "enb", "EN", "VSS", 9),
 ]
 COMPARATOR_PMOS = [
-    ("Mp", 0.84, 0.35, "IN", "VP", "fb", 1.0),
-    ("Mai_p", 1, 4, "ap", "IN", "VDD", 3.9),
-    ("Mac_p", 2.52, 1, "out", "VCP", "ap", 9.0, 2),
-    ("Mri_p", 0.5, 1, "rp", "out", "VDD", 12.4),
-    ("Mrc_p", 5.04, 1, "rst", "VCP", "rp", 15.5, 2),
-    ("Mg_pa", 0.42, 0.15, "tripb", "rst", "VDD", 18.9),
-    ("Mg_pb", 0.42, 0.15, "tripb", "BIAS_OK", "VDD", 20.2),
-    ("Mo_p", 1, 0.15, "TRIP", "tripb", "VDD", 21.5),
-    ("Menp", 0.42, 0.15, "enb", "EN", "VDD", 22.8),
+    ("Mp", 0.84, 0.35, "IN", "VP", "fb", 0),
+    ("Mai_p", 1, 4, "ap", "IN", "VDD", 2),
+    ("Mac_p", 2.52, 1, "out", "VCP", "ap", 3, 2),
+    ("Mri_p", 0.5, 1, "rp", "out", "VDD", 4),
+    ("Mrc_p", 5.04, 1, "rst", "VCP", "rp", 5, 2),
+    ("Mg_pa", 0.42, 0.15, "tripb", "rst", "VDD", 6),
+    ("Mg_pb", 0.42, 0.15, "tripb", "BIAS_OK", "VDD", 7),
+    ("Mo_p", 1, 0.15, "TRIP", "tripb", "VDD", 8),
+    ("Menp", 0.42, 0.15, "enb", "EN", "VDD", 9),
 ]
 COMPARATOR_BAND = ["fb", "IN", "out", "rst", "tripb", "TRIP"]
 COMPARATOR_LVT = ("Mp", "Mai_p", "Mri_p")
