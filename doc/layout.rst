@@ -206,16 +206,28 @@ extracted mirror, bias and comparator:
      - 196
      - at most 500
 
-comparator_offset gave -19.3 nA (mean minus 3 sigma of 40 fixed-seed
+comparator_offset gave -18.4 nA (mean minus 3 sigma of 40 fixed-seed
 samples at tt) against 30 nA. comparator_delay misses the specification at
 ss_cold (61.4 ns, 54.5 ns on the schematic), and that row stands in
 signoff/pending.
 
-The regulation bench of the whole pump, run the same way at tt with the
-four extracted leaves and the rest on the schematic, gave a mean output of
-3.306 V with no load and 3.285 V at 5 uA, 67 and 75 mV of ripple, and
-13.4 uA of supply current with no load. The other whole-pump benches and
-the other corners were not run on the extracted core here.
+The whole-pump benches, run the same way at tt with the four extracted
+leaves and the rest on the schematic, gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Figures at tt
+   * - regulation, no load
+     - mean output 3.298 V, ripple 67 mV, supply current 13.5 uA
+   * - regulation, 5 uA
+     - mean output 3.284 V, ripple 66 mV
+   * - startup
+     - start-up 2.14 us, final output 3.298 V, output at the first trip 3.325 V
+
+shutdown and sense_open, and every whole-pump bench at the other corners,
+were not run on the extracted core here.
 
 Planted fault
 -------------
