@@ -226,8 +226,8 @@ leaves and the rest on the schematic, gave:
    * - startup
      - start-up 2.14 us, final output 3.298 V, output at the first trip 3.325 V
 
-shutdown and sense_open, and every whole-pump bench at the other corners,
-were not run on the extracted core here.
+The shutdown and sense_open benches, and the whole-pump benches at the
+other corners, were not run on the extracted core here.
 
 Planted fault
 -------------
