@@ -43,8 +43,4 @@ Xdummy2 VSS VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=40.6
 Xdummy3 VSS VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=40.6
 Xdummy4 VSS VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=40.6
 
-* wire loads
-Cwire_in IN VSS 3f $ about 30 um of metal1 to the comparator input
-Cwire_sns SNS VSS 2f $ row end to the sense switch
-
 .ends sense_resistor
