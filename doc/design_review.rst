@@ -159,3 +159,128 @@ Cases of the second reading
        (transfers), and its gated clock CLKG is a port. korlin_boost ties
        PUMP_EN to EN until the sequencer is part of the macro.
      - The ports of the clock_driver cell. No run depends on them yet.
+
+Cases of the review of the first landing
+----------------------------------------
+
+The first landing was run outside its three locked corners and through a
+re-enable after a longer gap. Each case below was mended at its cause.
+Figures are from the schematic (`signoff sim`, one bench at one corner)
+unless the row says otherwise; the sign-off run named in the README's
+results table gives the final ones.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 32 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - At sf, 1.62 V, -40 C the pump stalled at 2.70 V and TRIP never
+       rose.
+     - serious
+     - Pump stage and clock driver gate drive, see the pump's failure notes
+       in doc/.
+     - Every row at sf_cold, now a locked corner.
+   * - 2
+     - At fs, 1.98 V, 85 C TRIP pulsed high for 20 ns as BIAS_OK rose,
+       with VOUT at 1.08 V.
+     - serious
+     - The settle timer passes BIAS_OK to the comparator's output gate and
+       to the clock driver only after eight edges of the gated clock, when
+       the amplifier has settled at every corner.
+     - first_trip_vout at every corner (3.31 V at fs_hot after the fix).
+   * - 3
+     - A re-enable after a 1 us gap with VOUT charged overshot to 3.55 V
+       at tt and settled only at the sense current.
+     - serious
+     - The reference mirror's gate node settles for about 400 ns after IN
+       leaves its shutdown clamp, and E drifted while the cascode lines
+       settled. The settle timer holds every transfer for those 400 to
+       450 ns, and the cascode replicas run at twice the current.
+     - startup at every corner, which re-enables after the gap that the
+       gap sweep found worst (`make reenable-gaps`, doc/reenable_gaps.md),
+       and prints the overshoot.
+   * - 4
+     - At ss, -40 C with low RC and the reference doubled, the comparator
+       reversed and held TRIP high with VOUT at 0.70 V.
+     - serious
+     - Input pair three times wider, with 200 fF on IN to keep the clamp
+       loop's margin and a lighter output node.
+     - clamp_polarity (clamp_range, -3.0 to +2.5 uA, no wrong step at any
+       corner) and sense_open_trip (TRIP held low on the open-sense run).
+   * - 5
+     - measure.startup returned a segment's length when VOUT never
+       settled in it.
+     - serious
+     - An unsettled segment is an error, and the bench prints no figure.
+     - pytest cases in tests/test_startup.py.
+   * - 6
+     - At ss, 1.62 V, -40 C with low RC, start-up 3.67 us and ripple
+       142 mV; at ff, 1.62 V, 85 C the unregulated output reached only
+       3.53 V.
+     - minor
+     - Pump stage sizes, see the pump's failure notes in doc/.
+     - `make crossings` (doc/crossings.md).
+   * - 7
+     - Delay, clamp margin and offset left little room for extraction.
+     - minor
+     - Lighter output node, long clamp pair. On the schematic the delay is
+       44 ns at worst (ss_cold), the clamp margin 50.9 degrees at worst
+       (tt, sourcing) and the offset -16.5 to +10.5 nA at 3 sigma.
+     - comparator_delay, clamp_loop and comparator_offset on the extracted
+       core.
+   * - 8
+     - No run showed the output trip point over mismatch.
+     - minor
+     - The trip point also moved by 0.38 V between sf_cold and fs_hot, from
+       the amplifier threshold's skew. R_c now takes its supply through an
+       lvt diode, which cancels the skew (spread 0.14 V in the trip_point
+       testbench).
+     - trip_point at every corner and trip_point_mismatch (40 samples at
+       tt).
+
+Faults of the review of the changed plan
+----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 34 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - A listed closed-loop wrapper would bring back the comparator's
+       schematic.
+     - serious
+     - The comparator is drawn open-loop, with out and fb as ports, and
+       korlin_boost and every core testbench tie them. No cell wraps it.
+     - The netlist of each run (cells.spice) holds the extracted
+       comparator.
+   * - 2
+     - A circuit fault in a drawn cell changes nothing that is simulated.
+     - serious
+     - The planted circuit fault sits in sense_switch, which stays
+       schematic.
+     - Fault rc_diode_gate_on_vss, caught by the trip_point row.
+   * - 3
+     - A model fault is refitted away by model_agreement.
+     - serious
+     - The model is not built yet.
+     - Stands in signoff/pending.
+   * - 4
+     - The routed sequencer must exist before sign-off.
+     - serious
+     - The sequencer is not built yet.
+     - Stands in signoff/pending.
+   * - 5
+     - CI judged only one configuration, so DRC and LVS never gated.
+     - serious
+     - `make test` runs `signoff run` on every configuration in signoff/.
+     - .ci/run.
