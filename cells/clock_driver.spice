@@ -96,11 +96,32 @@ XN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.4
 XP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends clock_driver_slow
 
-* phase driver for two 0.5 pF flying capacitors
+* complementary gate phase, both low at each edge
+* Every kicked node in the pump stage is restored by a device gated from the
+* kicked node of the other polarity. If the rising phase led the falling one,
+* that device would still hold its node at GL and eat the kick, so each
+* output rises only after the other has fallen.
+.subckt clock_driver_gate_pair REQB PB P VDD VSS
+XREQ REQB REQ VDD VSS clock_driver_inv
+XSET REQ PBN SETB VDD VSS clock_driver_nand2
+XCLR REQB PN CLRB VDD VSS clock_driver_nand2
+XP SETB P VDD VSS clock_driver_inv wn=0.84 wp=1.68
+XPB CLRB PB VDD VSS clock_driver_inv wn=0.84 wp=1.68
+XPN P PN VDD VSS clock_driver_inv
+XPBN PB PBN VDD VSS clock_driver_inv
+Cwire_REQ REQ VSS 1f
+Cwire_SETB SETB VSS 1f
+Cwire_CLRB CLRB VSS 1f
+Cwire_PN PN VSS 1f
+Cwire_PBN PBN VSS 1f
+.ends clock_driver_gate_pair
+
+* phase driver for two 0.72 pF flying capacitors
 .subckt clock_driver_phase A Y VDD VSS
-XI1 A B VDD VSS clock_driver_inv wn=1.5 wp=3.5
-* W=10/24 swings 1.05 pF in about 2 ns at ss_cold
-XI2 B Y VDD VSS clock_driver_inv wn=10 wp=24
+XI1 A B VDD VSS clock_driver_inv wn=2 wp=5
+* W=14/34 swings about 1.8 pF (both flying capacitors, both gate kicks) in
+* about 2 ns at ss_cold
+XI2 B Y VDD VSS clock_driver_inv wn=14 wp=34
 Cwire_B B VSS 1f
 .ends clock_driver_phase
 
@@ -160,10 +181,10 @@ XPH2 N2 PH2 VDD VSS clock_driver_phase
 * gate phases, inside the capacitor phases
 * Each rises after its capacitor phase is up and falls at once with the
 * phase state, a delay line ahead of the capacitor phase.
-XG1 A1 PH1 G1B VDD VSS clock_driver_nand2
-XG1I G1B G1 VDD VSS clock_driver_inv wn=0.84 wp=1.68
-XG2 A2 PH2 G2B VDD VSS clock_driver_nand2
-XG2I G2B G2 VDD VSS clock_driver_inv wn=0.84 wp=1.68
+XG1 A1 PH1 G1REQB VDD VSS clock_driver_nand2
+XG2 A2 PH2 G2REQB VDD VSS clock_driver_nand2
+XG1P G1REQB G1B G1 VDD VSS clock_driver_gate_pair
+XG2P G2REQB G2B G2 VDD VSS clock_driver_gate_pair
 
 * wire loads
 Cwire_CLKGB CLKGB VSS 1f
@@ -180,6 +201,8 @@ Cwire_PH1 PH1 VSS 20f
 Cwire_PH2 PH2 VSS 20f
 Cwire_G1 G1 VSS 5f
 Cwire_G1B G1B VSS 5f
+Cwire_G1REQB G1REQB VSS 1f
 Cwire_G2 G2 VSS 5f
 Cwire_G2B G2B VSS 5f
+Cwire_G2REQB G2REQB VSS 1f
 .ends clock_driver

@@ -9,15 +9,17 @@
 * VOUT - VDD (3.9 V with VOUT at its 5.9 V open-circuit level at ff_hot).
 * The gate phases sit inside the capacitor phases, so a PMOS gate is back at
 * OUT before its flying node falls.
-.subckt pump_stage IN OUT PHA PHB GA GB FA FB INA INAB INB INBB HA HB GL VSS wpu=1 lpu=1
+.subckt pump_stage IN OUT PHA PHB GA GB FA FB INA INAB INB INBB HA HB GL VSS wpu=0.42 lpu=1
 
 * flying capacitors
-* 16 x 16 um gives 0.5 pF, sized for a 35 mV step at ff_hot
-XCA FA PHA sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-XCB FB PHB sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-* Bottom plate on the driven node: 0.04 fF/um2 over 256 um2 plus fringe
-Cbot_PHA PHA VSS 13f
-Cbot_PHB PHB VSS 13f
+* 19 x 19 um gives 0.72 pF. The ratio of pump time constant to the 20 pF
+* load sets start-up at sf_cold and ss with low RC, where 0.5 pF left
+* VOUT short of 3.2 V after 2.3 us; the step at ff_hot is then about 28 mV.
+XCA FA PHA sky130_fd_pr__cap_mim_m3_1 w=19 l=19
+XCB FB PHB sky130_fd_pr__cap_mim_m3_1 w=19 l=19
+* Bottom plate on the driven node: 0.04 fF/um2 over 361 um2 plus fringe
+Cbot_PHA PHA VSS 16f
+Cbot_PHB PHB VSS 16f
 Cbot_PHA_gate PHA VSS 4f
 Cbot_PHB_gate PHB VSS 4f
 
@@ -37,9 +39,10 @@ XNGA NGA NGB IN IN sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=
 XNGB NGB NGA IN IN sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * PMOS switches, n-well on OUT
-* W=10 gives under 1 kohm with the boosted gate drive
-XPA OUT GA FA OUT sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XPB OUT GB FB OUT sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* Every gate edge is charged from OUT, so the switch is kept small. W=4
+* gives about 2.5 kohm with the boosted gate drive, 2 ns against 0.72 pF.
+XPA OUT GA FA OUT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPB OUT GB FB OUT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * shifter input bootstrap
 * The pull-down gates swing from GL to GL + 0.85 VDD on kicked nodes, so the
@@ -55,8 +58,10 @@ XRKBB KBB KB GL GL sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=
 
 * level shifter for GA
 * The pull-ups are set per stage, weak enough that a W=6 pull-down with
-* 1.4 V of drive wins at ss_cold and strong enough to turn the switch off
-* within the 4 ns between the gate phase and the capacitor phase.
+* 1.4 V of drive wins at sf_cold and strong enough to turn the switch off
+* within the 4 ns between the gate phase and the capacitor phase. Each flip
+* draws its crowbar current from OUT, so a stronger pull-up lowers the
+* open-circuit level (the lower stage's 1/1 cost about 1 uA of V1).
 * Without cascodes no gate-drain pair exceeds OUT - GL, under 4 V.
 XLPA GA HA OUT OUT sky130_fd_pr__pfet_g5v0d10v5 w={wpu} l={lpu} ad={0.29*wpu} as={0.29*wpu} pd={2*wpu+0.58} ps={2*wpu+0.58}
 XLPHA HA GA OUT OUT sky130_fd_pr__pfet_g5v0d10v5 w={wpu} l={lpu} ad={0.29*wpu} as={0.29*wpu} pd={2*wpu+0.58} ps={2*wpu+0.58}
