@@ -116,10 +116,10 @@ Cwire_PN PN VSS 1f
 Cwire_PBN PBN VSS 1f
 .ends clock_driver_gate_pair
 
-* phase driver for two 0.72 pF flying capacitors
+* phase driver for two 0.61 pF flying capacitors
 .subckt clock_driver_phase A Y VDD VSS
 XI1 A B VDD VSS clock_driver_inv wn=2 wp=5
-* W=14/34 swings about 1.8 pF (both flying capacitors, both gate kicks) in
+* W=14/34 swings about 1.6 pF (both flying capacitors, both gate kicks) in
 * about 2 ns at ss_cold
 XI2 B Y VDD VSS clock_driver_inv wn=14 wp=34
 Cwire_B B VSS 1f

@@ -12,14 +12,14 @@
 .subckt pump_stage IN OUT PHA PHB GA GB FA FB INA INAB INB INBB HA HB GL VSS wpu=0.42 lpu=1
 
 * flying capacitors
-* 19 x 19 um gives 0.72 pF. The ratio of pump time constant to the 20 pF
-* load sets start-up at sf_cold and ss with low RC, where 0.5 pF left
-* VOUT short of 3.2 V after 2.3 us; the step at ff_hot is then about 28 mV.
-XCA FA PHA sky130_fd_pr__cap_mim_m3_1 w=19 l=19
-XCB FB PHB sky130_fd_pr__cap_mim_m3_1 w=19 l=19
-* Bottom plate on the driven node: 0.04 fF/um2 over 361 um2 plus fringe
-Cbot_PHA PHA VSS 16f
-Cbot_PHB PHB VSS 16f
+* 17.5 x 17.5 um gives 0.61 pF. Start-up at sf_cold and at ss with low RC
+* sets the lower bound, the ripple at ss_cold and fs_hot the upper: 0.72 pF
+* gave 127 mV of ripple at ss_cold, 5 uA.
+XCA FA PHA sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5
+XCB FB PHB sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5
+* Bottom plate on the driven node: 0.04 fF/um2 over 306 um2 plus fringe
+Cbot_PHA PHA VSS 14f
+Cbot_PHB PHB VSS 14f
 Cbot_PHA_gate PHA VSS 4f
 Cbot_PHB_gate PHB VSS 4f
 
@@ -40,7 +40,7 @@ XNGB NGB NGA IN IN sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=
 
 * PMOS switches, n-well on OUT
 * Every gate edge is charged from OUT, so the switch is kept small. W=4
-* gives about 2.5 kohm with the boosted gate drive, 2 ns against 0.72 pF.
+* gives about 2.5 kohm with the boosted gate drive, 1.5 ns against 0.61 pF.
 XPA OUT GA FA OUT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XPB OUT GB FB OUT sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
