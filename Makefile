@@ -8,11 +8,7 @@ CONFIGS := $(sort $(filter-out %.limits.toml %_corners.toml,$(wildcard signoff/*
 # the klayout Python module
 LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 
-<<<<<<< HEAD
-.PHONY: all venv startup pytest signoff test reenable-gaps crossings clean
-=======
-.PHONY: all venv startup pytest layout layout-plot signoff test clean
->>>>>>> work-layout
+.PHONY: all venv startup pytest layout layout-plot signoff test reenable-gaps crossings clean
 
 all: startup
 

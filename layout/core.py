@@ -262,8 +262,8 @@ class Row:
 # Units in each row, left to right, between the row's two end dummies.
 # R_s (s) and R_c (c) alternate, and the four R_r units (r) sit at the
 # same places in both rows.
-SENSE_ROWS = ["scscrscscrscs", "cscsrcscsrcsc"]
-SENSE_CHAINS = {"s": ("SNS", "IN", "middle"), "c": ("VCMP", "IN", "top"), "r": ("RREF_P", "RREF_N", "middle")}
+SENSE_ROWS = ["scscrscrscsc", "cscsrcsrcscs"]
+SENSE_CHAINS = {"s": ("SNS", "IN", "top"), "c": ("VCMP", "IN", "top"), "r": ("RREF_P", "RREF_N", "middle")}
 SENSE_UNIT = (40.6, 0.35)  # l, w of every unit, 300 kohm
 UNIT_PITCH = 830
 # Tracks in each channel, keyed by chain and by the row whose unit ends
@@ -336,16 +336,15 @@ def sense_resistor(layout):
                 channel.y[net, track] = channel.y[track]
                 channel.reach(Pin((net, track), pin.x, pin.low, pin.high))
 
-    # join IN in the middle and bottom channels beside the array
-    in_keys = [key for channel in (middle, bottom) for key in channel.y if isinstance(key, tuple) and key[0] == "IN"]
+    # join the ends of R_s and R_c at IN beside the array
+    in_ends = [(channel, key) for channel in channels.values() for key in channel.y if isinstance(key, tuple) and key[0] == "IN"]
+    assert len(in_ends) == 2, "R_s and R_c must each end once at IN"
     riser_x = left + units * UNIT_PITCH + 600
-    middle_key, bottom_key = (key for key in in_keys)
-    ys = (middle.y[middle_key], bottom.y[bottom_key])
+    ys = [channel.y[key] for channel, key in in_ends]
     drawing.box(MET3, riser_x - 165, min(ys) - 165, riser_x + 165, max(ys) + 165)
-    drawing.via2(riser_x, ys[0])
-    drawing.via2(riser_x, ys[1])
-    middle.extend(middle_key, riser_x)
-    bottom.extend(bottom_key, riser_x)
+    for channel, key in in_ends:
+        drawing.via2(riser_x, channel.y[key])
+        channel.extend(key, riser_x)
     for channel in channels.values():
         channel.draw()
 
@@ -528,12 +527,12 @@ BIAS_NMOS = [
     ("Mb_n1", 1, 2, "vbn", "vbn", "VSS"),
     ("Mb_n2", 8, 2, "vbp", "vbn", "vr"),
     ("Mok_n", 8, 2, "okx", "vbn", "okr"),
-    ("Mcp_s", 1, 2, "VCP", "vbn", "VSS"),
+    ("Mcp_s", 2, 2, "VCP", "vbn", "VSS"),
     ("Mvp_s", 0.42, 16, "VP", "vbn", "VSS"),
-    ("Mcn_i", 0.42, 4, "cni", "VDD", "VSS"),
+    ("Mcn_i", 1.26, 4, "cni", "VDD", "VSS"),
     ("Mcn_c", 0.42, 16, "VCN", "VCN", "cni"),
-    ("Me_in", 0.42, 4, "e_n", "e", "VSS"),
-    ("Me_cn", 2.52, 1, "e", "VCN", "e_n"),
+    ("Me_in", 1.26, 4, "e_n", "e", "VSS"),
+    ("Me_cn", 2, 0.5, "e", "VCN", "e_n"),
     ("Mvn_d", 4.2, 0.15, "VN", "VN", "e"),
     ("Mst_dis", 0.42, 2, "st", "vbn", "VSS"),
     ("Mst_kick", 0.42, 2, "vbp", "st", "sx"),
@@ -560,12 +559,12 @@ BIAS_PMOS = [
     ("Mb_p2", 1, 2, "vbp", "vbp", "VDD"),
     ("Mok_pa2", 1, 2, "okx", "vbp", "VDD"),
     ("Mok_pb2", 1, 2, "okx", "vbp", "VDD"),
-    ("Mcn_s", 1, 2, "VCN", "vbp", "VDD"),
+    ("Mcn_s", 2, 2, "VCN", "vbp", "VDD"),
     ("Mvn_s", 0.42, 16, "VN", "vbp", "VDD"),
-    ("Mcp_i", 1, 4, "cpi", "VSS", "VDD"),
+    ("Mcp_i", 3, 4, "cpi", "VSS", "VDD"),
     ("Mcp_c", 0.42, 16, "VCP", "VCP", "cpi"),
-    ("Me_ip", 1, 4, "ep", "e", "VDD"),
-    ("Me_cp", 2.52, 1, "e", "VCP", "ep"),
+    ("Me_ip", 3, 4, "ep", "e", "VDD"),
+    ("Me_cp", 2, 0.5, "e", "VCP", "ep"),
     ("Mvp_d", 8.4, 0.35, "VP", "VP", "e"),
     ("Mst_pre", 0.42, 0.15, "st", "EN", "VDD"),
     ("Moff_vcp", 0.42, 0.15, "VCP", "EN", "VDD"),
@@ -681,11 +680,11 @@ def comparator_bias(layout):
 # the drain diffusion and metal on out and rst.
 COMPARATOR_NMOS = [
     # name, W, L, drain, gate, source, column, fingers
-    ("Mn", 0.42, 0.15, "IN", "VN", "fb", 0),
+    ("Mn", 0.42, 0.6, "IN", "VN", "fb", 0),
     ("Mcl", 0.42, 0.5, "IN", "enb", "VSS", 1),
-    ("Mai_n", 0.42, 4, "an", "IN", "VSS", 2),
-    ("Mac_n", 2.52, 1, "out", "VCN", "an", 3, 2),
-    ("Mri_n", 0.42, 2, "rn", "out", "VSS", 4),
+    ("Mai_n", 1.26, 4, "an", "IN", "VSS", 2),
+    ("Mac_n", 2, 0.5, "out", "VCN", "an", 3, 2),
+    ("Mri_n", 0.42, 1, "rn", "out", "VSS", 4),
     ("Mrc_n", 5.04, 1, "rst", "VCN", "rn", 5, 2),
     ("Mg_na", 0.42, 0.15, "tripb", "rst", "gn", 6),
     ("Mg_nb", 0.42, 0.15, "gn", "BIAS_OK", "VSS", 7),
@@ -693,10 +692,10 @@ COMPARATOR_NMOS = [
     ("Menn", 0.42, 0.15, "enb", "EN", "VSS", 9),
 ]
 COMPARATOR_PMOS = [
-    ("Mp", 0.84, 0.35, "IN", "VP", "fb", 0),
-    ("Mai_p", 1, 4, "ap", "IN", "VDD", 2),
-    ("Mac_p", 2.52, 1, "out", "VCP", "ap", 3, 2),
-    ("Mri_p", 0.5, 1, "rp", "out", "VDD", 4),
+    ("Mp", 0.84, 1.4, "IN", "VP", "fb", 0),
+    ("Mai_p", 3, 4, "ap", "IN", "VDD", 2),
+    ("Mac_p", 2, 0.5, "out", "VCP", "ap", 3, 2),
+    ("Mri_p", 0.5, 0.5, "rp", "out", "VDD", 4),
     ("Mrc_p", 5.04, 1, "rst", "VCP", "rp", 5, 2),
     ("Mg_pa", 0.42, 0.15, "tripb", "rst", "VDD", 6),
     ("Mg_pb", 0.42, 0.15, "tripb", "BIAS_OK", "VDD", 7),
@@ -705,7 +704,7 @@ COMPARATOR_PMOS = [
 ]
 COMPARATOR_BAND = ["fb", "IN", "out", "rst", "tripb", "TRIP"]
 COMPARATOR_LVT = ("Mp", "Mai_p", "Mri_p")
-COMPARATOR_CAP = ("IN", "VSS", 5, 5)  # top plate, bottom plate, w, l of cap_mim_m3_1, 50 fF
+COMPARATOR_CAP = ("IN", "VSS", 10, 10)  # top plate, bottom plate, w, l of cap_mim_m3_1, 200 fF
 
 
 def mim_cap(drawing, x, y, width, length, island_x, bottom):
