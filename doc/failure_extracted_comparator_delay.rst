@@ -36,3 +36,13 @@ The row stays open at ss_cold. The remaining wiring is mostly the
 devices' own contact columns and gate straps, and the schematic itself
 leaves only 5.5 ns at that corner. Closing it needs delay margin in the
 circuit (the design review asked for 50 ns on the schematic).
+
+The comparator was later resized (a three-times input pair at the same
+long L, cascodes at w=2 l=0.5, longer clamp devices and a 200 fF input
+capacitor). Drawn in the same arrangement, it carries 2.7 fF of wiring on
+out, 0.85 fF on fb and 3.3 fF on rst, with 0.16 fF between IN and fb and
+0.03 fF between IN and out. comparator_delay on the extracted core now
+gives 32.0 ns at tt, 46.1 ns at ss_cold, 35.7 ns at ff_hot, 41.2 ns at
+sf_cold and 46.0 ns at fs_hot, against 27.8, 41.3, 31.3, 36.4 and 41.2 ns
+on the schematic (signoff sim of copies of the main configuration with and
+without the leaves' layouts). The row is met at every corner.

@@ -72,7 +72,7 @@ a longer gate moves the devices after it and keeps each pair aligned.
 Matching
 --------
 
-The sense resistor has two rows of 13 res_xhigh_po units (w=0.35, l=40.6,
+The sense resistor has two rows of 12 res_xhigh_po units (w=0.35, l=40.6,
 300 kohm) with a dummy unit tied to VSS at both ends of each row:
 
 .. list-table::
@@ -81,14 +81,16 @@ The sense resistor has two rows of 13 res_xhigh_po units (w=0.35, l=40.6,
    * - Row
      - Units, left to right
    * - upper
-     - dummy s c s c r s c s c r s c s dummy
+     - dummy s c s c r s c r s c s c dummy
    * - lower
-     - dummy c s c s r c s c s r c s c dummy
+     - dummy c s c s r c s r c s c s dummy
 
-R_s (s, 11 units) and R_c (c, 11 units) alternate, and the four R_r units
-(r) take the same places in both rows. Each string runs in series through
-its units, with the links on met2 tracks above, between and below the
-rows.
+R_s (s, 10 units) and R_c (c, 10 units) alternate, and the four R_r units
+(r) take the same places in both rows, so all three strings share one
+centroid. Each string runs in series through its units, with the links on
+met2 tracks above, between and below the rows. R_s and R_c start on the
+tracks above the upper row and end on the tracks below the lower row,
+where a met3 riser beside the array joins them at IN.
 
 The reference mirror is one row of nfet_01v8 (w=1.3, l=16): dummy, A1, B1,
 B2, A2, dummy. A is the diode side and B the output side, 1 the device at
@@ -105,17 +107,18 @@ rows, each along its own stretch of x, and the script stops if two of them
 overlap. The four cascodes are drawn as two fingers around one drain,
 which halves the drain diffusion on out and rst. IN is kept away from out,
 because every femtofarad between them is multiplied by the amplifier's
-gain (see the note on the comparator delay on the extracted core). The 50 fF input
-capacitor lies under the IN pins. The ports out and fb are separate nets
+gain (see the note on the comparator delay on the extracted core). The
+200 fF input capacitor (10 by 10 um) lies under the IN pins. The ports out and fb are separate nets
 in the layout, and every instance ties them together one level up.
 
 Results
 -------
 
-All figures below come from the extracted layouts. DRC, LVS and the leaf's
-own row come from ``signoff run signoff/CELL.toml``, and the wiring
-capacitance from ``signoff extract`` (capacitance of the net's wiring to
-every other net, device capacitance not included).
+The figures below come from the extracted layouts unless a row is marked
+as the schematic's. DRC, LVS and the leaf's own row come from ``signoff run
+signoff/CELL.toml``, and the wiring capacitance from ``signoff extract``
+(capacitance of the net's wiring to every other net, device capacitance not
+included).
 
 .. list-table::
    :header-rows: 1
@@ -128,44 +131,53 @@ every other net, device capacitance not included).
      - Row, worst corner
      - Wiring on IN and out
    * - sense_resistor
-     - 15.9 x 100.7
-     - 1600
+     - 15.1 x 100.7
+     - 1516
      - clean
      - match
-     - R_s/R_r 2.7477 (2.7225 to 2.7775)
-     - IN 7.2 fF
+     - R_s/R_r 2.4980 at fs_hot (2.475 to 2.525)
+     - IN 1.6 fF
    * - reference_mirror
      - 108.0 x 4.9
      - 530
      - clean
      - match
      - 0.9974 at ss_cold (0.99 to 1.01)
-     - OUT 0.66 fF
+     - OUT 0.81 fF
    * - comparator_bias
-     - 134.4 x 41.0
-     - 5506
+     - 133.9 x 41.0
+     - 5485
      - clean
      - match
-     - 3.82 uA supply at tt (at most 5 uA)
+     - 6.59 uA supply at tt (at most 5 uA), missed
      - none
    * - comparator
-     - 24.4 x 18.3
-     - 447
+     - 22.8 x 24.3
+     - 555
      - clean
      - match
-     - threshold 0.438 of VDD at sf_cold (0.4 to 0.6)
-     - IN 8.2 fF besides the 50 fF MIM, out 3.2 fF, fb 0.95 fF
+     - threshold 0.439 of VDD at sf_cold (0.4 to 0.6)
+     - IN 16.6 fF besides the 200 fF MIM, out 2.7 fF, fb 0.85 fF
 
-The R_s/R_r ratio lies between 2.7477 and 2.7479 at the five corners,
-against 2.75 for the unit counts, because R_s (2.4 V across 11 units) and
-R_r (1.2 V across 4) sit at different voltage coefficients. The supply
-limit of comparator_bias is its 5 uA line in the supply budget of the
-korlin-boost architecture (section Budgets) and is judged at tt, as the
-specification states the supply current.
+The R_s/R_r ratio lies between 2.4980 and 2.4981 at the five corners,
+against 2.5 for the unit counts, because R_s (2.4 V across 10 units) and
+R_r (1.2 V across 4) sit at different voltage coefficients. The row's
+limits are 1% either side of the unit-count ratio. Of the wiring on the
+comparator's IN, 13.7 fF is to VSS, 0.16 fF to fb and 0.03 fF to out.
+
+The supply limit of comparator_bias is its 5 uA line in the supply budget
+of the korlin-boost architecture (section Budgets) and is judged at tt, as
+the specification states the supply current. The bias misses it on the
+schematic by the same amount (6.594 uA, ``signoff sim`` of a copy of
+signoff/comparator_bias.toml without its layout), because the replica that
+sets E copies the wider amplifier and carries about 3.7 uA. The note on the
+comparator bias over its supply budget has the breakdown, and the row
+stands in signoff/pending.
 
 The core benches of the main configuration, run one corner at a time with
 ``signoff sim`` on a copy of signoff/korlin_boost.toml, simulate the
-extracted mirror, bias and comparator:
+extracted mirror, bias and comparator. The schematic rows come from a copy
+without the leaves' layouts:
 
 .. list-table::
    :header-rows: 1
@@ -178,53 +190,63 @@ extracted mirror, bias and comparator:
      - fs_hot
      - Limit
    * - comparator_delay (ns)
-     - 40.7
-     - 61.4
-     - 34.8
-     - 47.5
-     - 43.0
+     - 32.0
+     - 46.1
+     - 35.7
+     - 41.2
+     - 46.0
+     - at most 60
+   * - comparator_delay, schematic (ns)
+     - 27.8
+     - 41.3
+     - 31.3
+     - 36.4
+     - 41.2
      - at most 60
    * - clamp_margin_sink (deg)
-     - 57.5
-     - 67.8
-     - 50.7
-     - 64.4
-     - 53.2
+     - 61.9
+     - 73.7
+     - 55.7
+     - 70.8
+     - 60.5
      - at least 45
    * - clamp_margin_source (deg)
-     - 52.8
-     - 66.3
-     - 46.4
-     - 61.9
-     - 51.4
+     - 50.2
+     - 68.9
+     - 65.5
+     - 66.5
+     - 73.7
      - at least 45
    * - bias_startup (ns)
-     - 201
-     - 241
-     - 181
-     - 219
-     - 196
+     - 214
+     - 254
+     - 195
+     - 229
+     - 211
      - at most 500
 
-comparator_offset gave -18.4 nA (mean minus 3 sigma of 40 fixed-seed
-samples at tt) against 30 nA. comparator_delay misses the specification at
-ss_cold (61.4 ns, 54.5 ns on the schematic), and that row stands in
-signoff/pending.
+On the schematic the clamp loop gave 64.2 and 52.6 degrees (sink and
+source) at tt, and 57.9 and 67.2 degrees at ff_hot. comparator_offset gave
+-16.1 nA (mean minus 3 sigma of 40 fixed-seed samples at tt) against
+30 nA on the extracted core.
 
-The whole-pump benches, run the same way at tt with the four extracted
-leaves and the rest on the schematic, gave:
+The trip_point bench (sense switch on the schematic, the four leaves
+extracted) and the whole-pump benches, run the same way at tt with the rest
+of the pump on the schematic, gave:
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
      - Figures at tt
+   * - trip_point
+     - output trip 3.273 V (3.314 V rising, 3.232 V falling), 3.272 V on the schematic
    * - regulation, no load
-     - mean output 3.298 V, ripple 67 mV, supply current 13.5 uA
+     - mean output 3.301 V, ripple 82 mV, supply current 20.7 uA
    * - regulation, 5 uA
-     - mean output 3.284 V, ripple 66 mV
+     - mean output 3.280 V, ripple 94 mV
    * - startup
-     - start-up 2.14 us, final output 3.298 V, output at the first trip 3.325 V
+     - start-up 2.39 us, final output 3.301 V, output at the first trip 3.307 V
 
 The shutdown and sense_open benches, and the whole-pump benches at the
 other corners, were not run on the extracted core here.
@@ -233,6 +255,6 @@ Planted fault
 -------------
 
 tests/faults/layout_open_rs_unit.patch leaves the entry head of the sixth
-R_s unit off its track, which opens R_s. signoff/sense_resistor.toml lists
-it as a fault that LVS must catch, and ``signoff run
-signoff/sense_resistor.toml`` reports it caught by LVS.
+R_s unit (the first of the lower row) off its track, which opens R_s.
+signoff/sense_resistor.toml lists it as a fault that LVS must catch, and
+``signoff run signoff/sense_resistor.toml`` reports it caught by LVS.
