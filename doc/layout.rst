@@ -108,8 +108,9 @@ overlap. The four cascodes are drawn as two fingers around one drain,
 which halves the drain diffusion on out and rst. IN is kept away from out,
 because every femtofarad between them is multiplied by the amplifier's
 gain (see the note on the comparator delay on the extracted core). The
-200 fF input capacitor (10 by 10 um) lies under the IN pins. The ports out and fb are separate nets
-in the layout, and every instance ties them together one level up.
+200 fF input capacitor (10 by 10 um) lies under the IN pins. The ports out
+and fb are separate nets in the layout, and every instance ties them
+together one level up.
 
 Results
 -------
@@ -176,7 +177,7 @@ stands in signoff/pending.
 
 The core benches of the main configuration, run one corner at a time with
 ``signoff sim`` on a copy of signoff/korlin_boost.toml, simulate the
-extracted mirror, bias and comparator. The schematic rows come from a copy
+extracted mirror, bias and comparator. The schematic's row comes from a copy
 without the leaves' layouts:
 
 .. list-table::
