@@ -43,9 +43,10 @@ sf_cold        2.76 us        3.74 V                 6.1 mV
 fs_hot         1.10 us        4.86 V                 28.7 mV
 =============  =============  =====================  =========
 
-The step at ff_hot is still 2.2 times the step at ss_cold, and at sf_cold
-and at ss with low RC the level at 5.2 us is only about 0.15 V above the
-upper output limit plus the ripple. The upper shifters still draw about
-7 uA from VOUT at ss with low RC and VOUT near 3.7 V. Kicked pull-downs of
-W=8 on 112 fF did not change that (3.68 V at 5.2 us against 3.67 V), so the
-remaining charge is not lost in the pull-down's contest alone.
+The step at ff_hot is still 2.2 times the step at ss_cold. At sf_cold and
+at ss with low RC (3.67 V at 5.2 us) the level stands only 0.07 to 0.13 V
+above the upper output limit plus the ripple at 5 uA. In the ammeter copy
+of the bench at ss with low RC the upper shifters still drew about 7 uA
+from VOUT near 3.7 V. The same copy with W=8 pull-downs on 112 fF kick
+capacitors reached 3.68 V at 5.2 us, so that charge is not lost in the
+pull-down's contest alone, and it is still open.
