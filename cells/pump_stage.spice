@@ -61,7 +61,7 @@ XRKBB KBB KB GL GL sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=
 * 1.4 V of drive wins at sf_cold and strong enough to turn the switch off
 * within the 4 ns between the gate phase and the capacitor phase. Each flip
 * draws its crowbar current from OUT, so a stronger pull-up lowers the
-* open-circuit level (the lower stage's 1/1 cost about 1 uA of V1).
+* open-circuit level.
 * Without cascodes no gate-drain pair exceeds OUT - GL, under 4 V.
 XLPA GA HA OUT OUT sky130_fd_pr__pfet_g5v0d10v5 w={wpu} l={lpu} ad={0.29*wpu} as={0.29*wpu} pd={2*wpu+0.58} ps={2*wpu+0.58}
 XLPHA HA GA OUT OUT sky130_fd_pr__pfet_g5v0d10v5 w={wpu} l={lpu} ad={0.29*wpu} as={0.29*wpu} pd={2*wpu+0.58} ps={2*wpu+0.58}
