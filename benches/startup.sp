@@ -1,6 +1,6 @@
 * korlin-boost start-up from 0 V and re-enable with VOUT charged
 .include ../cells/korlin_boost.spice
-.param gap=0.5u
+.param gap=1u
 
 * supply
 VDD vdd 0 {vdd}

@@ -112,7 +112,7 @@ XMok_nb okg stb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 
 * settling delay
 * After the kick the amplifier still has to bring IN from 0 V to E through
 * the clamp pair, on its own starved current of a few microamps into the
-* 50 fF input capacitor. The delay charges okd from a copy of the bias
+* 200 fF input capacitor. The delay charges okd from a copy of the bias
 * current, so it tracks that slew over the corners.
 XMdl_s dls vbp VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of the multiplier's PMOS, about 0.65 uA
 XMdl_sw okd okb dls VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42

@@ -52,7 +52,7 @@ Findings of the plan review
      - The clamp loop was benched at plus and minus 1.1 uA and hid a margin
        of about 19 degrees at 100 nA.
      - serious
-     - clamp_loop biases IN at plus and minus 100 nA about the trip. 50 fF on
+     - clamp_loop biases IN at plus and minus 100 nA about the trip. 200 fF on
        IN keeps gm/C_in of the amplifier below the clamp pole, and the
        output node is kept light so that the delay still meets its row. The
        bias lines carry 0.5 pF each, which ended TRIP chatter at ff_hot.
