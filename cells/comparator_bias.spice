@@ -44,12 +44,13 @@ XMcn_c VCN VCN cni VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=
 XMcn_s VCN vbp VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the multiplier current; at 0.65 uA the input NMOS left saturation at fs_hot and E drifted for 500 ns after enable
 
 * amplifier replica, input shorted to output, sets E
-* An exact copy of the comparator's amplifier. Its source node is e_n, since
-* a node named en would be the port EN in ngspice.
-XMe_ip ep e VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMe_cp e VCP ep VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMe_cn e VCN e_n VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMe_in e_n e VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=4 ad=0.365 as=0.365 pd=3.1 ps=3.1
+* A third of the comparator's amplifier, with its ratios and lengths, so
+* that its threshold is E at a third of the current. Its source node is e_n,
+* since a node named en would be the port EN in ngspice.
+XMe_ip ep e VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMe_cp e VCP ep VDD sky130_fd_pr__pfet_01v8 w=0.67 l=0.5 ad=0.194 as=0.194 pd=1.92 ps=1.92
+XMe_cn e VCN e_n VSS sky130_fd_pr__nfet_01v8 w=0.67 l=0.5 ad=0.194 as=0.194 pd=1.92 ps=1.92
+XMe_in e_n e VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * VN and VP, clamp replicas standing on E
 * The replicas are 40 times the W/L of Mn and Mp, so the pair carries about
