@@ -18,9 +18,10 @@ PMOS (Me_ip), 0.68 uA in Mcn_s and 0.61 uA in the VCP replica, against
 0.51 uA in each multiplier branch and 0.53 uA in the BIAS_OK copy. The
 amplifier replica alone is more than half of the total.
 
-Fix. None in the layout, which matches the schematic. The budget line in
-the korlin-boost architecture (section Budgets) and the replica's current
-have to be brought back together in the circuit. The whole pump still
-draws 20.7 uA at tt with no load (regulation, signoff sim on a copy of the
-main configuration, four extracted leaves), against the specification's
-40 uA. The row stands in signoff/pending until then.
+Fix. The amplifier replica is now a third of the amplifier (PMOS W=1,
+NMOS W=0.42, cascodes W=0.67, every length kept), so it sits at the same
+threshold on a third of the current. The bias cell then drew 4.14 uA at tt
+(bias_startup, `signoff sim`, schematic), the offset stayed at -17.1 to
++10.4 nA at 3 sigma, and the clamp_range testbench gave no wrong step at
+the five locked corners. The drawn cell follows the schematic (its own
+`signoff run`, DRC and LVS clean).
