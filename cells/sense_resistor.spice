@@ -19,6 +19,14 @@ Xs8 s7 s8 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=40.6
 Xs9 s8 s9 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=40.6
 Xs10 s9 IN VSS sky130_fd_pr__res_xhigh_po w=0.35 l=40.6
 
+* speed-up capacitor across the SNS half of R_s
+* C across the five R_s units from SNS to s5 puts a zero at 1/(R C), 135 ns
+* with 1.5 Mohm, so the comparator sees where VOUT is heading one transfer
+* ahead and the burst stops sooner. The other five units stay in series:
+* they hold a transfer's step at IN to about 30 nA at most, so that a step
+* far below the trip point cannot flip TRIP.
+XCff s5 SNS sky130_fd_pr__cap_mim_m3_1 w=6.3 l=6.3 $ 80 fF; top plate on s5, bottom plate on SNS
+
 * R_c, 10 units from the switched supply diode
 Xc1 VCMP c1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=40.6 $ equal to R_s, so VDD cancels from the trip point
 Xc2 c1 c2 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=40.6

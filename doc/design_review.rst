@@ -182,8 +182,9 @@ results table gives the final ones.
      - At sf, 1.62 V, -40 C the pump stalled at 2.70 V and TRIP never
        rose.
      - serious
-     - Pump stage and clock driver gate drive, see the pump's failure notes
-       in doc/.
+     - Gate phases paired in the clock driver, so that no shifter input is
+       restored before its kicked node; see the failure note "Pump stall at
+       sf_cold: gate phases racing their kicked nodes".
      - Every row at sf_cold, now a locked corner.
    * - 2
      - At fs, 1.98 V, 85 C TRIP pulsed high for 20 ns as BIAS_OK rose,
@@ -223,7 +224,10 @@ results table gives the final ones.
        142 mV; at ff, 1.62 V, 85 C the unregulated output reached only
        3.53 V.
      - minor
-     - Pump stage sizes, see the pump's failure notes in doc/.
+     - PMOS switches narrowed to W=4 and the lower stage's shifter
+       pull-ups weakened to 0.42/1, which frees the charge for 0.61 pF
+       flying capacitors; see the failure note "Pump weak near 3.3 V:
+       switch gates fed from the pumped outputs".
      - `make crossings` (doc/crossings.md).
    * - 7
      - Delay, clamp margin and offset left little room for extraction.

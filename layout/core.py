@@ -266,6 +266,8 @@ SENSE_ROWS = ["scscrscrscsc", "cscsrcsrcscs"]
 SENSE_CHAINS = {"s": ("SNS", "IN", "top"), "c": ("VCMP", "IN", "top"), "r": ("RREF_P", "RREF_N", "middle")}
 SENSE_UNIT = (40.6, 0.35)  # l, w of every unit, 300 kohm
 UNIT_PITCH = 830
+SENSE_CAP = (6.3, 6.3)  # w, l of the cap_mim_m3_1 across the SNS half of R_s, 80 fF
+SENSE_CAP_TAP = "s5"  # the link between the fifth and sixth R_s units, where the row changes
 # Tracks in each channel, keyed by chain and by the row whose unit ends
 # meet there ("x" for a link between rows). In the middle channel the upper
 # row's tracks lie above the links between rows and the lower row's below
@@ -345,6 +347,30 @@ def sense_resistor(layout):
     for channel, key in in_ends:
         drawing.via2(riser_x, channel.y[key])
         channel.extend(key, riser_x)
+    # speed-up capacitor across the SNS half of R_s, above the top channel:
+    # bottom plate down to SNS at the array's left end, top plate over to a
+    # riser right of the IN riser and down to the link between the halves
+    cap_w, cap_l = nm(SENSE_CAP[0]), nm(SENSE_CAP[1])
+    cap_x, cap_y = left - 1600, top.y[2] + 2500
+    drawing.box(CAPM, cap_x, cap_y, cap_x + cap_w, cap_y + cap_l)
+    drawing.box(MET3, cap_x - 140, cap_y - 140, cap_x + cap_w + 140, cap_y + cap_l + 140)
+    drawing.box(MET4, cap_x + 100, cap_y + 100, cap_x + cap_w - 100, cap_y + cap_l - 100)
+    for column in range(cap_x + 600, cap_x + cap_w - 500, 800):
+        for row in range(cap_y + 600, cap_y + cap_l - 500, 800):
+            drawing.box(VIA3, column, row, column + 200, row + 200)
+    sns_key = next(key for key in top.y if isinstance(key, tuple) and key[0] == "SNS")
+    sns_x = left + 300
+    drawing.box(MET3, sns_x - 165, top.y[sns_key] - 165, sns_x + 165, cap_y)
+    drawing.via2(sns_x, top.y[sns_key])
+    top.extend(sns_key, sns_x)
+    tap_key = next(key for key in middle.y if isinstance(key, tuple) and key[0] == SENSE_CAP_TAP)
+    tap_x, middle_y = riser_x + RISER_PITCH, cap_y + cap_l // 2
+    drawing.box(MET4, cap_x + cap_w - 1000, middle_y - 400, tap_x + 200, middle_y + 400)
+    drawing.box(VIA3, tap_x - 100, middle_y - 100, tap_x + 100, middle_y + 100)
+    drawing.box(MET3, tap_x - 200, middle_y - 200, tap_x + 200, middle_y + 200)
+    drawing.box(MET3, tap_x - 165, middle.y[tap_key] - 165, tap_x + 165, middle_y)
+    drawing.via2(tap_x, middle.y[tap_key])
+    middle.extend(tap_key, tap_x)
     for channel in channels.values():
         channel.draw()
 
