@@ -64,6 +64,9 @@ Findings of the plan review
        transfers needed to cross the trip.
      - serious
      - TRIP is sampled on both clock edges and each half-period is gated.
+       An 80 fF capacitor across the SNS half of R_s lets the comparator
+       see each transfer at once (failure note "Ripple and start-up at
+       fs_hot: bursts too long for the comparator").
      - ripple row at every corner.
    * - 6
      - The no-load sawtooth breaks a final level taken from the last
@@ -193,7 +196,8 @@ results table gives the final ones.
      - The settle timer passes BIAS_OK to the comparator's output gate and
        to the clock driver only after eight edges of the gated clock, when
        the amplifier has settled at every corner.
-     - first_trip_vout at every corner (3.31 V at fs_hot after the fix).
+     - first_trip_vout at every corner (3.287 V at fs_hot in `signoff run`,
+       extracted core).
    * - 3
      - A re-enable after a 1 us gap with VOUT charged overshot to 3.55 V
        at tt and settled only at the sense current.
@@ -232,9 +236,11 @@ results table gives the final ones.
    * - 7
      - Delay, clamp margin and offset left little room for extraction.
      - minor
-     - Lighter output node, long clamp pair. On the schematic the delay is
-       44 ns at worst (ss_cold), the clamp margin 50.9 degrees at worst
-       (tt, sourcing) and the offset -16.5 to +10.5 nA at 3 sigma.
+     - Lighter output node, long clamp pair, and a comparator layout with
+       IN kept away from the amplifier output. On the extracted core
+       (`signoff run`) the delay is 51.4 ns at worst (fs_hot), the clamp
+       margin 50.6 degrees at worst (tt, sourcing) and the offset -16.5 to
+       +8.6 nA at 3 sigma.
      - comparator_delay, clamp_loop and comparator_offset on the extracted
        core.
    * - 8
@@ -242,8 +248,8 @@ results table gives the final ones.
      - minor
      - The trip point also moved by 0.38 V between sf_cold and fs_hot, from
        the amplifier threshold's skew. R_c now takes its supply through an
-       lvt diode, which cancels the skew (spread 0.14 V in the trip_point
-       testbench).
+       lvt diode, which cancels the skew (3.215 to 3.413 V over the five
+       corners in the trip_point testbench, extracted core).
      - trip_point at every corner and trip_point_mismatch (40 samples at
        tt).
 

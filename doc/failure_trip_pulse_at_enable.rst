@@ -24,7 +24,11 @@ driver's transfer enable now come from the settle timer, which passes
 BIAS_OK only after eight edges of the gated clock (see the note on the
 re-enable overshoot). The amplifier has settled by then at every corner.
 The startup testbench at fs_hot then gave its first trip at VOUT = 3.31 V
-(`signoff sim`, schematic). The trip_point testbench has no clock and wires
-BIAS_OK straight to the comparator, so the pulse still shows there. Its
-measurement takes the last TRIP edge on each ramp and reports the extra
-edges in its notes.
+(`signoff sim`, schematic), and the `signoff run` of the README's results
+table gave 3.287 V there and 3.229 V at worst (ff_hot) on the extracted
+core. The trip_point testbench has no clock and wires BIAS_OK straight to
+the comparator; on that circuit it showed no TRIP edge beyond the two of
+its ramp at the five locked corners, but at sf_cold with mismatch 19 of 40
+samples still pulsed within 0.19 us of enable (see the note on TRIP stuck
+high at sf_cold). Its measurement takes the last TRIP edge on each ramp and
+reports the extra edges in its notes.

@@ -17,6 +17,17 @@ cascode bias line therefore either has a second operating point or sits on a
 steep edge that the numerical settings decide. Both are faults of the bias
 cell at this corner.
 
-Fix. Not made yet: the comparator bias cell is being changed. The
-trip_point_mismatch row runs at tt, where all 40 samples trip, so it does
-not hold this case. The case is listed on the pending list.
+Fix. The comparator bias cell was changed: the cascode replicas run at
+twice the multiplier current, and the amplifier replica that sets E is a
+third of the amplifier (see the note "Comparator bias over its supply
+budget"). The same testbench with 40 mismatch samples at sf_cold
+(`signoff sim ... trip_point --corner sf_cold --samples 40`, extracted core,
+on the circuit of the README's results table) then tripped in every sample,
+3.316 to 3.459 V at 3 sigma about a mean of 3.388 V. The trip_point_mismatch
+row still runs at tt alone; this sf_cold run is a record outside CI.
+
+In 19 of those 40 samples TRIP also pulsed once between 0.34 and 0.39 us,
+0.14 to 0.19 us after enable, while the amplifier settled: this testbench
+has no clock and passes BIAS_OK straight to the comparator. In the whole
+pump the settle timer holds the comparator's output and every transfer
+until 0.4 us after enable, after the last of those pulses.

@@ -92,6 +92,13 @@ met2 tracks above, between and below the rows. R_s and R_c start on the
 tracks above the upper row and end on the tracks below the lower row,
 where a met3 riser beside the array joins them at IN.
 
+The 80 fF cap_mim_m3_1 across the first five R_s units sits above the
+array. Its bottom plate drops in met3 to SNS at the left end of the upper
+track, and its top plate runs in met4 to a met3 riser right of the IN riser
+that comes down to s5, the link where R_s changes rows. That link is the
+only net on its track in the middle channel, so it can be reached from the
+side without crossing another net.
+
 The reference mirror is one row of nfet_01v8 (w=1.3, l=16): dummy, A1, B1,
 B2, A2, dummy. A is the diode side and B the output side, 1 the device at
 the drain end of each series pair and 2 the one at VSS, so both sides
@@ -132,12 +139,12 @@ included).
      - Row, worst corner
      - Wiring on IN and out
    * - sense_resistor
-     - 15.1 x 100.7
-     - 1516
+     - 15.1 x 108.9
+     - 1641
      - clean
      - match
      - R_s/R_r 2.4980 at fs_hot (2.475 to 2.525)
-     - IN 1.6 fF
+     - IN 1.6 fF; s5 14 fF, of which 3.7 fF to SNS
    * - reference_mirror
      - 108.0 x 4.9
      - 530
@@ -150,7 +157,7 @@ included).
      - 5485
      - clean
      - match
-     - 6.59 uA supply at tt (at most 5 uA), missed
+     - 4.14 uA supply at tt (at most 5 uA)
      - none
    * - comparator
      - 22.8 x 24.3
@@ -168,89 +175,22 @@ comparator's IN, 13.7 fF is to VSS, 0.16 fF to fb and 0.03 fF to out.
 
 The supply limit of comparator_bias is its 5 uA line in the supply budget
 of the korlin-boost architecture (section Budgets) and is judged at tt, as
-the specification states the supply current. The bias misses it on the
-schematic by the same amount (6.594 uA, ``signoff sim`` of a copy of
-signoff/comparator_bias.toml without its layout), because the replica that
-sets E copies the wider amplifier and carries about 3.7 uA. The note on the
-comparator bias over its supply budget has the breakdown, and the row
-stands in signoff/pending.
+the specification states the supply current. The first drawing of the
+widened amplifier missed it (6.59 uA) because the replica that sets E
+copied the whole amplifier; the replica is now a third of it (see the note
+on the comparator bias over its supply budget).
 
-The core benches of the main configuration, run one corner at a time with
-``signoff sim`` on a copy of signoff/korlin_boost.toml, simulate the
-extracted mirror, bias and comparator. The schematic's row comes from a copy
-without the leaves' layouts:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Row
-     - tt
-     - ss_cold
-     - ff_hot
-     - sf_cold
-     - fs_hot
-     - Limit
-   * - comparator_delay (ns)
-     - 32.0
-     - 46.1
-     - 35.7
-     - 41.2
-     - 46.0
-     - at most 60
-   * - comparator_delay, schematic (ns)
-     - 27.8
-     - 41.3
-     - 31.3
-     - 36.4
-     - 41.2
-     - at most 60
-   * - clamp_margin_sink (deg)
-     - 61.9
-     - 73.7
-     - 55.7
-     - 70.8
-     - 60.5
-     - at least 45
-   * - clamp_margin_source (deg)
-     - 50.2
-     - 68.9
-     - 65.5
-     - 66.5
-     - 73.7
-     - at least 45
-   * - bias_startup (ns)
-     - 214
-     - 254
-     - 195
-     - 229
-     - 211
-     - at most 500
-
-On the schematic the clamp loop gave 64.2 and 52.6 degrees (sink and
-source) at tt, and 57.9 and 67.2 degrees at ff_hot. comparator_offset gave
--16.1 nA (mean minus 3 sigma of 40 fixed-seed samples at tt) against
-30 nA on the extracted core.
-
-The trip_point bench (sense switch on the schematic, the four leaves
-extracted) and the whole-pump benches, run the same way at tt with the rest
-of the pump on the schematic, gave:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Bench
-     - Figures at tt
-   * - trip_point
-     - output trip 3.273 V (3.314 V rising, 3.232 V falling), 3.272 V on the schematic
-   * - regulation, no load
-     - mean output 3.301 V, ripple 82 mV, supply current 20.7 uA
-   * - regulation, 5 uA
-     - mean output 3.280 V, ripple 94 mV
-   * - startup
-     - start-up 2.39 us, final output 3.301 V, output at the first trip 3.307 V
-
-The shutdown and sense_open benches, and the whole-pump benches at the
-other corners, were not run on the extracted core here.
+Every bench of the main configuration simulates the extracted leaves, and
+the README's results table gives their figures at the five corners from one
+``signoff run``, whole pump included. The cost of extraction was measured
+earlier, on the circuit before the amplifier replica went to a third and
+before the speed-up capacitor across R_s, with ``signoff sim`` one corner at
+a time on a copy of signoff/korlin_boost.toml and on a copy without the
+leaves' layouts: comparator_delay was 32.0, 46.1, 35.7, 41.2 and 46.0 ns
+extracted against 27.8, 41.3, 31.3, 36.4 and 41.2 ns on the schematic (tt,
+ss_cold, ff_hot, sf_cold, fs_hot), and the sourcing clamp margin at tt
+50.2 degrees against 52.6. The trip point at tt moved by 1 mV
+(3.273 V extracted, 3.272 V on the schematic).
 
 Planted fault
 -------------

@@ -25,7 +25,7 @@ CROSSINGS = [
 # bench and its extra settings
 BENCHES = [
     ("startup", []),
-    ("regulation", ["--at", "iload=5e-6"]),
+    ("regulation", ["--at", "iload=0,5e-6"]),
     ("comparator_delay", []),
     ("clamp_loop", []),
     ("clamp_range", []),

@@ -64,16 +64,16 @@ def read_output(run, bench, corner, output):
     """Fill a run from the standard output of one signoff sim of one bench at one corner."""
     summary = re.compile(rf"^{re.escape(bench)} (?P<where>{re.escape(corner)}(?: [^:]*)?): (?P<text>.*)$")
     seen = False
+    sweep = []  # (where, figures) of each summary line
     for line in output.splitlines():
         match = summary.match(line)
         if match:
             seen = True
-            run.where = match["where"]
             figures = parse_figures(match["text"])
             if figures is None:
                 run.failures.append(match["text"])
             else:
-                run.figures.update(figures)
+                sweep.append((match["where"], figures))
             continue
         match = ROW_LINE.match(line)
         if match:
@@ -86,6 +86,14 @@ def read_output(run, bench, corner, output):
             for log in sorted((ROOT / folder / bench).glob("*/post.log")):
                 run.notes += [text[len("note: "):] for text in log.read_text().splitlines()
                               if text.startswith("note: ")]
+    # one line keeps its figures' names; a sweep names each figure after its point
+    if len(sweep) == 1:
+        run.where, run.figures = sweep[0][0], dict(sweep[0][1])
+    for where, figures in sweep if len(sweep) > 1 else []:
+        point = where[len(corner):].strip()
+        run.figures.update({f"{name} ({point})": value for name, value in figures.items()})
+    if len(sweep) > 1:
+        run.where = ", ".join(where for where, _ in sweep)
     if not seen:
         run.failures.append(f"signoff sim printed no figures for {bench} at {corner} (exit {run.status})")
     return run

@@ -55,6 +55,18 @@ def test_place_with_parameters_is_read():
     assert run.where == "tt gap=0.3u" and run.figures["overshoot_reenable_mv"] == 118.56
 
 
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_sweep_names_each_figure_after_its_point(order):
+    lines = ["regulation fs_cold iload=0: vout_mean_v=3.41, supply_ua=18.2",
+             "regulation fs_cold iload=5e-06: vout_mean_v=3.39, supply_ua=43.8"]
+    text = "\n".join(lines[index] for index in order) + "\n"
+    run = read_output(SimRun("probe", []), "regulation", "fs_cold", text)
+    print(run.figures)
+    assert run.figures == {"vout_mean_v (iload=0)": 3.41, "supply_ua (iload=0)": 18.2,
+                           "vout_mean_v (iload=5e-06)": 3.39, "supply_ua (iload=5e-06)": 43.8}
+    assert run.failures == []
+
+
 def test_scratch_config_renames_only_the_configuration(tmp_path):
     target = scratch_config(ROOT / "signoff/korlin_boost.toml", tmp_path / "copy.toml", "probe_name",
                             include="build/crossings/korlin_boost.limits.toml")

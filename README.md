@@ -1,51 +1,68 @@
 # korlin-boost
 
-korlin-boost is a regulated, pulse-skipping charge pump for a SKY130 microcontroller. It runs from the 1.62 to 1.98 V core supply and drives the gates of the ADC input multiplexer at 3.3 V, into 20 pF, within 4 us of enable. Two cross-coupled stages of 5 V devices pump from the chip's 20 MHz clock. The output is sensed as a current of about 1 uA through res_xhigh_po into a continuous-time current-steering comparator, which subtracts a 1 uA reference from the chip's bandgap. The comparator is sampled on both clock edges, and each half-period's transfer is passed or skipped.
+korlin-boost is a regulated, pulse-skipping charge pump for a SKY130 microcontroller. It runs from the 1.62 to 1.98 V core supply and drives the gates of the ADC input multiplexer at 3.3 V, into 20 pF, within 4 us of enable. Two cross-coupled stages of 5 V devices pump from the chip's 20 MHz clock. The output is sensed as a current of about 1 uA through res_xhigh_po into a continuous-time current-steering comparator, which subtracts a 1 uA reference from the chip's bandgap; a capacitor across half of the sense resistor lets the comparator see each transfer at once. The comparator is sampled on both clock edges, and each half-period's transfer is passed or skipped. A settle timer holds every decision and transfer for eight clock periods after enable, while the sense current and the bias lines settle.
 
 ```
  CLK --> clock_driver --PH1,PH2--> pump_stage (lower) --V1--> pump_stage (upper) --+--> VOUT (20 pF)
- EN  -->  first gate,  <--TRIP, BIAS_OK--+                                          |
-          edge sampling,                 |                         output_clamp ----+
-          half-period gate,              |                                          |
-          non-overlap          comparator_bias --> comparator <--IN--       sense_switch
-                                (BIAS_OK)              ^ IN                         | SNS
- IREF (bandgap 1 uA) --> reference_mirror -------------+            sense_resistor: R_s from SNS,
-                                                                    R_c from switched VDD, R_r on RREF_P, RREF_N
+ EN  -->  first gate,  <--TRIP, BIAS_SETTLED--+                                     |
+          edge sampling,                      |                    output_clamp ----+
+          half-period gate,       settle_timer <-- BIAS_OK                          |
+          non-overlap                 |                 |                   sense_switch
+                                      v                 |                           | SNS
+                         comparator <--IN--+   comparator_bias          sense_resistor: R_s from SNS
+                                           |                            (80 fF across its SNS half),
+ IREF (bandgap 1 uA) --> reference_mirror -+                            R_c from switched VDD less a
+                                                                        diode, R_r on RREF_P, RREF_N
 ```
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), made by `signoff run signoff/korlin_boost.toml` at the three locked corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high) and ff_hot (1.98 V, 85 C, low). The shutdown row runs every corner at 85 C. The comparator offset is a 40-sample fixed-seed mismatch run at tt.
-
-| Row | Limit | tt | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|
-| Output regulated after enable, no load | 3.069 to 3.531 V | 3.297 | 3.243 | 3.345 | met |
-| Mean output, 0 and 5 uA load | 3.069 to 3.531 V | 3.297, 3.278 | 3.243, 3.215 | 3.345, 3.336 | met |
-| Start-up, enable to within 3% of final | 4 us (stretch 2.5 us) | 2.14 | 2.70 | 1.82 | met, stretch missed at ss_cold |
-| Ripple at 5 uA | 150 mV | 59 | 75 | 60 | met |
-| Comparator delay, -100 to +100 nA | 60 ns | 38.1 | 57.5 | 32.7 | met on the schematic, not yet on the extracted core |
-| Comparator offset, 3 sigma about the mean | -30 to +30 nA | -26.6 to +12.5 | | | met |
-| Supply current, enabled, no load | 40 uA | 13.5 | | | met without the sequencer, which is not built |
-| Shutdown current at 85 C | 500 nA (stretch 100 nA) | 15 | 3.0 | 111 | met, stretch missed at ff_hot |
-| Bias start-up to 90% of final current | 500 ns | 161 | 201 | 130 | met |
-| Clamp-loop phase margin, sinking and sourcing | 45 deg | 57.5, 52.9 | 68.0, 66.7 | 50.9, 46.8 | met |
-| Highest output, sense current too small to trip (project row) | 5.0 V | 4.04 | 3.45 | 4.37 | met |
-| Output at the first trip after enable (project row) | at least 3.069 V | 3.30 | 3.26 | 3.36 | met |
-| Model start-up against the transistors | -10 to +10 % | | | | not built |
-| Sequencer bench, reset test and flow | 0 failures, 0 unknowns, slack 0 ns, 0 violations | | | | not built |
-
-The rows of the model and of the sequencer are not built yet. signoff/pending lists them, with every other item that is not met, and CI prints it.
-
-The project rows below hold the sense path and the comparator over their range. Their figures are from `signoff sim` runs of one bench at one corner on the schematic, not from a whole `signoff run`. The trip point is the mean VOUT at the two TRIP edges of a slow ramp from 2.7 to 3.9 V and back, with the sense path, mirror and comparator alone. The clamp range steps the net input current from -3.0 to +2.5 uA in 0.25 uA steps and counts the steps outside +-0.1 uA where TRIP has the wrong polarity.
+Every figure below comes from one `signoff run signoff/korlin_boost.toml` of this circuit, at the five locked corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high), ff_hot (1.98 V, 85 C, low), sf_cold (sf, 1.62 V, -40 C, low) and fs_hot (fs, 1.98 V, 85 C, high). Every bench simulates the whole macro, or the part of it that it names, with the four drawn core leaves (comparator, comparator_bias, sense_resistor, reference_mirror) taken from their extracted layout (capacitance only) and the other cells (clock_driver, pump_stage, output_clamp, sense_switch, settle_timer) from their schematics; "extracted core" below means this. The shutdown row runs every corner at 85 C. The comparator offset and the trip point's spread are 40-sample fixed-seed mismatch runs at tt.
 
 | Row | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | Status |
 |---|---|---|---|---|---|---|---|
-| Output at the trip | 3.069 to 3.531 V | 3.278 | 3.219 | 3.328 | 3.099 | 3.399 | met |
-| Output at the trip, 3 sigma about the mean, 40 mismatch samples | 3.069 to 3.531 V | 3.185 to 3.360 | | | | | met |
-| Wrong TRIP polarity, -3.0 to +2.5 uA | 0 steps | 0 | 8 | 0 | 9 | 0 | missed at ss_cold and sf_cold |
-| Highest TRIP in the open-sense run | 0.3 V | 0.00007 | 0.00005 | 0.00019 | 1.62 | 0.00016 | missed at sf_cold |
+| Output regulated after enable, no load | 3.069 to 3.531 V | 3.325 | 3.431 | 3.255 | 3.392 | 3.322 | met, extracted core |
+| Mean output, 0 and 5 uA load | 3.069 to 3.531 V | 3.325, 3.311 | 3.431, 3.416 | 3.255, 3.247 | 3.392, 3.378 | 3.319, 3.307 | met, extracted core |
+| Start-up, enable to within 3% of final (us) | 4 (stretch 2.5) | 1.971 | 2.571 | 1.666 | 3.221 | 1.416 | met; stretch missed at ss_cold and sf_cold |
+| Ripple at 5 uA (mV) | 150 | 80.5 | 65.4 | 99.8 | 45.2 | 133.0 | met, extracted core |
+| Comparator delay, -100 to +100 nA (ns) | 60 | 32.9 | 46.8 | 37.1 | 41.2 | 51.4 | met, extracted core |
+| Comparator offset, 3 sigma about the mean (nA) | -30 to +30 | -16.5 to +8.6 | | | | | met, extracted core |
+| Supply current, enabled, no load (uA) | 40 | 17.4 | | | | | met without the sequencer, which is not built |
+| Shutdown current at 85 C (nA) | 500 (stretch 100) | 15.1 | 3.3 | 112.3 | 3.4 | 68.7 | met; stretch missed at ff_hot |
+| Bias start-up to 90% of final current (ns) | 500 | 214 | 253 | 195 | 232 | 211 | met, extracted core |
+| Clamp-loop phase margin, sinking and sourcing (deg) | 45 | 61.9, 50.6 | 73.7, 68.6 | 55.7, 67.2 | 70.8, 66.5 | 60.3, 77.0 | met, extracted core |
+| Model start-up against the transistors | -10 to +10 % | | | | | | not built |
+| Sequencer bench, reset test and flow | 0 failures, 0 unknowns, slack 0 ns, 0 violations | | | | | | not built |
 
-The IN node stayed between 0.62 and 1.16 V at tt over the clamp range sweep (0.27 to 1.15 V at ss_cold, 0.23 to 1.04 V at sf_cold, with the decision reversed at the ends). The failure notes in doc/ describe the three faults found (Comparator decision reversed at a large input current, TRIP pulse at enable with VOUT below its trip point, TRIP stuck high in two mismatch samples at sf_cold).
+The project's own rows, from the same run, hold the sense path and the comparator over their range:
+
+| Row | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | Status |
+|---|---|---|---|---|---|---|---|
+| Highest output, sense current too small to trip, 10 us enabled (V) | 5.0 | 4.395 | 3.923 | 4.754 | 3.837 | 4.931 | met |
+| Highest TRIP in that run (V) | 0.3 | 0.0001 | 0.0003 | 0.0005 | 0.0003 | 0.0006 | met |
+| Output at the first trip after enable (V) | at least 3.069 | 3.298 | 3.420 | 3.229 | 3.400 | 3.287 | met |
+| Wrong TRIP polarity, -3.0 to +2.5 uA of net input (steps) | 0 | 0 | 0 | 0 | 0 | 0 | met |
+| Output at the trip, slow ramp (V) | 3.069 to 3.531 | 3.287 | 3.413 | 3.215 | 3.384 | 3.260 | met |
+| Output at the trip, 3 sigma about the mean, 40 samples (V) | 3.069 to 3.531 | 3.220 to 3.361 | | | | | met |
+
+The trip point is the mean VOUT at the two TRIP edges of a ramp from 2.7 to 3.9 V and back, through the sense switch, sense resistor, mirror, comparator and its bias, without the pump. The clamp range steps the net input current from -3.0 to +2.5 uA in 0.25 uA steps and counts the steps outside +-0.1 uA where TRIP has the wrong polarity. The open-sense run doubles the reference so that TRIP never comes, and the output clamp alone holds VOUT; the sequencer that would stop the pump after 128 clocks is not built yet.
+
+The four drawn leaves each have a sign-off of their own (`signoff run signoff/CELL.toml`, kind analog: DRC, LVS, extraction and one row on the extracted leaf at the five corners). All four end SIGNOFF PASS:
+
+| Cell | Area (um2) | Own row | Limit | Worst of five corners |
+|---|---|---|---|---|
+| sense_resistor | 1641 | R_s to R_r ratio | 2.475 to 2.525 | 2.498 |
+| reference_mirror | 530 | mirror ratio at 1 uA | 0.99 to 1.01 | 0.997 |
+| comparator | 555 | amplifier threshold over VDD | 0.4 to 0.6 | 0.439 |
+| comparator_bias | 5485 | bias supply current, tt | 5 uA | 4.14 uA |
+
+doc/layout.rst describes the drawn core, and doc/layout_core.png shows it (written by `make layout-plot`).
+
+![The four drawn core leaves](doc/layout_core.png)
+
+Beyond the locked corners, `make crossings` ran each block's shortest bench once at seven more crossings of the specification's ranges; doc/crossings.md has every figure and failure. Every specification row was met there; start-up missed its 2.5 us stretch at ff, 1.62 V, 85 C (2.545 us), at ss, -40 C with low RC (3.397 us) and at sf, 85 C (2.598 us), and the shutdown stretch was missed at the ff crossings, which run at 85 C like ff_hot. The re-enable gap sweep (`make reenable-gaps`, doc/reenable_gaps.md) chose the gap that the startup bench uses.
+
+signoff/pending lists every item that is not met or not built yet, and CI prints it. doc/design_review.rst holds the review of the plan, of the first landing and of the changed plan, and doc/ has a short note on each design failure met so far, with its cause and fix.
 
 ## Getting started
 
@@ -64,19 +81,21 @@ Two sweeps run outside CI and write their pages in doc/. Each run has a scratch 
     make reenable-gaps    # startup at tt for gaps of 0.1, 0.3, 1, 3 and 10 us, into doc/reenable_gaps.md
     make crossings        # each block's shortest bench at the seven crossings, into doc/crossings.md
 
-You can narrow them while working, for example `make reenable-gaps GAPS=3u JOBS=1` or `make crossings BENCHES=trip_point CROSSINGS=ss_hot JOBS=2`. `JOBS` is the number of simulations at a time (4 by default). The crossings run from a copy of the limits in which the crossings replace the locked corners other than tt. The locked file is never edited. Both pages keep every failure, and each target exits with an error when a run gave no value. The pages committed now come from the narrowed runs that they name.
+You can narrow them while working, for example `make reenable-gaps GAPS=3u JOBS=1` or `make crossings BENCHES=trip_point CROSSINGS=ss_hot JOBS=2`; a narrowed run rewrites the page with what it ran. `JOBS` is the number of simulations at a time (4 by default). The crossings run from a copy of the limits in which the crossings replace the locked corners other than tt. The locked file is never edited. Both pages keep every failure, and each target exits with an error when a run gave no value. The pages committed now come from full runs on this circuit.
+
+`make layout` writes the GDS of the four drawn leaves under build/gds from layout/core.py, which draws them with the klayout Python module (`$PYTHON_EXE` on this machine), and `make layout-plot` writes doc/layout_core.png.
 
 The last line of `signoff run` is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-A whole-pump transient is the longest run. The CPU times below were taken with `time` on the decks that `signoff run` wrote, one ngspice thread a run, nine runs side by side on this machine's 8 cores. The open-sense and shutdown decks report their own analysis time in their logs. The whole `signoff run` takes about 5 minutes on 8 cores, 15 whole-pump runs among its 64.
+A whole-pump transient is the longest run. The times below are the wall time of each run in the `signoff run` that made the results table, one ngspice thread a run, eight runs side by side on this machine's 8 cores with three runs of `make crossings` beside them, so each is longer than the run alone. That `signoff run` took 22 minutes, 25 whole-pump runs among its 130.
 
-| Bench | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| startup, 15 us | 101 s | 114 s | 105 s |
-| regulation, no load, 12 us | 84 s | 100 s | 88 s |
-| regulation, 5 uA, 12 us | 120 s | 146 s | 119 s |
-| sense_open, 10.2 us (analysis time) | 144 s | 146 s | 143 s |
-| shutdown, at 85 C (analysis time) | 10 s | 10 s | 12 s |
+| Bench | tt | ss_cold | ff_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|
+| startup, 19 us | 440 s | 507 s | 432 s | 701 s | 351 s |
+| regulation, no load, 12 us | 317 s | 356 s | 310 s | 473 s | 213 s |
+| regulation, 5 uA, 12 us | 399 s | 562 s | 337 s | 685 s | 294 s |
+| sense_open, 10.2 us | 383 s | 423 s | 384 s | 516 s | 377 s |
+| shutdown, at 85 C | 38 s | 26 s | 34 s | 43 s | 29 s |
 
 ![VOUT and TRIP from enable and re-enable at tt](doc/startup_tt.png)
 
@@ -97,13 +116,14 @@ A whole-pump transient is the longest run. The CPU times below were taken with `
 | Cell | Contents |
 |---|---|
 | korlin_boost | top cell, wiring and wire loads only |
-| pump_stage | cross-coupled doubler of nfet_g5v0d10v5 and pfet_g5v0d10v5 with 0.5 pF MIM flying capacitors, bootstrapped NMOS gates and level-shifted PMOS gates, NMOS in deep n-well on the stage |
-| clock_driver | clock gate on EN, TRIP sampled on both edges, glitch-free half-period gate on TRIP, BIAS_OK and PUMP_EN, non-overlapping phases and flying-capacitor drivers |
-| sense_switch | high-side pfet_g5v0d10v5 with its VDD-to-VOUT level shifter, and the VDD-side switch of R_c |
-| sense_resistor | R_s, R_c and R_r of res_xhigh_po units |
-| reference_mirror | 1:1 nfet_01v8 mirror, two L=16 devices in series a side |
-| comparator | cascoded inverter amplifier, common-gate clamp pair on VN and VP, shutdown clamp of IN, starved first restoring inverter, BIAS_OK gate and output driver |
-| comparator_bias | beta multiplier on res_high_po with a start-up kick, cascode and clamp replicas, decoupling, BIAS_OK detector and settling delay |
+| pump_stage | cross-coupled doubler of nfet_g5v0d10v5 and pfet_g5v0d10v5 with 0.61 pF MIM flying capacitors, W=4 PMOS switches, bootstrapped NMOS gates and level-shifted PMOS gates, NMOS in deep n-well on the stage |
+| clock_driver | clock gate on EN, TRIP sampled on both edges, glitch-free half-period gate on TRIP, BIAS_SETTLED and PUMP_EN, non-overlapping phases, gate phases from cross-coupled NAND pairs and flying-capacitor drivers |
+| settle_timer | synchronous 4-bit counter on the gated clock, cleared by EN, that passes BIAS_OK as BIAS_SETTLED after eight clock edges |
+| sense_switch | high-side pfet_g5v0d10v5 with its VDD-to-VOUT level shifter, and R_c's supply: an enable switch and an lvt PMOS diode that cancels the amplifier's lvt threshold from the trip point |
+| sense_resistor | drawn: R_s (10 units), R_c (10) and R_r (4) of 300 kohm res_xhigh_po units, interleaved with end dummies, and an 80 fF MIM capacitor across the five R_s units from SNS |
+| reference_mirror | drawn: 1:1 nfet_01v8 mirror, two L=16 devices in series a side, common centroid with dummies |
+| comparator | drawn: cascoded inverter amplifier (pfet_01v8_lvt 3/4, nfet_01v8 1.26/4), common-gate clamp pair on VN and VP at a fortieth of their replicas, 200 fF MIM on IN, shutdown clamp of IN, starved first restoring inverter, BIAS_OK gate and output driver; out and fb are ports, tied one level up |
+| comparator_bias | drawn: beta multiplier on res_high_po with a start-up kick, cascode and clamp replicas, a third-size amplifier replica that sets E, decoupling, BIAS_OK detector and settling delay |
 | output_clamp | shunt of 5 V devices that is off in regulation and holds VOUT under 5 V if TRIP never comes |
 
-Each cell is one SPICE file in cells/. The benches are plain ngspice decks in benches/ (pump_open, the two stages with TRIP forced, and output_clamp, a DC sweep of the clamp, are design benches that no row uses: run them with `signoff sim signoff/korlin_boost.toml BENCH`), and the waveform measurements are Python in measure/, with their tests in tests/. doc/design_review.rst holds the review of the plan, and doc/ has a short note on each design failure met so far.
+Each cell is one SPICE file in cells/. The benches are plain ngspice decks in benches/ (pump_open, the two stages with TRIP forced, and output_clamp, a DC sweep of the clamp, are design benches that no row uses: run them with `signoff sim signoff/korlin_boost.toml BENCH`), and the waveform measurements are Python in measure/, with their tests in tests/. Planted faults are patches in tests/faults/, applied to a copy by `signoff run`: a circuit slip caught by the trip_point row and a layout slip caught by LVS.
