@@ -8,7 +8,7 @@ CONFIGS := $(sort $(filter-out %.limits.toml %_corners.toml,$(wildcard signoff/*
 # the klayout Python module
 LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 
-.PHONY: all venv startup pytest layout layout-plot signoff test reenable-gaps crossings clean
+.PHONY: all venv startup startup-plot pytest layout layout-plot signoff test reenable-gaps crossings curves clean
 
 all: startup
 
@@ -21,10 +21,14 @@ $(VPY): requirements.txt
 
 venv: $(VPY)
 
-# whole pump from enable at tt, with its figures and a plot
+# whole pump from enable at tt, with its figures and a plot under build/
 startup: $(VPY)
 	signoff sim $(CONFIG) startup --corner tt
-	$(VPY) -m measure.plot build/signoff/korlin_boost.sim.startup/spec/startup/tt/startup.txt doc/startup_tt.png
+	$(VPY) -m measure.plot build/signoff/korlin_boost.sim.startup/spec/startup/tt/startup.txt build/startup_tt.png
+
+# the committed plot, from the same run
+startup-plot: startup
+	cp build/startup_tt.png doc/startup_tt.png
 
 # core leaves drawn from klayout.db, GDS under build/gds
 layout:
@@ -64,6 +68,10 @@ reenable-gaps: $(VPY)
 # each block's shortest bench at the crossings beyond the locked corners
 crossings: $(VPY)
 	$(VPY) -m measure.crossings --benches $(BENCHES) --crossings $(CROSSINGS) --jobs $(JOBS)
+
+# datasheet curves from signoff sim sweeps and the last signoff run, into doc/
+curves: $(VPY)
+	$(VPY) -m measure.curves --jobs $(JOBS)
 
 clean:
 	rm -rf build/signoff

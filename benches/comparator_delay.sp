@@ -1,4 +1,4 @@
-comparator_delay: TRIP delay for a 200 nA step about the trip current
+comparator_delay: TRIP delay for a step of twice the overdrive about the trip current
 
 * supplies
 VVDD VDD 0 {vdd}
@@ -15,10 +15,11 @@ VIREF REFSRC IREF 0
 * input from a 100 Mohm source
 * The search ramp runs with search=1. The step then runs about the trip
 * current that the search found, -100 to +100 nA at 2 us and back at 3 us.
-.param search=1 itrip=1u
+* The datasheet's curve sweeps the overdrive.
+.param search=1 itrip=1u overdrive=100n
 ISEARCH 0 SIG pwl(0 {search*0.8u} 0.5u {search*0.8u} 4.5u {search*1.2u} 8.5u {search*0.8u})
-ISTEP 0 SIG pwl(0 {(1-search)*(itrip-100n)} 2u {(1-search)*(itrip-100n)} 2.001u {(1-search)*(itrip+100n)}
-+ 3u {(1-search)*(itrip+100n)} 3.001u {(1-search)*(itrip-100n)})
+ISTEP 0 SIG pwl(0 {(1-search)*(itrip-overdrive)} 2u {(1-search)*(itrip-overdrive)} 2.001u {(1-search)*(itrip+overdrive)}
++ 3u {(1-search)*(itrip+overdrive)} 3.001u {(1-search)*(itrip-overdrive)})
 RSIGSH SIG 0 100Meg
 VIN SIG IN 0
 CIN IN 0 30f

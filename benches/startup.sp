@@ -1,5 +1,8 @@
 * korlin-boost start-up from 0 V and re-enable with VOUT charged
 .include ../cells/korlin_boost.spice
+* The re-enable gap sweep (make reenable-gaps) gave re-enable overshoots
+* within 2 mV of each other from 0.1 to 10 us, highest at 10 us, and no
+* re-enable left the 3% band. 1 us keeps every run 9 us shorter.
 .param gap=1u
 
 * supply

@@ -22,10 +22,10 @@ CROSSINGS = [
     ("fs_cold", "fs", 1.98, -40, "high"),
 ]
 
-# bench and its extra settings
+# bench and its extra settings; regulation runs the loads that its rows name
 BENCHES = [
     ("startup", []),
-    ("regulation", ["--at", "iload=0,5e-6"]),
+    ("regulation", []),
     ("comparator_delay", []),
     ("clamp_loop", []),
     ("clamp_range", []),

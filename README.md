@@ -60,7 +60,7 @@ doc/layout.rst describes the drawn core, and doc/layout_core.png shows it (writt
 
 ![The four drawn core leaves](doc/layout_core.png)
 
-Beyond the locked corners, `make crossings` ran each block's shortest bench once at seven more crossings of the specification's ranges; doc/crossings.md has every figure and failure. Every specification row was met there; start-up missed its 2.5 us stretch at ff, 1.62 V, 85 C (2.545 us), at ss, -40 C with low RC (3.397 us) and at sf, 85 C (2.598 us), and the shutdown stretch was missed at the ff crossings, which run at 85 C like ff_hot. The re-enable gap sweep (`make reenable-gaps`, doc/reenable_gaps.md) chose the gap that the startup bench uses.
+Beyond the locked corners, `make crossings` ran each block's shortest bench once at seven more crossings of the specification's ranges; doc/crossings.md has every figure and failure. Every specification row was met there; start-up missed its 2.5 us stretch at ff, 1.62 V, 85 C (2.545 us), at ss, -40 C with low RC (3.397 us) and at sf, 85 C (2.598 us), and the shutdown stretch was missed at the ff crossings, which run at 85 C like ff_hot. The re-enable gap sweep (`make reenable-gaps`, doc/reenable_gaps.md, tt, extracted core) gave re-enable overshoots of 49.1 to 50.8 mV for gaps of 0.1 to 10 us, highest at 10 us, and no re-enable left the 3% band; the startup bench re-enables after 1 us, which keeps each run 9 us shorter.
 
 signoff/pending lists every item that is not met or not built yet, and CI prints it. doc/design_review.rst holds the review of the plan, of the first landing and of the changed plan, and doc/ has a short note on each design failure met so far, with its cause and fix.
 

@@ -8,13 +8,13 @@ Netlist: Schematic of clock_driver, pump_stage, output_clamp, sense_switch, sett
 
 | Gap (us) | Start, first enable (us) | Start, re-enable (us) | Overshoot, first enable (mV) | Overshoot, re-enable (mV) | Final VOUT (V) | Run |
 |---|---|---|---|---|---|---|
-| 0.1 | 1.967 | 0.000 | 46.2 | 55.8 | 3.3149 | ran |
-| 0.3 | 1.967 | 0.000 | 46.2 | 55.2 | 3.3149 | ran |
-| 1 | 1.967 | 0.000 | 46.2 | 62.0 | 3.3149 | ran |
-| 3 | 1.967 | 0.000 | 46.2 | 60.8 | 3.3149 | ran |
-| 10 | 1.967 | 0.000 | 46.2 | 60.5 | 3.3149 | ran |
+| 0.1 | 1.971 | 0.000 | 50.2 | 49.1 | 3.3250 | ran |
+| 0.3 | 1.971 | 0.000 | 50.2 | 49.2 | 3.3250 | ran |
+| 1 | 1.971 | 0.000 | 50.2 | 49.9 | 3.3250 | ran |
+| 3 | 1.971 | 0.000 | 50.2 | 50.6 | 3.3250 | ran |
+| 10 | 1.971 | 0.000 | 50.2 | 50.8 | 3.3250 | ran |
 
-The slowest re-enable came with a gap of 0.1 us and the highest re-enable overshoot with 1 us.
+The slowest re-enable came with a gap of 0.1 us and the highest re-enable overshoot with 10 us.
 
 ## Failures
 
