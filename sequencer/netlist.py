@@ -1,0 +1,170 @@
+# Routed netlist to kit cells
+
+import re
+import sys
+from pathlib import Path
+
+PORTS = ("clk", "en", "trip", "pump_en", "ready", "fault")
+SUBCIRCUIT = "korlin_sequencer"
+SUPPLY_PINS = {"VPWR": "VDD", "VPB": "VDD", "VGND": "VSS", "VNB": "VSS"}
+CONSTANTS = {"1'b0": "VSS", "1'h0": "VSS", "1'b1": "VDD", "1'h1": "VDD"}
+PHYSICAL_ONLY = re.compile(r"^sky130_fd_sc_hd__(tapvpwrvgnd|fill)_\d+$")
+
+IDENTIFIER = r"(?:\\\S+|[A-Za-z_][A-Za-z0-9_$]*(?:\[\d+\])?)"
+INSTANCE = re.compile(rf"^\s*(sky130_fd_sc_hd__\w+)\s+({IDENTIFIER})\s*\((.*)\)\s*$", re.S)
+CONNECTION = re.compile(rf"\.(\w+)\s*\(\s*({IDENTIFIER}|\d+'[bh][01])?\s*\)")
+ASSIGN = re.compile(rf"^\s*assign\s+({IDENTIFIER})\s*=\s*({IDENTIFIER}|\d+'[bh][01])\s*$")
+
+
+class NetlistError(Exception):
+    pass
+
+
+def read_cell_pins(text):
+    """Pin order of every subcircuit in the kit's SPICE."""
+    pins = {}
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    for line in lines:
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt":
+            pins[words[1]] = [word for word in words[2:] if "=" not in word]
+    if not pins:
+        raise NetlistError("no .subckt in the cell SPICE")
+    return pins
+
+
+def strip_comments(text):
+    text = re.sub(r"/\*.*?\*/", " ", text, flags=re.S)
+    return re.sub(r"//[^\n]*", "", text)
+
+
+def read_verilog(text, module=SUBCIRCUIT):
+    """Instances (cell, name, {pin: net}) and aliases of one flat module."""
+    body = re.search(rf"\bmodule\s+{module}\b(.*?)\bendmodule\b", strip_comments(text), re.S)
+    if body is None:
+        raise NetlistError(f"no module {module}")
+    statements = body.group(1).split(";")[1:]
+    instances, aliases = [], []
+    for statement in statements:
+        statement = statement.strip()
+        if not statement:
+            continue
+        keyword = statement.split()[0]
+        if keyword in ("input", "output", "inout", "wire", "supply0", "supply1"):
+            continue
+        match = ASSIGN.match(statement)
+        if match:
+            aliases.append((match.group(1), match.group(2)))
+            continue
+        match = INSTANCE.match(statement)
+        if not match:
+            raise NetlistError(f"unreadable statement: {' '.join(statement.split())[:80]}")
+        cell, name, connections = match.groups()
+        pins = {}
+        for pin, net in CONNECTION.findall(connections):
+            pins[pin] = net or None
+        if connections.count(".") != len(pins):
+            raise NetlistError(f"unreadable connections on {name}")
+        instances.append((cell, name, pins))
+    if not instances:
+        raise NetlistError(f"module {module} holds no cell")
+    return instances, aliases
+
+
+def spice_name(name):
+    name = name.lstrip("\\").strip()
+    return re.sub(r"[^A-Za-z0-9_]", "_", name)
+
+
+def convert(verilog_text, spice_text):
+    """SPICE subcircuit of kit cell instances, without tap and fill cells."""
+    pins_of = read_cell_pins(spice_text)
+    instances, aliases = read_verilog(verilog_text)
+
+    # resolve aliases and constants
+    parent = {}
+
+    def find(net):
+        while net in parent:
+            net = parent[net]
+        return net
+
+    for left, right in aliases:
+        left, right = find(left), find(right)
+        if left == right:
+            continue
+        # keep a port or supply name as the net's name
+        if left in PORTS or left in CONSTANTS.values():
+            parent[right] = left
+        else:
+            parent[left] = right
+
+    names = {}
+
+    def net_name(net):
+        net = find(net)
+        if net in CONSTANTS:
+            return CONSTANTS[net]
+        if net in PORTS:
+            return net
+        if net not in names:
+            name = "n_" + spice_name(net)
+            while name in names.values():
+                name += "_"
+            names[net] = name
+        return names[net]
+
+    lines = [f".subckt {SUBCIRCUIT} {' '.join(PORTS)} VDD VSS"]
+    used = set()
+    skipped = 0
+    for cell, name, pins in instances:
+        if PHYSICAL_ONLY.match(cell):
+            skipped += 1
+            continue
+        if cell not in pins_of:
+            raise NetlistError(f"cell {cell} of {name} is not in the kit SPICE")
+        instance = "X" + spice_name(name)
+        while instance in used:
+            instance += "_"
+        used.add(instance)
+
+        nodes = []
+        for pin in pins_of[cell]:
+            if pin in SUPPLY_PINS:
+                nodes.append(SUPPLY_PINS[pin])
+            elif pins.get(pin):
+                nodes.append(net_name(pins[pin]))
+            else:
+                nodes.append(f"nc_{spice_name(name)}_{pin}")
+        unknown = set(pins) - set(pins_of[cell])
+        if unknown:
+            raise NetlistError(f"{name} connects pins {sorted(unknown)} that {cell} lacks")
+        lines.append(f"{instance} {' '.join(nodes)} {cell}")
+    lines.append(f".ends {SUBCIRCUIT}")
+    return "\n".join(lines) + "\n", len(used), skipped
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 3:
+        print("usage: python3 -m sequencer.netlist NETLIST.v CELLS.spice OUTPUT.spice", file=sys.stderr)
+        return 2
+    verilog, cells, output = map(Path, argv)
+    try:
+        text, count, skipped = convert(verilog.read_text(), cells.read_text())
+    except (OSError, NetlistError) as error:
+        print(f"netlist: {error}", file=sys.stderr)
+        return 1
+    header = f"* {SUBCIRCUIT}, routed, in sky130_fd_sc_hd cells\n"
+    output.write_text(header + text)
+    print(f"netlist: {count} cells into {output}, {skipped} tap and fill cells left out")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
