@@ -8,7 +8,7 @@ CONFIGS := $(sort $(filter-out %.limits.toml %_corners.toml,$(wildcard signoff/*
 # the klayout Python module
 LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 
-.PHONY: all venv startup pytest layout layout-plot signoff test reenable-gaps crossings clean
+.PHONY: all venv startup pytest layout layout-plot sequencer signoff test reenable-gaps crossings clean
 
 all: startup
 
@@ -33,6 +33,10 @@ layout:
 # picture of the drawn leaves
 layout-plot: layout
 	$(LAYOUT_PYTHON) layout/plot.py build/gds doc/layout_core.png
+
+# sequencer through the OpenROAD flow, routed netlist as kit cells
+sequencer:
+	flow/sequencer/run.sh build/sequencer
 
 pytest: $(VPY)
 	$(VPY) -m pytest -v tests

@@ -88,21 +88,29 @@ def convert(verilog_text, spice_text):
 
     # resolve aliases and constants
     parent = {}
+    ties = []
 
     def find(net):
         while net in parent:
             net = parent[net]
         return net
 
+    def fixed(net):
+        return net in PORTS or net in CONSTANTS
+
     for left, right in aliases:
         left, right = find(left), find(right)
         if left == right:
             continue
-        # keep a port or supply name as the net's name
-        if left in PORTS or left in CONSTANTS.values():
-            parent[right] = left
-        else:
+
+        # Tie two ports, or a port and a supply, through a 0 V source,
+        # because SPICE can't give one node two names.
+        if fixed(left) and fixed(right):
+            ties.append((left, right))
+        elif fixed(right):
             parent[left] = right
+        else:
+            parent[right] = left
 
     names = {}
 
@@ -145,6 +153,8 @@ def convert(verilog_text, spice_text):
         if unknown:
             raise NetlistError(f"{name} connects pins {sorted(unknown)} that {cell} lacks")
         lines.append(f"{instance} {' '.join(nodes)} {cell}")
+    for index, (left, right) in enumerate(ties):
+        lines.append(f"Vtie{index} {net_name(left)} {net_name(right)} 0")
     lines.append(f".ends {SUBCIRCUIT}")
     return "\n".join(lines) + "\n", len(used), skipped
 

@@ -1,0 +1,62 @@
+# Sequencer bench and reset test runners
+
+import shutil
+
+import pytest
+
+from conftest import ROOT, parse_figures
+from sequencer import simulate
+
+CASES = ROOT / "tests" / "cases"
+MODEL = ROOT / "model" / "korlin_boost_model.sv"
+needs_model = pytest.mark.skipif(not MODEL.is_file(), reason="model/korlin_boost_model.sv is not in this tree")
+needs_tools = pytest.mark.skipif(not (shutil.which("iverilog") and shutil.which("verilator")),
+                                 reason="iverilog or verilator missing")
+
+
+def test_count_after():
+    assert simulate.count_after("x\nrun failures = 3\n", "run failures") == 3
+    with pytest.raises(simulate.RunError):
+        simulate.count_after("run failures = 3\nrun failures = 0\n", "run failures")
+    with pytest.raises(simulate.RunError):
+        simulate.count_after("run failures = x\n", "run failures")
+
+
+@needs_tools
+def test_reset_clean_rtl(tmp_path, run_module):
+    result = run_module("sequencer.reset", "--netlist", tmp_path / "none.v", "--work", tmp_path)
+    assert result.returncode == 0
+    assert parse_figures(result.stdout) == {"unknown_outputs": 0}
+
+
+@needs_tools
+def test_reset_finds_a_flop_without_clear(tmp_path, run_module):
+    result = run_module("sequencer.reset", "--rtl", CASES / "sequencer_ready_no_clear.sv",
+                        "--netlist", tmp_path / "none.v", "--work", tmp_path)
+    assert result.returncode == 0
+    assert parse_figures(result.stdout) == {"unknown_outputs": 1}
+
+
+@needs_tools
+def test_reset_fails_without_rtl(tmp_path, run_module):
+    result = run_module("sequencer.reset", "--rtl", tmp_path / "missing.sv", "--work", tmp_path)
+    assert result.returncode != 0
+    assert "unknown_outputs" not in result.stdout
+
+
+@needs_tools
+def test_bench_fails_without_model(tmp_path, run_module):
+    result = run_module("sequencer.bench", "--model", tmp_path / "missing.sv", "--work", tmp_path)
+    assert result.returncode != 0
+    assert "failures" not in parse_figures(result.stdout)
+
+
+@needs_tools
+@needs_model
+def test_bench_counts_a_short_counter(tmp_path, run_module):
+    rtl = tmp_path / "korlin_sequencer.sv"
+    source = (ROOT / "rtl" / "korlin_sequencer.sv").read_text()
+    rtl.write_text(source.replace("FAULT_CLOCKS = 128", "FAULT_CLOCKS = 129"))
+    result = run_module("sequencer.bench", "--rtl", rtl, "--work", tmp_path)
+    assert result.returncode == 0
+    assert parse_figures(result.stdout)["failures"] >= 1

@@ -1,0 +1,69 @@
+# Routed netlist converter tests
+
+import pytest
+
+from conftest import ROOT
+from sequencer import netlist
+
+CASES = ROOT / "tests" / "cases"
+VERILOG = (CASES / "sequencer_routed.v").read_text()
+CELLS = (CASES / "sequencer_cells.spice").read_text()
+
+EXPECTED = """\
+.subckt korlin_sequencer clk en trip pump_en ready fault VDD VSS
+Xcount_0___DFF_PN0_ clk n__00_ en VSS VSS VDD VDD n_count_0_ sky130_fd_sc_hd__dfrtp_1
+X_10_ n_count_0_ VSS VSS VDD VDD n__00_ sky130_fd_sc_hd__inv_1
+X_11_ n_count_0__ VSS VSS VDD VDD pump_en sky130_fd_sc_hd__inv_1
+X_12_ trip VSS VSS VDD VDD nc__12__Y sky130_fd_sc_hd__inv_1
+X_13_ clk VDD en VSS VSS VDD VDD ready sky130_fd_sc_hd__dfrtp_1
+Vtie0 fault VSS 0
+.ends korlin_sequencer
+"""
+
+
+def test_known_netlist():
+    text, count, skipped = netlist.convert(VERILOG, CELLS)
+    print(text)
+    assert text == EXPECTED
+    assert (count, skipped) == (5, 1)
+
+
+def test_pin_order_follows_the_kit():
+    pins = netlist.read_cell_pins(CELLS)
+    assert pins["sky130_fd_sc_hd__dfrtp_1"] == ["CLK", "D", "RESET_B", "VGND", "VNB", "VPB", "VPWR", "Q"]
+    assert pins["sky130_fd_sc_hd__inv_1"] == ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
+
+
+def test_swapped_pins_change_the_line():
+    swapped = VERILOG.replace(".A(trip)", ".A(ready)")
+    text, _, _ = netlist.convert(swapped, CELLS)
+    assert "X_12_ ready VSS VSS VDD VDD" in text
+
+
+def test_unknown_cell_fails():
+    with pytest.raises(netlist.NetlistError, match="not in the kit"):
+        netlist.convert(VERILOG.replace("sky130_fd_sc_hd__inv_1 _12_", "sky130_fd_sc_hd__buf_1 _12_"), CELLS)
+
+
+def test_unknown_pin_fails():
+    with pytest.raises(netlist.NetlistError, match="lacks"):
+        netlist.convert(VERILOG.replace(".A(trip)", ".B(trip)"), CELLS)
+
+
+def test_garbled_netlist_fails():
+    with pytest.raises(netlist.NetlistError):
+        netlist.convert(VERILOG.replace(" (.A(count_0_),", " (.A(count_0_,"), CELLS)
+    with pytest.raises(netlist.NetlistError, match="no module"):
+        netlist.convert("module other (); endmodule", CELLS)
+    with pytest.raises(netlist.NetlistError, match="no .subckt"):
+        netlist.convert(VERILOG, "* empty\n")
+
+
+def test_main_writes_and_fails_loudly(tmp_path, run_module):
+    output = tmp_path / "korlin_sequencer.spice"
+    result = run_module("sequencer.netlist", CASES / "sequencer_routed.v", CASES / "sequencer_cells.spice", output)
+    assert result.returncode == 0
+    assert output.read_text().endswith(EXPECTED)
+
+    result = run_module("sequencer.netlist", tmp_path / "missing.v", CASES / "sequencer_cells.spice", output)
+    assert result.returncode != 0
