@@ -59,7 +59,7 @@ module korlin_sequencer_tb;
         checks++;
         if (!condition) begin
             failures++;
-            $display("  FAIL %s (t = %0.1f ns)", what, $realtime);
+            $display("  FAIL %s, at %0.1f ns", what, $realtime);
         end else begin
             $display("  pass %s", what);
         end

@@ -53,10 +53,20 @@ def test_bench_fails_without_model(tmp_path, run_module):
 
 @needs_tools
 @needs_model
-def test_bench_counts_a_short_counter(tmp_path, run_module):
+def test_bench_counts_a_single_edge_trip(tmp_path, run_module):
     rtl = tmp_path / "korlin_sequencer.sv"
     source = (ROOT / "rtl" / "korlin_sequencer.sv").read_text()
-    rtl.write_text(source.replace("FAULT_CLOCKS = 128", "FAULT_CLOCKS = 129"))
+    rtl.write_text(source.replace("trip_sync[1] & trip_last;", "trip_sync[1];"))
     result = run_module("sequencer.bench", "--rtl", rtl, "--work", tmp_path)
     assert result.returncode == 0
-    assert parse_figures(result.stdout)["failures"] >= 1
+
+    # READY one edge early, and each of the three short pulses
+    assert parse_figures(result.stdout) == {"failures": 4}
+
+
+@needs_tools
+@needs_model
+def test_bench_passes_the_design(tmp_path, run_module):
+    result = run_module("sequencer.bench", "--work", tmp_path)
+    assert result.returncode == 0
+    assert parse_figures(result.stdout) == {"failures": 0}

@@ -2,7 +2,8 @@
 current_design korlin_sequencer
 
 create_clock -name clkg -period 50 [get_ports clk]
-set_clock_uncertainty 0.5 [get_clocks clkg]
+set_clock_uncertainty -setup 0.5 [get_clocks clkg]
+set_clock_uncertainty -hold 0.1 [get_clocks clkg]
 set_clock_transition 0.5 [get_clocks clkg]
 
 # EN and TRIP arrive asynchronously and each meets a synchroniser first.

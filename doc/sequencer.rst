@@ -1,0 +1,141 @@
+Enable sequencer
+================
+
+The enable sequencer is a small block of logic (rtl/korlin_sequencer.sv)
+clocked by the gated clock CLKG, which runs at 20 MHz only while EN is
+high. It lets the pump run after enable, reports the first trip of the
+comparator as READY, and stops the pump with FAULT when no trip comes.
+It contains 15 flops: two for EN, three for TRIP, a 7-bit counter, and
+PUMP_EN, READY and FAULT.
+
+Ports
+-----
+
+======= ========= ==========================================================
+Port    Direction Description
+======= ========= ==========================================================
+clk     input     CLKG from the clock driver, 20 MHz while EN is high
+en      input     the macro's EN pin, unsynchronised
+trip    input     TRIP from the comparator, asynchronous
+pump_en output    transfers allowed, and the sense switch closed
+ready   output    the output has reached its trip point since enable
+fault   output    no trip within 128 clocks of PUMP_EN
+======= ========= ==========================================================
+
+Operation
+---------
+
+EN low clears every flop at once, because CLKG has already stopped. The
+clear is released through two flops on CLKG, and PUMP_EN rises on the
+next edge. TRIP passes two synchronising flops, and a first trip needs
+the synchronised TRIP high on two edges in a row, so a TRIP pulse shorter
+than one clock period is never a first trip. READY rises on the fourth
+edge after TRIP rises and holds until EN falls.
+
+While PUMP_EN is high and READY is low, the counter counts clocks. If
+PUMP_EN has been sampled high on 128 edges without a first trip, FAULT
+rises and PUMP_EN falls on that edge. This stops the transfers and opens
+the sense switch until EN falls. After READY the counter stops and the
+pump keeps running under the comparator.
+
+=========================== =============================================
+Event                       Clock edge, counted from the first CLKG edge
+=========================== =============================================
+clear released              2
+PUMP_EN rises               3
+FAULT rises, PUMP_EN falls  131, with no trip
+=========================== =============================================
+
+Verification
+------------
+
+========================= ===================================== =========================================
+Bench                     Command                               Figure
+========================= ===================================== =========================================
+sequencer                 ``python3 -m sequencer.bench``        failures, counted checks that failed
+sequencer_reset           ``python3 -m sequencer.reset``        unknown_outputs after reset
+sequencer_flow            ``flow/sequencer/run.sh FOLDER``      setup_slack_ns, hold_slack_ns,
+                                                                route_violations
+========================= ===================================== =========================================
+
+The testbench (tb/korlin_sequencer_tb.sv) runs in Verilator around the
+real-number model, model/korlin_boost_model.sv, with CLKG gated from a
+20 MHz clock as the clock driver gates it. It is built once and run three
+times:
+
+- startup: start-up from 0 V, with READY on the fourth edge after the
+  model's TRIP and VOUT above 3.069 V by then, then a re-enable with
+  VOUT charged, then three TRIP pulses of 49 ns (forced in place of the
+  model's TRIP) that must not set READY, and a TRIP of three clocks that
+  must.
+- enable_drop: EN falls 20 clocks into a start, after which every output
+  must be low, and the next enable must reach READY.
+- no_trip: the model's trip point is set to 100 V, as with an open sense
+  path. FAULT must rise after exactly 128 clocks of PUMP_EN, PUMP_EN must
+  fall with it and stay low, and VOUT must stay under 5 V.
+
+Every run also checks that no output moves while EN is low. The reset
+test (tb/korlin_sequencer_reset_tb.sv) runs in Icarus on the RTL and on
+the routed netlist in the kit's functional cell models with unit delays,
+and counts the outputs that are ever x or z after EN is driven low.
+
+The planted fault tests/faults/sequencer_counter_127.patch ends the count
+one clock short, and the sequencer bench must fail with it.
+
+Place and route
+---------------
+
+``make sequencer`` takes the RTL through the stock OpenROAD flow on
+sky130hd into build/sequencer/ (about 10 minutes on two cores). The flow
+repairs two corners together, with a 5% derate on a 50 ns clock.
+
+======================= ===================================================
+Setting                 Value
+======================= ===================================================
+slow corner             sky130_fd_sc_hd__ss_100C_1v60
+fast corner             sky130_fd_sc_hd__ff_n40C_1v95
+clock uncertainty       0.5 ns setup, 0.1 ns hold
+hold and setup margin   0.1 ns and 0.2 ns of repair
+output delay            10 ns
+die                     60 um by 60 um, wide enough for one met5 strap
+======================= ===================================================
+
+EN and TRIP are false paths, since each meets a synchroniser first. The
+recovery and removal of the clear from the EN synchroniser are timed.
+The script prints the worst slack of either corner from a per-corner
+report written at the end of the flow (6_corner_slack.rpt), checks it
+against the flow's own worst slack in 6_report.json, and takes the
+detailed-route violations from 5_2_route.json. It fails when a report is
+missing or can't be read.
+
+It also writes build/sequencer/korlin_sequencer.spice, the routed netlist
+as a subcircuit of sky130_fd_sc_hd cells (ports clk en trip pump_en ready
+fault VDD VSS) with tap and fill cells left out, for the benches that will
+simulate the sequencer at transistor level. It is not yet part of the top
+cell.
+
+Results
+-------
+
+Each figure below comes from ``signoff sim signoff/korlin_boost.toml
+BENCH -j 2``, one bench at a time, not from a ``signoff run``. The
+real-number model was not yet in this tree, so the sequencer bench was run
+with a working copy of model/korlin_boost_model.sv.
+
+=============================== ======= ========================================
+Row                             Limit   Result
+=============================== ======= ========================================
+sequencer_bench                 0       0 failures of 37 checks
+sequencer_reset                 0       0 unknown outputs, RTL and routed netlist
+sequencer_setup_slack           0 ns    37.477 ns (slow corner)
+sequencer_hold_slack            0 ns    0.107 ns (fast corner)
+sequencer_route_violations      0       0
+=============================== ======= ========================================
+
+With the planted fault applied to a copy, the sequencer bench gave 2
+failures (FAULT after 127 clocks, and one PUMP_EN edge too few).
+
+The routed netlist was also simulated once in ngspice at tt (1.8 V,
+27 C) with TRIP held low, EN rising at 100 ns and CLKG starting at
+125 ns. PUMP_EN rose at 225 ns, and FAULT rose and PUMP_EN fell at
+6.626 us, 128 clocks later. READY stayed below 34 mV.

@@ -32,7 +32,7 @@ Every figure below comes from one `signoff run signoff/korlin_boost.toml` of thi
 | Bias start-up to 90% of final current (ns) | 500 | 214 | 253 | 195 | 232 | 211 | met, extracted core |
 | Clamp-loop phase margin, sinking and sourcing (deg) | 45 | 61.9, 50.6 | 73.7, 68.6 | 55.7, 67.2 | 70.8, 66.5 | 60.3, 77.0 | met, extracted core |
 | Model start-up against the transistors | -10 to +10 % | | | | | | not built |
-| Sequencer bench, reset test and flow | 0 failures, 0 unknowns, slack 0 ns, 0 violations | | | | | | not built |
+| Sequencer bench, reset test and flow | 0 failures, 0 unknowns, slack 0 ns, 0 violations | | | | | | built, not yet in a signoff run (doc/sequencer.rst) |
 
 The project's own rows, from the same run, hold the sense path and the comparator over their range:
 
@@ -83,6 +83,8 @@ Two sweeps run outside CI and write their pages in doc/. Each run has a scratch 
 
 You can narrow them while working, for example `make reenable-gaps GAPS=3u JOBS=1` or `make crossings BENCHES=trip_point CROSSINGS=ss_hot JOBS=2`; a narrowed run rewrites the page with what it ran. `JOBS` is the number of simulations at a time (4 by default). The crossings run from a copy of the limits in which the crossings replace the locked corners other than tt. The locked file is never edited. Both pages keep every failure, and each target exits with an error when a run gave no value. The pages committed now come from full runs on this circuit.
 
+`make sequencer` takes the enable sequencer (rtl/korlin_sequencer.sv) through the OpenROAD flow into build/sequencer/, and leaves its routed netlist there as sky130_fd_sc_hd cells (korlin_sequencer.spice). CI runs it before `make test`. doc/sequencer.rst describes the sequencer, its benches and its flow.
+
 `make layout` writes the GDS of the four drawn leaves under build/gds from layout/core.py, which draws them with the klayout Python module (`$PYTHON_EXE` on this machine), and `make layout-plot` writes doc/layout_core.png.
 
 The last line of `signoff run` is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
@@ -126,4 +128,4 @@ A whole-pump transient is the longest run. The times below are the wall time of 
 | comparator_bias | drawn: beta multiplier on res_high_po with a start-up kick, cascode and clamp replicas, a third-size amplifier replica that sets E, decoupling, BIAS_OK detector and settling delay |
 | output_clamp | shunt of 5 V devices that is off in regulation and holds VOUT under 5 V if TRIP never comes |
 
-Each cell is one SPICE file in cells/. The benches are plain ngspice decks in benches/ (pump_open, the two stages with TRIP forced, and output_clamp, a DC sweep of the clamp, are design benches that no row uses: run them with `signoff sim signoff/korlin_boost.toml BENCH`), and the waveform measurements are Python in measure/, with their tests in tests/. Planted faults are patches in tests/faults/, applied to a copy by `signoff run`: a circuit slip caught by the trip_point row and a layout slip caught by LVS.
+Each cell is one SPICE file in cells/. The benches are plain ngspice decks in benches/ (pump_open, the two stages with TRIP forced, and output_clamp, a DC sweep of the clamp, are design benches that no row uses: run them with `signoff sim signoff/korlin_boost.toml BENCH`), and the waveform measurements are Python in measure/, with their tests in tests/. Planted faults are patches in tests/faults/, applied to a copy by `signoff run`: a circuit slip caught by the trip_point row, a layout slip caught by LVS and a logic slip caught by the sequencer bench.
