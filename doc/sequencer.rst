@@ -135,7 +135,11 @@ sequencer_route_violations      0       0
 With the planted fault applied to a copy, the sequencer bench gave 2
 failures (FAULT after 127 clocks, and one PUMP_EN edge too few).
 
-The routed netlist was also simulated once in ngspice at tt (1.8 V,
-27 C) with TRIP held low, EN rising at 100 ns and CLKG starting at
-125 ns. PUMP_EN rose at 225 ns, and FAULT rose and PUMP_EN fell at
-6.626 us, 128 clocks later. READY stayed below 34 mV.
+The routed netlist was also simulated in ngspice at tt (1.8 V, 27 C)
+with TRIP held low, EN rising at 100 ns and CLKG starting at 125 ns. With
+a maximum step of 0.2 ns, PUMP_EN rose at 226 ns, and FAULT rose and
+PUMP_EN fell at 6.626 us, 128 clocks later. Note that the step matters.
+The same deck with a 1 ns step and no step limit put FAULT two clocks
+early, and the 0.2 ns run showed a 0.53 V spike on READY at 229 ns that a
+0.05 ns run over the first 400 ns did not. A bench that simulates this
+netlist must limit its step to avoid such false results.
