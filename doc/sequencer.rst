@@ -132,6 +132,10 @@ sequencer_hold_slack            0 ns    0.107 ns (fast corner)
 sequencer_route_violations      0       0
 =============================== ======= ========================================
 
+In that bench run the model, at its typical parameters, reached READY
+from 0 V with VOUT at 3.339 V, and with no trip VOUT rose no higher
+than 4.407 V before FAULT stopped the pump.
+
 With the planted fault applied to a copy, the sequencer bench gave 2
 failures (FAULT after 127 clocks, and one PUMP_EN edge too few).
 
