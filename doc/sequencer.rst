@@ -86,7 +86,7 @@ Place and route
 ---------------
 
 ``make sequencer`` takes the RTL through the stock OpenROAD flow on
-sky130hd into build/sequencer/ (about 10 minutes on two cores). The flow
+sky130hd into build/sequencer/ (about a minute on two cores). The flow
 repairs two corners together, with a 5% derate on a 50 ns clock.
 
 ======================= ===================================================
