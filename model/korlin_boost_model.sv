@@ -16,10 +16,11 @@ module korlin_boost_model (
   /* verilator lint_on UNUSEDSIGNAL */
   real c_load = 20e-12;
   real i_load = 0.0;
-  real v_open = 4.9;
+  real v_idle = 0.88;
+  real v_open = 4.5;
   real c_fly_eff = 0.9e-12;
-  real q_max = 1.5e-12;
-  real q_slope = 0.0;
+  real q_max = 1.2e-12;
+  real q_slope = -0.2e-12;
   real v_trip = 3.3;
   real r_sense = 3.0e6;
   real t0_ns = 12.0;
@@ -33,6 +34,7 @@ module korlin_boost_model (
     void'($value$plusargs("vdd=%f", vdd));
     void'($value$plusargs("c_load=%f", c_load));
     void'($value$plusargs("i_load=%f", i_load));
+    void'($value$plusargs("v_idle=%f", v_idle));
     void'($value$plusargs("v_open=%f", v_open));
     void'($value$plusargs("c_fly_eff=%f", c_fly_eff));
     void'($value$plusargs("q_max=%f", q_max));
@@ -90,34 +92,38 @@ module korlin_boost_model (
     end
   end
 
-  always @(posedge clk or negedge clk or negedge en) begin
-    if (!en) begin
-      settled <= 1'b0;
-    end else if (settle_count >= $rtoi(settle_edges) && $realtime - enable_time >= t_bias_ns) begin
-      settled <= 1'b1;
-    end
-  end
   /* verilator lint_on SYNCASYNCNET */
 
-  // one transfer a half-period unless TRIP was sampled high
+  function automatic logic bias_settled();
+    return en && settle_count >= $rtoi(settle_edges) && $realtime - enable_time >= t_bias_ns;
+  endfunction
+
   // Real-valued state is updated with blocking assignments from two processes on purpose.
   /* verilator lint_off BLKSEQ */
+
+  // one transfer a half-period unless TRIP was sampled high
+  // The enabled stages hold VOUT at their idle level even without transfers.
   always @(posedge clk or negedge clk) begin
-    if (en && pump_en && settled && !trip) begin
+    if (en && vout < v_idle) vout = v_idle;
+    settled = bias_settled();
+    if (pump_en && settled && !trip) begin
       vout = vout + transfer(vout);
     end
   end
 
   // load and sense discharge, and the comparator, on a fixed step
+  // The steps sit half a step off the clock edges, so that TRIP is never sampled as it changes.
   initial begin
     real load;
+    #(step_ns / 2);
     forever begin
       #(step_ns);
       load = i_load + (en ? vout / r_sense : 0.0);
       vout = vout - load * step_ns * 1e-9 / c_load;
       if (vout < 0.0) vout = 0.0;
 
-      if (!en || !settled) begin
+      settled = bias_settled();
+      if (!settled) begin
         trip = 1'b0;
         target = 1'b0;
       end else begin

@@ -1,0 +1,541 @@
+# Model start-up against the transistors
+
+import argparse
+import math
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from measure.startup import final_level, start_time
+from measure.trip_point import measure as trip_measure
+from measure.waveform import MeasureError, logic_edges, read_table, value_at
+
+ROOT = Path(__file__).resolve().parents[1]
+MODEL_SOURCES = ("model/korlin_boost_model.sv", "model/tb_startup.sv")
+
+HALF_PERIOD = 25e-9
+IDLE_EDGE = 495.5e-9
+FIRST_EDGE = 520.5e-9
+C_LOAD = 20e-12
+SINK = 1e-6
+ENABLE = 0.2e-6
+START_STOP = 9e-6
+PUMP_STOP = 4e-6
+SPLIT_BELOW_TRIP = 0.5
+LIMITED = 0.95
+OVERDRIVES_NA = (30, 100, 300)
+STEP_SPACING = 2e-6
+TESTBENCH_TOLERANCE = 5e-9
+
+
+class ModelError(Exception):
+    pass
+
+
+def header_lines():
+    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        raise ModelError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
+    return f".include {header}\n.include {netlist}\n"
+
+
+# decks, each with the kit and cells from signoff
+def pump_deck(stop=PUMP_STOP):
+    return f"""* korlin-boost pump, open loop, TRIP high for 400 ns after enable and then low
+{header_lines()}
+VVDD VDD 0 {{vdd}}
+VVSS VSS 0 0
+VCLKSRC CLKSRC 0 pulse(0 {{vdd}} 20n 1n 1n 24n 50n)
+RCLK CLKSRC CLK 1k
+VENSRC ENSRC 0 pwl(0 0 100n 0 101n {{vdd}})
+REN ENSRC EN 1k
+VBIAS BIAS_OK 0 {{vdd}}
+VTRIP TRIP 0 pwl(0 {{vdd}} 500n {{vdd}} 501n 0)
+XDRV CLK EN EN TRIP BIAS_OK CLKG PH1 PH2 G1 G1B G2 G2B VDD VSS clock_driver
+XLOW VDD V1 PH1 PH2 GA1 GB1 FA1 FB1 G1 G1B G2 G2B HA1 HB1 VSS VSS pump_stage
+XUP V1 VOUT PH1 PH2 GA2 GB2 FA2 FB2 G1 G1B G2 G2B HA2 HB2 VDD VSS pump_stage wpu=2 lpu=0.5
+CLOAD VOUT 0 20p
+BSENSE VOUT 0 i={SINK:g}*min(max(v(VOUT),0)/0.1,1)
+.ic v(VOUT)=0
+.option method=gear
+.save v(VOUT)
+.control
+set num_threads=1
+tran 1n {stop:g}
+set wr_singlescale
+set wr_vecnames
+let vout = v(VOUT)
+wrdata pump.txt vout
+.endc
+.end
+"""
+
+
+def trip_deck():
+    return f"""* korlin-boost trip point and sense current, VOUT ramped from 2.7 to 3.9 V and back
+{header_lines()}
+.param ramp=2u
+VDD vdd 0 {{vdd}}
+Ven en_src 0 pwl(0 0 0.2u 0 0.201u {{vdd}})
+Ren en_src en 1k
+Vbg rref_p 0 1.2
+Vam rref_n 0 0
+Fref 0 iref Vam 1
+Rshunt iref 0 1G
+Cshunt iref 0 50f
+Vsrc vout_src 0 pwl(0 0 0.1u 2.7 1u 2.7 {{1u+ramp}} 3.9 {{1.1u+ramp}} 3.9 {{1.1u+2*ramp}} 2.7 {{1.3u+2*ramp}} 2.7)
+Rsrc vout_src vout 1k
+Cload vout 0 20p
+Vsense vout vout_sense 0
+Xswitch vout_sense sns vcmp en vdd 0 sense_switch
+Xresistor sns vcmp in rref_p rref_n 0 sense_resistor
+Xmirror iref in 0 reference_mirror
+Xbias vn vp vcn vcp bias_ok en vdd 0 comparator_bias
+Xcomparator in trip vn vp vcn vcp en bias_ok vdd 0 cmp_out cmp_out comparator
+Cwire_vout vout 0 10f
+Cwire_trip trip 0 5f
+Cwire_bias_ok bias_ok 0 5f
+Cwire_vn vn 0 2f
+Cwire_vp vp 0 2f
+Cwire_vcn vcn 0 3f
+Cwire_vcp vcp 0 3f
+Cwire_cmp_out cmp_out 0 0.5f
+Ctrip trip 0 10f
+.save v(vout) v(trip) i(Vsense)
+.control
+set num_threads=1
+tran 4n 5.3u
+set wr_singlescale
+set wr_vecnames
+let vout = v(vout)
+let trip = v(trip)
+let isense = i(Vsense)
+wrdata trip.txt vout trip isense
+.endc
+.end
+"""
+
+
+def step_source(overdrives_na):
+    """PWL of the input about the trip current, one rise and one fall an overdrive."""
+    points = [(0.0, -overdrives_na[0])]
+    for index, overdrive in enumerate(overdrives_na):
+        rise = 1e-6 + index * STEP_SPACING
+        fall = rise + STEP_SPACING / 2
+        points += [(rise - 0.5e-6, -overdrive), (rise, -overdrive), (rise + 1e-9, overdrive),
+                   (fall, overdrive), (fall + 1e-9, -overdrive)]
+    return " ".join(f"{time:.4g} {{(1-search)*(itrip+{level * 1e-9:.4g})}}" for time, level in points)
+
+
+def comparator_deck():
+    stop = 1e-6 + len(OVERDRIVES_NA) * STEP_SPACING
+    return f"""* korlin-boost comparator delay at several overdrives
+{header_lines()}
+VVDD VDD 0 {{vdd}}
+VVSS VSS 0 0
+VENSRC ENSRC 0 pwl(0 0 100n 0 101n {{vdd}})
+REN ENSRC EN 1k
+IREFSRC 0 REFSRC 1u
+RREFSH REFSRC 0 1G
+CREFSH REFSRC 0 50f
+VIREF REFSRC IREF 0
+.param search=1 itrip=1u
+ISEARCH 0 SIG pwl(0 {{search*0.8u}} 0.5u {{search*0.8u}} 4.5u {{search*1.2u}} 8.5u {{search*0.8u}})
+ISTEP 0 SIG pwl({step_source(OVERDRIVES_NA)})
+RSIGSH SIG 0 100Meg
+VIN SIG IN 0
+CIN IN 0 30f
+Xmirror IREF IN VSS reference_mirror
+Xbias VN VP VCN VCP BIAS_OK EN VDD VSS comparator_bias
+Xcomparator IN TRIP VN VP VCN VCP EN BIAS_OK VDD VSS AMP AMP comparator
+CTRIP TRIP 0 10f
+.save v(TRIP) v(SIG) v(VDD) i(VIN)
+.control
+set num_threads=1
+tran 2n 8.5u
+meas tran supply find v(VDD) at=0.4u
+let half = supply/2
+set half = "$&half"
+meas tran search_rise find i(VIN) when v(TRIP)=$half rise=1 from=0.5u
+meas tran search_fall find i(VIN) when v(TRIP)=$half fall=1 from=4.5u
+meas tran shunt_rise find v(SIG) when v(TRIP)=$half rise=1 from=0.5u
+meas tran shunt_fall find v(SIG) when v(TRIP)=$half fall=1 from=4.5u
+let trip = (search_rise + search_fall + (shunt_rise + shunt_fall)/100e6)/2
+let trip_na = trip*1e9
+print trip_na
+set trip = "$&trip"
+alterparam search=0
+alterparam itrip=$trip
+reset
+tran 0.2n {stop:g}
+set wr_singlescale
+set wr_vecnames
+let trip = v(TRIP)
+wrdata comparator.txt trip
+.endc
+.end
+"""
+
+
+def bias_deck():
+    return f"""* korlin-boost bias start-up, EN to BIAS_OK
+{header_lines()}
+VVDD VDD 0 {{vdd}}
+VVSS VSS 0 0
+VENSRC ENSRC 0 pwl(0 0 100n 0 101n {{vdd}})
+REN ENSRC EN 1k
+IREFSRC 0 REFSRC 1u
+RREFSH REFSRC 0 1G
+CREFSH REFSRC 0 50f
+VIREF REFSRC IREF 0
+ISIG 0 SIG 0.9u
+RSIGSH SIG 0 100Meg
+VIN SIG IN 0
+CIN IN 0 30f
+Xmirror IREF IN VSS reference_mirror
+Xbias VN VP VCN VCP BIAS_OK EN VDD VSS comparator_bias
+Xcomparator IN TRIP VN VP VCN VCP EN BIAS_OK VDD VSS AMP AMP comparator
+CTRIP TRIP 0 10f
+.save v(EN) v(BIAS_OK)
+.control
+set num_threads=1
+tran 0.5n 1.5u
+set wr_singlescale
+set wr_vecnames
+let en = v(EN)
+let bias_ok = v(BIAS_OK)
+wrdata bias.txt en bias_ok
+.endc
+.end
+"""
+
+
+def startup_deck(stop=START_STOP):
+    top = ROOT / "cells" / "korlin_boost.spice"
+    if Path.cwd() != ROOT and (Path.cwd() / "cells" / "korlin_boost.spice").exists():
+        top = Path.cwd() / "cells" / "korlin_boost.spice"
+    return f"""* korlin-boost start-up from 0 V, first enable only
+{header_lines()}
+.include {top}
+VDD vdd 0 {{vdd}}
+Vclk clk_src 0 pulse(0 {{vdd}} 10n 1n 1n 24n 50n)
+Rclk clk_src clk 1k
+Ven en_src 0 pwl(0 0 {ENABLE:g} 0 {ENABLE + 1e-9:g} {{vdd}})
+Ren en_src en 1k
+Vbg rref_p 0 1.2
+Vam rref_n 0 0
+Fref 0 iref Vam 1
+Rshunt iref 0 1G
+Cshunt iref 0 50f
+Xdut vdd 0 en clk iref rref_p rref_n vout trip korlin_boost
+Cload vout 0 20p
+Ctrip trip 0 10f
+.ic v(vout)=0
+.save v(vout) v(trip) v(en)
+.control
+set num_threads=1
+tran 1n {stop:g}
+set wr_singlescale
+set wr_vecnames
+let vout = v(vout)
+let trip = v(trip)
+let en = v(en)
+wrdata startup.txt vout trip en
+.endc
+.end
+"""
+
+
+# fits
+def idle_level(time, vout, edge=IDLE_EDGE):
+    """VOUT held by the enabled stages before the first transfer."""
+    if time[-1] < edge:
+        raise ModelError("the pump run ends before its first transfer")
+    return value_at(time, vout, edge - 1e-9)
+
+
+def half_period_steps(time, vout, first_edge=FIRST_EDGE, sink=SINK, c_load=C_LOAD):
+    """VOUT just before each clock edge and the transfer that follows, with the sink added back."""
+    edges = np.arange(first_edge, time[-1] - HALF_PERIOD, HALF_PERIOD)
+    if len(edges) < 3:
+        raise ModelError("the pump run is shorter than two half-periods")
+    levels = np.interp(edges - 1e-9, time, vout)
+    drawn = sink * np.clip(levels[:-1] / 0.1, 0.0, 1.0) * HALF_PERIOD / c_load
+    return levels[:-1], np.diff(levels) + drawn
+
+
+def fit_transfer(levels, steps, v_trip, c_load=C_LOAD):
+    """Charge law above the split, conduction limit as charge against VOUT below it."""
+    split = v_trip - SPLIT_BELOW_TRIP
+    upper = levels >= split
+    if upper.sum() < 5:
+        raise ModelError(f"{int(upper.sum())} half-periods above {split:.3f} V, five needed for the charge law")
+
+    # charge law, step = fraction * (v_open - vout)
+    slope, intercept = np.polyfit(levels[upper], steps[upper], 1)
+    fraction = -slope
+    if not 0 < fraction < 1:
+        raise ModelError(f"the step does not fall with VOUT above {split:.3f} V (slope {slope:.4g})")
+    v_open = intercept / fraction
+    if v_open <= v_trip:
+        raise ModelError(f"open-circuit level {v_open:.3f} V is not above the trip point {v_trip:.3f} V")
+    c_fly_eff = c_load * fraction / (1 - fraction)
+
+    # conduction limit, charge per half-period, where the steps fall short of the charge law
+    # A pump that never falls short gets a limit above its largest step, which never binds.
+    ideal = fraction * (v_open - levels)
+    lower = (levels < split) & (steps < LIMITED * ideal)
+    if lower.sum() >= 5:
+        q_slope, q_max = np.polyfit(levels[lower], steps[lower] * c_load, 1)
+        if q_max + q_slope * split <= 0:
+            raise ModelError("the fitted conduction limit is not positive below the split")
+    else:
+        q_slope, q_max = 0.0, 2 * c_load * fraction * v_open
+    return {"v_open": float(v_open), "c_fly_eff": float(c_fly_eff),
+            "q_max": float(q_max), "q_slope": float(q_slope)}
+
+
+def transfer_law(level, parameters, c_load=C_LOAD):
+    """The model's own law, for checking the fit."""
+    ideal = (parameters["v_open"] - level) * parameters["c_fly_eff"] / (c_load + parameters["c_fly_eff"])
+    limit = (parameters["q_max"] + parameters["q_slope"] * level) / c_load
+    return np.minimum(np.maximum(ideal, 0.0), np.maximum(limit, 0.0))
+
+
+def fit_delay(overdrives_na, delays_ns):
+    """delay = t0 + k / sqrt(overdrive), least squares."""
+    overdrives_na = np.asarray(overdrives_na, dtype=float)
+    delays_ns = np.asarray(delays_ns, dtype=float)
+    if len(overdrives_na) < 2 or len(np.unique(overdrives_na)) < 2:
+        raise ModelError("the delay law needs two overdrives or more")
+    if np.any(overdrives_na <= 0) or np.any(~np.isfinite(delays_ns)) or np.any(delays_ns <= 0):
+        raise ModelError("overdrives and delays must be positive")
+    k_ns, t0_ns = np.polyfit(1 / np.sqrt(overdrives_na), delays_ns, 1)
+    if k_ns <= 0:
+        raise ModelError(f"the delay does not fall with overdrive (k {k_ns:.4g} ns)")
+    return float(t0_ns), float(k_ns)
+
+
+def step_delays(time, trip, supply, overdrives_na=OVERDRIVES_NA):
+    """Mean of the rising and falling TRIP delays for each overdrive step."""
+    half = supply / 2
+    rises = _crossings(time, trip, half, "rise")
+    falls = _crossings(time, trip, half, "fall")
+    delays = []
+    for index, overdrive in enumerate(overdrives_na):
+        rise = 1e-6 + index * STEP_SPACING + 0.5e-9
+        fall = rise + STEP_SPACING / 2
+        after_rise = rises[(rises > rise) & (rises < fall)]
+        after_fall = falls[(falls > fall) & (falls < fall + STEP_SPACING / 2)]
+        if len(after_rise) == 0 or len(after_fall) == 0:
+            raise ModelError(f"no TRIP edge after the {overdrive} nA step")
+        delays.append(((after_rise[0] - rise) + (after_fall[0] - fall)) / 2 * 1e9)
+    return delays
+
+
+def _crossings(time, values, level, direction):
+    before, after = values[:-1], values[1:]
+    if direction == "rise":
+        hits = np.nonzero((before < level) & (after >= level))[0]
+    else:
+        hits = np.nonzero((before > level) & (after <= level))[0]
+    fraction = (level - before[hits]) / (after[hits] - before[hits])
+    return time[hits] + fraction * (time[hits + 1] - time[hits])
+
+
+def bias_wait(time, enable, bias_ok, supply):
+    rises = _crossings(time, enable, supply / 2, "rise")
+    ready = _crossings(time, bias_ok, supply / 2, "rise")
+    if len(rises) == 0:
+        raise ModelError("EN never rises in the bias run")
+    ready = ready[ready > rises[0]]
+    if len(ready) == 0:
+        raise ModelError("BIAS_OK never rises in the bias run")
+    return float((ready[0] - rises[0]) * 1e9)
+
+
+def sense_resistance(table, ramp=2e-6):
+    """The slope of the sense current against VOUT, from the flat top and the flat end."""
+    time, vout, current = table["time"], table["vout"], table["isense"]
+    top = (time > 1e-6 + ramp + 60e-9) & (time < 1.1e-6 + ramp)
+    bottom = (time > 1.1e-6 + 2 * ramp + 100e-9) & (time < 1.3e-6 + 2 * ramp)
+    if top.sum() < 3 or bottom.sum() < 3:
+        raise ModelError("the trip run is too short to read the sense current at both levels")
+    delta_v = vout[top].mean() - vout[bottom].mean()
+    delta_i = current[top].mean() - current[bottom].mean()
+    if delta_v <= 0 or delta_i <= 0:
+        raise ModelError(f"the sense current does not rise with VOUT ({delta_i:.4g} A for {delta_v:.4g} V)")
+    return float(delta_v / delta_i)
+
+
+# start-up, same definition as measure.startup
+def start_up(table, label):
+    """Start time in seconds and the final level of the first enable, which runs to the end."""
+    time = table["time"]
+    rises = logic_edges(time, table["en"], "rise")
+    if len(rises) == 0:
+        raise MeasureError(f"EN never rises in the {label} run")
+    segment = (float(rises[0]), float(time[-1]))
+    final, _, _ = final_level(table, segment)
+    return start_time(table, segment, final, label), final
+
+
+# runs
+def run_ngspice(name, text, folder, data_file):
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    data = folder / data_file
+    deck.write_text(text)
+    if data.exists():
+        data.unlink()
+    print(f"model: running {name} in ngspice", flush=True)
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
+                                stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    errors = [line for line in text.splitlines() if line.lower().startswith("error")]
+    if result.returncode != 0 or errors or not data.exists():
+        detail = errors[0] if errors else f"exit {result.returncode}"
+        raise ModelError(f"the {name} run failed ({detail}); see {log}")
+    return data, text
+
+
+def run_model(folder, parameters, stop, enable=ENABLE):
+    """Build the model and its testbench in Verilator, run it and read its waveform."""
+    build = folder / "model_build"
+    if build.exists():
+        shutil.rmtree(build)
+    sources = [str(ROOT / source) for source in MODEL_SOURCES]
+    command = ["verilator", "--binary", "--timing", "-Wno-fatal", "--build-jobs", "1",
+               "--top-module", "tb_startup", "-Mdir", str(build), "-o", "tb_startup", *sources]
+    print("model: building the model in Verilator", flush=True)
+    result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise ModelError(f"Verilator failed: {result.stderr.strip().splitlines()[-1:]}")
+
+    wave = folder / "model_startup.txt"
+    if wave.exists():
+        wave.unlink()
+    plusargs = [f"+{name}={value:.9g}" for name, value in parameters.items()]
+    plusargs += [f"+enable_ns={enable * 1e9:.6g}", f"+stop_ns={stop * 1e9:.6g}", f"+wave={wave.name}"]
+    result = subprocess.run([str(build / "tb_startup"), *plusargs], cwd=folder, capture_output=True, text=True)
+    (folder / "model_startup.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or not wave.exists():
+        raise ModelError(f"the model run failed (exit {result.returncode}); see model_startup.log")
+    printed = {}
+    for line in result.stdout.splitlines():
+        name, equals, value = line.partition(" = ")
+        if equals:
+            printed[name.strip()] = float(value)
+    if "start_time_us" not in printed:
+        raise ModelError("the model testbench printed no start time")
+    return read_table(wave, ("time", "vout", "trip", "en")), printed["start_time_us"] * 1e-6
+
+
+def characterise(folder, vdd):
+    """Simulate the blocks and fit the model's parameters."""
+    parameters = {"vdd": vdd, "c_load": C_LOAD, "i_load": 0.0}
+
+    # trip point and sense resistance
+    data, _ = run_ngspice("trip", trip_deck(), folder, "trip.txt")
+    table = read_table(data, ("time", "vout", "trip", "isense"))
+    figures, _ = trip_measure(table)
+    v_trip = dict(figures)["vout_trip_v"]
+    parameters["v_trip"] = v_trip
+    parameters["r_sense"] = sense_resistance(table)
+
+    # pump transfer law
+    data, _ = run_ngspice("pump", pump_deck(), folder, "pump.txt")
+    table = read_table(data, ("time", "vout"))
+    levels, steps = half_period_steps(table["time"], table["vout"])
+    law = fit_transfer(levels, steps, v_trip)
+    parameters.update(law)
+    parameters["v_idle"] = idle_level(table["time"], table["vout"])
+    fitted = transfer_law(levels, law)
+    parameters_rms = float(np.sqrt(np.mean((fitted - steps) ** 2)))
+
+    # comparator delay law
+    data, _ = run_ngspice("comparator", comparator_deck(), folder, "comparator.txt")
+    table = read_table(data, ("time", "trip"))
+    delays = step_delays(table["time"], table["trip"], vdd)
+    parameters["t0_ns"], parameters["k_ns"] = fit_delay(OVERDRIVES_NA, delays)
+
+    # bias wait
+    data, _ = run_ngspice("bias", bias_deck(), folder, "bias.txt")
+    table = read_table(data, ("time", "en", "bias_ok"))
+    parameters["t_bias_ns"] = bias_wait(table["time"], table["en"], table["bias_ok"], vdd)
+    parameters["settle_edges"] = 8.0
+
+    extras = {"transfer_rms_mv": parameters_rms * 1e3}
+    extras.update({f"delay_{overdrive}na_ns": delay for overdrive, delay in zip(OVERDRIVES_NA, delays)})
+    return parameters, extras
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="measure.model", description="Fit the model from block runs and compare its start-up with the transistors.")
+    parser.add_argument("--stop", type=float, default=START_STOP, help="length of both start-up runs (s)")
+    arguments = parser.parse_args(argv)
+
+    # find the run folder and the corner
+    folder = os.environ.get("SIGNOFF_DIR")
+    vdd = os.environ.get("SIGNOFF_VDD")
+    if not folder or not vdd:
+        print("measure.model: SIGNOFF_DIR and SIGNOFF_VDD must be set (run it as a signoff command bench)",
+              file=sys.stderr)
+        return 2
+    folder = Path(folder)
+    try:
+        vdd = float(vdd)
+        parameters, extras = characterise(folder, vdd)
+        for name, value in parameters.items():
+            print(f"note: fitted {name} = {value:.6g}", flush=True)
+
+        # model and transistors from enable into 20 pF
+        model_table, testbench_start = run_model(folder, parameters, arguments.stop)
+        model_start, model_final = start_up(model_table, "model")
+        if abs(testbench_start - model_start) > TESTBENCH_TOLERANCE:
+            raise ModelError(f"the testbench's start time ({testbench_start * 1e6:.4f} us) and this script's "
+                             f"({model_start * 1e6:.4f} us) disagree")
+        data, _ = run_ngspice("startup", startup_deck(arguments.stop), folder, "startup.txt")
+        transistor_table = read_table(data, ("time", "vout", "trip", "en"))
+        transistor_start, transistor_final = start_up(transistor_table, "transistor")
+        if transistor_start <= 0:
+            raise ModelError("the transistor start-up time is zero")
+    except (ModelError, MeasureError, ValueError) as error:
+        print(f"measure.model: {error}", file=sys.stderr)
+        return 1
+
+    figures = [
+        ("start_error_pct", (model_start - transistor_start) / transistor_start * 100),
+        ("start_time_us", model_start * 1e6),
+        ("transistor_start_time_us", transistor_start * 1e6),
+        ("testbench_start_time_us", testbench_start * 1e6),
+        ("vout_final_v", model_final),
+        ("transistor_vout_final_v", transistor_final),
+        ("v_open_v", parameters["v_open"]),
+        ("v_idle_v", parameters["v_idle"]),
+        ("c_fly_eff_pf", parameters["c_fly_eff"] * 1e12),
+        ("q_max_pc", parameters["q_max"] * 1e12),
+        ("q_slope_pc_per_v", parameters["q_slope"] * 1e12),
+        ("v_trip_v", parameters["v_trip"]),
+        ("r_sense_mohm", parameters["r_sense"] * 1e-6),
+        ("t0_ns", parameters["t0_ns"]),
+        ("k_ns", parameters["k_ns"]),
+        ("t_bias_ns", parameters["t_bias_ns"]),
+    ]
+    figures += list(extras.items())
+    for name, value in figures:
+        if not math.isfinite(value):
+            print(f"measure.model: {name} came out as {value}", file=sys.stderr)
+            return 1
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

@@ -1,0 +1,176 @@
+# Model fit and start-up tests
+
+import shutil
+import subprocess
+
+import numpy as np
+import pytest
+
+from conftest import ROOT, logic_knots, pwl, time_grid, write_wrdata
+from measure import model
+from measure.waveform import MeasureError, read_table
+
+VDD = 1.8
+C_LOAD = 20e-12
+LAW = {"v_open": 4.5, "c_fly_eff": 0.4e-12, "q_max": 1.2e-12, "q_slope": -0.2e-12}
+
+
+def pump_waveform(law=LAW, idle=0.88, stop=4e-6, sink=model.SINK):
+    """An ideal pump held at its idle level until the first transfer, then stepping by the law."""
+    edges = np.arange(model.FIRST_EDGE, stop, model.HALF_PERIOD)
+    level = idle
+    knots = [(0.0, 0.0), (100e-9, 0.0), (150e-9, idle), (model.FIRST_EDGE, idle)]
+    for edge in edges[1:]:
+        level += model.transfer_law(level, law) - sink * model.HALF_PERIOD / C_LOAD
+        knots += [(edge - 2e-9, knots[-1][1]), (edge - 1.5e-9, level)]
+    knots = [(edge, value) for edge, value in knots if edge < stop] + [(stop, level)]
+    grid = np.unique(np.concatenate([[knot[0] for knot in knots], np.linspace(0, stop, 4000)]))
+    return grid, pwl(grid, knots)
+
+
+def test_transfer_fit_recovers_the_law():
+    time, vout = pump_waveform()
+    levels, steps = model.half_period_steps(time, vout)
+    law = model.fit_transfer(levels, steps, v_trip=3.3)
+    print(law)
+    assert law["v_open"] == pytest.approx(4.5, rel=0.005)
+    assert law["c_fly_eff"] == pytest.approx(0.4e-12, rel=0.01)
+    assert law["q_max"] == pytest.approx(1.2e-12, rel=0.01)
+    assert law["q_slope"] == pytest.approx(-0.2e-12, rel=0.03)
+    assert model.idle_level(time, vout) == pytest.approx(0.88, abs=1e-6)
+
+
+def test_transfer_fit_sees_a_halved_flying_capacitor():
+    time, vout = pump_waveform(dict(LAW, c_fly_eff=0.2e-12))
+    levels, steps = model.half_period_steps(time, vout)
+    law = model.fit_transfer(levels, steps, v_trip=3.3)
+    assert law["c_fly_eff"] == pytest.approx(0.2e-12, rel=0.01)
+    assert model.transfer_law(levels, law) == pytest.approx(steps, abs=1e-6)
+
+
+def test_transfer_fit_refuses_a_rising_step():
+    levels = np.linspace(0.9, 4.0, 100)
+    with pytest.raises(model.ModelError, match="does not fall"):
+        model.fit_transfer(levels, 0.01 + 0.002 * levels, v_trip=3.3)
+
+
+def test_transfer_fit_refuses_a_short_run():
+    levels = np.linspace(0.9, 2.0, 40)
+    with pytest.raises(model.ModelError, match="five needed"):
+        model.fit_transfer(levels, 0.05 - 0.01 * levels, v_trip=3.3)
+
+
+def test_delay_fit_known_answer():
+    overdrives = np.array([30.0, 100.0, 300.0])
+    t0, k = model.fit_delay(overdrives, 12.0 + 80.0 / np.sqrt(overdrives))
+    assert t0 == pytest.approx(12.0, abs=1e-9)
+    assert k == pytest.approx(80.0, rel=1e-9)
+
+
+def test_delay_fit_refuses_one_overdrive_and_a_rising_delay():
+    with pytest.raises(model.ModelError, match="two overdrives"):
+        model.fit_delay([100.0, 100.0], [30.0, 30.0])
+    with pytest.raises(model.ModelError, match="does not fall"):
+        model.fit_delay([30.0, 300.0], [20.0, 40.0])
+
+
+def comparator_trip(rise_delays_ns, fall_delays_ns, stop=8e-6):
+    edges = []
+    for index, (rise_delay, fall_delay) in enumerate(zip(rise_delays_ns, fall_delays_ns)):
+        rise = 1e-6 + index * model.STEP_SPACING + 0.5e-9
+        fall = rise + model.STEP_SPACING / 2
+        edges.append((rise + rise_delay * 1e-9, fall + fall_delay * 1e-9))
+    knots = logic_knots(edges, VDD, stop)
+    grid = time_grid(stop, [knot[0] for knot in knots], count=4000)
+    return grid, pwl(grid, knots)
+
+
+def test_step_delays_average_rise_and_fall():
+    time, trip = comparator_trip([40.0, 30.0, 20.0], [60.0, 20.0, 30.0])
+    delays = model.step_delays(time, trip, VDD)
+    assert delays == pytest.approx([50.0, 25.0, 25.0], abs=0.01)
+
+
+def test_step_delays_refuse_a_missing_edge():
+    time, trip = comparator_trip([40.0, 30.0], [60.0, 20.0])
+    with pytest.raises(model.ModelError, match="300 nA"):
+        model.step_delays(time, trip, VDD)
+
+
+def test_bias_wait_known_answer_and_missing_edge():
+    time = np.linspace(0, 1.5e-6, 3001)
+    enable = np.where(time > 100e-9, VDD, 0.0)
+    ready = np.where(time > 325e-9, VDD, 0.0)
+    assert model.bias_wait(time, enable, ready, VDD) == pytest.approx(225.0, abs=0.6)
+    with pytest.raises(model.ModelError, match="BIAS_OK never rises"):
+        model.bias_wait(time, enable, np.zeros_like(time), VDD)
+
+
+def test_sense_resistance_known_answer():
+    time = np.linspace(0, 5.3e-6, 5301)
+    vout = pwl(time, [(0, 0), (0.1e-6, 2.7), (1e-6, 2.7), (3e-6, 3.9), (3.1e-6, 3.9), (5.1e-6, 2.7), (5.3e-6, 2.7)])
+    current = (vout - 0.3) / 3e6
+    table = {"time": time, "vout": vout, "isense": current}
+    assert model.sense_resistance(table) == pytest.approx(3e6, rel=1e-6)
+    with pytest.raises(model.ModelError, match="does not rise"):
+        model.sense_resistance(dict(table, isense=-current))
+
+
+def startup_table(enable=0.2e-6, settle=2.2e-6, top=3.35, bottom=3.25, period=1e-6, stop=9e-6):
+    """A linear ramp from enable, then a sawtooth with a TRIP pulse at each top."""
+    starts = np.arange(settle, stop, period)
+    knots = [(0.0, 0.0), (enable, 0.0)]
+    for start in starts:
+        knots += [(start, top), (min(start + 0.9 * period, stop), bottom)]
+    knots.append((stop, knots[-1][1]))
+    trip_knots = logic_knots([(start, start + 50e-9) for start in starts if start + 50e-9 < stop], VDD, stop)
+    enable_knots = logic_knots([(enable, None)], VDD, stop)
+    grid = time_grid(stop, [knot[0] for knot in knots + trip_knots + enable_knots])
+    table = {"time": grid, "vout": pwl(grid, knots), "trip": pwl(grid, trip_knots), "en": pwl(grid, enable_knots)}
+    return table
+
+
+def test_start_up_known_answer():
+    table = startup_table()
+    start, final = model.start_up(table, "synthetic")
+    entry = 0.2e-6 + 2.0e-6 * (3.30 - 0.03 * 3.30) / 3.35
+    assert final == pytest.approx(3.30, abs=1e-3)
+    assert start == pytest.approx(entry - 0.2e-6, abs=2e-9)
+
+
+def test_start_up_refuses_an_unsettled_end(tmp_path):
+    table = startup_table()
+    late = table["time"] > 8.5e-6
+    table["vout"] = np.where(late, 2.0, table["vout"])
+    with pytest.raises(MeasureError, match="not settled"):
+        model.start_up(table, "synthetic")
+
+
+def test_garbled_model_waveform_fails(tmp_path):
+    path = tmp_path / "model_startup.txt"
+    path.write_text("time vout trip en\n" + "1e-9 0.5 0 1\n" * 5 + "2e-9 nan 0 1\n" * 10)
+    with pytest.raises(MeasureError):
+        read_table(path, ("time", "vout", "trip", "en"))
+    with pytest.raises(MeasureError, match="not found"):
+        read_table(tmp_path / "missing.txt", ("time", "vout", "trip", "en"))
+
+
+def test_main_refuses_to_run_outside_signoff(run_module):
+    result = run_module("measure.model")
+    assert result.returncode == 2
+    assert "SIGNOFF_DIR" in result.stderr
+    assert " = " not in result.stdout
+
+
+def test_model_runs_in_icarus_and_starts(tmp_path):
+    iverilog = shutil.which("iverilog")
+    assert iverilog, "iverilog is not on the PATH"
+    sources = [str(ROOT / source) for source in model.MODEL_SOURCES]
+    subprocess.run([iverilog, "-g2012", "-o", str(tmp_path / "tb"), *sources], check=True)
+    subprocess.run(["vvp", "-n", str(tmp_path / "tb"), "+stop_ns=9000", "+wave=wave.txt"], cwd=tmp_path,
+                   check=True, capture_output=True)
+    table = read_table(tmp_path / "wave.txt", ("time", "vout", "trip", "en"))
+    start, final = model.start_up(table, "model")
+    print(f"default model: start {start * 1e6:.3f} us, final {final:.3f} V")
+    assert 1.0e-6 < start < 3.0e-6
+    assert 3.2 < final < 3.45
