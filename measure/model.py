@@ -19,11 +19,12 @@ MODEL_SOURCES = ("model/korlin_boost_model.sv", "model/tb_startup.sv")
 
 HALF_PERIOD = 25e-9
 IDLE_EDGE = 495.5e-9
-FIRST_EDGE = 520.5e-9
+FIRST_EDGE = 570.5e-9
 C_LOAD = 20e-12
 SINK = 1e-6
 ENABLE = 0.2e-6
 START_STOP = 9e-6
+LONGEST_START_STOP = 36e-6
 PUMP_STOP = 4e-6
 SPLIT_BELOW_TRIP = 0.5
 LIMITED = 0.95
@@ -259,13 +260,16 @@ def idle_level(time, vout, edge=IDLE_EDGE):
 
 
 def half_period_steps(time, vout, first_edge=FIRST_EDGE, sink=SINK, c_load=C_LOAD):
-    """VOUT just before each clock edge and the transfer that follows, with the sink added back."""
+    """Mean transfer a half-period over each clock period, and the level it is taken at."""
+    # Span a whole period, because the two halves can transfer unequal charge, and take the
+    # level a quarter of the way in, where the mean step of the charge law falls.
     edges = np.arange(first_edge, time[-1] - HALF_PERIOD, HALF_PERIOD)
-    if len(edges) < 3:
-        raise ModelError("the pump run is shorter than two half-periods")
+    if len(edges) < 4:
+        raise ModelError("the pump run is shorter than two clock periods")
     levels = np.interp(edges - 1e-9, time, vout)
-    drawn = sink * np.clip(levels[:-1] / 0.1, 0.0, 1.0) * HALF_PERIOD / c_load
-    return levels[:-1], np.diff(levels) + drawn
+    drawn = sink * np.clip(levels / 0.1, 0.0, 1.0) * HALF_PERIOD / c_load
+    steps = (levels[2:] - levels[:-2] + drawn[:-2] + drawn[1:-1]) / 2
+    return levels[:-2] + steps / 2, steps
 
 
 def fit_transfer(levels, steps, v_trip, c_load=C_LOAD):
@@ -289,12 +293,22 @@ def fit_transfer(levels, steps, v_trip, c_load=C_LOAD):
     # A pump that never falls short gets a limit above its largest step, which never binds.
     ideal = fraction * (v_open - levels)
     lower = (levels < split) & (steps < LIMITED * ideal)
-    if lower.sum() >= 5:
-        q_slope, q_max = np.polyfit(levels[lower], steps[lower] * c_load, 1)
-        if q_max + q_slope * split <= 0:
-            raise ModelError("the fitted conduction limit is not positive below the split")
-    else:
-        q_slope, q_max = 0.0, 2 * c_load * fraction * v_open
+    if lower.sum() < 5:
+        return {"v_open": float(v_open), "c_fly_eff": float(c_fly_eff),
+                "q_max": float(2 * c_load * fraction * v_open), "q_slope": 0.0}
+    q_slope, q_max = np.polyfit(levels[lower], steps[lower] * c_load, 1)
+
+    # keep the limit off the charge law above the split
+    # A free line can cross the charge law again below v_open and stall the model near the trip
+    # point, so it is refitted through the charge law at the split, no steeper than the law.
+    q_split = c_load * fraction * (v_open - split)
+    if q_max + q_slope * split < q_split or q_max + q_slope * v_open < 0:
+        offsets = levels[lower] - split
+        q_slope = float(np.sum(offsets * (steps[lower] * c_load - q_split)) / np.sum(offsets ** 2))
+        q_slope = max(q_slope, -q_split / (v_open - split))
+        q_max = q_split - q_slope * split
+    if q_max + q_slope * split <= 0:
+        raise ModelError("the fitted conduction limit is not positive below the split")
     return {"v_open": float(v_open), "c_fly_eff": float(c_fly_eff),
             "q_max": float(q_max), "q_slope": float(q_slope)}
 
@@ -425,7 +439,9 @@ def run_model(folder, parameters, stop, enable=ENABLE):
     result = subprocess.run([str(build / "tb_startup"), *plusargs], cwd=folder, capture_output=True, text=True)
     (folder / "model_startup.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or not wave.exists():
-        raise ModelError(f"the model run failed (exit {result.returncode}); see model_startup.log")
+        said = [line for line in result.stdout.splitlines() if line.startswith("tb_startup:")]
+        detail = said[-1] if said else f"exit {result.returncode}"
+        raise ModelError(f"the model run failed ({detail})")
     printed = {}
     for line in result.stdout.splitlines():
         name, equals, value = line.partition(" = ")
@@ -475,6 +491,11 @@ def characterise(folder, vdd):
     return parameters, extras
 
 
+def is_too_short(error):
+    text = str(error)
+    return "has not settled" in text or "TRIP cycle" in text or "TRIP rise" in text
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="measure.model", description="Fit the model from block runs and compare its start-up with the transistors.")
     parser.add_argument("--stop", type=float, default=START_STOP, help="length of both start-up runs (s)")
@@ -495,14 +516,24 @@ def main(argv=None):
             print(f"note: fitted {name} = {value:.6g}", flush=True)
 
         # model and transistors from enable into 20 pF
-        model_table, testbench_start = run_model(folder, parameters, arguments.stop)
-        model_start, model_final = start_up(model_table, "model")
+        # A run too short for the final level is repeated at twice the length, up to the longest.
+        stop = arguments.stop
+        while True:
+            try:
+                model_table, testbench_start = run_model(folder, parameters, stop)
+                model_start, model_final = start_up(model_table, "model")
+                data, _ = run_ngspice("startup", startup_deck(stop), folder, "startup.txt")
+                transistor_table = read_table(data, ("time", "vout", "trip", "en"))
+                transistor_start, transistor_final = start_up(transistor_table, "transistor")
+                break
+            except (ModelError, MeasureError) as error:
+                if stop * 2 > LONGEST_START_STOP or not is_too_short(error):
+                    raise
+                print(f"note: {error}; both start-up runs repeated at {stop * 2e6:.3g} us", flush=True)
+                stop *= 2
         if abs(testbench_start - model_start) > TESTBENCH_TOLERANCE:
             raise ModelError(f"the testbench's start time ({testbench_start * 1e6:.4f} us) and this script's "
                              f"({model_start * 1e6:.4f} us) disagree")
-        data, _ = run_ngspice("startup", startup_deck(arguments.stop), folder, "startup.txt")
-        transistor_table = read_table(data, ("time", "vout", "trip", "en"))
-        transistor_start, transistor_final = start_up(transistor_table, "transistor")
         if transistor_start <= 0:
             raise ModelError("the transistor start-up time is zero")
     except (ModelError, MeasureError, ValueError) as error:
