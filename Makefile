@@ -8,7 +8,7 @@ CONFIGS := $(sort $(filter-out %.limits.toml %_corners.toml,$(wildcard signoff/*
 # the klayout Python module
 LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 
-.PHONY: all venv startup pytest layout layout-plot signoff test reenable-gaps crossings clean
+.PHONY: all venv startup pytest layout layout-plot signoff test reenable-gaps crossings model-loads model-bursts clean
 
 all: startup
 
@@ -64,6 +64,19 @@ reenable-gaps: $(VPY)
 # each block's shortest bench at the crossings beyond the locked corners
 crossings: $(VPY)
 	$(VPY) -m measure.crossings --benches $(BENCHES) --crossings $(CROSSINGS) --jobs $(JOBS)
+
+# model records outside CI, each fitted at tt and writing its page in doc/
+# Narrow them while working, e.g. make model-loads LOADS=5,50 or make model-bursts BURSTS=10
+LOADS ?= 5,10,20,30,40,50
+BURSTS ?= 100
+
+# model start-up for each load capacitance (pF)
+model-loads: $(VPY)
+	$(VPY) -m measure.model_records loads --loads $(LOADS)
+
+# model through a train of conversion bursts
+model-bursts: $(VPY)
+	$(VPY) -m measure.model_records bursts --bursts $(BURSTS)
 
 clean:
 	rm -rf build/signoff

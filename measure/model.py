@@ -25,7 +25,8 @@ SINK = 1e-6
 ENABLE = 0.2e-6
 START_STOP = 9e-6
 LONGEST_START_STOP = 36e-6
-PUMP_STOP = 4e-6
+PUMP_STOP = 16e-6
+PUMP_PAST_TRIP = 0.6
 SPLIT_BELOW_TRIP = 0.5
 LIMITED = 0.95
 OVERDRIVES_NA = (30, 100, 300)
@@ -45,7 +46,9 @@ def header_lines():
 
 
 # decks, each with the kit and cells from signoff
-def pump_deck(stop=PUMP_STOP):
+def pump_deck(v_trip, stop=PUMP_STOP):
+    # stop once VOUT is well past the trip point, or at the end for a weak pump
+    v_stop = v_trip + PUMP_PAST_TRIP
     return f"""* korlin-boost pump, open loop, TRIP high for 400 ns after enable and then low
 {header_lines()}
 VVDD VDD 0 {{vdd}}
@@ -66,6 +69,7 @@ BSENSE VOUT 0 i={SINK:g}*min(max(v(VOUT),0)/0.1,1)
 .save v(VOUT)
 .control
 set num_threads=1
+stop when v(VOUT) > {v_stop:.4f}
 tran 1n {stop:g}
 set wr_singlescale
 set wr_vecnames
@@ -465,7 +469,7 @@ def characterise(folder, vdd):
     parameters["r_sense"] = sense_resistance(table)
 
     # pump transfer law
-    data, _ = run_ngspice("pump", pump_deck(), folder, "pump.txt")
+    data, _ = run_ngspice("pump", pump_deck(v_trip), folder, "pump.txt")
     table = read_table(data, ("time", "vout"))
     levels, steps = half_period_steps(table["time"], table["vout"])
     law = fit_transfer(levels, steps, v_trip)
@@ -513,7 +517,7 @@ def main(argv=None):
         vdd = float(vdd)
         parameters, extras = characterise(folder, vdd)
         for name, value in parameters.items():
-            print(f"note: fitted {name} = {value:.6g}", flush=True)
+            print(f"note: model parameter {name} = {value:.6g}", flush=True)
 
         # model and transistors from enable into 20 pF
         # A run too short for the final level is repeated at twice the length, up to the longest.
