@@ -17,15 +17,15 @@ module korlin_boost_model (
   real c_load = 20e-12;
   real i_load = 0.0;
   real v_idle = 0.88;
-  real v_open = 4.5;
-  real c_fly_eff = 0.9e-12;
-  real q_max = 1.2e-12;
-  real q_slope = -0.2e-12;
-  real v_trip = 3.3;
+  real v_open = 4.55;
+  real c_fly_eff = 0.37e-12;
+  real q_max = 1.15e-12;
+  real q_slope = -0.18e-12;
+  real v_trip = 3.29;
   real r_sense = 3.0e6;
-  real t0_ns = 12.0;
-  real k_ns = 60.0;
-  real t_bias_ns = 250.0;
+  real t0_ns = 16.0;
+  real k_ns = 146.0;
+  real t_bias_ns = 116.0;
   real settle_edges = 8.0;
   real step_ns = 0.5;
 

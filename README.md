@@ -31,7 +31,7 @@ Every figure below comes from one `signoff run signoff/korlin_boost.toml` of thi
 | Shutdown current at 85 C (nA) | 500 (stretch 100) | 15.1 | 3.3 | 112.3 | 3.4 | 68.7 | met; stretch missed at ff_hot |
 | Bias start-up to 90% of final current (ns) | 500 | 214 | 253 | 195 | 232 | 211 | met, extracted core |
 | Clamp-loop phase margin, sinking and sourcing (deg) | 45 | 61.9, 50.6 | 73.7, 68.6 | 55.7, 67.2 | 70.8, 66.5 | 60.3, 77.0 | met, extracted core |
-| Model start-up against the transistors | -10 to +10 % | | | | | | not built |
+| Model start-up against the transistors | -10 to +10 % | -0.46 | | | | | met at tt in `signoff sim` of the model bench, not yet in a `signoff run`; doc/model.md |
 | Sequencer bench, reset test and flow | 0 failures, 0 unknowns, slack 0 ns, 0 violations | | | | | | not built |
 
 The project's own rows, from the same run, hold the sense path and the comparator over their range:
@@ -81,6 +81,11 @@ Two sweeps run outside CI and write their pages in doc/. Each run has a scratch 
     make reenable-gaps    # startup at tt for gaps of 0.1, 0.3, 1, 3 and 10 us, into doc/reenable_gaps.md
     make crossings        # each block's shortest bench at the seven crossings, into doc/crossings.md
 
+Two records run the real-number model outside CI, fitted at tt, and write their pages in doc/ (doc/model.md describes the model and its bench):
+
+    make model-loads      # model start-up for 5 to 50 pF, into doc/model_loads.md
+    make model-bursts     # model through 100 conversion bursts, into doc/model_bursts.md
+
 You can narrow them while working, for example `make reenable-gaps GAPS=3u JOBS=1` or `make crossings BENCHES=trip_point CROSSINGS=ss_hot JOBS=2`; a narrowed run rewrites the page with what it ran. `JOBS` is the number of simulations at a time (4 by default). The crossings run from a copy of the limits in which the crossings replace the locked corners other than tt. The locked file is never edited. Both pages keep every failure, and each target exits with an error when a run gave no value. The pages committed now come from full runs on this circuit.
 
 `make layout` writes the GDS of the four drawn leaves under build/gds from layout/core.py, which draws them with the klayout Python module (`$PYTHON_EXE` on this machine), and `make layout-plot` writes doc/layout_core.png.
@@ -126,4 +131,4 @@ A whole-pump transient is the longest run. The times below are the wall time of 
 | comparator_bias | drawn: beta multiplier on res_high_po with a start-up kick, cascode and clamp replicas, a third-size amplifier replica that sets E, decoupling, BIAS_OK detector and settling delay |
 | output_clamp | shunt of 5 V devices that is off in regulation and holds VOUT under 5 V if TRIP never comes |
 
-Each cell is one SPICE file in cells/. The benches are plain ngspice decks in benches/ (pump_open, the two stages with TRIP forced, and output_clamp, a DC sweep of the clamp, are design benches that no row uses: run them with `signoff sim signoff/korlin_boost.toml BENCH`), and the waveform measurements are Python in measure/, with their tests in tests/. Planted faults are patches in tests/faults/, applied to a copy by `signoff run`: a circuit slip caught by the trip_point row and a layout slip caught by LVS.
+Each cell is one SPICE file in cells/. The benches are plain ngspice decks in benches/ (pump_open, the two stages with TRIP forced, and output_clamp, a DC sweep of the clamp, are design benches that no row uses: run them with `signoff sim signoff/korlin_boost.toml BENCH`), and the waveform measurements are Python in measure/, with their tests in tests/. Planted faults are patches in tests/faults/, applied to a copy by `signoff run`: a circuit slip caught by the trip_point row, a pump slip caught by the model's start-up row and a layout slip caught by LVS.

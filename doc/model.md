@@ -1,0 +1,86 @@
+# Real-number model
+
+model/korlin_boost_model.sv is a real-number SystemVerilog model of the whole macro. The enable sequencer's testbench instantiates it in place of the transistors, and system runs that are too long for ngspice (many loads, bursts of conversions) use it as well. It builds under Verilator 5 (`--binary --timing`) and Icarus 13 (`-g2012`), with a timescale of 1ns/1ps.
+
+The model follows the circuit's own steps. After EN rises, every decision and transfer waits until the bias has settled (`t_bias_ns` after EN) and the settle timer has counted `settle_edges` rising clock edges. Both waits start at EN, as in the settle_timer cell, so the longer one sets the start of pumping. While EN is high, the stages hold VOUT at their idle level `v_idle` even without transfers. On each clock edge, both rising and falling, TRIP is sampled, and the half-period's transfer is passed when EN, PUMP_EN and the settle wait allow it and the sampled TRIP is low. A transfer raises VOUT by
+
+    dV = min( (v_open - VOUT) * c_fly_eff / (c_load + c_fly_eff),  (q_max + q_slope * VOUT) / c_load )
+
+that is, the charge law of a capacitor pump towards its open-circuit level, limited by the charge that the switches conduct in half a period. Between transfers, `i_load` and the sense current `VOUT / r_sense` discharge `c_load`. The sense current flows only while EN is high. TRIP follows the sign of VOUT - `v_trip` after a delay of `t0_ns + k_ns / sqrt(overdrive)`, with the overdrive in nA equal to |VOUT - `v_trip`| / `r_sense` * 1e9. The delay is timed from the sign change, and it is evaluated again on every step of `step_ns`, so a decision comes sooner as the overdrive grows. TRIP is held low until the settle wait ends.
+
+## Ports
+
+| Port | Direction | Type | Description |
+|---|---|---|---|
+| clk | input | logic | the gated clock CLKG, 20 MHz |
+| en | input | logic | macro enable |
+| pump_en | input | logic | transfers allowed (the sequencer's PUMP_EN) |
+| trip | output | logic | comparator decision, high while VOUT is above its trip point |
+| vout | output | real | output voltage in volts |
+
+## Parameters
+
+Each parameter is a real read once at time zero with `$value$plusargs` (for example `+c_load=50e-12`). The defaults are typical values, close to the fit at tt, so that the model runs with no plusargs.
+
+| Parameter | Unit | Default | Meaning | Source in the model bench |
+|---|---|---|---|---|
+| vdd | V | 1.8 | supply, for the record only | the run's corner |
+| c_load | F | 20e-12 | load capacitance | 20 pF |
+| i_load | A | 0 | external load current | none |
+| v_idle | V | 0.88 | VOUT held by the enabled stages without transfers | pump run, before the first transfer |
+| v_open | V | 4.55 | open-circuit level of the charge law | pump run, above `v_trip` - 0.5 V |
+| c_fly_eff | F | 0.37e-12 | effective flying capacitance of the charge law | pump run, above `v_trip` - 0.5 V |
+| q_max | C | 1.15e-12 | conduction limit per half-period at 0 V | pump run, below `v_trip` - 0.5 V |
+| q_slope | C/V | -0.18e-12 | change of the conduction limit with VOUT | pump run, below `v_trip` - 0.5 V |
+| v_trip | V | 3.29 | output at the trip | trip run, mean of both TRIP edges |
+| r_sense | ohm | 3.0e6 | sense resistance, VOUT over the sense current's slope | trip run, sense current at 2.7 and 3.9 V |
+| t0_ns | ns | 16 | comparator delay at a large overdrive | comparator run at 30, 100 and 300 nA |
+| k_ns | ns | 146 | comparator delay coefficient (ns times the square root of nA) | comparator run at 30, 100 and 300 nA |
+| t_bias_ns | ns | 116 | EN to BIAS_OK | bias run |
+| settle_edges | | 8 | rising clock edges of the settle timer | the settle_timer cell |
+| step_ns | ns | 0.5 | step of the discharge and of the comparator | fixed |
+
+## Model bench
+
+The `model` bench of signoff/korlin_boost.toml runs `measure/model.py` once at each corner that its rows ask for (tt). It writes short ngspice decks that include the kit and the cells that signoff supplies (the four drawn core leaves from their extracted layout, the other cells from their schematics) and runs them one thread at a time:
+
+| Run | Blocks | Length | Fitted |
+|---|---|---|---|
+| trip | sense switch, sense resistor, mirror, comparator and its bias, VOUT ramped 2.7 to 3.9 V and back | 5.3 us | `v_trip`, `r_sense` |
+| pump | clock driver and both stages, TRIP high for 400 ns after EN and then low, 20 pF and a 1 uA sink | until VOUT is 0.6 V past `v_trip`, 16 us at most | `v_idle`, `v_open`, `c_fly_eff`, `q_max`, `q_slope` |
+| comparator | mirror, comparator and its bias, a search ramp and then steps of 30, 100 and 300 nA about the trip current | 8.5 us and 7 us | `t0_ns`, `k_ns` |
+| bias | comparator bias with the comparator as its load | 1.5 us | `t_bias_ns` |
+| startup | the whole macro from enable into 20 pF, first enable only | 9 us | none, the reference |
+
+The pump's transfer is read from VOUT 1 ns before each clock edge, over whole clock periods because the two halves of a period can transfer unequal charge, with the 1 uA sink added back. A line through the steps above `v_trip` - 0.5 V gives the charge law. A line through the steps below that level that fall at least 5% short of the charge law gives the conduction limit. Where such a line would cross the charge law again above the split, it is refitted through the charge law at the split, because a second crossing would stall the model near the trip point. The comparator's delays are the mean of the rising and the falling edge for each step, and a least-squares line against 1/sqrt(overdrive) gives `t0_ns` and `k_ns`.
+
+The model is then built in Verilator and run from enable into 20 pF for the same 9 us as the transistors (model/tb_startup.sv). The testbench prints its own start-up time, and the script measures both waveforms with the code of measure/startup.py: the start-up runs from the EN edge to the last entry of VOUT into 3% of the final value, and the final value is the mean over whole TRIP cycles at the end of the run. A run that is too short for that is repeated at twice the length, up to 36 us. The script prints `start_error_pct` = (model - transistor) / transistor * 100, the model's `start_time_us`, `transistor_start_time_us`, the testbench's own start time and every fitted parameter, and it exits with an error when any run or fit fails.
+
+Run it at one corner with:
+
+    signoff sim signoff/korlin_boost.toml model --corner tt -j 2
+
+It takes about 5 minutes at tt on a loaded machine, of which the transistor start-up is 2 minutes.
+
+## Results
+
+Each row below is one `signoff sim signoff/korlin_boost.toml model --corner CORNER -j 1` run of the final code. The transistor figures come from the macro with the extracted core, the model figures from the model fitted in the same run.
+
+| Corner | Model start-up (us) | Transistor start-up (us) | Error (%) | Model final (V) | Transistor final (V) |
+|---|---|---|---|---|---|
+| tt | 1.961 | 1.970 | -0.46 | 3.313 | 3.324 |
+
+The model's TRIP cycles in regulation are shorter than those of the transistors (about 1.25 us against 2 us at tt), because the model's sense current is VOUT / `r_sense` (1.1 uA at 3.3 V) while the transistors' VOUT falls at about 40 mV/us, or 0.8 uA. `r_sense` is taken from the slope of the sense current so that the comparator's overdrive is right. The first transfer after the settle wait is also larger in the transistors than in the model, by about one half-period's step.
+
+## Planted fault
+
+tests/faults/small_flying_cap.patch draws the phase-A flying capacitor of the pump stage 7.5 um square instead of 17.5 um. The model is refitted from the same weak pump, so the model_agreement row alone would not catch it, and the model_start_time row (4 us at tt) does.
+
+## Records
+
+Two records run the model outside CI, each with the model fitted at tt in its own signoff run, and each writes a generated page:
+
+    make model-loads     # start-up for loads of 5 to 50 pF, into doc/model_loads.md
+    make model-bursts    # 100 conversion bursts, EN 5 us high and 5 us low, into doc/model_bursts.md
+
+You can narrow them, for example `make model-loads LOADS=5,50` or `make model-bursts BURSTS=10`. Both pages keep every failure, and each target exits with an error when a run gave no value.
