@@ -55,6 +55,6 @@ module tb_bursts;
   end
 
   // write VOUT, TRIP and EN every nanosecond
-  always #1 $fdisplay(probe, "%.4e %.6f %0d %0d", $realtime * 1e-9, vout, trip, en);
+  always #1 $fdisplay(probe, "%.9e %.6f %0d %0d", $realtime * 1e-9, vout, trip, en);
 
 endmodule

@@ -55,7 +55,7 @@ module tb_startup;
 
   // write and keep VOUT every nanosecond
   always #1 begin
-    $fdisplay(probe, "%.4e %.6f %0d %0d", $realtime * 1e-9, vout, trip, en);
+    $fdisplay(probe, "%.9e %.6f %0d %0d", $realtime * 1e-9, vout, trip, en);
     if (en) begin
       sample_time.push_back($realtime);
       sample_vout.push_back(vout);
@@ -71,6 +71,7 @@ module tb_startup;
     real first;
     real last;
     real area;
+    real span;
     real final_level;
     real limit;
     real band_edge;
@@ -98,12 +99,14 @@ module tb_startup;
 
     // mean VOUT over them
     area = 0.0;
+    span = 0.0;
     for (int index = 1; index < sample_time.size(); index++) begin
       if (sample_time[index - 1] >= first && sample_time[index] <= last) begin
         area += (sample_vout[index] + sample_vout[index - 1]) / 2 * (sample_time[index] - sample_time[index - 1]);
+        span += sample_time[index] - sample_time[index - 1];
       end
     end
-    final_level = area / (last - first);
+    final_level = area / span;
     limit = BAND * final_level;
 
     // last entry into the band
