@@ -221,8 +221,6 @@ wrdata bias.txt en bias_ok
 
 def startup_deck(stop=START_STOP):
     top = ROOT / "cells" / "korlin_boost.spice"
-    if Path.cwd() != ROOT and (Path.cwd() / "cells" / "korlin_boost.spice").exists():
-        top = Path.cwd() / "cells" / "korlin_boost.spice"
     return f"""* korlin-boost start-up from 0 V, first enable only
 {header_lines()}
 .include {top}
@@ -476,7 +474,7 @@ def characterise(folder, vdd):
     parameters.update(law)
     parameters["v_idle"] = idle_level(table["time"], table["vout"])
     fitted = transfer_law(levels, law)
-    parameters_rms = float(np.sqrt(np.mean((fitted - steps) ** 2)))
+    transfer_rms = float(np.sqrt(np.mean((fitted - steps) ** 2)))
 
     # comparator delay law
     data, _ = run_ngspice("comparator", comparator_deck(), folder, "comparator.txt")
@@ -490,7 +488,7 @@ def characterise(folder, vdd):
     parameters["t_bias_ns"] = bias_wait(table["time"], table["en"], table["bias_ok"], vdd)
     parameters["settle_edges"] = 8.0
 
-    extras = {"transfer_rms_mv": parameters_rms * 1e3}
+    extras = {"transfer_rms_mv": transfer_rms * 1e3}
     extras.update({f"delay_{overdrive}na_ns": delay for overdrive, delay in zip(OVERDRIVES_NA, delays)})
     return parameters, extras
 
@@ -501,7 +499,8 @@ def is_too_short(error):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="measure.model", description="Fit the model from block runs and compare its start-up with the transistors.")
+    parser = argparse.ArgumentParser(
+        prog="measure.model", description="Fit the model from block runs and compare its start-up with the transistors.")
     parser.add_argument("--stop", type=float, default=START_STOP, help="length of both start-up runs (s)")
     arguments = parser.parse_args(argv)
 
