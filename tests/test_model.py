@@ -174,3 +174,26 @@ def test_model_runs_in_icarus_and_starts(tmp_path):
     print(f"default model: start {start * 1e6:.3f} us, final {final:.3f} V")
     assert 1.0e-6 < start < 3.0e-6
     assert 3.2 < final < 3.45
+
+
+def test_decks_take_the_kit_from_signoff_and_run_one_thread(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "/run/header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "/run/cells.spice")
+    decks = [model.pump_deck(3.3), model.trip_deck(), model.comparator_deck(), model.bias_deck(),
+             model.startup_deck()]
+    for deck in decks:
+        assert ".include /run/header.spice" in deck and ".include /run/cells.spice" in deck
+        assert "set num_threads=1" in deck
+    assert "stop when v(VOUT) > 3.9000" in decks[0]
+
+
+def test_decks_refuse_a_missing_header(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(model.ModelError, match="SIGNOFF_HEADER"):
+        model.bias_deck()
+
+
+def test_only_a_short_run_is_repeated():
+    assert model.is_too_short(MeasureError("VOUT has not settled within 3% of final"))
+    assert model.is_too_short(model.ModelError("the model run failed (tb_startup: 2 TRIP rise(s) after enable)"))
+    assert not model.is_too_short(model.ModelError("the startup run failed (exit 1)"))
