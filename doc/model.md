@@ -64,17 +64,19 @@ It takes about 5 minutes at tt on a loaded machine, of which the transistor star
 
 ## Results
 
-Each row below is one `signoff sim signoff/korlin_boost.toml model --corner CORNER -j 1` run of the final code. The transistor figures come from the macro with the extracted core, the model figures from the model fitted in the same run.
+Each row below is one `signoff sim signoff/korlin_boost.toml model --corner CORNER -j 1` run. The transistor figures come from the macro with the extracted core, the model figures from the model fitted in the same run. The rows stand at tt only, and the runs at ss_cold and fs_hot check that the fit holds away from it. The fs_hot run was made before the testbench's final level was corrected to the span that it sums, which moves only the testbench's own start time (by under 1 ns).
 
 | Corner | Model start-up (us) | Transistor start-up (us) | Error (%) | Model final (V) | Transistor final (V) |
 |---|---|---|---|---|---|
 | tt | 1.961 | 1.970 | -0.46 | 3.313 | 3.324 |
+| ss_cold | 2.511 | 2.571 | -2.34 | 3.430 | 3.431 |
+| fs_hot | 1.386 | 1.416 | -2.07 | 3.303 | 3.321 |
 
 The model's TRIP cycles in regulation are shorter than those of the transistors (about 1.25 us against 2 us at tt), because the model's sense current is VOUT / `r_sense` (1.1 uA at 3.3 V) while the transistors' VOUT falls at about 40 mV/us, or 0.8 uA. `r_sense` is taken from the slope of the sense current so that the comparator's overdrive is right. The first transfer after the settle wait is also larger in the transistors than in the model, by about one half-period's step.
 
 ## Planted fault
 
-tests/faults/small_flying_cap.patch draws the phase-A flying capacitor of the pump stage 7.5 um square instead of 17.5 um. The model is refitted from the same weak pump, so the model_agreement row alone would not catch it, and the model_start_time row (4 us at tt) does.
+tests/faults/small_flying_cap.patch draws the phase-A flying capacitor of the pump stage 7.5 um square instead of 17.5 um. The model is refitted from the same weak pump, so the model_agreement row alone would not catch it, and the model_start_time row (4 us at tt) does. In the model bench at tt on a patched copy of the project, the model started in 5.111 us and the transistors in 4.892 us (+4.47%), with `v_open` at 3.84 V and `c_fly_eff` at 0.199 pF.
 
 ## Records
 
