@@ -39,7 +39,7 @@ def page_head(kind, corner, parameters):
         "The block runs take the four drawn core leaves from their extracted layout and the other cells from "
         "their schematics, as every bench of signoff/korlin_boost.toml does.",
         "",
-        "## Fitted parameters",
+        "## Model parameters",
         "",
         parameter_table(parameters),
         "",
@@ -189,11 +189,15 @@ def inner(arguments):
         if measured:
             slowest = max(measured, key=lambda row: float(row[3]))
             later = [row for row in measured if row[0] != "1"]
-            summary = [f"The slowest start-up was {slowest[3]} us, in burst {slowest[0]}."]
+            summary = [f"The slowest start-up was {slowest[3]} us, in burst {slowest[0]}.", ""]
             if later:
                 worst_later = max(later, key=lambda row: float(row[3]))
-                summary.append(f"After the first burst the slowest was {worst_later[3]} us, in burst {worst_later[0]}.")
-            summary.append("")
+                if float(worst_later[3]) > 0:
+                    summary.append(f"After the first burst the slowest was {worst_later[3]} us, "
+                                   f"in burst {worst_later[0]}.")
+                else:
+                    summary.append("In every later burst VOUT stayed within 3% of the final value throughout.")
+                summary.append("")
         write_page(output, "Model burst train", head, intro, rows, header, failures, summary)
         figures = [("bursts_failed", float(len(failures)))]
         if measured:
