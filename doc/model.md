@@ -64,7 +64,7 @@ It takes about 5 minutes at tt on a loaded machine, of which the transistor star
 
 ## Results
 
-Each row below is one `signoff sim signoff/korlin_boost.toml model --corner CORNER -j 1` run. The transistor figures come from the macro with the extracted core, the model figures from the model fitted in the same run. The rows stand at tt only, and the runs at ss_cold and fs_hot check that the fit holds away from it. The fs_hot run was made before the testbench's final level was corrected to the span that it sums, which moves only the testbench's own start time (by under 1 ns).
+Each row below is one `signoff sim signoff/korlin_boost.toml model --corner CORNER -j 1` run. The transistor figures come from the macro with the extracted core, the model figures from the model fitted in the same run. The rows stand at tt only, and the runs at ss_cold and fs_hot check that the fit holds away from it. The fs_hot run was made before the testbench's final level was corrected to the span that it sums. That correction moves only the start time that the testbench prints, and not the figures of the table, which the script measures.
 
 | Corner | Model start-up (us) | Transistor start-up (us) | Error (%) | Model final (V) | Transistor final (V) |
 |---|---|---|---|---|---|
@@ -72,7 +72,7 @@ Each row below is one `signoff sim signoff/korlin_boost.toml model --corner CORN
 | ss_cold | 2.511 | 2.571 | -2.34 | 3.430 | 3.431 |
 | fs_hot | 1.386 | 1.416 | -2.07 | 3.303 | 3.321 |
 
-The model's TRIP cycles in regulation are shorter than those of the transistors (about 1.25 us against 2 us at tt), because the model's sense current is VOUT / `r_sense` (1.1 uA at 3.3 V) while the transistors' VOUT falls at about 40 mV/us, or 0.8 uA. `r_sense` is taken from the slope of the sense current so that the comparator's overdrive is right. The first transfer after the settle wait is also larger in the transistors than in the model, by about one half-period's step.
+The model's TRIP cycles in regulation are shorter than those of the transistors (about 1.25 us against 2 us at tt), because the model's sense current is VOUT / `r_sense` (1.1 uA at 3.3 V) while the transistors' VOUT falls at about 40 mV/us, or 0.8 uA. `r_sense` is taken from the slope of the sense current so that the comparator's overdrive is right.
 
 ## Planted fault
 
