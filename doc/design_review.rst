@@ -282,13 +282,19 @@ Faults of the review of the changed plan
    * - 3
      - A model fault is refitted away by model_agreement.
      - serious
-     - The model is not built yet.
-     - Stands in signoff/pending.
+     - A project row, model_start_time, holds the model's own start-up
+       to 4 us at tt, beside model_agreement.
+     - Fault small_flying_cap (a flying capacitor drawn 7.5 um square),
+       caught by model_start_time at 5.111 us in the CI run, while
+       model_agreement was still met.
    * - 4
      - The routed sequencer must exist before sign-off.
      - serious
-     - The sequencer is not built yet.
-     - Stands in signoff/pending.
+     - `make sequencer` runs the flow script into build/sequencer/
+       before sign-off, and .ci/run calls it before `make test`. The
+       sequencer_flow bench runs the same script in its own folder.
+     - .ci/run; the routed netlist is not yet simulated in the whole
+       pump, which stands in signoff/pending.
    * - 5
      - CI judged only one configuration, so DRC and LVS never gated.
      - serious

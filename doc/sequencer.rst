@@ -117,10 +117,9 @@ cell.
 Results
 -------
 
-Each figure below comes from ``signoff sim signoff/korlin_boost.toml
-BENCH -j 2``, one bench at a time, not from a ``signoff run``. The
-real-number model was not yet in this tree, so the sequencer bench was run
-with a working copy of model/korlin_boost_model.sv.
+Each figure below comes from ``signoff run signoff/korlin_boost.toml`` in
+a clean clone (the CI run), with the project's model/korlin_boost_model.sv.
+The same figures came from ``signoff sim`` of each bench alone.
 
 =============================== ======= ========================================
 Row                             Limit   Result
@@ -136,8 +135,10 @@ In that bench run the model, at its typical parameters, reached READY
 from 0 V with VOUT at 3.339 V, and with no trip VOUT rose no higher
 than 4.407 V before FAULT stopped the pump.
 
-With the planted fault applied to a copy, the sequencer bench gave 2
-failures (FAULT after 127 clocks, and one PUMP_EN edge too few).
+The same ``signoff run`` applies the planted fault
+(tests/faults/sequencer_counter_127.patch) to a copy and reports it caught
+by the sequencer_bench row with 2 failures (FAULT after 127 clocks, and
+one PUMP_EN edge too few).
 
 The routed netlist was also simulated in ngspice at tt (1.8 V, 27 C)
 with TRIP held low, EN rising at 100 ns and CLKG starting at 125 ns. With

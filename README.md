@@ -17,7 +17,7 @@ korlin-boost is a regulated, pulse-skipping charge pump for a SKY130 microcontro
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/korlin_boost.toml` of this circuit, at the five locked corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high), ff_hot (1.98 V, 85 C, low), sf_cold (sf, 1.62 V, -40 C, low) and fs_hot (fs, 1.98 V, 85 C, high). Every bench simulates the whole macro, or the part of it that it names, with the four drawn core leaves (comparator, comparator_bias, sense_resistor, reference_mirror) taken from their extracted layout (capacitance only) and the other cells (clock_driver, pump_stage, output_clamp, sense_switch, settle_timer) from their schematics; "extracted core" below means this. The shutdown row runs every corner at 85 C. The comparator offset and the trip point's spread are 40-sample fixed-seed mismatch runs at tt.
+Every figure below comes from one `signoff run signoff/korlin_boost.toml` of this circuit (the same figures came from the CI run in a clean clone, which took 24.5 minutes for `.ci/run` on this machine's 8 cores), at the five locked corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high), ff_hot (1.98 V, 85 C, low), sf_cold (sf, 1.62 V, -40 C, low) and fs_hot (fs, 1.98 V, 85 C, high). Every bench simulates the whole macro, or the part of it that it names, with the four drawn core leaves (comparator, comparator_bias, sense_resistor, reference_mirror) taken from their extracted layout (capacitance only) and the other cells (clock_driver, pump_stage, output_clamp, sense_switch, settle_timer) from their schematics; "extracted core" below means this. The shutdown row runs every corner at 85 C. The comparator offset and the trip point's spread are 40-sample fixed-seed mismatch runs at tt.
 
 | Row | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | Status |
 |---|---|---|---|---|---|---|---|
@@ -27,12 +27,12 @@ Every figure below comes from one `signoff run signoff/korlin_boost.toml` of thi
 | Ripple at 5 uA (mV) | 150 | 80.5 | 65.4 | 99.8 | 45.2 | 133.0 | met, extracted core |
 | Comparator delay, -100 to +100 nA (ns) | 60 | 32.9 | 46.8 | 37.1 | 41.2 | 51.4 | met, extracted core |
 | Comparator offset, 3 sigma about the mean (nA) | -30 to +30 | -16.5 to +8.6 | | | | | met, extracted core |
-| Supply current, enabled, no load (uA) | 40 | 17.4 | | | | | met without the sequencer, which is not built |
+| Supply current, enabled, no load (uA) | 40 | 17.4 | | | | | met without the sequencer, which is not yet in the macro |
 | Shutdown current at 85 C (nA) | 500 (stretch 100) | 15.1 | 3.3 | 112.3 | 3.4 | 68.7 | met; stretch missed at ff_hot |
 | Bias start-up to 90% of final current (ns) | 500 | 214 | 253 | 195 | 232 | 211 | met, extracted core |
 | Clamp-loop phase margin, sinking and sourcing (deg) | 45 | 61.9, 50.6 | 73.7, 68.6 | 55.7, 67.2 | 70.8, 66.5 | 60.3, 77.0 | met, extracted core |
-| Model start-up against the transistors | -10 to +10 % | -0.46 | | | | | met at tt in `signoff sim` of the model bench; doc/model.md |
-| Sequencer bench, reset test and flow | 0 failures, 0 unknowns, slack 0 ns, 0 violations | | | | | | met in `signoff sim` of each bench; doc/sequencer.rst |
+| Model start-up against the transistors (%) | -10 to +10 | -0.46 | | | | | met at tt, model against the extracted core; doc/model.md |
+| Sequencer bench, reset test and flow | 0 failures, 0 unknowns, slack at least 0 ns, 0 violations | 0, 0, 37.48 ns setup and 0.107 ns hold, 0 | | | | | met; the flow times its own slow and fast corners; doc/sequencer.rst |
 
 The project's own rows, from the same run, hold the sense path and the comparator over their range:
 
@@ -44,8 +44,18 @@ The project's own rows, from the same run, hold the sense path and the comparato
 | Wrong TRIP polarity, -3.0 to +2.5 uA of net input (steps) | 0 | 0 | 0 | 0 | 0 | 0 | met |
 | Output at the trip, slow ramp (V) | 3.069 to 3.531 | 3.287 | 3.413 | 3.215 | 3.384 | 3.260 | met |
 | Output at the trip, 3 sigma about the mean, 40 samples (V) | 3.069 to 3.531 | 3.220 to 3.361 | | | | | met |
+| Model start-up from enable, fitted at the run's corner (us) | 4 | 1.961 | | | | | met, model |
 
 The trip point is the mean VOUT at the two TRIP edges of a ramp from 2.7 to 3.9 V and back, through the sense switch, sense resistor, mirror, comparator and its bias, without the pump. The clamp range steps the net input current from -3.0 to +2.5 uA in 0.25 uA steps and counts the steps outside +-0.1 uA where TRIP has the wrong polarity. The open-sense run doubles the reference so that TRIP never comes, and the output clamp alone holds VOUT; the sequencer that would stop the pump after 128 clocks is not built yet.
+
+Each planted fault is a patch that `signoff run` applies to a copy of the project, and each was caught in the CI run:
+
+| Fault | Patch | Caught by |
+|---|---|---|
+| R_c's supply diode with its gate on VSS | tests/faults/rc_diode_gate_on_vss.patch | trip_point row, 2.808 V at sf_cold (4 of 5 corners out) |
+| a flying capacitor drawn 7.5 um square instead of 17.5 um | tests/faults/small_flying_cap.patch | model_start_time row, 5.111 us at tt |
+| an R_s unit left off its track in the layout script | tests/faults/layout_open_rs_unit.patch | LVS of sense_resistor |
+| the sequencer's fault counter stopping at 127 | tests/faults/sequencer_counter_127.patch | sequencer_bench row, 2 failures |
 
 The four drawn leaves each have a sign-off of their own (`signoff run signoff/CELL.toml`, kind analog: DRC, LVS, extraction and one row on the extracted leaf at the five corners). All four end SIGNOFF PASS:
 
@@ -62,7 +72,7 @@ doc/layout.rst describes the drawn core, and doc/layout_core.png shows it (writt
 
 Beyond the locked corners, `make crossings` ran each block's shortest bench once at seven more crossings of the specification's ranges; doc/crossings.md has every figure and failure. Every specification row was met there; start-up missed its 2.5 us stretch at ff, 1.62 V, 85 C (2.545 us), at ss, -40 C with low RC (3.397 us) and at sf, 85 C (2.598 us), and the shutdown stretch was missed at the ff crossings, which run at 85 C like ff_hot. The re-enable gap sweep (`make reenable-gaps`, doc/reenable_gaps.md, tt, extracted core) gave re-enable overshoots of 49.1 to 50.8 mV for gaps of 0.1 to 10 us, highest at 10 us, and no re-enable left the 3% band; the startup bench re-enables after 1 us, which keeps each run 9 us shorter.
 
-signoff/pending lists every item that is not met or not built yet, and CI prints it. doc/design_review.rst holds the review of the plan, of the first landing and of the changed plan, and doc/ has a short note on each design failure met so far, with its cause and fix.
+doc/datasheet.md is the user guide, with the electrical table over the five corners and the main curves (`make curves`, doc/curves.md). signoff/pending lists every item that is not met or not built yet, and CI prints it. doc/design_review.rst holds the review of the plan, of the first landing and of the changed plan, and doc/ has a short note on each design failure met so far, with its cause and fix.
 
 ## Getting started
 

@@ -76,7 +76,7 @@ The figures come from one `signoff run signoff/korlin_boost.toml` of the whole m
 | Clamp-loop phase margin | sinking and sourcing | 50.6 | | 77.0 | at least 45 | deg |
 | Highest output, no trip ever | 10 us enabled | 3.837 | 4.395 | 4.931 | 5.0 | V |
 
-The sequencer is not yet part of the macro, so the supply and shutdown currents above leave out its logic.
+The enable sequencer is not yet part of the macro, so the supply and shutdown currents above leave out its logic.
 
 ## Typical curves
 
@@ -96,6 +96,28 @@ The comparator, its bias, the sense resistor array and the reference mirror are 
 
 ![The four drawn core cells](layout_core.png)
 
+## Enable sequencer
+
+The enable sequencer (rtl/korlin_sequencer.sv, 15 flops) is clocked by the gated clock CLKG. It synchronises EN and TRIP, raises PUMP_EN two clocks after the clear is released, raises READY at the first synchronised trip, and raises FAULT after exactly 128 clocks of PUMP_EN without one. A TRIP high for less than one clock period is never a first trip. FAULT drops PUMP_EN until EN falls, and EN low clears every flop at once.
+
+| Event | CLKG edge after enable |
+|---|---|
+| clear released | 2 |
+| PUMP_EN rises | 3 |
+| READY rises | 4th edge after TRIP rises |
+| FAULT rises, PUMP_EN falls, no trip | 131 |
+
+It passes its Verilator testbench around the real-number model with no failed check (37 checks), has no unknown output after reset in Icarus on the RTL and on the routed netlist, and routes on sky130hd with 37.5 ns of setup slack at the slow corner, 0.107 ns of hold slack at the fast corner (5% derate, 50 ns clock) and no route violation (`signoff sim` of the sequencer, sequencer_reset and sequencer_flow benches). The routed netlist has 45 cells of sky130_fd_sc_hd. The sequencer is not yet instantiated in the macro: PUMP_EN is tied to EN there, so the supply and shutdown currents above leave out its logic, and the no-trip case of the whole macro is held by the output clamp alone. See doc/sequencer.rst.
+
+## Real-number model
+
+model/korlin_boost_model.sv models the whole macro in real-number SystemVerilog for Verilator and Icarus: the bias and settle wait, one transfer per half-period by the charge law of the pump limited by its switches' conduction, the load and sense current on c_load, and the comparator's delay by the square-root law. Its parameters are plusargs, fitted at each corner by the `model` bench from short runs of the blocks. You run it with the fitted values of a corner, for example
+
+    verilator --binary --timing -Wno-fatal --top-module tb_startup model/korlin_boost_model.sv model/tb_startup.sv
+    obj_dir/Vtb_startup +c_load=30e-12 +i_load=2e-6    # prints start_time_us
+
+At tt the model starts up in 1.961 us against 1.970 us for the transistors (-0.46%), at ss_cold in 2.511 us against 2.571 us and at fs_hot in 1.386 us against 1.416 us (`signoff sim` of the model bench, transistors with the extracted core). `make model-loads` and `make model-bursts` use it for records too long for ngspice (doc/model_loads.md, doc/model_bursts.md). See doc/model.md.
+
 ## Using korlin-boost
 
 Raise EN with CLK running and IREF flowing. The bias settles in about 250 ns, and the settle timer then lets the first transfer through eight clock edges after enable. VOUT reaches 3% of its final value within 1.4 to 3.2 us. Between bursts, drop EN: the clock stops at the first gate, the sense path opens, and VOUT keeps its charge on the load, so a re-enable after a short gap settles at once. Keep the load under 5 uA and the load capacitance near 20 pF, since the ripple and the start-up time scale with both.
@@ -104,4 +126,4 @@ TRIP can be watched as a status output. Its first rise after enable comes with V
 
 ## What is still open
 
-signoff/pending lists every item that is not met or not built yet. Start-up misses its 2.5 us stretch at ss_cold and sf_cold, and the shutdown current misses its 100 nA stretch at ff_hot.
+signoff/pending lists every item that is not met or not built yet. Start-up misses its 2.5 us stretch at ss_cold and sf_cold, and the shutdown current misses its 100 nA stretch at ff_hot. The sequencer is built and signed off on its own benches but is not yet in the macro, so its supply and shutdown currents and the macro's no-trip sequence with FAULT are not simulated. The output clamp's spread over mismatch is not simulated.
