@@ -1,0 +1,25 @@
+Output clamp threshold low at fs_hot in DC
+==========================================
+
+Seen in the output_clamp testbench, a DC sweep of the clamp alone
+(`signoff sim`, schematic, with and without 40 mismatch samples). At
+fs_hot the clamp draws 796 nA at VOUT = 3.53 V and 1.69 mA at 4.5 V,
+against 2.7 nA and 8.6 uA at ff_hot and 0.06 nA and 2.1 uA at tt. Over 40
+samples at fs_hot it draws 465 to 1141 nA at 3.53 V. Its DC threshold at
+fs_hot therefore lies near 3.5 V instead of the 4.2 V of ff_hot.
+
+Cause. The threshold rests on the ratio of the stack's leakage to the
+off current of the GATE sink. At fs the stack's PMOS are fast and the
+sink's NMOS slow, so GATE reaches the shunt's threshold at a lower VOUT.
+In a burst the shunt stays off, because GATE charges its 200 um2 hold
+device with picoamps to nanoamps: the open-sense run at fs_hot peaks at
+4.931 V and stays near 4.92 V from 6.6 to 10 us (`signoff run`). Over a
+burst of milliseconds GATE would reach its DC level, and the shunt would
+then add a load of the order of 100 nA at the regulated 3.3 to 3.4 V,
+which the loop can carry.
+
+Fix. None yet. A wider sink moves the threshold up at every corner (about
+0.2 V for four times the width at ff_hot), and ss_cold, where the clamp
+does not conduct below 5.5 V, sets the upper bound. Regulation over a long
+burst at fs_hot and the open-sense peak over mismatch have not been run.
+The item stands in signoff/pending.
