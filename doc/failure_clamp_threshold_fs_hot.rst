@@ -12,11 +12,12 @@ Cause. The threshold rests on the ratio of the stack's leakage to the
 off current of the GATE sink. At fs the stack's PMOS are fast and the
 sink's NMOS slow, so GATE reaches the shunt's threshold at a lower VOUT.
 In a burst the shunt stays off, because GATE charges its 200 um2 hold
-device with picoamps to nanoamps: the open-sense run at fs_hot peaks at
-4.931 V and stays near 4.92 V from 6.6 to 10 us (`signoff run`). Over a
+device with picoamps to nanoamps: the open-sense run at fs_hot reads
+4.916 V at 6.6 us and peaks at 4.931 V at 10.0 us (`signoff run`). Over a
 burst of milliseconds GATE would reach its DC level, and the shunt would
-then add a load of the order of 100 nA at the regulated 3.3 to 3.4 V,
-which the loop can carry.
+then load the regulated output with its DC current, 48 nA at 3.3 V and
+161 nA at 3.4 V (the same DC sweep read at those points, fs_hot), which
+the loop can carry. Regulation over such a burst is not simulated.
 
 Fix. None yet. A wider sink moves the threshold up at every corner (about
 0.2 V for four times the width at ff_hot), and ss_cold, where the clamp
