@@ -35,19 +35,20 @@ def unknown_outputs(name, sources, folder, defines=()):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m sequencer.reset")
     parser.add_argument("--rtl", default=RTL)
-    parser.add_argument("--netlist", default=ROUTED, help="routed netlist, checked when it exists")
+    parser.add_argument("--netlist", default=ROUTED, help="routed netlist from make sequencer")
+    parser.add_argument("--rtl-only", action="store_true", help="leave the routed netlist out")
     parser.add_argument("--work", default=None)
     arguments = parser.parse_args(argv)
     folder = work_folder("sequencer_reset", arguments.work)
     try:
         total = unknown_outputs("rtl", [require(arguments.rtl, "sequencer RTL")], folder)
-        netlist = Path(arguments.netlist)
-        if netlist.is_file():
+        if arguments.rtl_only:
+            print("routed: left out (--rtl-only)")
+        else:
             # Run the kit's cells as functional models with unit delays.
+            netlist = require(Path(arguments.netlist), "routed netlist (make sequencer)")
             total += unknown_outputs("routed", [*cell_models(), netlist], folder,
                                      ["-DFUNCTIONAL", "-DUNIT_DELAY=#1"])
-        else:
-            print(f"routed: no netlist at {netlist}, RTL only")
     except RunError as error:
         print(f"reset: {error}", file=sys.stderr)
         return 1

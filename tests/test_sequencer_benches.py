@@ -17,20 +17,26 @@ def test_count_after():
 
 
 def test_reset_clean_rtl(tmp_path, run_module):
-    result = run_module("sequencer.reset", "--netlist", tmp_path / "none.v", "--work", tmp_path)
+    result = run_module("sequencer.reset", "--rtl-only", "--work", tmp_path)
     assert result.returncode == 0
     assert parse_figures(result.stdout) == {"unknown_outputs": 0}
 
 
 def test_reset_finds_a_flop_without_clear(tmp_path, run_module):
     result = run_module("sequencer.reset", "--rtl", CASES / "sequencer_ready_no_clear.sv",
-                        "--netlist", tmp_path / "none.v", "--work", tmp_path)
+                        "--rtl-only", "--work", tmp_path)
     assert result.returncode == 0
     assert parse_figures(result.stdout) == {"unknown_outputs": 1}
 
 
 def test_reset_fails_without_rtl(tmp_path, run_module):
     result = run_module("sequencer.reset", "--rtl", tmp_path / "missing.sv", "--work", tmp_path)
+    assert result.returncode != 0
+    assert "unknown_outputs" not in result.stdout
+
+
+def test_reset_fails_without_routed_netlist(tmp_path, run_module):
+    result = run_module("sequencer.reset", "--netlist", tmp_path / "none.v", "--work", tmp_path)
     assert result.returncode != 0
     assert "unknown_outputs" not in result.stdout
 
