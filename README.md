@@ -78,7 +78,7 @@ doc/datasheet.md is the user guide, with the electrical table over the five corn
 
 You need the machine's EDA tools on the PATH: `signoff`, the project's sign-off command, ngspice 45 and the SKY130 kit under `PDK_ROOT`, plus `python3` and `make`. The measurements run in a Python environment that the Makefile makes under build/.
 
-Run the whole pump from enable at tt, print its figures and write doc/startup_tt.png (the committed plot was made this way):
+Run the whole pump from enable at tt, print its figures and write build/startup_tt.png (`make startup-plot` copies it over the committed doc/startup_tt.png, which was made from this circuit):
 
     make startup
 
