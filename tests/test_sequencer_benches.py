@@ -5,7 +5,6 @@ import pytest
 from conftest import ROOT, parse_figures
 from sequencer import simulate
 
-CASES = ROOT / "tests" / "cases"
 
 
 def test_count_after():
@@ -23,8 +22,17 @@ def test_reset_clean_rtl(tmp_path, run_module):
 
 
 def test_reset_finds_a_flop_without_clear(tmp_path, run_module):
-    result = run_module("sequencer.reset", "--rtl", CASES / "sequencer_ready_no_clear.sv",
-                        "--rtl-only", "--work", tmp_path)
+    # move READY out of the cleared block into a flop of its own
+    source = (ROOT / "rtl" / "korlin_sequencer.sv").read_text()
+    edited = source.replace("            ready   <= 1'b0;\n", "").replace(
+        "            if (first_trip) ready <= 1'b1;\n", "").replace(
+        "    // Count pump clocks until the first trip\n",
+        "    always_ff @(posedge clk) begin\n        if (first_trip) ready <= 1'b1;\n    end\n\n"
+        "    // Count pump clocks until the first trip\n")
+    assert edited.count("ready <= 1'b1") == 1 and "ready   <= 1'b0" not in edited
+    rtl = tmp_path / "korlin_sequencer.sv"
+    rtl.write_text(edited)
+    result = run_module("sequencer.reset", "--rtl", rtl, "--rtl-only", "--work", tmp_path)
     assert result.returncode == 0
     assert parse_figures(result.stdout) == {"unknown_outputs": 1}
 
