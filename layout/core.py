@@ -258,6 +258,22 @@ class Row:
                 channel.reach(pin)
 
 
+def mim_plates(drawing, x, y, w, l):
+    """The plates of a cap_mim_m3_1, w by l nm of capm, with its top plate strapped in met4."""
+    drawing.box(CAPM, x, y, x + w, y + l)
+    drawing.box(MET3, x - 140, y - 140, x + w + 140, y + l + 140)
+    drawing.box(MET4, x + 100, y + 100, x + w - 100, y + l - 100)
+    for column in range(x + 600, x + w - 500, 800):
+        for row in range(y + 600, y + l - 500, 800):
+            drawing.box(VIA3, column, row, column + 200, row + 200)
+
+
+def via3_island(drawing, x, y):
+    """A via3 from a met4 strap down to a met3 pad."""
+    drawing.box(VIA3, x - 100, y - 100, x + 100, y + 100)
+    drawing.box(MET3, x - 200, y - 200, x + 200, y + 200)
+
+
 # sense_resistor
 # Units in each row, left to right, between the row's two end dummies.
 # R_s (s) and R_c (c) alternate, and the four R_r units (r) sit at the
@@ -352,12 +368,7 @@ def sense_resistor(layout):
     # riser right of the IN riser and down to the link between the halves
     cap_w, cap_l = nm(SENSE_CAP[0]), nm(SENSE_CAP[1])
     cap_x, cap_y = left - 1600, top.y[2] + 2500
-    drawing.box(CAPM, cap_x, cap_y, cap_x + cap_w, cap_y + cap_l)
-    drawing.box(MET3, cap_x - 140, cap_y - 140, cap_x + cap_w + 140, cap_y + cap_l + 140)
-    drawing.box(MET4, cap_x + 100, cap_y + 100, cap_x + cap_w - 100, cap_y + cap_l - 100)
-    for column in range(cap_x + 600, cap_x + cap_w - 500, 800):
-        for row in range(cap_y + 600, cap_y + cap_l - 500, 800):
-            drawing.box(VIA3, column, row, column + 200, row + 200)
+    mim_plates(drawing, cap_x, cap_y, cap_w, cap_l)
     sns_key = next(key for key in top.y if isinstance(key, tuple) and key[0] == "SNS")
     sns_x = left + 300
     drawing.box(MET3, sns_x - 165, top.y[sns_key] - 165, sns_x + 165, cap_y)
@@ -366,8 +377,7 @@ def sense_resistor(layout):
     tap_key = next(key for key in middle.y if isinstance(key, tuple) and key[0] == SENSE_CAP_TAP)
     tap_x, middle_y = riser_x + RISER_PITCH, cap_y + cap_l // 2
     drawing.box(MET4, cap_x + cap_w - 1000, middle_y - 400, tap_x + 200, middle_y + 400)
-    drawing.box(VIA3, tap_x - 100, middle_y - 100, tap_x + 100, middle_y + 100)
-    drawing.box(MET3, tap_x - 200, middle_y - 200, tap_x + 200, middle_y + 200)
+    via3_island(drawing, tap_x, middle_y)
     drawing.box(MET3, tap_x - 165, middle.y[tap_key] - 165, tap_x + 165, middle_y)
     drawing.via2(tap_x, middle.y[tap_key])
     middle.extend(tap_key, tap_x)
@@ -741,19 +751,13 @@ def mim_cap(drawing, x, y, width, length, island_x, bottom):
     (channel, net).
     """
     w, l = nm(width), nm(length)
-    drawing.box(CAPM, x, y, x + w, y + l)
-    drawing.box(MET3, x - 140, y - 140, x + w + 140, y + l + 140)
-    drawing.box(MET4, x + 100, y + 100, x + w - 100, y + l - 100)
-    for column in range(x + 600, x + w - 500, 800):
-        for row in range(y + 600, y + l - 500, 800):
-            drawing.box(VIA3, column, row, column + 200, row + 200)
+    mim_plates(drawing, x, y, w, l)
 
     # top plate out to its island and up to the band
     assert x - 140 - (island_x + 200) >= 1200, "the island must clear the bottom plate by 1.2 um"
     middle = y + l // 2
     drawing.box(MET4, island_x - 200, middle - 400, x + 1000, middle + 400)
-    drawing.box(VIA3, island_x - 100, middle - 100, island_x + 100, middle + 100)
-    drawing.box(MET3, island_x - 200, middle - 200, island_x + 200, middle + 200)
+    via3_island(drawing, island_x, middle)
     drawing.box(MET3, island_x - 165, middle, island_x + 165, BAND_Y + 165)
     drawing.via2(island_x, BAND_Y)
 
