@@ -136,29 +136,34 @@ def step_source(overdrives_na):
     return " ".join(f"{time:.4g} {{(1-search)*(itrip+{level * 1e-9:.4g})}}" for time, level in points)
 
 
-def comparator_deck():
-    stop = 1e-6 + len(OVERDRIVES_NA) * STEP_SPACING
-    return f"""* korlin-boost comparator delay at several overdrives
-{header_lines()}
-VVDD VDD 0 {{vdd}}
+# supplies, enable, reference and core blocks of the comparator and bias runs
+CORE_SUPPLIES = """VVDD VDD 0 {vdd}
 VVSS VSS 0 0
-VENSRC ENSRC 0 pwl(0 0 100n 0 101n {{vdd}})
+VENSRC ENSRC 0 pwl(0 0 100n 0 101n {vdd})
 REN ENSRC EN 1k
 IREFSRC 0 REFSRC 1u
 RREFSH REFSRC 0 1G
 CREFSH REFSRC 0 50f
 VIREF REFSRC IREF 0
-.param search=1 itrip=1u
+"""
+CORE_BLOCKS = """Xmirror IREF IN VSS reference_mirror
+Xbias VN VP VCN VCP BIAS_OK EN VDD VSS comparator_bias
+Xcomparator IN TRIP VN VP VCN VCP EN BIAS_OK VDD VSS AMP AMP comparator
+CTRIP TRIP 0 10f
+"""
+
+
+def comparator_deck():
+    stop = 1e-6 + len(OVERDRIVES_NA) * STEP_SPACING
+    return f"""* korlin-boost comparator delay at several overdrives
+{header_lines()}
+{CORE_SUPPLIES}.param search=1 itrip=1u
 ISEARCH 0 SIG pwl(0 {{search*0.8u}} 0.5u {{search*0.8u}} 4.5u {{search*1.2u}} 8.5u {{search*0.8u}})
 ISTEP 0 SIG pwl({step_source(OVERDRIVES_NA)})
 RSIGSH SIG 0 100Meg
 VIN SIG IN 0
 CIN IN 0 30f
-Xmirror IREF IN VSS reference_mirror
-Xbias VN VP VCN VCP BIAS_OK EN VDD VSS comparator_bias
-Xcomparator IN TRIP VN VP VCN VCP EN BIAS_OK VDD VSS AMP AMP comparator
-CTRIP TRIP 0 10f
-.save v(TRIP) v(SIG) v(VDD) i(VIN)
+{CORE_BLOCKS}.save v(TRIP) v(SIG) v(VDD) i(VIN)
 .control
 set num_threads=1
 tran 2n 8.5u
@@ -189,23 +194,11 @@ wrdata comparator.txt trip
 def bias_deck():
     return f"""* korlin-boost bias start-up, EN to BIAS_OK
 {header_lines()}
-VVDD VDD 0 {{vdd}}
-VVSS VSS 0 0
-VENSRC ENSRC 0 pwl(0 0 100n 0 101n {{vdd}})
-REN ENSRC EN 1k
-IREFSRC 0 REFSRC 1u
-RREFSH REFSRC 0 1G
-CREFSH REFSRC 0 50f
-VIREF REFSRC IREF 0
-ISIG 0 SIG 0.9u
+{CORE_SUPPLIES}ISIG 0 SIG 0.9u
 RSIGSH SIG 0 100Meg
 VIN SIG IN 0
 CIN IN 0 30f
-Xmirror IREF IN VSS reference_mirror
-Xbias VN VP VCN VCP BIAS_OK EN VDD VSS comparator_bias
-Xcomparator IN TRIP VN VP VCN VCP EN BIAS_OK VDD VSS AMP AMP comparator
-CTRIP TRIP 0 10f
-.save v(EN) v(BIAS_OK)
+{CORE_BLOCKS}.save v(EN) v(BIAS_OK)
 .control
 set num_threads=1
 tran 0.5n 1.5u
