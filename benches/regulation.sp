@@ -1,6 +1,7 @@
 * korlin-boost regulation under load
 .include ../cells/korlin_boost.spice
-.include ../build/sequencer/korlin_sequencer.spice
+.include ../build/sequencer/korlin_sequencer_cosim.spice
+.include bandgap.spice
 .param iload=0
 
 * supply
@@ -12,12 +13,10 @@ Rclk clk_src clk 1k
 Ven en_src 0 pwl(0 0 0.2u 0 0.201u {vdd})
 Ren en_src en 1k
 
-* bandgap reference model
-Vbg rref_p 0 1.2
-Vam rref_n 0 0
-Fref 0 iref Vam 1
-Rshunt iref 0 1G
-Cshunt iref 0 50f
+* bandgap output from a supply of its own, read as it enters IREF
+Vbgs bgs 0 {vdd}
+Xbandgap rref_p rref_n bgo bgs bandgap
+Viref bgo iref 0
 
 * pump and its loads
 Xdut vdd 0 en clk iref rref_p rref_n vout trip ready fault korlin_boost
@@ -31,20 +30,21 @@ Cfault fault 0 10f
 .ic v(vout)=3.25
 * Operating-point guess for the sense chain, which the shutdown tie holds at
 * VSS. Past about 420 V across a 40.6 um res_xhigh_po unit its voltage term turns
-* its resistance negative, and with the sequencer's latches in the matrix Newton
-* can settle on such a kilovolt solution without this start.
+* its resistance negative, and Newton can settle on such a kilovolt solution
+* without this start.
 .nodeset v(xdut.sns)=0 v(xdut.in)=0 v(xdut.vcmp)=0
 
-.save v(vout) v(trip) i(VDD)
+.save v(vout) v(trip)
 .control
-* KLU, because the sequencer's transistors double the matrix
+* Keep the default truncation tolerance, which ngspice lowers to 1 for the
+* sequencer's d_cosim and bridges and so slows the analog part threefold.
+set xtrtol=7
 option klu
 tran 1n 7.6u
 set wr_singlescale
 set wr_vecnames
 let vout = v(vout)
 let trip = v(trip)
-let ivdd = -i(VDD)
-wrdata regulation.txt vout trip ivdd
+wrdata regulation.txt vout trip
 .endc
 .end

@@ -5,6 +5,7 @@
 * holds VOUT under the 5 V rating of the gates that it drives meanwhile.
 .include ../cells/korlin_boost.spice
 .include ../build/sequencer/korlin_sequencer_cosim.spice
+.include bandgap.spice
 
 * supply
 VDD vdd 0 {vdd}
@@ -15,12 +16,10 @@ Rclk clk_src clk 1k
 Ven en_src 0 pwl(0 0 0.2u 0 0.201u {vdd})
 Ren en_src en 1k
 
-* bandgap reference model, at twice its current
-Vbg rref_p 0 1.2
-Vam rref_n 0 0
-Fref 0 iref Vam 2
-Rshunt iref 0 1G
-Cshunt iref 0 50f
+* bandgap output from a supply of its own, at twice its current
+Vbgs bgs 0 {vdd}
+Xbandgap rref_p rref_n bgo bgs bandgap scale=2
+Viref bgo iref 0
 
 * pump and its loads
 Xdut vdd 0 en clk iref rref_p rref_n vout trip ready fault korlin_boost

@@ -1,6 +1,7 @@
 * korlin-boost shutdown current with VOUT precharged
 .include ../cells/korlin_boost.spice
 .include ../build/sequencer/korlin_sequencer.spice
+.include bandgap.spice
 
 * supply
 VDD vdd 0 {vdd}
@@ -11,12 +12,10 @@ Rclk clk_src clk 1k
 Ven en_src 0 0
 Ren en_src en 1k
 
-* bandgap reference model
-Vbg rref_p 0 1.2
-Vam rref_n 0 0
-Fref 0 iref Vam 1
-Rshunt iref 0 1G
-Cshunt iref 0 50f
+* bandgap output from a supply of its own, read as it enters IREF
+Vbgs bgs 0 {vdd}
+Xbandgap rref_p rref_n bgo bgs bandgap
+Viref bgo iref 0
 
 * pump precharged, no DC load
 Xdut vdd 0 en clk iref rref_p rref_n vout trip ready fault korlin_boost
@@ -31,11 +30,12 @@ Cfault fault 0 10f
 * can settle on such a kilovolt solution without this start.
 .nodeset v(xdut.sns)=0 v(xdut.in)=0 v(xdut.vcmp)=0
 
-.save i(VDD) v(vout)
+.save i(VDD) i(Viref) v(vout)
 * The default sparse solver, not KLU: with KLU the operating point at fs_hot
 * landed on the kilovolt solution of the sense chain in spite of the nodeset
 * above, and the run read 95.9 uA.
 .tran 1n 3u
-.meas tran supply_na avg par('-i(VDD)*1e9') from=2u to=3u
+.meas tran supply_na avg par('(-i(VDD)+i(Viref))*1e9') from=2u to=3u
+.meas tran iref_na avg par('i(Viref)*1e9') from=2u to=3u
 .meas tran vout_end_v find v(vout) at=3u
 .end

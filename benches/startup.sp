@@ -1,6 +1,7 @@
 * korlin-boost start-up from 0 V and re-enable with VOUT charged
 .include ../cells/korlin_boost.spice
 .include ../build/sequencer/korlin_sequencer_cosim.spice
+.include bandgap.spice
 * The re-enable gap sweep (make reenable-gaps) gave re-enable overshoots
 * of 44.7 to 45.9 mV from 0.1 to 10 us at tt, highest at 1 us, and no
 * re-enable left the 3% band. 1 us also keeps every run 9 us shorter than 10 us.
@@ -16,12 +17,10 @@ Rclk clk_src clk 1k
 Ven en_src 0 pwl(0 0 0.2u 0 0.201u {vdd} {t_disable} {vdd} {t_disable+1n} 0 {t_disable+gap} 0 {t_disable+1n+gap} {vdd})
 Ren en_src en 1k
 
-* bandgap reference model
-Vbg rref_p 0 1.2
-Vam rref_n 0 0
-Fref 0 iref Vam 1
-Rshunt iref 0 1G
-Cshunt iref 0 50f
+* bandgap output from a supply of its own, read as it enters IREF
+Vbgs bgs 0 {vdd}
+Xbandgap rref_p rref_n bgo bgs bandgap
+Viref bgo iref 0
 
 * pump and its loads
 Xdut vdd 0 en clk iref rref_p rref_n vout trip ready fault korlin_boost

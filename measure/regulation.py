@@ -2,7 +2,7 @@
 
 from measure.waveform import MeasureError, logic_edges, run_measurement, span_extremes, time_mean, whole_cycles
 
-COLUMNS = ("time", "vout", "trip", "ivdd")
+COLUMNS = ("time", "vout", "trip")
 WINDOW = 6e-6
 
 
@@ -15,26 +15,26 @@ def measure(table):
         raise MeasureError(f"the run ends at {time[-1] * 1e6:.3f} us, too short for a {WINDOW * 1e6:g} us window")
     window = (float(time[-1]) - WINDOW, float(time[-1]))
 
-    # average over whole TRIP cycles in the window, else over the window
+    # average over whole TRIP cycles in the window, and refuse fewer than two
     cycles = whole_cycles(logic_edges(time, table["trip"], "rise"), *window)
-    if len(cycles) >= 2:
-        span = (float(cycles[0][0]), float(cycles[-1][1]))
-        notes.append(f"{len(cycles)} whole TRIP cycles, {span[0] * 1e6:.3f} to {span[1] * 1e6:.3f} us")
-    else:
-        span = window
-        notes.append(f"fewer than two whole TRIP cycles after {window[0] * 1e6:.3f} us, "
-                     "means taken over the whole window")
+    if len(cycles) < 2:
+        raise MeasureError(f"{len(cycles)} whole TRIP cycle(s) after {window[0] * 1e6:.3f} us, "
+                           "at least two needed for a mean")
+    span = (float(cycles[0][0]), float(cycles[-1][1]))
+    notes.append(f"{len(cycles)} whole TRIP cycles, {span[0] * 1e6:.3f} to {span[1] * 1e6:.3f} us")
 
     lowest, highest = span_extremes(time, vout, *window)
-    supply = time_mean(time, table["ivdd"], *span)
-    if supply < 0:
-        notes.append("mean ivdd is negative, so the supply current has the wrong sign")
-
     figures = [
         ("vout_mean_v", time_mean(time, vout, *span)),
         ("ripple_mv", (highest - lowest) * 1e3),
-        ("supply_ua", supply * 1e6),
     ]
+
+    # supply current over the same cycles, where the bench wrote it
+    if "ivdd" in table:
+        supply = time_mean(time, table["ivdd"], *span)
+        if supply < 0:
+            notes.append("mean ivdd is negative, so the supply current has the wrong sign")
+        figures.append(("supply_ua", supply * 1e6))
     return figures, notes
 
 

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from conftest import logic_knots, pwl, time_grid, write_wrdata
-from measure import regulation
+from measure import regulation, supply
 
 VDD = 1.8
 STOP = 11.9e-6
@@ -74,21 +74,30 @@ def sawtooth_case(period=0.37e-6, hold=40e-9, rise=30e-9, base_current=12e-6, pu
     return table, expected
 
 
-def measure(table, tmp_path, call_main):
-    path = write_wrdata(tmp_path / "regulation.txt", table)
-    status, figures, output, errors = call_main(regulation.main, path)
+def measure(table, tmp_path, call_main, module=regulation, name="regulation.txt"):
+    path = write_wrdata(tmp_path / name, table)
+    status, figures, output, errors = call_main(module.main, path)
     print(output.strip())
     assert status == 0, errors
     return figures, output
 
 
-def test_sawtooth_mean_ripple_and_supply(tmp_path, call_main):
+def test_sawtooth_mean_and_ripple(tmp_path, call_main):
     table, expected = sawtooth_case()
     figures, output = measure(table, tmp_path, call_main)
+    for name, tolerance in (("vout_mean_v", 1e-5), ("ripple_mv", 1e-3)):
+        print(f"{name}: measured {figures[name]:.6g}, expected {expected[name]:.6g}")
+        assert figures[name] == pytest.approx(expected[name], abs=tolerance), name
+    assert "supply_ua" not in figures
+    assert "whole TRIP cycles" in output
+
+
+def test_sawtooth_supply(tmp_path, call_main):
+    table, expected = sawtooth_case()
+    figures, _ = measure(table, tmp_path, call_main, supply, "supply.txt")
     for name, tolerance in (("vout_mean_v", 1e-5), ("ripple_mv", 1e-3), ("supply_ua", 1e-3)):
         print(f"{name}: measured {figures[name]:.6g}, expected {expected[name]:.6g}")
         assert figures[name] == pytest.approx(expected[name], abs=tolerance), name
-    assert "whole TRIP cycles" in output
 
 
 def test_case_separates_span_and_window():
@@ -115,28 +124,38 @@ def test_case_separates_span_and_window():
 
 def test_supply_scales_with_pulses(tmp_path, call_main):
     table, expected = sawtooth_case(pulse_current=300e-6, base_current=6e-6)
-    figures, _ = measure(table, tmp_path, call_main)
+    figures, _ = measure(table, tmp_path, call_main, supply, "supply.txt")
     assert figures["supply_ua"] == pytest.approx(expected["supply_ua"], abs=1e-3)
 
 
-def test_few_cycles_use_whole_window(tmp_path, call_main):
+def test_few_cycles_fail(tmp_path, call_main):
     grid = time_grid(STOP, [WINDOW[0], 8e-6], count=8000)
     vout = np.where(grid < WINDOW[0], 3.2 * grid / WINDOW[0], 3.2 + 0.2 * (grid - WINDOW[0]) / (STOP - WINDOW[0]))
     trip = pwl(grid, logic_knots([(2e-6, 2.1e-6), (8e-6, 8.1e-6)], VDD, STOP))
     current = np.where(grid < WINDOW[0], 90e-6, 20e-6)
-    figures, output = measure({"time": grid, "vout": vout, "trip": trip, "ivdd": current}, tmp_path, call_main)
-    assert figures["vout_mean_v"] == pytest.approx(3.3, abs=1e-4)
-    assert figures["ripple_mv"] == pytest.approx(200, abs=0.01)
-    assert figures["supply_ua"] == pytest.approx(20, abs=0.01)
-    assert "fewer than two whole TRIP cycles" in output
+    table = {"time": grid, "vout": vout, "trip": trip, "ivdd": current}
+    for module, name in ((regulation, "regulation.txt"), (supply, "supply.txt")):
+        path = write_wrdata(tmp_path / name, table)
+        status, figures, output, errors = call_main(module.main, path)
+        print(errors.strip())
+        assert status == 1
+        assert not figures
+        assert "at least two needed" in errors
 
 
 def test_negative_supply_is_flagged(tmp_path, call_main):
     table, expected = sawtooth_case()
     table["ivdd"] = -table["ivdd"]
-    figures, output = measure(table, tmp_path, call_main)
+    figures, output = measure(table, tmp_path, call_main, supply, "supply.txt")
     assert figures["supply_ua"] == pytest.approx(-expected["supply_ua"], abs=1e-3)
     assert "wrong sign" in output
+
+
+def test_supply_needs_its_current(tmp_path):
+    table, _ = sawtooth_case()
+    del table["ivdd"]
+    path = write_wrdata(tmp_path / "supply.txt", table)
+    assert supply.main([str(path)]) == 1
 
 
 def test_run_folder_from_environment(tmp_path, run_module):

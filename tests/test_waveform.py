@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from conftest import time_grid, write_wrdata
-from measure import regulation, startup
+from measure import regulation, startup, supply
 from measure.waveform import (MeasureError, crossings, logic_edges, read_table, time_mean,
                               whole_cycles)
 
@@ -97,8 +97,8 @@ BAD_FILES = {
 @pytest.mark.parametrize("case", list(BAD_FILES))
 def test_bad_file_fails_with_reason(tmp_path, call_main, case):
     text, reason = BAD_FILES[case]
-    path = write_text(tmp_path, text)
-    status, figures, output, errors = call_main(regulation.main, path)
+    path = write_text(tmp_path, text, "supply.txt")
+    status, figures, output, errors = call_main(supply.main, path)
     print(f"{case}: {errors.strip()}")
     assert status != 0
     assert figures == {}
@@ -106,7 +106,7 @@ def test_bad_file_fails_with_reason(tmp_path, call_main, case):
     assert str(path) in errors and reason in errors
 
 
-@pytest.mark.parametrize("module", ["measure.startup", "measure.regulation"])
+@pytest.mark.parametrize("module", ["measure.startup", "measure.regulation", "measure.supply"])
 def test_command_line_failures(tmp_path, run_module, module):
     missing = run_module(module, tmp_path / "absent.txt")
     assert missing.returncode != 0 and missing.stdout.strip() == ""

@@ -1,0 +1,26 @@
+* Bandgap output model for the benches
+
+* The bandgap drives R_r from 1.2 V into a 0 V ammeter at RREF_N, and a
+* pfet_01v8_lvt mirror from its own supply copies that current, times scale, out
+* of OUT. The copy has the compliance of a real output: where the macro
+* blocks IREF, OUT rises to SUPPLY and the copy falls to nothing. The bench
+* reads what enters IREF through a 0 V source of its own.
+.subckt bandgap RREF_P RREF_N OUT SUPPLY scale=1
+Vbg RREF_P 0 1.2
+Vam RREF_N 0 0
+Fcopy diode 0 Vam {scale}
+
+* copy mirror
+* lvt devices in weak inversion keep the diode's drop near 0.5 V, close to
+* what the copy sees with IREF near 1 V. With a 1.62 V supply at tt, what
+* leaves OUT is within 0.5% of R_r's current for OUT from 0.9 to 1.2 V, 1%
+* at 1.3 V and 2% at 1.4 V. A plain pfet_01v8 pair of 20/20 dropped 1.2 V
+* and gave 1.4% too little at 1.03 V. The area keeps the copy's mismatch
+* under 0.1%.
+Xdiode diode diode SUPPLY SUPPLY sky130_fd_pr__pfet_01v8_lvt w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
+Xcopy OUT diode SUPPLY SUPPLY sky130_fd_pr__pfet_01v8_lvt w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
+
+* output resistance and capacitance
+Rshunt OUT 0 1G
+Cshunt OUT 0 50f
+.ends bandgap

@@ -1,0 +1,47 @@
+* korlin-boost supply current, enabled with no load
+.include ../cells/korlin_boost.spice
+.include ../build/sequencer/korlin_sequencer.spice
+.include bandgap.spice
+
+* supply
+VDD vdd 0 {vdd}
+
+* clock and enable, 1 ns edges through 1 kohm
+Vclk clk_src 0 pulse(0 {vdd} 10n 1n 1n 24n 50n)
+Rclk clk_src clk 1k
+Ven en_src 0 pwl(0 0 0.2u 0 0.201u {vdd})
+Ren en_src en 1k
+
+* bandgap output from a supply of its own, read as it enters IREF
+Vbgs bgs 0 {vdd}
+Xbandgap rref_p rref_n bgo bgs bandgap
+Viref bgo iref 0
+
+* pump and its loads
+Xdut vdd 0 en clk iref rref_p rref_n vout trip ready fault korlin_boost
+Cload vout 0 20p
+Ctrip trip 0 10f
+Cready ready 0 10f
+Cfault fault 0 10f
+* Start near the trip points of every corner, so the last 6 us that are
+* judged follow a short settling rather than the start-up.
+.ic v(vout)=3.25
+* Operating-point guess for the sense chain, which the shutdown tie holds at
+* VSS. Past about 420 V across a 40.6 um res_xhigh_po unit its voltage term turns
+* its resistance negative, and Newton can settle on such a kilovolt solution
+* without this start.
+.nodeset v(xdut.sns)=0 v(xdut.in)=0 v(xdut.vcmp)=0
+
+.save v(vout) v(trip) i(VDD) i(Viref)
+.control
+* KLU, because the sequencer's transistors double the matrix
+option klu
+tran 1n 7.6u
+set wr_singlescale
+set wr_vecnames
+let vout = v(vout)
+let trip = v(trip)
+let ivdd = -i(VDD) + i(Viref)
+wrdata supply.txt vout trip ivdd
+.endc
+.end
