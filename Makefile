@@ -7,6 +7,10 @@ CONFIG := signoff/korlin_boost.toml
 CONFIGS := $(sort $(filter-out %.limits.toml %_corners.toml,$(wildcard signoff/*.toml)))
 # the klayout Python module
 LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
+# built inputs of the benches: the drawn core and the routed sequencer
+GDS := $(foreach cell,sense_resistor reference_mirror comparator comparator_bias,build/gds/$(cell).gds)
+SEQUENCER := build/sequencer/korlin_sequencer.spice build/sequencer/korlin_sequencer_cosim.spice
+SEQUENCER_SOURCES := rtl/korlin_sequencer.sv $(wildcard flow/sequencer/*) $(wildcard sequencer/*.py)
 
 .PHONY: all venv startup startup-plot pytest layout layout-plot sequencer signoff test reenable-gaps crossings open-mismatch curves model-loads model-bursts clean
 
@@ -22,7 +26,7 @@ $(VPY): requirements.txt
 venv: $(VPY)
 
 # whole pump from enable at tt, with its figures and a plot under build/
-startup: $(VPY)
+startup: $(VPY) $(GDS) $(SEQUENCER)
 	signoff sim $(CONFIG) startup --corner tt
 	$(VPY) -m measure.plot build/signoff/korlin_boost.sim.startup/spec/startup/tt/startup.txt build/startup_tt.png
 
@@ -31,26 +35,30 @@ startup-plot: startup
 	cp build/startup_tt.png doc/startup_tt.png
 
 # core leaves drawn from klayout.db, GDS under build/gds
-layout:
+$(GDS) &: layout/core.py
 	$(LAYOUT_PYTHON) layout/core.py build/gds
+
+layout: $(GDS)
 
 # picture of the drawn leaves
 layout-plot: layout
 	$(LAYOUT_PYTHON) layout/plot.py build/gds doc/layout_core.png
 
 # sequencer through the OpenROAD flow, routed netlist as kit cells
-sequencer:
+$(SEQUENCER) &: $(SEQUENCER_SOURCES)
 	flow/sequencer/run.sh build/sequencer
+
+sequencer: $(SEQUENCER)
 
 pytest: $(VPY)
 	$(VPY) -m pytest -v tests
 
-signoff: $(VPY) layout
+signoff: $(VPY) $(GDS) $(SEQUENCER)
 	signoff run $(CONFIG)
 
 # measurements' own tests and every configuration's sign-off, side by side,
 # each log printed whole once its run has ended, then the open items
-test: $(VPY) layout
+test: $(VPY) $(GDS) $(SEQUENCER)
 	@mkdir -p build/logs; \
 	$(VPY) -m pytest -v tests > build/logs/pytest.log 2>&1 & tests=$$!; \
 	runs=""; for config in $(CONFIGS); do \
@@ -69,7 +77,7 @@ test: $(VPY) layout
 # sweeps outside CI, each writing its page in doc/
 # Narrow them while working, e.g. make crossings BENCHES=trip_point CROSSINGS=ss_hot
 GAPS ?= 0.1u,0.3u,1u,3u,10u
-BENCHES ?= startup,regulation,comparator_delay,clamp_loop,clamp_range,bias_startup,trip_point,output_clamp,shutdown
+BENCHES ?= startup,regulation,comparator_delay,clamp_loop,clamp_range,bias_startup,trip_point,clamp_threshold,shutdown
 CROSSINGS ?= ss_hot,ff_cold,ff_low_hot,ss_cold_low_rc,ff_hot_high_rc,sf_hot,fs_cold
 JOBS ?= 4
 
