@@ -31,7 +31,7 @@ BENCHES = [
     ("clamp_range", []),
     ("bias_startup", []),
     ("trip_point", []),
-    ("output_clamp", []),
+    ("clamp_threshold", []),
     ("shutdown", []),
 ]
 
