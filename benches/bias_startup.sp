@@ -1,4 +1,5 @@
 bias_startup: bias current from enable to 90% of final
+.include bandgap.spice
 
 * supplies, one ammeter per block
 VVDD VDD 0 {vdd}
@@ -8,18 +9,20 @@ VDDC VDD VDD_CMP 0
 VENSRC ENSRC 0 pwl(0 0 100n 0 101n {vdd})
 REN ENSRC EN 1k
 
-* reference and input, 100 nA below the trip
-IREFSRC 0 REFSRC 1u
-RREFSH REFSRC 0 1G
-CREFSH REFSRC 0 50f
-VIREF REFSRC IREF 0
+* reference from the bandgap model on a supply of its own, read as it enters IREF
+VBGS BGS 0 {vdd}
+XBANDGAP RREF_P RREF_N BGO BGS bandgap
+RREF RREF_P RREF_N 1.2Meg
+VIREF BGO IREF 0
+
+* input, 100 nA below the trip
 ISIG 0 SIG 0.9u
 RSIGSH SIG 0 100Meg
 VIN SIG IN 0
 CIN IN 0 30f
 
 * bias cell with the comparator as its load
-Xmirror IREF IN VSS reference_mirror
+Xmirror IREF IN EN BIAS_OK VDD VSS reference_mirror
 Xbias VN VP VCN VCP BIAS_OK EN VDD_BIAS VSS comparator_bias
 Xcomparator IN TRIP VN VP VCN VCP EN BIAS_OK VDD_CMP VSS AMP AMP comparator
 CTRIP TRIP 0 10f

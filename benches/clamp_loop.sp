@@ -1,4 +1,5 @@
 clamp_loop: clamp loop gain, opened between the amplifier and the clamp pair
+.include bandgap.spice
 
 * supplies, enabled
 VVDD VDD 0 {vdd}
@@ -6,11 +7,11 @@ VVSS VSS 0 0
 VENSRC ENSRC 0 {vdd}
 REN ENSRC EN 1k
 
-* reference, as the bandgap's copy with its shunt
-IREFSRC 0 REFSRC 1u
-RREFSH REFSRC 0 1G
-CREFSH REFSRC 0 50f
-VIREF REFSRC IREF 0
+* reference from the bandgap model on a supply of its own, read as it enters IREF
+VBGS BGS 0 {vdd}
+XBANDGAP RREF_P RREF_N BGO BGS bandgap
+RREF RREF_P RREF_N 1.2Meg
+VIREF BGO IREF 0
 
 * input, set 100 nA either side of the reference by the control section
 ISIG 0 SIG 1.1u
@@ -19,7 +20,7 @@ VIN SIG IN 0
 CIN IN 0 30f
 
 * core blocks, the comparator with its clamp loop open
-Xmirror IREF IN VSS reference_mirror
+Xmirror IREF IN EN BIAS_OK VDD VSS reference_mirror
 Xbias VN VP VCN VCP BIAS_OK EN VDD VSS comparator_bias
 Xcomparator IN TRIP VN VP VCN VCP EN BIAS_OK VDD VSS AMP FB comparator
 CTRIP TRIP 0 10f

@@ -1,4 +1,5 @@
 comparator_delay: TRIP delay for a step of twice the overdrive about the trip current
+.include bandgap.spice
 
 * supplies
 VVDD VDD 0 {vdd}
@@ -6,11 +7,11 @@ VVSS VSS 0 0
 VENSRC ENSRC 0 pwl(0 0 100n 0 101n {vdd})
 REN ENSRC EN 1k
 
-* reference, as the bandgap's copy with its shunt
-IREFSRC 0 REFSRC 1u
-RREFSH REFSRC 0 1G
-CREFSH REFSRC 0 50f
-VIREF REFSRC IREF 0
+* reference from the bandgap model on a supply of its own, read as it enters IREF
+VBGS BGS 0 {vdd}
+XBANDGAP RREF_P RREF_N BGO BGS bandgap
+RREF RREF_P RREF_N 1.2Meg
+VIREF BGO IREF 0
 
 * input from a 100 Mohm source
 * The search ramp runs with search=1. The step then runs about the trip
@@ -25,7 +26,7 @@ VIN SIG IN 0
 CIN IN 0 30f
 
 * core blocks
-Xmirror IREF IN VSS reference_mirror
+Xmirror IREF IN EN BIAS_OK VDD VSS reference_mirror
 Xbias VN VP VCN VCP BIAS_OK EN VDD VSS comparator_bias
 Xcomparator IN TRIP VN VP VCN VCP EN BIAS_OK VDD VSS AMP AMP comparator
 CTRIP TRIP 0 10f

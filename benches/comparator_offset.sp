@@ -1,4 +1,5 @@
 comparator_offset: trip current against the reference, slow ramp both ways
+.include bandgap.spice
 
 * supplies, one ammeter per block
 VVDD VDD 0 {vdd}
@@ -8,11 +9,11 @@ VDDC VDD VDD_CMP 0
 VENSRC ENSRC 0 pwl(0 0 100n 0 101n {vdd})
 REN ENSRC EN 1k
 
-* reference, as the bandgap's copy with its shunt
-IREFSRC 0 REFSRC 1u
-RREFSH REFSRC 0 1G
-CREFSH REFSRC 0 50f
-VIREF REFSRC IREF 0
+* reference from the bandgap model on a supply of its own, read as it enters IREF
+VBGS BGS 0 {vdd}
+XBANDGAP RREF_P RREF_N BGO BGS bandgap
+RREF RREF_P RREF_N 1.2Meg
+VIREF BGO IREF 0
 
 * input, 0.7 to 1.3 uA and back over 12 us, from a 100 Mohm source
 ISIG 0 SIG pwl(0 0.7u 1u 0.7u 7u 1.3u 13u 0.7u)
@@ -21,7 +22,7 @@ VIN SIG IN 0
 CIN IN 0 30f
 
 * core blocks
-Xmirror IREF IN VSS reference_mirror
+Xmirror IREF IN EN BIAS_OK VDD VSS reference_mirror
 Xbias VN VP VCN VCP BIAS_OK EN VDD_BIAS VSS comparator_bias
 Xcomparator IN TRIP VN VP VCN VCP EN BIAS_OK VDD_CMP VSS AMP AMP comparator
 CTRIP TRIP 0 10f

@@ -3,6 +3,7 @@
 * the pump. The ramps of 0.6 V/us are slow against the sense RC (about 30 ns)
 * and the comparator delay, and their lag cancels in the mean of both edges.
 * At ss_cold ramps three times slower (ramp=6u) moved the mean by 3 mV.
+.include bandgap.spice
 
 .param ramp=2u
 
@@ -13,12 +14,16 @@ VDD vdd 0 {vdd}
 Ven en_src 0 pwl(0 0 0.2u 0 0.201u {vdd})
 Ren en_src en 1k
 
-* bandgap reference model
-Vbg rref_p 0 1.2
-Vam rref_n 0 0
-Fref 0 iref Vam 1
-Rshunt iref 0 1G
-Cshunt iref 0 50f
+* gated clock, 20 MHz from 10 ns after EN, 1 ns edges through 1 kohm
+* CLKG is low while EN is low, so a pulse that starts after EN stands in for
+* the clock driver's first gate.
+Vclk clk_src 0 pulse(0 {vdd} 0.21u 1n 1n 24n 50n)
+Rclk clk_src clkg 1k
+
+* bandgap output from a supply of its own, read as it enters IREF
+Vbgs bgs 0 {vdd}
+Xbandgap rref_p rref_n bgo bgs bandgap
+Viref bgo iref 0
 
 * output from a source through 1 kohm into the 20 pF load
 * VOUT starts from 0 V, as in the whole pump, because an operating point
@@ -33,14 +38,21 @@ Cload vout 0 20p
 Vsense vout vout_sense 0
 Xswitch vout_sense sns vcmp en vdd 0 sense_switch
 Xresistor sns vcmp in rref_p rref_n 0 sense_resistor
-Xmirror iref in 0 reference_mirror
+* Vmirror reads the mirror's output current, whose value at the settle
+* timer's release is checked against its final value.
+Xmirror iref mirror_out en bias_ok vdd 0 reference_mirror
+Vmirror mirror_out in 0
 Xbias vn vp vcn vcp bias_ok en vdd 0 comparator_bias
-Xcomparator in trip vn vp vcn vcp en bias_ok vdd 0 cmp_out cmp_out comparator
+Xtimer clkg en bias_ok bias_settled vdd 0 settle_timer
+Xcomparator in trip vn vp vcn vcp en bias_settled vdd 0 cmp_out cmp_out comparator
 
 * wire loads of the top cell
 Cwire_vout vout 0 10f
 Cwire_trip trip 0 5f
-Cwire_bias_ok bias_ok 0 5f
+Cwire_bias_ok bias_ok 0 2f
+Cwire_bias_settled bias_settled 0 5f
+Cwire_clkg clkg 0 3f
+Cwire_iref iref 0 2f
 Cwire_vn vn 0 2f
 Cwire_vp vp 0 2f
 Cwire_vcn vcn 0 3f
@@ -48,7 +60,7 @@ Cwire_vcp vcp 0 3f
 Cwire_cmp_out cmp_out 0 0.5f
 Ctrip trip 0 10f
 
-.save v(vout) v(trip)
+.save v(vout) v(trip) v(bias_settled) i(Vmirror)
 .control
 * stop 0.2 us after the ramp down, read from the source
 let stop = @Vsrc[pwl][12]
@@ -58,6 +70,8 @@ set wr_singlescale
 set wr_vecnames
 let vout = v(vout)
 let trip = v(trip)
-wrdata trip_point.txt vout trip
+let settled = v(bias_settled)
+let mirror = -i(Vmirror)
+wrdata trip_point.txt vout trip settled mirror
 .endc
 .end

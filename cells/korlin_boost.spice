@@ -16,13 +16,13 @@ Xsequencer CLKG EN TRIP PUMP_EN READY FAULT VDD VSS korlin_sequencer
 Xlower VDD V1 PH1 PH2 GA1 GB1 FA1 FB1 G1 G1B G2 G2B HA1 HB1 VSS VSS pump_stage
 Xupper V1 VOUT PH1 PH2 GA2 GB2 FA2 FB2 G1 G1B G2 G2B HA2 HB2 VDD VSS pump_stage wpu=2 lpu=0.5
 
-* output clamp, off in regulation, holds VOUT under 5 V if TRIP never comes
-Xclamp VOUT EN VDD VSS output_clamp
+* output clamp, referenced to RREF_P, off in regulation, holds VOUT under 5 V if TRIP never comes
+Xclamp VOUT EN RREF_P VDD VSS output_clamp
 
 * sense path
 Xswitch VOUT SNS VCMP PUMP_EN VDD VSS sense_switch
 Xresistor SNS VCMP IN RREF_P RREF_N VSS sense_resistor
-Xmirror IREF IN VSS reference_mirror
+Xmirror IREF IN EN BIAS_OK VDD VSS reference_mirror
 
 * comparator and its bias
 * Decisions and transfers wait for the settle timer as well as for BIAS_OK.

@@ -535,22 +535,101 @@ def mos_cell(layout, name, nmos, pmos, nmos_tracks, pmos_tracks, ports, lvt=(), 
 
 
 # reference_mirror
-# Common centroid along one row: dummy, A1 B1 B2 A2, dummy. Each side is the
-# series pair of the schematic, the upper device of A beside that of B.
+# Common centroid along the NMOS row: dummy, A1 B1 B2 A2, dummy. Each side is
+# the series pair of the schematic, the upper device of A beside that of B.
+# The enable switches, the kick logic and the kick buffer follow the pair,
+# and the two resistor units of the diode connection lie under the channel.
 MIRROR_NMOS = [
     # name, W, L, drain, gate, source
     ("Mdummy1", 1.3, 16, "VSS", "VSS", "VSS"),
-    ("Mdiode1", 1.3, 16, "IREF", "IREF", "diode_mid"),
-    ("Mout1", 1.3, 16, "OUT", "IREF", "out_mid"),
-    ("Mout2", 1.3, 16, "out_mid", "IREF", "VSS"),
-    ("Mdiode2", 1.3, 16, "diode_mid", "IREF", "VSS"),
+    ("Mdiode1", 1.3, 16, "IREF", "gate", "diode_mid"),
+    ("Mout1", 1.3, 16, "OUT", "gate", "out_mid"),
+    ("Mout2", 1.3, 16, "out_mid", "gate", "out_src"),
+    ("Mdiode2", 1.3, 16, "diode_mid", "gate", "diode_src"),
     ("Mdummy2", 1.3, 16, "VSS", "VSS", "VSS"),
+    ("Men_d", 2, 0.5, "diode_src", "EN", "VSS"),
+    ("Men_o", 2, 0.5, "out_src", "EN", "VSS"),
+    ("Menn", 0.42, 0.15, "enb", "EN", "VSS"),
+    ("Mk_na", 0.42, 0.15, "kick", "enb", "VSS"),
+    ("Mk_nb", 0.42, 0.15, "kick", "BIAS_OK", "VSS"),
+    ("Mkb_n", 0.42, 0.15, "kickb", "kick", "VSS"),
+    ("Mb_in1", 1, 0.5, "b_p1", "IREF", "b_tail"),
+    ("Mb_in2", 1, 0.5, "b_p2", "gate", "b_tail"),
+    ("Mb_tail", 0.42, 1.5, "b_tail", "kick", "VSS"),
+    ("Mb_dn", 1, 1, "b_n", "b_n", "VSS"),
+    ("Mb_down", 1, 1, "gate", "b_n", "VSS"),
+    ("Mb_offn", 0.42, 0.15, "b_n", "kickb", "VSS"),
 ]
-MIRROR_TRACKS = ["IREF", "OUT", "diode_mid", "out_mid"]
+MIRROR_PMOS = [
+    ("Menp", 0.42, 0.25, "enb", "EN", "VDD"),
+    ("Mk_pa", 0.84, 0.25, "kick_p", "enb", "VDD"),
+    ("Mk_pb", 0.84, 0.25, "kick", "BIAS_OK", "kick_p"),
+    ("Mkb_p", 0.42, 0.25, "kickb", "kick", "VDD"),
+    ("Mb_d1", 2, 1, "b_p1", "b_p1", "VDD"),
+    ("Mb_up", 2, 1, "gate", "b_p1", "VDD"),
+    ("Mb_d2", 2, 1, "b_p2", "b_p2", "VDD"),
+    ("Mb_m2", 2, 1, "b_n", "b_p2", "VDD"),
+    ("Mb_off1", 0.42, 0.15, "b_p1", "kick", "VDD"),
+    ("Mb_off2", 0.42, 0.15, "b_p2", "kick", "VDD"),
+]
+MIRROR_TRACKS = ["IREF", "gate", "OUT", "diode_mid", "out_mid", "diode_src", "out_src", "EN", "enb", "kick",
+                 "BIAS_OK", "kickb", "b_p1", "b_p2", "b_tail", "b_n"]
+MIRROR_PMOS_TRACKS = ["enb", "EN", "kick_p", "kick", "BIAS_OK", "kickb", "b_p1", "gate", "b_p2", "b_n"]
+MIRROR_RESISTOR = ("gate", "IREF")  # the ends of the two BIAS_UNIT units in series
+
+
+def mirror_resistor(drawing, rows, channels):
+    """The diode connection: two poly units lying along x under the NMOS channel, joined at their far heads.
+
+    The units are drawn upright in a scratch cell and turned into the
+    drawing, as resistor_strings does, with their near heads at the right.
+    Each near head rises in met3 to its own track.
+    """
+    channel = channels[0]
+    length, width = BIAS_UNIT
+    body = nm(length)
+    right = max(row.right for row in rows)
+    top = min(channel.y.values()) - 1500
+    block = Drawing(drawing.layout, drawing.cell.name + "_resistor")
+    x2 = UNIT_PITCH + nm(width)
+    block.box(RPM, -200, -2280, x2 + 200, body + 2280)
+    block.box(NPC, -95, -2175, x2 + 95, body + 2175)
+    block.box(PSDM, -110, -2190, x2 + 110, body + 2190)
+
+    # draw both units and join their far heads
+    heads = [resistor(block, index * UNIT_PITCH, 0, length, width) for index in range(2)]
+    far = [pins[1] for pins in heads]
+    block.box(MET1, far[0].x - 130, far[0].low, far[1].x + 130, far[0].high)
+
+    # take each near head to met2 and met3 at its own place along the head
+    ends = []
+    for index, (net, pins) in enumerate(zip(MIRROR_RESISTOR, heads)):
+        pin = pins[0]
+        block.box(MET1, pin.x - 130, pin.low, pin.x + 130, pin.high)
+        middle = pin.low + 300 + index * 1300
+        block.via1(pin.x, middle)
+        block.box(MET2, pin.x - 140, middle - 200, pin.x + 140, middle + 200)
+        block.via2(pin.x, middle)
+        ends.append((net, db.Point(pin.x, middle)))
+
+    # turn the block into the drawing
+    turn = db.Trans(db.Trans.R90, right - 2280, top - x2 - 200)
+    instance = drawing.cell.insert(db.CellInstArray(block.cell.cell_index(), turn))
+    instance.flatten()
+    drawing.layout.delete_cell(block.cell.cell_index())
+
+    # rise to the tracks
+    for net, point in ends:
+        point = turn * point
+        track = channel.y[net]
+        drawing.box(MET3, point.x - 165, point.y - 165, point.x + 165, track + 165)
+        drawing.via2(point.x, track)
+        channel.extend(net, point.x)
 
 
 def reference_mirror(layout):
-    return mos_cell(layout, "reference_mirror", MIRROR_NMOS, [], MIRROR_TRACKS, [], ["IREF", "OUT", "VSS"]).cell
+    return mos_cell(layout, "reference_mirror", MIRROR_NMOS, MIRROR_PMOS, MIRROR_TRACKS, MIRROR_PMOS_TRACKS,
+                    ["IREF", "OUT", "EN", "BIAS_OK", "VDD", "VSS"], extra=mirror_resistor).cell
 
 
 # comparator_bias

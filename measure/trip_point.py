@@ -1,11 +1,16 @@
-# Output voltage at the TRIP edges of a slow ramp up and down
+# Output voltage at the TRIP edges of a slow ramp up and down, and the reference at the release
 
 import numpy as np
 
-from measure.waveform import MeasureError, logic_edges, run_measurement, value_at
+from measure.waveform import MeasureError, logic_edges, run_measurement, time_mean, value_at
 
-COLUMNS = ("time", "vout", "trip")
+COLUMNS = ("time", "vout", "trip", "settled", "mirror")
 RAMP_MARGIN = 0.01
+# The mirror's current is averaged over a few nanoseconds at each end, to
+# avoid reading one point of the ringing that the integrator leaves on an
+# ammeter when the comparator switches.
+CURRENT_WINDOW = 5e-9
+FINAL_WINDOW = 50e-9
 
 
 def measure(table):
@@ -57,8 +62,36 @@ def measure(table):
     return figures, notes
 
 
+def reference_release(table):
+    """Mirror output current at the settle timer's release against its value at the end of the run."""
+    time, settled, mirror = table["time"], table["settled"], table["mirror"]
+
+    # take the first rise of BIAS_SETTLED as the release
+    rises = logic_edges(time, settled, "rise")
+    if len(rises) == 0:
+        raise MeasureError("BIAS_SETTLED never rises")
+    release = float(rises[0])
+    if release - CURRENT_WINDOW < time[0] or release > time[-1] - FINAL_WINDOW:
+        raise MeasureError(f"the release at {release * 1e6:.4f} us leaves no room for the current windows")
+
+    # average just before the release and over the end of the run
+    at_release = time_mean(time, mirror, release - CURRENT_WINDOW, release)
+    final = time_mean(time, mirror, time[-1] - FINAL_WINDOW, time[-1])
+    if final <= 0:
+        raise MeasureError(f"the mirror's final current is {final * 1e9:.3g} nA, not positive")
+    notes = [f"BIAS_SETTLED rises at {release * 1e6:.4f} us, mirror {at_release * 1e9:.2f} nA there "
+             f"and {final * 1e9:.2f} nA at the end"]
+    return [("reference_release_pct", 100 * (at_release / final - 1))], notes
+
+
+def measure_bench(table):
+    figures, notes = measure(table)
+    release_figures, release_notes = reference_release(table)
+    return figures + release_figures, notes + release_notes
+
+
 def main(argv=None):
-    return run_measurement("measure.trip_point", "trip_point.txt", COLUMNS, measure, argv)
+    return run_measurement("measure.trip_point", "trip_point.txt", COLUMNS, measure_bench, argv)
 
 
 if __name__ == "__main__":
