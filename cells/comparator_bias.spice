@@ -96,7 +96,7 @@ XCd_vp VDD VP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 p
 * 78 to 196 ns after EN with the current still at 125 to 192% of its final
 * value (bias_startup at the five locked corners). BIAS_OK therefore means
 * that the kick is over and the loop has current, not that it has settled.
-* The settle timer's eight clocks after EN (400 to 450 ns, against a
+* The settle timer's sixteen clocks after EN (750 to 800 ns, against a
 * settling to 10% within 195 to 253 ns) give the comparator its settled
 * bias.
 XMok_pa2 okx vbp VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two exact copies of Mb_p2, 2x

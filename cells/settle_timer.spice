@@ -1,12 +1,14 @@
-* settle_timer: holds off BIAS_OK for eight gated clock periods after enable
+* settle_timer: holds off BIAS_OK for sixteen gated clock periods after enable
 
 * The reference mirror's gate node settles with a time constant near
-* 100 ns once IN is released from its shutdown clamp, and the comparator's
-* bias lines take a few hundred nanoseconds more at fs_hot. A decision taken
-* before then reads the sense current tens of nanoamps low, and a re-enable
-* with VOUT charged pumps blind. The timer counts eight rising edges of the
-* gated clock from EN (400 to 450 ns at 20 MHz), so the wait is the same at
-* every corner, and then passes BIAS_OK through. It stops once done.
+* 110 ns after its kick ends with BIAS_OK, and the comparator's bias lines
+* take a few hundred nanoseconds more at fs_hot. A decision taken before
+* then reads the sense current tens of nanoamps low, and a re-enable with
+* VOUT charged pumps blind. The timer counts sixteen rising edges of the
+* gated clock from EN (750 to 800 ns at 20 MHz), so the wait is the same at
+* every corner, and then passes BIAS_OK through. It stops once done. At
+* eight edges the reference was still 2 to 5% high at ss_cold, ff_hot and
+* sf_cold when the comparator was released.
 
 * Gates and the toggle flip-flop are those of the clock driver, with every
 * pfet_01v8 at L=0.25 for low leakage in shutdown.
@@ -75,8 +77,8 @@ XPC Y C VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.24 as=0.24 pd=2.26 ps
 XIEN EN ENB VDD VSS settle_timer_inv
 XICK CLKG CLKGB VDD VSS settle_timer_inv
 
-* synchronous counter, frozen at eight
-XFF1 RUN Q4 CLKG CLKGB ENB Q1 Q1B VDD VSS settle_timer_tff
+* synchronous counter, frozen at sixteen
+XFF1 RUN Q5 CLKG CLKGB ENB Q1 Q1B VDD VSS settle_timer_tff
 XFF2 Q1 Q1B CLKG CLKGB ENB Q2 Q2B VDD VSS settle_timer_tff
 XA3 Q1 Q2 T3B VDD VSS settle_timer_nand2
 XI3 T3B T3 VDD VSS settle_timer_inv
@@ -84,12 +86,15 @@ XFF3 T3 T3B CLKG CLKGB ENB Q3 Q3B VDD VSS settle_timer_tff
 XA4 Q1 Q2 Q3 T4B VDD VSS settle_timer_nand3
 XI4 T4B T4 VDD VSS settle_timer_inv
 XFF4 T4 T4B CLKG CLKGB ENB Q4 Q4B VDD VSS settle_timer_tff
+XA5 T4 Q4 T5B VDD VSS settle_timer_nand2
+XI5 T5B T5 VDD VSS settle_timer_inv
+XFF5 T5 T5B CLKG CLKGB ENB Q5 Q5B VDD VSS settle_timer_tff
 
-* done once Q4 is set, which also stops the count
-XRUN Q4 RUN VDD VSS settle_timer_inv
+* done once Q5 is set, which also stops the count
+XRUN Q5 RUN VDD VSS settle_timer_inv
 
 * pass BIAS_OK once done
-XOK BIAS_OK Q4 OKB VDD VSS settle_timer_nand2
+XOK BIAS_OK Q5 OKB VDD VSS settle_timer_nand2
 XOUT OKB OK VDD VSS settle_timer_inv wn=0.84 wp=1.68
 
 * wire loads
@@ -98,6 +103,7 @@ Cwire_q1 Q1 VSS 1f
 Cwire_q2 Q2 VSS 1f
 Cwire_q3 Q3 VSS 1f
 Cwire_q4 Q4 VSS 1f
+Cwire_q5 Q5 VSS 1f
 Cwire_run RUN VSS 1f
 Cwire_okb OKB VSS 0.5f
 Cwire_ok OK VSS 3f

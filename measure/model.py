@@ -448,7 +448,7 @@ def characterise(folder, vdd):
         data, _ = bias.finish()
         table = read_table(data, ("time", "en", "bias_ok"))
         parameters["t_bias_ns"] = bias_wait(table["time"], table["en"], table["bias_ok"], vdd)
-        parameters["settle_edges"] = 8.0
+        parameters["settle_edges"] = 16.0
     finally:
         for run in (comparator, bias):
             if run is not None:

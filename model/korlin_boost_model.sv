@@ -26,7 +26,7 @@ module korlin_boost_model (
   real t0_ns = 16.0;
   real k_ns = 146.0;
   real t_bias_ns = 116.0;
-  real settle_edges = 8.0;
+  real settle_edges = 16.0;
   real step_ns = 0.5;
 
   // read plusargs
