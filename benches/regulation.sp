@@ -3,6 +3,9 @@
 .include ../build/sequencer/korlin_sequencer_cosim.spice
 .include bandgap.spice
 .param iload=0
+* Run longer without a load, whose sawtooth is slowest (about 3 us a cycle at
+* fs_hot), so that the judged part holds at least two whole TRIP cycles.
+.param tstop={iload > 1e-6 ? 9.6e-6 : 13e-6}
 
 * supply
 VDD vdd 0 {vdd}
@@ -25,8 +28,8 @@ Iload vout 0 {iload}
 Ctrip trip 0 10f
 Cready ready 0 10f
 Cfault fault 0 10f
-* Start near the trip points of every corner, so the last 6 us that are
-* judged follow a short settling rather than the start-up.
+* Start near the trip points of every corner, so the part after 1.6 us that
+* is judged follows a short settling rather than the start-up.
 .ic v(vout)=3.25
 * Operating-point guess for the sense chain, which the shutdown tie holds at
 * VSS. Past about 420 V across a 40.6 um res_xhigh_po unit its voltage term turns
@@ -34,13 +37,14 @@ Cfault fault 0 10f
 * without this start.
 .nodeset v(xdut.sns)=0 v(xdut.in)=0 v(xdut.vcmp)=0
 
+.tran 1n {tstop}
 .save v(vout) v(trip)
 .control
 * Keep the default truncation tolerance, which ngspice lowers to 1 for the
 * sequencer's d_cosim and bridges and so slows the analog part threefold.
 set xtrtol=7
 option klu
-tran 1n 7.6u
+run
 set wr_singlescale
 set wr_vecnames
 let vout = v(vout)

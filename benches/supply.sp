@@ -23,8 +23,9 @@ Cload vout 0 20p
 Ctrip trip 0 10f
 Cready ready 0 10f
 Cfault fault 0 10f
-* Start near the trip points of every corner, so the last 6 us that are
-* judged follow a short settling rather than the start-up.
+* Start near the trip point, so the part after 1.6 us that is judged follows
+* a short settling rather than the start-up. 12 us hold three or more whole
+* TRIP cycles without a load.
 .ic v(vout)=3.25
 * Operating-point guess for the sense chain, which the shutdown tie holds at
 * VSS. Past about 420 V across a 40.6 um res_xhigh_po unit its voltage term turns
@@ -36,7 +37,7 @@ Cfault fault 0 10f
 .control
 * KLU, because the sequencer's transistors double the matrix
 option klu
-tran 1n 7.6u
+tran 1n 12u
 set wr_singlescale
 set wr_vecnames
 let vout = v(vout)

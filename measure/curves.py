@@ -21,7 +21,7 @@ CORNERS = ["tt", "ss_cold", "ff_hot", "sf_cold", "fs_hot"]
 SWEEPS = [
     ("delay", "comparator_delay", ["--corner", "tt,ss_cold,fs_hot", "--at", "overdrive=30n,100n,300n,1u"]),
     ("load", "regulation", ["--corner", "tt", "--at", "iload=0,1u,2u,3u,4u,5u"]),
-    ("supply", "regulation", ["--corner", "tt", "--at", "iload=0", "--at", "vdd=1.62,1.71,1.8,1.89,1.98"]),
+    ("supply", "supply", ["--corner", "tt", "--at", "vdd=1.62,1.71,1.8,1.89,1.98"]),
 ]
 
 SUMMARY = re.compile(r"^(?P<bench>\w+) (?P<where>[^:]+): (?P<text>.*)$")

@@ -3,17 +3,19 @@
 from measure.waveform import MeasureError, logic_edges, run_measurement, span_extremes, time_mean, whole_cycles
 
 COLUMNS = ("time", "vout", "trip")
-WINDOW = 6e-6
+SETTLING = 1.6e-6
+MINIMUM_WINDOW = 6e-6
 
 
 def measure(table):
     time, vout = table["time"], table["vout"]
     notes = []
 
-    # judge the last 6 us, after the pump has settled from its precharge
-    if time[-1] - time[0] < 1.25 * WINDOW:
-        raise MeasureError(f"the run ends at {time[-1] * 1e6:.3f} us, too short for a {WINDOW * 1e6:g} us window")
-    window = (float(time[-1]) - WINDOW, float(time[-1]))
+    # judge what follows the settling from the precharge
+    if time[-1] - time[0] < SETTLING + MINIMUM_WINDOW:
+        raise MeasureError(f"the run ends at {time[-1] * 1e6:.3f} us, too short for {SETTLING * 1e6:g} us of "
+                           f"settling and a {MINIMUM_WINDOW * 1e6:g} us window")
+    window = (float(time[0]) + SETTLING, float(time[-1]))
 
     # average over whole TRIP cycles in the window, and refuse fewer than two
     cycles = whole_cycles(logic_edges(time, table["trip"], "rise"), *window)

@@ -7,8 +7,10 @@ from conftest import logic_knots, pwl, time_grid, write_wrdata
 from measure import regulation, supply
 
 VDD = 1.8
-STOP = 11.9e-6
-WINDOW = (STOP - regulation.WINDOW, STOP)
+STOP = 13.9e-6
+# the file starts at START, so that the judged part after the settling is 8 us
+START = STOP - 8e-6 - regulation.SETTLING
+WINDOW = (START + regulation.SETTLING, STOP)
 TRIP_WIDTH = 30e-9
 PULSE_EDGE = 5e-9
 
@@ -65,8 +67,9 @@ def sawtooth_case(period=0.37e-6, hold=40e-9, rise=30e-9, base_current=12e-6, pu
     trip_knots = logic_knots([(start, start + TRIP_WIDTH) for start in trip_starts], VDD, STOP)
     dense = [(start - rise, start, 200) for start in starts if start < STOP]
     dense += [(start, start + hold, 200) for start in starts if start < STOP]
-    knots = [knot[0] for knot in vout_knots + current_knots + trip_knots] + list(WINDOW)
+    knots = [knot[0] for knot in vout_knots + current_knots + trip_knots] + list(WINDOW) + [START]
     grid = time_grid(STOP, knots, count=15000, dense=dense)
+    grid = grid[grid >= START]
     table = {"time": grid, "vout": pwl(grid, vout_knots), "trip": pwl(grid, trip_knots),
              "ivdd": pwl(grid, current_knots)}
     expected = {"vout_mean_v": vout_mean, "ripple_mv": ripple, "supply_ua": supply * 1e6,
@@ -118,7 +121,7 @@ def test_case_separates_span_and_window():
     assert abs(window_supply - expected["supply_ua"]) > 0.2
     assert abs(sample_supply - expected["supply_ua"]) > 1.0
     assert abs(span_ripple - expected["ripple_mv"]) > 10
-    assert abs(run_ripple - expected["ripple_mv"]) > 1000
+    assert abs(run_ripple - expected["ripple_mv"]) > 5
     assert abs(sample_mean - expected["vout_mean_v"]) > 2e-3
 
 
