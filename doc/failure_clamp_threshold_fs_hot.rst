@@ -19,12 +19,16 @@ then load the regulated output with its DC current, 48 nA at 3.3 V and
 161 nA at 3.4 V (the same DC sweep read at those points, fs_hot), which
 the loop can carry. Regulation over such a burst is not simulated.
 
-Fix. None yet. A wider sink moves the threshold up at every corner (about
-0.2 V for four times the width at ff_hot), and ss_cold, where the clamp
-does not conduct below 5.5 V, sets the upper bound. The open-sense peak
-over 40 mismatch samples at fs_hot was then run as a record outside CI
-(``make open-mismatch``): 4.908 to 4.927 V against 5.0 V, and 4.908 to
-4.926 V when run again on the circuit with the sequencer's clock gates
-(see the page "Open-sense peak over mismatch"). Regulation over a long burst at fs_hot
-has not been run; the clamp's DC current there lies inside the 0 to 5 uA
-load range over which the output rows are met.
+Fix. The leakage-ratio clamp is gone. The output clamp now compares a
+switched res_xhigh_po divider of VOUT (27 units, tapped 7 units up) with
+the bandgap's 1.2 V on RREF_P, which only a MOS gate senses, and drives a
+5 V NMOS shunt from that comparator. Its threshold is set by the unit
+count and the bandgap voltage, 4.66 V at every corner, and its shunt draws
+under 1 nA at 4.3 V (clamp_threshold bench, schematic). The page "Referenced
+output clamp: comparator stalled at sf_cold" describes the one failure met
+while it was designed.
+
+Before that, the open-sense peak over 40 mismatch samples at fs_hot was
+run as a record outside CI (``make open-mismatch``): 4.908 to 4.926 V
+against 5.0 V, on the leakage-ratio clamp (see the page "Open-sense peak
+over mismatch").
