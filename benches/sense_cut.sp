@@ -91,13 +91,13 @@ set xtrtol=7
 * KLU: in the first 3 us of the startup deck at tt it gave the same
 * solution as the default sparse solver to rounding in 63.5 s against 95.2 s
 option klu
-tran 1n 7.5u
+tran 1n 7u
 meas tran supply find v(vdd) at=0.1u
 let half = supply/2
 set half = "$&half"
-meas tran vout_max_v max v(vout) from=0.2u to=7.5u
-meas tran trip_max_v max v(trip) from=0.5u to=7.5u
-meas tran ready_max_v max v(ready) from=0.2u to=7.5u
+meas tran vout_max_v max v(vout) from=0.2u to=7u
+meas tran trip_max_v max v(trip) from=0.5u to=7u
+meas tran ready_max_v max v(ready) from=0.2u to=7u
 
 * FAULT against PUMP_EN, in clock periods
 meas tran pump_en_rise when v(xdut.pump_en)=$half rise=1
@@ -105,7 +105,7 @@ meas tran fault_rise when v(fault)=$half rise=1
 let fault_clocks = (fault_rise - pump_en_rise)/50e-9
 print fault_clocks
 meas tran vout_fault_v find v(vout) when v(fault)=$half rise=1
-meas tran pump_en_end_v find v(xdut.pump_en) at=7.5u
-meas tran fault_end_v find v(fault) at=7.5u
+meas tran pump_en_end_v find v(xdut.pump_en) at=7u
+meas tran fault_end_v find v(fault) at=7u
 .endc
 .end

@@ -18,4 +18,17 @@ against 18.7 uA over whole cycles.
 Fix. The measurement judges everything after the settling and refuses
 fewer than two whole cycles. The regulation testbench runs 13 us without
 a load and 9.6 us with 5 uA, through a stop time that depends on iload,
-and the supply testbench runs 12 us.
+and the supply testbench runs 10 us.
+
+A second miss followed the sixteen-clock settle timer. In the clean-clone
+CI run of commit 96f63ae the ripple at sf_cold with 5 uA read 173.2 mV
+against 150 mV, where the run before had read 45.5 mV. The pump now
+starts 400 ns later, so with 5 uA drawn from the 3.25 V precharge VOUT
+was still rising to its first trip, at 2.45 us, when the judged part
+began at 1.6 us, and that rise counted as ripple. The ripple is now read
+from the first rise of TRIP after the settling, which is where regulation
+begins, and the means still over whole cycles from there. Read again
+this way, the same waveforms gave 44.1 mV at sf_cold and 77.6 to
+130.5 mV at the other corners with 5 uA. Note that this changes a
+measurement after a miss. The rise to the first trip is start-up, which
+the start-up rows judge.

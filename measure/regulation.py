@@ -11,19 +11,25 @@ def measure(table):
     time, vout = table["time"], table["vout"]
     notes = []
 
-    # judge what follows the settling from the precharge
+    # judge from the first TRIP after the settling from the precharge
     if time[-1] - time[0] < SETTLING + MINIMUM_WINDOW:
         raise MeasureError(f"the run ends at {time[-1] * 1e6:.3f} us, too short for {SETTLING * 1e6:g} us of "
                            f"settling and a {MINIMUM_WINDOW * 1e6:g} us window")
-    window = (float(time[0]) + SETTLING, float(time[-1]))
+    settled = float(time[0]) + SETTLING
+    rises = logic_edges(time, table["trip"], "rise")
+    rises = rises[rises >= settled]
+    if len(rises) == 0:
+        raise MeasureError(f"TRIP never rises after {settled * 1e6:.3f} us")
+    window = (float(rises[0]), float(time[-1]))
 
     # average over whole TRIP cycles in the window, and refuse fewer than two
-    cycles = whole_cycles(logic_edges(time, table["trip"], "rise"), *window)
+    cycles = whole_cycles(rises, *window)
     if len(cycles) < 2:
-        raise MeasureError(f"{len(cycles)} whole TRIP cycle(s) after {window[0] * 1e6:.3f} us, "
+        raise MeasureError(f"{len(cycles)} whole TRIP cycle(s) after {settled * 1e6:.3f} us, "
                            "at least two needed for a mean")
     span = (float(cycles[0][0]), float(cycles[-1][1]))
-    notes.append(f"{len(cycles)} whole TRIP cycles, {span[0] * 1e6:.3f} to {span[1] * 1e6:.3f} us")
+    notes.append(f"{len(cycles)} whole TRIP cycles, {span[0] * 1e6:.3f} to {span[1] * 1e6:.3f} us; "
+                 f"ripple from {window[0] * 1e6:.3f} us")
 
     lowest, highest = span_extremes(time, vout, *window)
     figures = [

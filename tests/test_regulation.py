@@ -60,8 +60,9 @@ def sawtooth_case(period=0.37e-6, hold=40e-9, rise=30e-9, base_current=12e-6, pu
     # ripple from the knots inside the window and its ends
     vout_knots.sort()
     times, values = zip(*vout_knots)
-    in_window = [value for time, value in vout_knots if WINDOW[0] <= time <= WINDOW[1]]
-    in_window += list(np.interp(WINDOW, times, values))
+    judged = (first, STOP)
+    in_window = [value for time, value in vout_knots if judged[0] <= time <= judged[1]]
+    in_window += list(np.interp(judged, times, values))
     ripple = (max(in_window) - min(in_window)) * 1e3
 
     trip_knots = logic_knots([(start, start + TRIP_WIDTH) for start in trip_starts], VDD, STOP)
@@ -177,3 +178,30 @@ def test_short_run_fails(tmp_path):
                                                       "ivdd": 20e-6 + 0 * grid})
     result = regulation.main([str(path)])
     assert result == 1
+
+
+def test_rise_to_the_first_trip_is_not_ripple(tmp_path, call_main):
+    # VOUT still climbs to its first trip after the settling, then saws 80 mV
+    stop, period, first = 12e-6, 1e-6, 2.5e-6
+    starts = list(np.arange(first, stop + period, period))
+    vout_knots = [(0.0, 3.25), (1.0e-6, 2.9), (first, 3.30)]
+    for start in starts[1:]:
+        vout_knots += [(start - 20e-9, 3.22), (start, 3.30)]
+    trip_knots = logic_knots([(start, start + TRIP_WIDTH) for start in starts if start < stop - TRIP_WIDTH],
+                             VDD, stop)
+    grid = time_grid(stop, [knot[0] for knot in vout_knots + trip_knots], count=12000)
+    table = {"time": grid, "vout": pwl(grid, vout_knots), "trip": pwl(grid, trip_knots)}
+    figures, output = measure(table, tmp_path, call_main)
+    print(f"ripple {figures['ripple_mv']:.3f} mV")
+    assert figures["ripple_mv"] == pytest.approx(80, abs=0.01)
+    assert "ripple from 2.500 us" in output
+
+
+def test_no_trip_after_settling_fails(tmp_path, call_main):
+    grid = time_grid(12e-6, [], count=4000)
+    trip = pwl(grid, logic_knots([(0.5e-6, 0.6e-6)], VDD, 12e-6))
+    path = write_wrdata(tmp_path / "regulation.txt", {"time": grid, "vout": 3.3 + 0 * grid, "trip": trip})
+    status, figures, output, errors = call_main(regulation.main, path)
+    print(errors.strip())
+    assert status == 1 and not figures
+    assert "never rises" in errors
