@@ -99,10 +99,15 @@ that comes down to s5, the link where R_s changes rows. That link is the
 only net on its track in the middle channel, so it can be reached from the
 side without crossing another net.
 
-The reference mirror is one row of nfet_01v8 (w=1.3, l=16): dummy, A1, B1,
-B2, A2, dummy. A is the diode side and B the output side, 1 the device at
-the drain end of each series pair and 2 the one at VSS, so both sides
-share one centroid. The dummies have gate, drain and source on VSS.
+The reference mirror's matched pair is one run of nfet_01v8 (w=1.3, l=16):
+dummy, A1, B1, B2, A2, dummy. A is the diode side and B the output side, 1
+the device at the drain end of each series pair and 2 the one at its enable
+switch, so both sides share one centroid. The dummies have gate, drain and
+source on VSS. The two enable switches, the kick logic and the NMOS half
+of the kick buffer follow the pair in the same row, and the buffer's PMOS
+mirrors sit in a row of their own above it. The two res_high_po units of
+the diode connection lie along x under the channel, joined at their far
+heads, and each near head rises in met3 to its own track.
 
 Comparator
 ----------
@@ -146,12 +151,12 @@ included).
      - R_s/R_r 2.4980 at fs_hot (2.475 to 2.525)
      - IN 1.6 fF; s5 14 fF, of which 3.7 fF to SNS
    * - reference_mirror
-     - 108.0 x 4.9
-     - 530
+     - 137.2 x 18.7
+     - 2571
      - clean
      - match
-     - 0.9974 at ss_cold (0.99 to 1.01)
-     - OUT 0.81 fF
+     - 0.9975 at ss_cold (0.99 to 1.01)
+     - OUT 1.18 fF
    * - comparator_bias
      - 134.0 x 41.0
      - 5489

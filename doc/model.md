@@ -37,7 +37,7 @@ Each parameter is a real read once at time zero with `$value$plusargs` (for exam
 | t0_ns | ns | 16 | comparator delay at a large overdrive | comparator run at 30, 100 and 300 nA |
 | k_ns | ns | 146 | comparator delay coefficient (ns times the square root of nA) | comparator run at 30, 100 and 300 nA |
 | t_bias_ns | ns | 116 | EN to BIAS_OK | bias run |
-| settle_edges | | 8 | rising clock edges of the settle timer | the settle_timer cell |
+| settle_edges | | 16 | rising clock edges of the settle timer | the settle_timer cell |
 | step_ns | ns | 0.5 | step of the discharge and of the comparator | fixed |
 
 ## Model bench
