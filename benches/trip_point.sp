@@ -15,9 +15,29 @@ Ven en_src 0 pwl(0 0 0.2u 0 0.201u {vdd})
 Ren en_src en 1k
 
 * gated clock, 20 MHz from 10 ns after EN, 1 ns edges through 1 kohm
-* CLKG is low while EN is low, so a pulse that starts after EN stands in for
-* the clock driver's first gate.
-Vclk clk_src 0 pulse(0 {vdd} 0.21u 1n 1n 24n 50n)
+* CLKG is low while EN is low, so pulses that start after EN stand in for
+* the clock driver's first gate. Eighteen pulses, two past the settle
+* timer's count, because a free-running clock set a time step at every edge
+* of the ramps and took 75% longer.
+Vclk clk_src 0 pwl(0 0
++ 210n 0 211n {vdd} 235n {vdd} 236n 0
++ 260n 0 261n {vdd} 285n {vdd} 286n 0
++ 310n 0 311n {vdd} 335n {vdd} 336n 0
++ 360n 0 361n {vdd} 385n {vdd} 386n 0
++ 410n 0 411n {vdd} 435n {vdd} 436n 0
++ 460n 0 461n {vdd} 485n {vdd} 486n 0
++ 510n 0 511n {vdd} 535n {vdd} 536n 0
++ 560n 0 561n {vdd} 585n {vdd} 586n 0
++ 610n 0 611n {vdd} 635n {vdd} 636n 0
++ 660n 0 661n {vdd} 685n {vdd} 686n 0
++ 710n 0 711n {vdd} 735n {vdd} 736n 0
++ 760n 0 761n {vdd} 785n {vdd} 786n 0
++ 810n 0 811n {vdd} 835n {vdd} 836n 0
++ 860n 0 861n {vdd} 885n {vdd} 886n 0
++ 910n 0 911n {vdd} 935n {vdd} 936n 0
++ 960n 0 961n {vdd} 985n {vdd} 986n 0
++ 1010n 0 1011n {vdd} 1035n {vdd} 1036n 0
++ 1060n 0 1061n {vdd} 1085n {vdd} 1086n 0)
 Rclk clk_src clkg 1k
 
 * bandgap output from a supply of its own, read as it enters IREF
