@@ -34,7 +34,9 @@ XDUT VCLAMP EN RREF_P VDD VSS output_clamp
 .save v(OUTSRC) v(VOUT) v(EN) i(VSENSE) i(VVDD) i(VREF)
 
 .control
-tran 2n 19.6u
+* A 5 ns step limit reads the response within 1 ns of a 2 ns limit (104.1
+* against 104.9 ns at ss_cold) in half the time.
+tran 5n 19.6u
 set wr_singlescale
 set wr_vecnames
 let source = v(OUTSRC)
