@@ -15,11 +15,19 @@ Fcopy diode 0 Vam {scale}
 * what the copy sees with IREF near 1 V. With a 1.62 V supply at tt, what
 * leaves OUT is within 0.5% of R_r's current for OUT from 0.9 to 1.2 V, 1%
 * at 1.3 V and 2% at 1.4 V. A plain pfet_01v8 pair of 20/20 dropped 1.2 V
-* and gave 1.4% too little at 1.03 V. The area keeps the copy's mismatch
-* under 0.1%. The copy's gate is driven from the diode through a buffer,
-* because a step of OUT from the supply at enable couples through the
-* copy's overlap into a gate that only the diode holds. Without the buffer
-* a step from 1.62 to 1.03 V left the copy 4.7% high 300 ns later (tt).
+* and gave 1.4% too little at 1.03 V.
+*
+* Over 40 mismatch samples at tt the copy's ratio spreads by 1.2% (sigma),
+* which the trip point's mismatch run takes in as a spread of the
+* bandgap's output. Ten such devices in series a side cut that to 0.14%,
+* but after each enable their inner nodes discharged through OUT for
+* hundreds of nanoseconds, and the reference read 30 to 70% high at the
+* comparator's release (trip_point at tt, ss_cold and ff_hot).
+*
+* The copy's gate is driven from the diode through a buffer, because a
+* step of OUT from the supply at enable couples through the copy's overlap
+* into a gate that only the diode holds. Without the buffer a step from
+* 1.62 to 1.03 V left the copy 4.7% high 300 ns later (tt).
 Xdiode diode diode SUPPLY SUPPLY sky130_fd_pr__pfet_01v8_lvt w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
 Ebuffer gate 0 diode 0 1
 Xcopy OUT gate SUPPLY SUPPLY sky130_fd_pr__pfet_01v8_lvt w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
