@@ -190,7 +190,7 @@ Results
 -------
 
 Each figure below comes from the ``signoff run signoff/korlin_boost.toml``
-inside the last CI run on a clean clone of this circuit, which ended
+inside the CI run on a clean clone of commit 1eebe04, which ended
 SIGNOFF PASS, with the project's
 model/korlin_boost_model.sv for the sequencer bench.
 
@@ -212,31 +212,31 @@ run gave, over the five locked corners:
 =============================== ============ ===============================
 Row                             Limit        Result
 =============================== ============ ===============================
-sequencer_ready_delay           100-225 ns   157.6 to 199.9 ns
-sequencer_ready_reenable        100-225 ns   175.6 to 201.6 ns
+sequencer_ready_delay           100-225 ns   169.0 to 198.4 ns
+sequencer_ready_reenable        100-225 ns   157.1 to 201.6 ns
 sequencer_ready_cleared         0.3 V        under 0.1 uV
 sequencer_no_fault              0.3 V        under 0.1 uV
 sequencer_fault_no_trip         127.5-128.5  128 clocks at every corner
 sequencer_fault_stops_pump      0.1 V        under 0.04 mV
 sequencer_no_ready              0.3 V        under 0.1 uV
-supply_current                  40 uA        17.9 uA at tt (24.0 uA without the clock gates)
-shutdown_current                500 nA       2.1 to 16.6 nA
+supply_current                  40 uA        22.6 uA at tt, IREF included
+shutdown_current                500 nA       2.3 to 17.0 nA, IREF included
 =============================== ============ ===============================
 
 The first two and the two after them come from the startup bench, the next
 three from sense_open, all with the d_cosim view. The last two come from
-regulation and shutdown with the transistor view. At ff_hot the sequencer
+the supply and shutdown benches with the transistor view. At ff_hot the sequencer
 drew 10.0 nA in shutdown (a ``signoff sim`` of shutdown with a supply
 source for each block, before the TRIP and BIAS_OK pull-ups went to
 L=0.25 and before the clock gates; the total was then 122.3 nA, and is
-16.6 nA now). The startup bench times each READY delay from the first TRIP
+17.0 nA now, with the current into IREF counted). The startup bench times each READY delay from the first TRIP
 that stays high for a clock period, the sequencer's first trip. In an
 earlier run, on the re-enable at tt, a 36 ns TRIP pulse came first, and
 READY rose 301.5 ns after it (see the failure note "READY late on
 re-enable: a TRIP pulse shorter than a clock"); in this run no such pulse
 came first at any corner.
 
-In the sequencer bench run the model, at its typical parameters, reached READY
+In a sequencer bench run of the build before the sixteen-clock settle timer, the model, at its typical parameters, reached READY
 from 0 V with VOUT at 3.339 V, and with no trip VOUT rose no higher
 than 4.407 V before FAULT stopped the pump.
 

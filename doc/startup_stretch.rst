@@ -3,9 +3,17 @@ Start-up stretch row at sf_cold and ss_cold: analysis and attempts
 
 The stretch row asks for start-up within 2.5 us. The ``signoff run`` of
 the last CI run (extracted core, routed sequencer through d_cosim) gave
-3.197 us at sf_cold and 2.571 us at ss_cold, and met it at tt (1.993 us),
-ff_hot (1.668 us) and fs_hot (1.418 us). The binding row, 4 us, is met at every
-corner. The row stays on signoff/pending with 3.197 us as its best figure.
+3.596 us at sf_cold and 2.946 us at ss_cold, and met it at tt (2.393 us),
+ff_hot (2.092 us) and fs_hot (1.842 us). The binding row, 4 us, is met at
+every corner. The row stays on signoff/pending with 3.596 us as its best
+figure.
+
+These figures are about 400 ns longer than those of the analysis and the
+attempts below (3.197 us at sf_cold, 2.571 us at ss_cold), because the
+settle timer now waits sixteen clocks instead of eight, so that the
+reference mirror is settled when the comparator is released (see the page
+"Reference not settled at the comparator's release"). No transfer runs in
+that wait, so the analysis holds with the wait 400 ns longer.
 
 Analysis
 --------
@@ -16,7 +24,7 @@ schematic), where BIAS_OK is held high and TRIP low, so that the pump runs
 from the first clock after enable, VOUT reached 3.2 V 2.757 us after enable
 and 3.743 V at 5.2 us. In the whole pump at sf_cold (last ``signoff run``)
 VOUT reached 3.2 V 3.02 us after EN. The whole pump adds the settle
-timer's eight clocks (400 to 450 ns), in which no transfer runs, and the
+timer's wait (eight clocks then, 400 to 450 ns), in which no transfer runs, and the
 sense and clamp loads. With no wait at all the pump alone is already past
 2.5 us.
 
@@ -90,4 +98,4 @@ regulation: a third pair of flying capacitors, about 0.25 pF a phase in
 each stage, driven only until READY, with its capacitor and gate phases
 gated in the clock driver. That is a change of the architecture (the clock
 driver, both pump stages, the sequencer's ports and the model's pump), and
-it is not built. Until then the row stays open at 3.197 us.
+it is not built. Until then the row stays open, now at 3.596 us.
