@@ -30,7 +30,7 @@ Cready ready 0 10f
 Cfault fault 0 10f
 .ic v(vout)=0
 
-.save v(vout) v(trip) v(en) v(xdut.in) v(ready) v(fault) v(vdd)
+.save v(vout) v(trip) v(en) v(xdut.in) v(ready) v(fault) v(vdd) v(xdut.clkg)
 .control
 * Keep the default truncation tolerance, which ngspice lowers to 1 for the
 * sequencer's d_cosim and bridges and so slows the analog part threefold.
@@ -61,13 +61,15 @@ meas tran ready_first when v(ready)=$half rise=1
 meas tran ready_cleared find v(ready) at=$reenable
 meas tran ready_again when v(ready)=$half rise=1 from=$reenable
 
-* The sequencer takes a TRIP high for less than one clock period as no
-* first trip, and near the trip point TRIP can pulse for a few tens of
-* nanoseconds before it holds. Each delay therefore runs from the first rise
-* of TRIP that stays high for the next clock period (50 ns). The shorter
-* pulses before it are counted, and the delay from the very first edge is
-* printed too. With no such rise in 20, the delay is not printed and its row
-* fails.
+* The sequencer takes as its first trip a TRIP that its synchroniser
+* samples high on two rising edges of CLKG in a row, so a pulse shorter
+* than a clock period never counts, and one of 50 to 100 ns counts only in
+* some phases. Each delay therefore runs from the first rise of TRIP that is
+* high at the next two rising edges of CLKG. The shorter pulses before it
+* are counted, and the delay from the very first edge is printed too. With
+* no such rise in 20, the delay is not printed and its row fails. A rule of
+* 50 ns after the edge took a 75 ns pulse at ff, 1.98 V, -40 C for the
+* first trip, which the sequencer rightly let pass.
 let period = 50n
 let which = 0
 foreach start 0 $reenable
@@ -79,12 +81,14 @@ foreach start 0 $reenable
     if k = 1
       let first_edge = edge
     end
-    let t_a = edge + 1n
-    let t_b = edge + period
-    set t_a = "$&t_a"
-    set t_b = "$&t_b"
-    meas tran low_after min v(trip) from=$t_a to=$t_b
-    if low_after > half
+    set edge_at = "$&edge"
+    meas tran sample_a when v(xdut.clkg)=$half rise=1 from=$edge_at
+    let sample_b = sample_a + period
+    set sample_a = "$&sample_a"
+    set sample_b = "$&sample_b"
+    meas tran trip_a find v(trip) at=$sample_a
+    meas tran trip_b find v(trip) at=$sample_b
+    if (trip_a > half) & (trip_b > half)
       let held = 1
     else
       let k = k + 1
