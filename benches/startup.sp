@@ -2,10 +2,10 @@
 .include ../cells/korlin_boost.spice
 .include ../build/sequencer/korlin_sequencer_cosim.spice
 .include bandgap.spice
-* The re-enable gap sweep (make reenable-gaps) gave re-enable overshoots
-* of 44.7 to 45.9 mV from 0.1 to 10 us at tt, highest at 1 us, and no
-* re-enable left the 3% band. 1 us also keeps every run 9 us shorter than 10 us.
-.param gap=1u t_disable=12u
+* The re-enable gap sweep (make reenable-gaps, commit 1eebe04) gave
+* re-enable overshoots of 44.6 to 45.0 mV from 0.1 to 10 us at tt, highest
+* at 0.1 us, and no re-enable left the 3% band.
+.param gap=0.1u t_disable=12u
 
 * supply
 VDD vdd 0 {vdd}

@@ -8,13 +8,13 @@ Netlist: Schematic of clock_driver, pump_stage, output_clamp, sense_switch, sett
 
 | Gap (us) | Start, first enable (us) | Start, re-enable (us) | Overshoot, first enable (mV) | Overshoot, re-enable (mV) | Final VOUT (V) | Run |
 |---|---|---|---|---|---|---|
-| 0.1 | 1.992 | 0.000 | 46.2 | 45.0 | 3.3291 | ran |
-| 0.3 | 1.992 | 0.000 | 46.2 | 44.7 | 3.3291 | ran |
-| 1 | 1.992 | 0.000 | 46.2 | 45.9 | 3.3291 | ran |
-| 3 | 1.992 | 0.000 | 46.2 | 44.8 | 3.3291 | ran |
-| 10 | 1.992 | 0.000 | 46.2 | 45.5 | 3.3291 | ran |
+| 0.1 | 2.393 | 0.000 | 43.9 | 45.0 | 3.3459 | ran |
+| 0.3 | 2.393 | 0.000 | 43.9 | 44.6 | 3.3459 | ran |
+| 1 | 2.393 | 0.000 | 43.9 | 44.7 | 3.3459 | ran |
+| 3 | 2.393 | 0.000 | 43.9 | 45.0 | 3.3459 | ran |
+| 10 | 2.393 | 0.000 | 43.9 | 44.6 | 3.3459 | ran |
 
-The re-enable start time was 0.000 us at every gap. The greatest re-enable overshoot, 45.9 mV, came with a gap of 1 us.
+The re-enable start time was 0.000 us at every gap. The greatest re-enable overshoot, 45.0 mV, came with a gap of 0.1 us.
 
 ## Failures
 
