@@ -13,17 +13,17 @@ The block runs take the four drawn core leaves from their extracted layout and t
 | vdd | 1.8 |
 | c_load | 2e-11 |
 | i_load | 0 |
-| v_trip | 3.2872 |
-| r_sense | 2.9906e+06 |
-| v_open | 4.5562 |
-| c_fly_eff | 3.7214e-13 |
-| q_max | 1.1534e-12 |
-| q_slope | -1.8196e-13 |
-| v_idle | 0.88137 |
-| t0_ns | 15.726 |
-| k_ns | 146.4 |
-| t_bias_ns | 115.87 |
-| settle_edges | 8 |
+| v_trip | 3.3056 |
+| r_sense | 2.9907e+06 |
+| v_open | 4.5417 |
+| c_fly_eff | 3.775e-13 |
+| q_max | 1.1525e-12 |
+| q_slope | -1.8151e-13 |
+| v_idle | 0.88138 |
+| t0_ns | 15.845 |
+| k_ns | 146.06 |
+| t_bias_ns | 117.02 |
+| settle_edges | 16 |
 
 ## Results
 
@@ -31,14 +31,14 @@ The model was started once from 0 V for each load capacitance, with no external 
 
 | Load (pF) | Start-up (us) | First trip (us) | Final VOUT (V) | Overshoot (mV) | Run (us) | Status |
 |---|---|---|---|---|---|---|
-| 5 | 0.786 | 0.826 | 3.3500 | 86.5 | 9 | ran |
-| 10 | 1.161 | 1.258 | 3.3192 | 44.8 | 9 | ran |
-| 20 | 1.961 | 2.089 | 3.3134 | 33.4 | 9 | ran |
-| 30 | 2.761 | 2.943 | 3.3042 | 22.5 | 13.5 | ran |
-| 40 | 3.536 | 3.779 | 3.2996 | 17.1 | 18 | ran |
-| 50 | 4.311 | 4.628 | 3.2970 | 14.0 | 22.5 | ran |
+| 5 | 1.186 | 1.228 | 3.3675 | 85.2 | 9 | ran |
+| 10 | 1.586 | 1.661 | 3.3369 | 60.6 | 9 | ran |
+| 20 | 2.386 | 2.512 | 3.3306 | 33.6 | 9 | ran |
+| 30 | 3.186 | 3.369 | 3.3223 | 22.3 | 13.5 | ran |
+| 40 | 3.961 | 4.224 | 3.3178 | 16.9 | 18 | ran |
+| 50 | 4.761 | 5.077 | 3.3151 | 14.8 | 22.5 | ran |
 
-The slowest start-up was 4.311 us, at 50 pF.
+The slowest start-up was 4.761 us, at 50 pF.
 
 ## Failures
 
