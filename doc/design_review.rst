@@ -5,9 +5,9 @@ The plan of korlin-boost was reviewed before design by reading and hand
 calculation, against the specification and the kit's model files. The
 thirteen findings below changed the plan. A second reading of the plan
 gave four more cases, each of which was then simulated on the transistors
-at one corner before it was accepted. Every figure quoted here comes from
-the schematic (no block is drawn yet) in the sign-off run named in the
-README's table of results, unless a row says otherwise.
+at one corner before it was accepted. Each section keeps the figures of
+the runs of its time, which its rows name; the circuit has changed since,
+and the README's table gives today's figures.
 
 Findings of the plan review
 ---------------------------
@@ -297,8 +297,9 @@ Faults of the review of the changed plan
      - A project row, model_start_time, holds the model's own start-up
        to 4 us at tt, beside model_agreement.
      - Fault small_flying_cap (a flying capacitor drawn 7.5 um square),
-       caught by model_start_time at 5.161 us in the last signoff run
-       (5.086 us with a 16 us pump run, 5.111 us before the sequencer),
+       caught by model_start_time at 5.586 us in the CI run of commit
+       1eebe04 (5.161 us before the sixteen-clock settle timer, 5.086 us
+       with a 16 us pump run, 5.111 us before the sequencer),
        while model_agreement was still met.
    * - 4
      - The routed sequencer must exist before sign-off.
@@ -314,3 +315,176 @@ Faults of the review of the changed plan
      - serious
      - `make test` runs `signoff run` on every configuration in signoff/.
      - .ci/run.
+
+Cases of the review of the build of the whole specification
+-----------------------------------------------------------
+
+The build that met every row of the specification was read again cell by
+cell and run outside CI. The cases below that concern the clamp, the
+reference and the measurements were mended at their cause. The pump's
+open-circuit level and the bias start-up whatever the supply order belong
+to the pump's second bank and to the supply-order work, and their runs
+are still to come. Figures are from the `signoff run` of the clean-clone
+CI run named in the README, with the core extracted, unless a row says
+otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 32 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - The open-sense bench never opens the sense path, and the clamp never
+       acts in it.
+     - serious
+     - A clamp that acts (case 2). The sense_cut testbench is written from
+       sense_open and the top cell with R_s cut at SNS and the reference at
+       1 uA.
+     - sense_cut_vout at every corner (4.698 V at worst, fs_hot).
+       sense_open and its rows stay.
+   * - 2
+     - The clamp's threshold was a ratio of two leakages (48 nA at 3.3 V at
+       fs_hot, nothing below 5.5 V at ss_cold).
+     - serious
+     - A res_xhigh_po divider of VOUT, switched off in shutdown, compared
+       with the bandgap's 1.2 V on RREF_P by a gate, drives a 5 V NMOS
+       shunt (failure note "Referenced output clamp: comparator stalled at
+       sf_cold").
+     - clamp_threshold (4.658 to 4.664 V), clamp_threshold_mismatch
+       (4.552 to 4.771 V at 3 sigma), clamp_leak, clamp_response and
+       clamp_sink at every corner; fault clamp_tap_one_unit, caught by
+       clamp_threshold.
+   * - 3
+     - Shutdown left out the reference current, about 1 uA.
+     - serious
+     - Enable switches at the mirror's sources, and every bench takes its
+       reference from a kit-device model of the bandgap's output, whose
+       current into IREF the supply and shutdown figures add (failure note
+       "Reference mirror sinking its copy in shutdown").
+     - shutdown_current at every corner (17.0 nA at worst, ff_hot, the
+       current into IREF included); reference_release and bias_startup at
+       every corner.
+   * - 4
+     - The pump reaches about 80% of its ideal open-circuit level.
+     - serious
+     - Still to come with the pump's second bank: the loss is accounted
+       mechanism by mechanism and mended at its cause.
+     - Still to come: pump_open's open-circuit row; startup_time_stretch,
+       listed in signoff/pending.
+   * - 5
+     - The bias start-up is a one-shot, so with EN high while VDD ramps
+       nothing starts the multiplier.
+     - serious
+     - Still to come with the supply-order work.
+     - Still to come: supply_ramp and supply_dip testbenches.
+   * - 6
+     - With the pump idle and VOUT at 3.3 V at fs_hot, the leakage-ratio
+       clamp drained VOUT to 0.39 V within 9 us.
+     - minor
+     - The referenced clamp has no latch: its shunt draws under 1 nA at
+       4.3 V and releases below its threshold.
+     - clamp_leak at every corner (0.17 to 0.95 nA).
+   * - 7
+     - measure.regulation fell back to the whole window with fewer than
+       two TRIP cycles.
+     - minor
+     - It refuses, and the testbenches run long enough for two (failure
+       note "Too few TRIP cycles in the regulation window").
+     - tests/test_regulation.py; vout_mean at no load at every corner,
+       and supply_current.
+   * - 8
+     - The open_sense_vout row said 10 us where the testbench runs 7.5 us.
+     - minor
+     - The row says 7.5 us.
+     - signoff/korlin_boost.toml.
+   * - 9
+     - BIAS_OK rises while the multiplier overshoots to 125 to 192% of its
+       final current.
+     - minor
+     - Left as it is and said in comparator_bias: BIAS_OK ends the kicks,
+       and the settle timer's sixteen clocks give the settled bias.
+     - bias_startup at the five corners (BIAS_OK 78 to 196 ns after EN,
+       `signoff sim`, extracted core).
+   * - 10
+     - The no-load sawtooth reaches 147 mV at fs_hot, which no row judges.
+     - minor
+     - None here. The pump's second bank changes it.
+     - regulation at no load prints ripple_mv (141.5 mV at
+       fs_hot), judged by no row.
+   * - 11
+     - The p-well to deep n-well junctions are capacitance only.
+     - minor
+     - Still to come with the pump's second bank.
+     - Still to come.
+   * - 12
+     - On a fresh clone `make startup` and `make test` stopped, because
+       only .ci/run drew the core and routed the sequencer.
+     - minor
+     - Both targets depend on the GDS, the routed netlist and the Python
+       environment, each made from its sources.
+     - `make startup` on a fresh clone with an empty HOME (4.4 minutes,
+       every row of the bench met at tt); .ci/run.
+   * - 13
+     - At fs_cold the output plus the trip point's spread came within 7 mV
+       of 3.531 V.
+     - minor
+     - None here.
+     - `make crossings` on commit 8b5055c (doc/crossings.md): 3.488 V
+       after enable and 3.434 V at the trip, both at fs_cold.
+
+Faults of the review of the plan for the 3.9 V level and the referenced clamp
+-----------------------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 34 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - One bank of flying capacitors cannot meet both the 3.9 V start-up
+       and the 3.3 V ripple.
+     - serious
+     - Still to come: a regulation bank and a second bank that joins it
+       until the first trip and at the 3.9 V level.
+     - Still to come: start-up and ripple at both levels.
+   * - 2
+     - The sequencer could not see the settle timer's release.
+     - serious
+     - Still to come with the 3.9 V level.
+     - Still to come: level_change and the sequencer's testbench cases.
+   * - 3
+     - A clamp referenced to a copy of IREF follows the doubled reference.
+     - serious
+     - The clamp's reference is the bandgap voltage on RREF_P, which a
+       gate senses, and nothing that the sense path or IREF does moves it.
+     - open_sense_vout (4.690 V at worst, fs_hot) and sense_cut_vout at every
+       corner; clamp_threshold.
+   * - 4
+     - The mirror's enable broke the shutdown testbench and the charged
+       re-enable.
+     - serious
+     - The bandgap's output is a pfet_01v8_lvt mirror from a supply of its
+       own, read as it enters IREF. The mirror's gate is buffered from IREF
+       by a kick until BIAS_OK, and the settle timer counts sixteen clocks
+       (failure note "Reference not settled at the comparator's release").
+     - shutdown_current; reference_release at every corner
+       (+0.02 to +0.15 %); the startup testbench's re-enable.
+   * - 5
+     - The CI time did not close.
+     - serious
+     - Regulation runs the sequencer through d_cosim, and the supply row
+       has a testbench of its own at tt with the sequencer as transistor
+       cells.
+     - The clean-clone .ci/run with an empty HOME: 24.9 minutes on
+       commit 1eebe04, under the 30-minute limit. The 15 minutes aimed at
+       were not reached. In that run sense_cut took 1340 core-seconds,
+       the supply run 382, the clamp's 45 runs 209, and regulation,
+       with its no-load runs now 13 us long, 2276.

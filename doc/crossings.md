@@ -20,7 +20,7 @@ Netlists, as signoff reported them:
 - Schematic of clock_driver, pump_stage, output_clamp, sense_switch, settle_timer and 1 more
 - Schematic of clock_driver, pump_stage, output_clamp, sense_switch, settle_timer and 14 more
 - Schematic of output_clamp
-- Schematic of sense_switch
+- Schematic of sense_switch, settle_timer
 
 ## Figures
 
@@ -29,28 +29,30 @@ Netlists, as signoff reported them:
 | Figure | ss_hot | ff_cold | ff_low_hot | ss_cold_low_rc | ff_hot_high_rc | sf_hot | fs_cold |
 |---|---|---|---|---|---|---|---|
 | supply | 1.62 | 1.98 | 1.62 | 1.62 | 1.98 | 1.62 | 1.98 |
-| ready_first | 2.664e-06 | 2.413e-06 | 3.113e-06 | 4.114e-06 | 1.813e-06 | 3.163e-06 | 2.013e-06 |
+| ready_first | 3.064e-06 | 2.963e-06 | 3.513e-06 | 4.464e-06 | 2.213e-06 | 3.563e-06 | 2.463e-06 |
 | ready_cleared | 4.45e-09 | 7.063e-09 | 6.476e-08 | 2.847e-09 | 9.733e-08 | 3.638e-09 | 7.242e-09 |
-| ready_again | 1.356e-05 | 1.361e-05 | 1.366e-05 | 1.371e-05 | 1.356e-05 | 1.366e-05 | 1.356e-05 |
-| edge | 2.477e-06..1.336e-05 | 2.241e-06..1.346e-05 | 2.937e-06..1.35e-05 | 3.917e-06..1.353e-05 | 1.631e-06..1.336e-05 | 2.994e-06..1.348e-05 | 1.848e-06..1.336e-05 |
-| low_after | 1.547..1.619 | -0.07922..1.979 | 1.532..1.62 | 1.583..1.596 | 1.91..1.98 | 1.549..1.619 | 1.871..1.979 |
-| ready_delay_ns | 186.1 | 172.6 | 176.4 | 196.5 | 182.5 | 169.2 | 165.1 |
-| ready_delay_edge_ns | 186.1 | 172.6 | 176.4 | 196.5 | 182.5 | 169.2 | 165.1 |
-| short_trips_first | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| ready_delay_reenable_ns | 200.9 | 154.3 | 161.1 | 188.7 | 201.7 | 184.2 | 201.7 |
-| ready_delay_reenable_edge_ns | 200.9 | 251.7 | 161.1 | 188.7 | 201.7 | 184.2 | 201.7 |
-| short_trips_reenable | 0 | 1 | 0 | 0 | 0 | 0 | 0 |
+| ready_again | 1.321e-05 | 1.311e-05 | 1.316e-05 | 1.331e-05 | 1.306e-05 | 1.316e-05 | 1.316e-05 |
+| edge | 2.895e-06..1.303e-05 | 2.673e-06..1.293e-05 | 3.353e-06..1.297e-05 | 4.308e-06..1.313e-05 | 2.053e-06..1.287e-05 | 3.411e-06..1.299e-05 | 2.275e-06..1.3e-05 |
+| sample_a | 2.911e-06..1.306e-05 | 2.711e-06..1.296e-05 | 3.361e-06..1.301e-05 | 4.311e-06..1.316e-05 | 2.061e-06..1.291e-05 | 3.411e-06..1.301e-05 | 2.311e-06..1.301e-05 |
+| trip_a | 1.62 | -1.233e-07..1.98 | 1.62..1.62 | 1.62..1.62 | 1.98..1.98 | 1.5..1.62 | 1.98..1.98 |
+| trip_b | 0.0003113..1.62 | -0.0002208..1.98 | 1.62 | 1.62 | 1.98..1.98 | 1.62 | -2.249e-07..1.98 |
+| ready_delay_ns | 168.9 | 158.3 | 160 | 155.5 | 159.9 | 152.7 | 188.5 |
+| ready_delay_edge_ns | 168.9 | 289.8 | 160 | 155.5 | 159.9 | 152.7 | 188.5 |
+| short_trips_first | 0 | 1 | 0 | 0 | 0 | 0 | 0 |
+| ready_delay_reenable_ns | 182.6 | 188.5 | 193.4 | 181.5 | 196.7 | 171.8 | 159.4 |
+| ready_delay_reenable_edge_ns | 350.8 | 251.7 | 193.4 | 181.5 | 196.7 | 171.8 | 300 |
+| short_trips_reenable | 1 | 1 | 0 | 0 | 0 | 0 | 1 |
 | ready_at_reenable_v | 4.45e-09 | 7.063e-09 | 6.476e-08 | 2.847e-09 | 9.733e-08 | 3.638e-09 | 7.242e-09 |
 | fault_max_v | 4.45e-09 | 7.063e-09 | 6.476e-08 | 2.847e-09 | 9.733e-08 | 3.638e-09 | 7.242e-09 |
-| start_time_us | 2.171 | 1.968 | 2.568 | 3.396 | 1.415 | 2.62 | 1.641 |
-| start_time_first_us | 2.171 | 1.968 | 2.568 | 3.396 | 1.415 | 2.62 | 1.641 |
+| start_time_us | 2.573 | 2.392 | 2.968 | 3.796 | 1.84 | 3.021 | 2.065 |
+| start_time_first_us | 2.573 | 2.392 | 2.968 | 3.796 | 1.84 | 3.021 | 2.065 |
 | start_time_reenable_us | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| vout_final_v | 3.306 | 3.39 | 3.223 | 3.437 | 3.316 | 3.266 | 3.458 |
-| overshoot_mv | 34.15 | 43.93 | 39.24 | 28 | 81.07 | 51.17 | 74.2 |
-| overshoot_first_mv | 34.15 | 43.85 | 26.15 | 19.72 | 75.92 | 25.8 | 74.2 |
-| overshoot_reenable_mv | 33.15 | 43.93 | 39.24 | 28 | 81.07 | 51.17 | 46.4 |
-| vin_min_v | -0.01621 | -0.0215 | -0.02008 | -0.01332 | -0.02605 | -0.02057 | -0.01765 |
-| vout_first_trip_v | 3.291 | 3.352 | 3.218 | 3.437 | 3.244 | 3.257 | 3.375 |
+| vout_final_v | 3.31 | 3.416 | 3.236 | 3.42 | 3.366 | 3.261 | 3.488 |
+| overshoot_mv | 33.15 | 66.4 | 25.68 | 23.38 | 100.1 | 25.53 | 49.73 |
+| overshoot_first_mv | 32.35 | 66.4 | 25.68 | 23.26 | 70.9 | 25.53 | 49.49 |
+| overshoot_reenable_mv | 33.15 | 44.89 | 24.58 | 23.38 | 100.1 | 25.49 | 49.73 |
+| vin_min_v | -0.06159 | -0.09293 | -0.07132 | -0.06551 | -0.08602 | -0.0728 | -0.07871 |
+| vout_first_trip_v | 3.286 | 3.396 | 3.237 | 3.425 | 3.297 | 3.261 | 3.415 |
 
 ### regulation
 
@@ -58,49 +60,47 @@ Run at: ff_cold iload=0, ff_cold iload=5e-06, ff_hot_high_rc iload=0, ff_hot_hig
 
 | Figure | ss_hot | ff_cold | ff_low_hot | ss_cold_low_rc | ff_hot_high_rc | sf_hot | fs_cold |
 |---|---|---|---|---|---|---|---|
-| vout_mean_v (iload=0) | 3.306 | 3.387 | 3.223 | 3.438 | 3.331 | 3.264 | 3.447 |
-| ripple_mv (iload=0) | 70.35 | 80.34 | 76.05 | 48.71 | 152.1 | 54.63 | 104.2 |
-| supply_ua (iload=0) | 14.52 | 25.3 | 21.19 | 17.65 | 24.67 | 18.13 | 22.35 |
-| vout_mean_v (iload=5e-06) | 3.296 | 3.377 | 3.209 | 3.415 | 3.302 | 3.256 | 3.436 |
-| ripple_mv (iload=5e-06) | 87.1 | 91.1 | 46.87 | 93.92 | 136.1 | 60.62 | 105.4 |
-| supply_ua (iload=5e-06) | 44.66 | 51.56 | 55.7 | 61.66 | 50.12 | 51.68 | 45.39 |
+| vout_mean_v (iload=0) | 3.311 | 3.419 | 3.236 | 3.42 | 3.366 | 3.262 | 3.488 |
+| ripple_mv (iload=0) | 68.8 | 79.32 | 53.76 | 51.52 | 144.2 | 53.43 | 101.7 |
+| vout_mean_v (iload=5e-06) | 3.3 | 3.41 | 3.222 | 3.396 | 3.35 | 3.249 | 3.477 |
+| ripple_mv (iload=5e-06) | 81.89 | 78.44 | 62.64 | 42.39 | 134.9 | 52.4 | 93.26 |
 
 ### comparator_delay
 
 | Figure | ss_hot | ff_cold | ff_low_hot | ss_cold_low_rc | ff_hot_high_rc | sf_hot | fs_cold |
 |---|---|---|---|---|---|---|---|
 | supply | 1.62 | 1.98 | 1.62 | 1.62 | 1.98 | 1.62 | 1.98 |
-| search_rise | 1.004e-06 | 1.001e-06 | 1.003e-06 | 1.002e-06 | 1.005e-06 | 1.003e-06 | 1.001e-06 |
-| search_fall | 9.875e-07 | 9.922e-07 | 9.894e-07 | 9.856e-07 | 9.895e-07 | 9.892e-07 | 9.906e-07 |
-| shunt_rise | 0.8094 | 0.979 | 0.8416 | 0.7646 | 1.045 | 0.7574 | 1.037 |
+| search_rise | 1.004e-06 | 1.013e-06 | 1.011e-06 | 9.974e-07 | 1.02e-06 | 1.004e-06 | 1.013e-06 |
+| search_fall | 9.881e-07 | 1.005e-06 | 9.964e-07 | 9.807e-07 | 1.005e-06 | 9.9e-07 | 1.003e-06 |
+| shunt_rise | 0.8094 | 0.979 | 0.8416 | 0.7646 | 1.045 | 0.7574 | 1.038 |
 | shunt_fall | 0.8067 | 0.979 | 0.8396 | 0.7618 | 1.045 | 0.7551 | 1.038 |
-| trip_na | 1004 | 1006 | 1005 | 1002 | 1008 | 1004 | 1006 |
-| t_rise | 2.048e-06 | 2.025e-06 | 2.041e-06 | 2.044e-06 | 2.045e-06 | 2.039e-06 | 2.033e-06 |
+| trip_na | 1004 | 1019 | 1012 | 996.7 | 1023 | 1004 | 1018 |
+| t_rise | 2.048e-06 | 2.025e-06 | 2.041e-06 | 2.045e-06 | 2.045e-06 | 2.039e-06 | 2.033e-06 |
 | t_fall | 3.039e-06 | 3.026e-06 | 3.032e-06 | 3.037e-06 | 3.037e-06 | 3.033e-06 | 3.03e-06 |
-| delay_rise_ns | 47.47 | 24.7 | 40.3 | 43.91 | 44.61 | 38.43 | 32.31 |
-| delay_fall_ns | 38.29 | 25.24 | 31.18 | 36.01 | 36.25 | 32.11 | 29.83 |
-| delay_ns | 47.47 | 25.24 | 40.3 | 43.91 | 44.61 | 38.43 | 32.31 |
+| delay_rise_ns | 47.51 | 24.71 | 40.32 | 43.96 | 44.63 | 38.45 | 32.32 |
+| delay_fall_ns | 38.3 | 25.25 | 31.21 | 36.03 | 36.27 | 32.14 | 29.86 |
+| delay_ns | 47.51 | 25.25 | 40.32 | 43.96 | 44.63 | 38.45 | 32.32 |
 
 ### clamp_loop
 
 | Figure | ss_hot | ff_cold | ff_low_hot | ss_cold_low_rc | ff_hot_high_rc | sf_hot | fs_cold |
 |---|---|---|---|---|---|---|---|
-| f_sink | 1.036e+07 | 1.886e+07 | 1.439e+07 | 1.057e+07 | 1.265e+07 | 1.234e+07 | 1.469e+07 |
-| phase_sink | -113 | -122.1 | -119.5 | -108.9 | -117.8 | -117.6 | -116.8 |
-| dc_gain_sink_db | 66.03 | 68.55 | 68.42 | 63.85 | 67.92 | 65.55 | 67.06 |
-| margin_sink_deg | 67.05 | 57.93 | 60.46 | 71.13 | 62.22 | 62.37 | 63.22 |
-| f_source | 7.728e+06 | 1.58e+07 | 7.318e+06 | 1.001e+07 | 5.859e+06 | 1.014e+07 | 1.104e+07 |
-| phase_source | -123.2 | -132 | -112.7 | -114.5 | -106.6 | -127.7 | -126 |
-| dc_gain_source_db | 56.79 | 64.24 | 49.8 | 63.5 | 49.02 | 60.31 | 57.23 |
-| margin_source_deg | 56.81 | 48 | 67.29 | 65.46 | 73.4 | 52.26 | 54.02 |
+| f_sink | 1.034e+07 | 1.851e+07 | 1.424e+07 | 1.058e+07 | 1.24e+07 | 1.232e+07 | 1.451e+07 |
+| phase_sink | -113 | -124.4 | -120.7 | -108.4 | -120.5 | -117.7 | -118.9 |
+| dc_gain_sink_db | 66.03 | 68.44 | 68.37 | 63.91 | 67.76 | 65.53 | 66.93 |
+| margin_sink_deg | 67 | 55.58 | 59.33 | 71.59 | 59.53 | 62.28 | 61.14 |
+| f_source | 7.729e+06 | 1.603e+07 | 7.372e+06 | 9.97e+06 | 5.944e+06 | 1.014e+07 | 1.12e+07 |
+| phase_source | -123.1 | -130.3 | -112.1 | -115.1 | -105.8 | -127.6 | -124.5 |
+| dc_gain_source_db | 56.79 | 64.18 | 49.69 | 63.56 | 48.86 | 60.3 | 57.28 |
+| margin_source_deg | 56.91 | 49.65 | 67.86 | 64.89 | 74.22 | 52.4 | 55.52 |
 
 ### clamp_range
 
 | Figure | ss_hot | ff_cold | ff_low_hot | ss_cold_low_rc | ff_hot_high_rc | sf_hot | fs_cold |
 |---|---|---|---|---|---|---|---|
 | polarity_errors | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| in_min_v | 0.5588 | 0.898 | 0.5783 | 0.5963 | 0.8278 | 0.5658 | 0.9267 |
-| in_max_v | 0.9049 | 1.042 | 0.9202 | 0.8704 | 1.127 | 0.8491 | 1.111 |
+| in_min_v | 0.5587 | 0.8976 | 0.5777 | 0.5966 | 0.8267 | 0.5657 | 0.9262 |
+| in_max_v | 0.9048 | 1.042 | 0.9199 | 0.8706 | 1.127 | 0.849 | 1.11 |
 
 ### bias_startup
 
@@ -109,34 +109,37 @@ Run at: ff_cold iload=0, ff_cold iload=5e-06, ff_hot_high_rc iload=0, ff_hot_hig
 | supply | 1.62 | 1.98 | 1.62 | 1.62 | 1.98 | 1.62 | 1.98 |
 | t_en | 1.006e-07 | 1.006e-07 | 1.006e-07 | 1.006e-07 | 1.006e-07 | 1.006e-07 | 1.006e-07 |
 | vr_final | 0.1085 | 0.07809 | 0.09887 | 0.0887 | 0.09735 | 0.09931 | 0.08611 |
-| t_ok | 2.81e-07 | 1.743e-07 | 2.223e-07 | 2.802e-07 | 1.823e-07 | 2.405e-07 | 1.988e-07 |
-| vr_at_ok | 0.1476 | 0.1393 | 0.1549 | 0.1107 | 0.1897 | 0.1491 | 0.1309 |
+| t_ok | 2.814e-07 | 1.749e-07 | 2.228e-07 | 2.807e-07 | 1.831e-07 | 2.407e-07 | 1.995e-07 |
+| vr_at_ok | 0.147 | 0.1378 | 0.1538 | 0.1104 | 0.1877 | 0.1483 | 0.13 |
 | bias_a | 3.405e-06 | 5.146e-06 | 4.433e-06 | 3.364e-06 | 5.014e-06 | 3.979e-06 | 4.442e-06 |
-| comparator_a | 2.604e-06 | 8.763e-06 | 5.757e-06 | 1.042e-06 | 1.092e-05 | 2.718e-06 | 7.971e-06 |
-| settle_ns | 262.9 | 173.1 | 223.1 | 227.3 | 217.7 | 236.8 | 185.2 |
-| bias_ok_ns | 180.4 | 73.73 | 121.7 | 179.6 | 81.76 | 139.9 | 98.23 |
-| bias_ok_pct | 136.1 | 178.4 | 156.7 | 124.8 | 194.9 | 150.1 | 152 |
+| comparator_a | 2.602e-06 | 8.678e-06 | 5.709e-06 | 1.042e-06 | 1.078e-05 | 2.716e-06 | 7.898e-06 |
+| settle_ns | 263.1 | 171.6 | 223.1 | 227.3 | 218.1 | 236.8 | 186.6 |
+| bias_ok_ns | 180.8 | 74.3 | 122.2 | 180.1 | 82.51 | 140.1 | 98.88 |
+| bias_ok_pct | 135.6 | 176.5 | 155.6 | 124.4 | 192.8 | 149.3 | 150.9 |
 | bias_ua | 3.405 | 5.146 | 4.433 | 3.364 | 5.014 | 3.979 | 4.442 |
-| comparator_ua | 2.604 | 8.763 | 5.757 | 1.042 | 10.92 | 2.718 | 7.971 |
+| comparator_ua | 2.602 | 8.678 | 5.709 | 1.042 | 10.78 | 2.716 | 7.898 |
 
 ### trip_point
 
 | Figure | ss_hot | ff_cold | ff_low_hot | ss_cold_low_rc | ff_hot_high_rc | sf_hot | fs_cold |
 |---|---|---|---|---|---|---|---|
-| vout_trip_v | 3.281 | 3.309 | 3.203 | 3.43 | 3.244 | 3.249 | 3.393 |
-| vout_trip_rise_v | 3.29 | 3.357 | 3.222 | 3.455 | 3.249 | 3.265 | 3.386 |
-| vout_trip_fall_v | 3.273 | 3.261 | 3.184 | 3.405 | 3.239 | 3.232 | 3.4 |
+| vout_trip_v | 3.287 | 3.341 | 3.219 | 3.411 | 3.295 | 3.247 | 3.434 |
+| vout_trip_rise_v | 3.296 | 3.389 | 3.238 | 3.437 | 3.3 | 3.264 | 3.428 |
+| vout_trip_fall_v | 3.278 | 3.294 | 3.201 | 3.385 | 3.29 | 3.229 | 3.441 |
+| reference_release_pct | 0.262 | 0.008664 | 0.2006 | 0.04652 | 0.07343 | 0.307 | 0.04294 |
 
-### output_clamp
+### clamp_threshold
 
 | Figure | ss_hot | ff_cold | ff_low_hot | ss_cold_low_rc | ff_hot_high_rc | sf_hot | fs_cold |
 |---|---|---|---|---|---|---|---|
-| leak_a | 7.232e-10 | 1.508e-11 | 2.748e-09 | 1.361e-11 | 2.748e-09 | 4.787e-09 | 1.451e-11 |
-| sink_4v5_a | 1.498e-05 | 1.024e-10 | 8.572e-06 | 2.146e-11 | 8.572e-06 | 9.571e-09 | 3.388e-11 |
-| sink_4v6_a | 4.835e-05 | 1.952e-10 | 2.744e-05 | 2.36e-11 | 2.744e-05 | 1.198e-08 | 6.991e-11 |
-| leak_3v53_na | 0.7232 | 0.01508 | 2.748 | 0.01362 | 2.748 | 4.787 | 0.01451 |
-| sink_4v5_ua | 14.98 | 0.0001024 | 8.572 | 2.146e-05 | 8.572 | 0.009571 | 3.388e-05 |
-| sink_4v6_ua | 48.35 | 0.0001953 | 27.44 | 2.36e-05 | 27.44 | 0.01198 | 6.991e-05 |
+| threshold_v | 4.669 | 4.655 | 4.66 | 4.66 | 4.661 | 4.662 | 4.661 |
+| leak_na | 0.2931 | 0.2141 | 0.9525 | 0.2335 | 0.8823 | 1.829 | 0.1561 |
+| response_ns | 105.8 | 64.58 | 70.74 | 79.67 | 81.85 | 77.6 | 84.36 |
+| sink_ua | 151.2 | 369.1 | 200.8 | 175.8 | 305.4 | 204.1 | 291.8 |
+| detector_ua | 0.4631 | 0.6264 | 0.627 | 0.6263 | 0.4637 | 0.6278 | 0.4631 |
+| vdd_ua | 0.3801 | 0.6562 | 0.5282 | 0.4651 | 0.5226 | 0.5322 | 0.4696 |
+| shutdown_vout_na | 0.1433 | 0.02176 | 0.7362 | 0.0216 | 0.748 | 1.588 | 0.03288 |
+| shutdown_vdd_na | 0.3718 | 0.2189 | 0.2668 | 0.2231 | 0.3076 | 0.2987 | 0.2861 |
 
 ### shutdown
 
@@ -144,118 +147,112 @@ Run at: ff_cold temp=85, ff_hot_high_rc temp=85, ff_low_hot temp=85, fs_cold tem
 
 | Figure | ss_hot | ff_cold | ff_low_hot | ss_cold_low_rc | ff_hot_high_rc | sf_hot | fs_cold |
 |---|---|---|---|---|---|---|---|
-| supply_na | 2.145 | 16.58 | 10.93 | 2.145 | 16.58 | 3.806 | 16.15 |
+| supply_na | 2.259 | 16.95 | 11.22 | 2.258 | 16.95 | 4.042 | 16.68 |
+| iref_na | 0.01562 | 0.02395 | 0.02153 | 0.01562 | 0.02395 | 0.02492 | 0.0168 |
 | vout_end_v | 3.3 | 3.3 | 3.3 | 3.3 | 3.3 | 3.299 | 3.3 |
 
 ## Rows
 
 | Row | Crossing | Verdict | Detail |
 |---|---|---|---|
-| function_typical | ss_hot | met on the schematic | 3.30624 V (at least 3.069, at most 3.531) at ss_hot |
-| function_corners | ss_hot | met on the schematic | 3.30624 V (at least 3.069, at most 3.531) at ss_hot |
-| startup_time | ss_hot | met on the schematic | 2.17148 us (at most 4) at ss_hot |
-| startup_time_stretch | ss_hot | met on the schematic | 2.17148 us (at most 2.5) at ss_hot |
-| first_trip_vout | ss_hot | met on the schematic | 3.29126 V (at least 3.069) at ss_hot |
-| sequencer_ready_delay | ss_hot | met on the schematic | 186.113 ns (at least 100, at most 225) at ss_hot |
-| sequencer_ready_reenable | ss_hot | met on the schematic | 200.88 ns (at least 100, at most 225) at ss_hot |
+| function_typical | ss_hot | met on the schematic | 3.31032 V (at least 3.069, at most 3.531) at ss_hot |
+| function_corners | ss_hot | met on the schematic | 3.31032 V (at least 3.069, at most 3.531) at ss_hot |
+| startup_time | ss_hot | met on the schematic | 2.57308 us (at most 4) at ss_hot |
+| startup_time_stretch | ss_hot | missed on the schematic | 2.57308 us (at most 2.5) at ss_hot |
+| first_trip_vout | ss_hot | met on the schematic | 3.28581 V (at least 3.069) at ss_hot |
+| sequencer_ready_delay | ss_hot | met on the schematic | 168.927 ns (at least 100, at most 225) at ss_hot |
+| sequencer_ready_reenable | ss_hot | met on the schematic | 182.6 ns (at least 100, at most 225) at ss_hot |
 | sequencer_ready_cleared | ss_hot | met on the schematic | 4.449634e-09 V (at most 0.3) at ss_hot |
 | sequencer_no_fault | ss_hot | met on the schematic | 4.449635e-09 V (at most 0.3) at ss_hot |
-| function_typical | ff_cold | met on the schematic | 3.38958 V (at least 3.069, at most 3.531) at ff_cold |
-| function_corners | ff_cold | met on the schematic | 3.38958 V (at least 3.069, at most 3.531) at ff_cold |
-| startup_time | ff_cold | met on the schematic | 1.96835 us (at most 4) at ff_cold |
-| startup_time_stretch | ff_cold | met on the schematic | 1.96835 us (at most 2.5) at ff_cold |
-| first_trip_vout | ff_cold | met on the schematic | 3.35212 V (at least 3.069) at ff_cold |
-| sequencer_ready_delay | ff_cold | met on the schematic | 172.551 ns (at least 100, at most 225) at ff_cold |
-| sequencer_ready_reenable | ff_cold | met on the schematic | 154.26 ns (at least 100, at most 225) at ff_cold |
+| function_typical | ff_cold | met on the schematic | 3.41629 V (at least 3.069, at most 3.531) at ff_cold |
+| function_corners | ff_cold | met on the schematic | 3.41629 V (at least 3.069, at most 3.531) at ff_cold |
+| startup_time | ff_cold | met on the schematic | 2.39235 us (at most 4) at ff_cold |
+| startup_time_stretch | ff_cold | met on the schematic | 2.39235 us (at most 2.5) at ff_cold |
+| first_trip_vout | ff_cold | met on the schematic | 3.39563 V (at least 3.069) at ff_cold |
+| sequencer_ready_delay | ff_cold | met on the schematic | 158.291 ns (at least 100, at most 225) at ff_cold |
+| sequencer_ready_reenable | ff_cold | met on the schematic | 188.48 ns (at least 100, at most 225) at ff_cold |
 | sequencer_ready_cleared | ff_cold | met on the schematic | 7.063078e-09 V (at most 0.3) at ff_cold |
-| sequencer_no_fault | ff_cold | met on the schematic | 7.063078e-09 V (at most 0.3) at ff_cold |
-| function_typical | ff_low_hot | met on the schematic | 3.22275 V (at least 3.069, at most 3.531) at ff_low_hot |
-| function_corners | ff_low_hot | met on the schematic | 3.22275 V (at least 3.069, at most 3.531) at ff_low_hot |
-| startup_time | ff_low_hot | met on the schematic | 2.56801 us (at most 4) at ff_low_hot |
-| startup_time_stretch | ff_low_hot | missed on the schematic | 2.56801 us (at most 2.5) at ff_low_hot |
-| first_trip_vout | ff_low_hot | met on the schematic | 3.21778 V (at least 3.069) at ff_low_hot |
-| sequencer_ready_delay | ff_low_hot | met on the schematic | 176.432 ns (at least 100, at most 225) at ff_low_hot |
-| sequencer_ready_reenable | ff_low_hot | met on the schematic | 161.08 ns (at least 100, at most 225) at ff_low_hot |
+| sequencer_no_fault | ff_cold | met on the schematic | 7.063079e-09 V (at most 0.3) at ff_cold |
+| function_typical | ff_low_hot | met on the schematic | 3.23566 V (at least 3.069, at most 3.531) at ff_low_hot |
+| function_corners | ff_low_hot | met on the schematic | 3.23566 V (at least 3.069, at most 3.531) at ff_low_hot |
+| startup_time | ff_low_hot | met on the schematic | 2.96841 us (at most 4) at ff_low_hot |
+| startup_time_stretch | ff_low_hot | missed on the schematic | 2.96841 us (at most 2.5) at ff_low_hot |
+| first_trip_vout | ff_low_hot | met on the schematic | 3.23735 V (at least 3.069) at ff_low_hot |
+| sequencer_ready_delay | ff_low_hot | met on the schematic | 160.024 ns (at least 100, at most 225) at ff_low_hot |
+| sequencer_ready_reenable | ff_low_hot | met on the schematic | 193.36 ns (at least 100, at most 225) at ff_low_hot |
 | sequencer_ready_cleared | ff_low_hot | met on the schematic | 6.475782e-08 V (at most 0.3) at ff_low_hot |
 | sequencer_no_fault | ff_low_hot | met on the schematic | 6.475783e-08 V (at most 0.3) at ff_low_hot |
-| function_typical | ss_cold_low_rc | met on the schematic | 3.43713 V (at least 3.069, at most 3.531) at ss_cold_low_rc |
-| function_corners | ss_cold_low_rc | met on the schematic | 3.43713 V (at least 3.069, at most 3.531) at ss_cold_low_rc |
-| startup_time | ss_cold_low_rc | met on the schematic | 3.39603 us (at most 4) at ss_cold_low_rc |
-| startup_time_stretch | ss_cold_low_rc | missed on the schematic | 3.39603 us (at most 2.5) at ss_cold_low_rc |
-| first_trip_vout | ss_cold_low_rc | met on the schematic | 3.43702 V (at least 3.069) at ss_cold_low_rc |
-| sequencer_ready_delay | ss_cold_low_rc | met on the schematic | 196.484 ns (at least 100, at most 225) at ss_cold_low_rc |
-| sequencer_ready_reenable | ss_cold_low_rc | met on the schematic | 188.67 ns (at least 100, at most 225) at ss_cold_low_rc |
+| function_typical | ss_cold_low_rc | met on the schematic | 3.42037 V (at least 3.069, at most 3.531) at ss_cold_low_rc |
+| function_corners | ss_cold_low_rc | met on the schematic | 3.42037 V (at least 3.069, at most 3.531) at ss_cold_low_rc |
+| startup_time | ss_cold_low_rc | met on the schematic | 3.79586 us (at most 4) at ss_cold_low_rc |
+| startup_time_stretch | ss_cold_low_rc | missed on the schematic | 3.79586 us (at most 2.5) at ss_cold_low_rc |
+| first_trip_vout | ss_cold_low_rc | met on the schematic | 3.42479 V (at least 3.069) at ss_cold_low_rc |
+| sequencer_ready_delay | ss_cold_low_rc | met on the schematic | 155.455 ns (at least 100, at most 225) at ss_cold_low_rc |
+| sequencer_ready_reenable | ss_cold_low_rc | met on the schematic | 181.5 ns (at least 100, at most 225) at ss_cold_low_rc |
 | sequencer_ready_cleared | ss_cold_low_rc | met on the schematic | 2.846797e-09 V (at most 0.3) at ss_cold_low_rc |
-| sequencer_no_fault | ss_cold_low_rc | met on the schematic | 2.846798e-09 V (at most 0.3) at ss_cold_low_rc |
-| function_typical | ff_hot_high_rc | met on the schematic | 3.31638 V (at least 3.069, at most 3.531) at ff_hot_high_rc |
-| function_corners | ff_hot_high_rc | met on the schematic | 3.31638 V (at least 3.069, at most 3.531) at ff_hot_high_rc |
-| startup_time | ff_hot_high_rc | met on the schematic | 1.41551 us (at most 4) at ff_hot_high_rc |
-| startup_time_stretch | ff_hot_high_rc | met on the schematic | 1.41551 us (at most 2.5) at ff_hot_high_rc |
-| first_trip_vout | ff_hot_high_rc | met on the schematic | 3.24401 V (at least 3.069) at ff_hot_high_rc |
-| sequencer_ready_delay | ff_hot_high_rc | met on the schematic | 182.473 ns (at least 100, at most 225) at ff_hot_high_rc |
-| sequencer_ready_reenable | ff_hot_high_rc | met on the schematic | 201.66 ns (at least 100, at most 225) at ff_hot_high_rc |
+| sequencer_no_fault | ss_cold_low_rc | met on the schematic | 2.846797e-09 V (at most 0.3) at ss_cold_low_rc |
+| function_typical | ff_hot_high_rc | met on the schematic | 3.36576 V (at least 3.069, at most 3.531) at ff_hot_high_rc |
+| function_corners | ff_hot_high_rc | met on the schematic | 3.36576 V (at least 3.069, at most 3.531) at ff_hot_high_rc |
+| startup_time | ff_hot_high_rc | met on the schematic | 1.83974 us (at most 4) at ff_hot_high_rc |
+| startup_time_stretch | ff_hot_high_rc | met on the schematic | 1.83974 us (at most 2.5) at ff_hot_high_rc |
+| first_trip_vout | ff_hot_high_rc | met on the schematic | 3.29735 V (at least 3.069) at ff_hot_high_rc |
+| sequencer_ready_delay | ff_hot_high_rc | met on the schematic | 159.929 ns (at least 100, at most 225) at ff_hot_high_rc |
+| sequencer_ready_reenable | ff_hot_high_rc | met on the schematic | 196.73 ns (at least 100, at most 225) at ff_hot_high_rc |
 | sequencer_ready_cleared | ff_hot_high_rc | met on the schematic | 9.732918e-08 V (at most 0.3) at ff_hot_high_rc |
 | sequencer_no_fault | ff_hot_high_rc | met on the schematic | 9.732918e-08 V (at most 0.3) at ff_hot_high_rc |
-| function_typical | sf_hot | met on the schematic | 3.26584 V (at least 3.069, at most 3.531) at sf_hot |
-| function_corners | sf_hot | met on the schematic | 3.26584 V (at least 3.069, at most 3.531) at sf_hot |
-| startup_time | sf_hot | met on the schematic | 2.61958 us (at most 4) at sf_hot |
-| startup_time_stretch | sf_hot | missed on the schematic | 2.61958 us (at most 2.5) at sf_hot |
-| first_trip_vout | sf_hot | met on the schematic | 3.25704 V (at least 3.069) at sf_hot |
-| sequencer_ready_delay | sf_hot | met on the schematic | 169.17 ns (at least 100, at most 225) at sf_hot |
-| sequencer_ready_reenable | sf_hot | met on the schematic | 184.2 ns (at least 100, at most 225) at sf_hot |
+| function_typical | sf_hot | met on the schematic | 3.26133 V (at least 3.069, at most 3.531) at sf_hot |
+| function_corners | sf_hot | met on the schematic | 3.26133 V (at least 3.069, at most 3.531) at sf_hot |
+| startup_time | sf_hot | met on the schematic | 3.0205 us (at most 4) at sf_hot |
+| startup_time_stretch | sf_hot | missed on the schematic | 3.0205 us (at most 2.5) at sf_hot |
+| first_trip_vout | sf_hot | met on the schematic | 3.26142 V (at least 3.069) at sf_hot |
+| sequencer_ready_delay | sf_hot | met on the schematic | 152.723 ns (at least 100, at most 225) at sf_hot |
+| sequencer_ready_reenable | sf_hot | met on the schematic | 171.75 ns (at least 100, at most 225) at sf_hot |
 | sequencer_ready_cleared | sf_hot | met on the schematic | 3.638237e-09 V (at most 0.3) at sf_hot |
 | sequencer_no_fault | sf_hot | met on the schematic | 3.638238e-09 V (at most 0.3) at sf_hot |
-| function_typical | fs_cold | met on the schematic | 3.45751 V (at least 3.069, at most 3.531) at fs_cold |
-| function_corners | fs_cold | met on the schematic | 3.45751 V (at least 3.069, at most 3.531) at fs_cold |
-| startup_time | fs_cold | met on the schematic | 1.64095 us (at most 4) at fs_cold |
-| startup_time_stretch | fs_cold | met on the schematic | 1.64095 us (at most 2.5) at fs_cold |
-| first_trip_vout | fs_cold | met on the schematic | 3.37466 V (at least 3.069) at fs_cold |
-| sequencer_ready_delay | fs_cold | met on the schematic | 165.057 ns (at least 100, at most 225) at fs_cold |
-| sequencer_ready_reenable | fs_cold | met on the schematic | 201.66 ns (at least 100, at most 225) at fs_cold |
+| function_typical | fs_cold | met on the schematic | 3.48839 V (at least 3.069, at most 3.531) at fs_cold |
+| function_corners | fs_cold | met on the schematic | 3.48839 V (at least 3.069, at most 3.531) at fs_cold |
+| startup_time | fs_cold | met on the schematic | 2.06528 us (at most 4) at fs_cold |
+| startup_time_stretch | fs_cold | met on the schematic | 2.06528 us (at most 2.5) at fs_cold |
+| first_trip_vout | fs_cold | met on the schematic | 3.41494 V (at least 3.069) at fs_cold |
+| sequencer_ready_delay | fs_cold | met on the schematic | 188.495 ns (at least 100, at most 225) at fs_cold |
+| sequencer_ready_reenable | fs_cold | met on the schematic | 159.41 ns (at least 100, at most 225) at fs_cold |
 | sequencer_ready_cleared | fs_cold | met on the schematic | 7.242207e-09 V (at most 0.3) at fs_cold |
 | sequencer_no_fault | fs_cold | met on the schematic | 7.242207e-09 V (at most 0.3) at fs_cold |
-| vout_mean | ss_hot | met on the schematic | 3.30626 V (at least 3.069, at most 3.531) at ss_hot iload=0; 2 values from 3.2961 to 3.3063 |
-| ripple | ss_hot | met on the schematic | 87.1016 mV (at most 150) at ss_hot iload=5e-06 |
-| supply_current | ss_hot | met on the schematic | 14.519 uA (at most 40) at ss_hot iload=0 |
-| vout_mean | ff_cold | met on the schematic | 3.38701 V (at least 3.069, at most 3.531) at ff_cold iload=0; 2 values from 3.377 to 3.387 |
-| ripple | ff_cold | met on the schematic | 91.0991 mV (at most 150) at ff_cold iload=5e-06 |
-| supply_current | ff_cold | met on the schematic | 25.2959 uA (at most 40) at ff_cold iload=0 |
-| vout_mean | ff_low_hot | met on the schematic | 3.209 V (at least 3.069, at most 3.531) at ff_low_hot iload=5e-06; 2 values from 3.209 to 3.2229 |
-| ripple | ff_low_hot | met on the schematic | 46.8744 mV (at most 150) at ff_low_hot iload=5e-06 |
-| supply_current | ff_low_hot | met on the schematic | 21.1859 uA (at most 40) at ff_low_hot iload=0 |
-| vout_mean | ss_cold_low_rc | met on the schematic | 3.43769 V (at least 3.069, at most 3.531) at ss_cold_low_rc iload=0; 2 values from 3.415 to 3.4377 |
-| ripple | ss_cold_low_rc | met on the schematic | 93.9148 mV (at most 150) at ss_cold_low_rc iload=5e-06 |
-| supply_current | ss_cold_low_rc | met on the schematic | 17.6458 uA (at most 40) at ss_cold_low_rc iload=0 |
-| vout_mean | ff_hot_high_rc | met on the schematic | 3.33098 V (at least 3.069, at most 3.531) at ff_hot_high_rc iload=0; 2 values from 3.3023 to 3.331 |
-| ripple | ff_hot_high_rc | met on the schematic | 136.092 mV (at most 150) at ff_hot_high_rc iload=5e-06 |
-| supply_current | ff_hot_high_rc | met on the schematic | 24.6658 uA (at most 40) at ff_hot_high_rc iload=0 |
-| vout_mean | sf_hot | met on the schematic | 3.25635 V (at least 3.069, at most 3.531) at sf_hot iload=5e-06; 2 values from 3.2563 to 3.2645 |
-| ripple | sf_hot | met on the schematic | 60.6234 mV (at most 150) at sf_hot iload=5e-06 |
-| supply_current | sf_hot | met on the schematic | 18.1343 uA (at most 40) at sf_hot iload=0 |
-| vout_mean | fs_cold | met on the schematic | 3.44749 V (at least 3.069, at most 3.531) at fs_cold iload=0; 2 values from 3.4364 to 3.4475 |
-| ripple | fs_cold | met on the schematic | 105.428 mV (at most 150) at fs_cold iload=5e-06 |
-| supply_current | fs_cold | met on the schematic | 22.3529 uA (at most 40) at fs_cold iload=0 |
-| comparator_delay | ss_hot | met | 47.471 ns (at most 60) at ss_hot |
-| comparator_delay | ff_cold | met | 25.24 ns (at most 60) at ff_cold |
-| comparator_delay | ff_low_hot | met | 40.295 ns (at most 60) at ff_low_hot |
-| comparator_delay | ss_cold_low_rc | met | 43.912 ns (at most 60) at ss_cold_low_rc |
-| comparator_delay | ff_hot_high_rc | met | 44.608 ns (at most 60) at ff_hot_high_rc |
-| comparator_delay | sf_hot | met | 38.43 ns (at most 60) at sf_hot |
-| comparator_delay | fs_cold | met | 32.307 ns (at most 60) at fs_cold |
-| clamp_margin_sink | ss_hot | met | 67.0541 deg (at least 45) at ss_hot |
-| clamp_margin_source | ss_hot | met | 56.8113 deg (at least 45) at ss_hot |
-| clamp_margin_sink | ff_cold | met | 57.9299 deg (at least 45) at ff_cold |
-| clamp_margin_source | ff_cold | met | 47.9997 deg (at least 45) at ff_cold |
-| clamp_margin_sink | ff_low_hot | met | 60.457 deg (at least 45) at ff_low_hot |
-| clamp_margin_source | ff_low_hot | met | 67.2916 deg (at least 45) at ff_low_hot |
-| clamp_margin_sink | ss_cold_low_rc | met | 71.1255 deg (at least 45) at ss_cold_low_rc |
-| clamp_margin_source | ss_cold_low_rc | met | 65.4601 deg (at least 45) at ss_cold_low_rc |
-| clamp_margin_sink | ff_hot_high_rc | met | 62.2178 deg (at least 45) at ff_hot_high_rc |
-| clamp_margin_source | ff_hot_high_rc | met | 73.4014 deg (at least 45) at ff_hot_high_rc |
-| clamp_margin_sink | sf_hot | met | 62.3741 deg (at least 45) at sf_hot |
-| clamp_margin_source | sf_hot | met | 52.261 deg (at least 45) at sf_hot |
-| clamp_margin_sink | fs_cold | met | 63.2147 deg (at least 45) at fs_cold |
-| clamp_margin_source | fs_cold | met | 54.0201 deg (at least 45) at fs_cold |
+| vout_mean | ss_hot | met on the schematic | 3.31051 V (at least 3.069, at most 3.531) at ss_hot iload=0; 2 values from 3.3004 to 3.3105 |
+| ripple | ss_hot | met on the schematic | 81.8867 mV (at most 150) at ss_hot iload=5e-06 |
+| vout_mean | ff_cold | met on the schematic | 3.41902 V (at least 3.069, at most 3.531) at ff_cold iload=0; 2 values from 3.4102 to 3.419 |
+| ripple | ff_cold | met on the schematic | 78.4356 mV (at most 150) at ff_cold iload=5e-06 |
+| vout_mean | ff_low_hot | met on the schematic | 3.22185 V (at least 3.069, at most 3.531) at ff_low_hot iload=5e-06; 2 values from 3.2218 to 3.2357 |
+| ripple | ff_low_hot | met on the schematic | 62.6402 mV (at most 150) at ff_low_hot iload=5e-06 |
+| vout_mean | ss_cold_low_rc | met on the schematic | 3.42043 V (at least 3.069, at most 3.531) at ss_cold_low_rc iload=0; 2 values from 3.3961 to 3.4204 |
+| ripple | ss_cold_low_rc | met on the schematic | 42.3866 mV (at most 150) at ss_cold_low_rc iload=5e-06 |
+| vout_mean | ff_hot_high_rc | met on the schematic | 3.36594 V (at least 3.069, at most 3.531) at ff_hot_high_rc iload=0; 2 values from 3.3504 to 3.3659 |
+| ripple | ff_hot_high_rc | met on the schematic | 134.925 mV (at most 150) at ff_hot_high_rc iload=5e-06 |
+| vout_mean | sf_hot | met on the schematic | 3.24949 V (at least 3.069, at most 3.531) at sf_hot iload=5e-06; 2 values from 3.2495 to 3.2617 |
+| ripple | sf_hot | met on the schematic | 52.4012 mV (at most 150) at sf_hot iload=5e-06 |
+| vout_mean | fs_cold | met on the schematic | 3.48838 V (at least 3.069, at most 3.531) at fs_cold iload=0; 2 values from 3.4773 to 3.4884 |
+| ripple | fs_cold | met on the schematic | 93.2559 mV (at most 150) at fs_cold iload=5e-06 |
+| comparator_delay | ss_hot | met | 47.51 ns (at most 60) at ss_hot |
+| comparator_delay | ff_cold | met | 25.255 ns (at most 60) at ff_cold |
+| comparator_delay | ff_low_hot | met | 40.318 ns (at most 60) at ff_low_hot |
+| comparator_delay | ss_cold_low_rc | met | 43.962 ns (at most 60) at ss_cold_low_rc |
+| comparator_delay | ff_hot_high_rc | met | 44.635 ns (at most 60) at ff_hot_high_rc |
+| comparator_delay | sf_hot | met | 38.454 ns (at most 60) at sf_hot |
+| comparator_delay | fs_cold | met | 32.317 ns (at most 60) at fs_cold |
+| clamp_margin_sink | ss_hot | met | 66.9992 deg (at least 45) at ss_hot |
+| clamp_margin_source | ss_hot | met | 56.9089 deg (at least 45) at ss_hot |
+| clamp_margin_sink | ff_cold | met | 55.5843 deg (at least 45) at ff_cold |
+| clamp_margin_source | ff_cold | met | 49.6463 deg (at least 45) at ff_cold |
+| clamp_margin_sink | ff_low_hot | met | 59.3302 deg (at least 45) at ff_low_hot |
+| clamp_margin_source | ff_low_hot | met | 67.8553 deg (at least 45) at ff_low_hot |
+| clamp_margin_sink | ss_cold_low_rc | met | 71.5869 deg (at least 45) at ss_cold_low_rc |
+| clamp_margin_source | ss_cold_low_rc | met | 64.892 deg (at least 45) at ss_cold_low_rc |
+| clamp_margin_sink | ff_hot_high_rc | met | 59.5282 deg (at least 45) at ff_hot_high_rc |
+| clamp_margin_source | ff_hot_high_rc | met | 74.2153 deg (at least 45) at ff_hot_high_rc |
+| clamp_margin_sink | sf_hot | met | 62.2837 deg (at least 45) at sf_hot |
+| clamp_margin_source | sf_hot | met | 52.3971 deg (at least 45) at sf_hot |
+| clamp_margin_sink | fs_cold | met | 61.1412 deg (at least 45) at fs_cold |
+| clamp_margin_source | fs_cold | met | 55.5182 deg (at least 45) at fs_cold |
 | clamp_polarity | ss_hot | met | 0 (at most 0) at ss_hot |
 | clamp_polarity | ff_cold | met | 0 (at most 0) at ff_cold |
 | clamp_polarity | ff_low_hot | met | 0 (at most 0) at ff_low_hot |
@@ -263,40 +260,77 @@ Run at: ff_cold temp=85, ff_hot_high_rc temp=85, ff_low_hot temp=85, fs_cold tem
 | clamp_polarity | ff_hot_high_rc | met | 0 (at most 0) at ff_hot_high_rc |
 | clamp_polarity | sf_hot | met | 0 (at most 0) at sf_hot |
 | clamp_polarity | fs_cold | met | 0 (at most 0) at fs_cold |
-| bias_startup | ss_hot | met | 262.8664 ns (at most 500) at ss_hot |
-| bias_startup | ff_cold | met | 173.0479 ns (at most 500) at ff_cold |
-| bias_startup | ff_low_hot | met | 223.0874 ns (at most 500) at ff_low_hot |
-| bias_startup | ss_cold_low_rc | met | 227.3081 ns (at most 500) at ss_cold_low_rc |
-| bias_startup | ff_hot_high_rc | met | 217.6756 ns (at most 500) at ff_hot_high_rc |
-| bias_startup | sf_hot | met | 236.8171 ns (at most 500) at sf_hot |
-| bias_startup | fs_cold | met | 185.153 ns (at most 500) at fs_cold |
-| trip_point | ss_hot | met on the schematic | 3.28134 V (at least 3.069, at most 3.531) at ss_hot |
-| trip_point | ff_cold | met on the schematic | 3.30878 V (at least 3.069, at most 3.531) at ff_cold |
-| trip_point | ff_low_hot | met on the schematic | 3.20313 V (at least 3.069, at most 3.531) at ff_low_hot |
-| trip_point | ss_cold_low_rc | met on the schematic | 3.42981 V (at least 3.069, at most 3.531) at ss_cold_low_rc |
-| trip_point | ff_hot_high_rc | met on the schematic | 3.2442 V (at least 3.069, at most 3.531) at ff_hot_high_rc |
-| trip_point | sf_hot | met on the schematic | 3.2487 V (at least 3.069, at most 3.531) at sf_hot |
-| trip_point | fs_cold | met on the schematic | 3.39295 V (at least 3.069, at most 3.531) at fs_cold |
-| shutdown_current | ss_hot | met on the schematic | 2.14544 nA (at most 500) at ss_hot temp=85 |
-| shutdown_current_stretch | ss_hot | met on the schematic | 2.14544 nA (at most 100) at ss_hot temp=85 |
-| shutdown_current | ff_cold | met on the schematic | 16.57849 nA (at most 500) at ff_cold temp=85 |
-| shutdown_current_stretch | ff_cold | met on the schematic | 16.57849 nA (at most 100) at ff_cold temp=85 |
-| shutdown_current | ff_low_hot | met on the schematic | 10.92776 nA (at most 500) at ff_low_hot temp=85 |
-| shutdown_current_stretch | ff_low_hot | met on the schematic | 10.92776 nA (at most 100) at ff_low_hot temp=85 |
-| shutdown_current | ss_cold_low_rc | met on the schematic | 2.145425 nA (at most 500) at ss_cold_low_rc temp=85 |
-| shutdown_current_stretch | ss_cold_low_rc | met on the schematic | 2.145425 nA (at most 100) at ss_cold_low_rc temp=85 |
-| shutdown_current | ff_hot_high_rc | met on the schematic | 16.57844 nA (at most 500) at ff_hot_high_rc temp=85 |
-| shutdown_current_stretch | ff_hot_high_rc | met on the schematic | 16.57844 nA (at most 100) at ff_hot_high_rc temp=85 |
-| shutdown_current | sf_hot | met on the schematic | 3.805706 nA (at most 500) at sf_hot temp=85 |
-| shutdown_current_stretch | sf_hot | met on the schematic | 3.805706 nA (at most 100) at sf_hot temp=85 |
-| shutdown_current | fs_cold | met on the schematic | 16.15129 nA (at most 500) at fs_cold temp=85 |
-| shutdown_current_stretch | fs_cold | met on the schematic | 16.15129 nA (at most 100) at fs_cold temp=85 |
+| bias_startup | ss_hot | met | 263.1401 ns (at most 500) at ss_hot |
+| bias_startup | ff_cold | met | 171.5508 ns (at most 500) at ff_cold |
+| bias_startup | ff_low_hot | met | 223.0872 ns (at most 500) at ff_low_hot |
+| bias_startup | ss_cold_low_rc | met | 227.3172 ns (at most 500) at ss_cold_low_rc |
+| bias_startup | ff_hot_high_rc | met | 218.1173 ns (at most 500) at ff_hot_high_rc |
+| bias_startup | sf_hot | met | 236.853 ns (at most 500) at sf_hot |
+| bias_startup | fs_cold | met | 186.6099 ns (at most 500) at fs_cold |
+| trip_point | ss_hot | met on the schematic | 3.28665 V (at least 3.069, at most 3.531) at ss_hot |
+| reference_release | ss_hot | met on the schematic | 0.262001 % (at least -1, at most 1) at ss_hot |
+| trip_point | ff_cold | met on the schematic | 3.34131 V (at least 3.069, at most 3.531) at ff_cold |
+| reference_release | ff_cold | met on the schematic | 0.00866416 % (at least -1, at most 1) at ff_cold |
+| trip_point | ff_low_hot | met on the schematic | 3.21914 V (at least 3.069, at most 3.531) at ff_low_hot |
+| reference_release | ff_low_hot | met on the schematic | 0.200634 % (at least -1, at most 1) at ff_low_hot |
+| trip_point | ss_cold_low_rc | met on the schematic | 3.41099 V (at least 3.069, at most 3.531) at ss_cold_low_rc |
+| reference_release | ss_cold_low_rc | met on the schematic | 0.0465214 % (at least -1, at most 1) at ss_cold_low_rc |
+| trip_point | ff_hot_high_rc | met on the schematic | 3.2951 V (at least 3.069, at most 3.531) at ff_hot_high_rc |
+| reference_release | ff_hot_high_rc | met on the schematic | 0.0734251 % (at least -1, at most 1) at ff_hot_high_rc |
+| trip_point | sf_hot | met on the schematic | 3.24678 V (at least 3.069, at most 3.531) at sf_hot |
+| reference_release | sf_hot | met on the schematic | 0.30696 % (at least -1, at most 1) at sf_hot |
+| trip_point | fs_cold | met on the schematic | 3.43424 V (at least 3.069, at most 3.531) at fs_cold |
+| reference_release | fs_cold | met on the schematic | 0.0429422 % (at least -1, at most 1) at fs_cold |
+| clamp_threshold | ss_hot | met on the schematic | 4.66863 V (at least 4.4, at most 4.9) at ss_hot |
+| clamp_leak | ss_hot | met on the schematic | 0.293117 nA (at most 10) at ss_hot |
+| clamp_response | ss_hot | met on the schematic | 105.854 ns (at most 200) at ss_hot |
+| clamp_sink | ss_hot | met on the schematic | 151.181 uA (at least 50) at ss_hot |
+| clamp_threshold | ff_cold | met on the schematic | 4.65537 V (at least 4.4, at most 4.9) at ff_cold |
+| clamp_leak | ff_cold | met on the schematic | 0.214137 nA (at most 10) at ff_cold |
+| clamp_response | ff_cold | met on the schematic | 64.5792 ns (at most 200) at ff_cold |
+| clamp_sink | ff_cold | met on the schematic | 369.08 uA (at least 50) at ff_cold |
+| clamp_threshold | ff_low_hot | met on the schematic | 4.6603 V (at least 4.4, at most 4.9) at ff_low_hot |
+| clamp_leak | ff_low_hot | met on the schematic | 0.952525 nA (at most 10) at ff_low_hot |
+| clamp_response | ff_low_hot | met on the schematic | 70.739 ns (at most 200) at ff_low_hot |
+| clamp_sink | ff_low_hot | met on the schematic | 200.843 uA (at least 50) at ff_low_hot |
+| clamp_threshold | ss_cold_low_rc | met on the schematic | 4.6598 V (at least 4.4, at most 4.9) at ss_cold_low_rc |
+| clamp_leak | ss_cold_low_rc | met on the schematic | 0.233535 nA (at most 10) at ss_cold_low_rc |
+| clamp_response | ss_cold_low_rc | met on the schematic | 79.6734 ns (at most 200) at ss_cold_low_rc |
+| clamp_sink | ss_cold_low_rc | met on the schematic | 175.805 uA (at least 50) at ss_cold_low_rc |
+| clamp_threshold | ff_hot_high_rc | met on the schematic | 4.66124 V (at least 4.4, at most 4.9) at ff_hot_high_rc |
+| clamp_leak | ff_hot_high_rc | met on the schematic | 0.882325 nA (at most 10) at ff_hot_high_rc |
+| clamp_response | ff_hot_high_rc | met on the schematic | 81.8507 ns (at most 200) at ff_hot_high_rc |
+| clamp_sink | ff_hot_high_rc | met on the schematic | 305.374 uA (at least 50) at ff_hot_high_rc |
+| clamp_threshold | sf_hot | met on the schematic | 4.66212 V (at least 4.4, at most 4.9) at sf_hot |
+| clamp_leak | sf_hot | met on the schematic | 1.82935 nA (at most 10) at sf_hot |
+| clamp_response | sf_hot | met on the schematic | 77.601 ns (at most 200) at sf_hot |
+| clamp_sink | sf_hot | met on the schematic | 204.055 uA (at least 50) at sf_hot |
+| clamp_threshold | fs_cold | met on the schematic | 4.66093 V (at least 4.4, at most 4.9) at fs_cold |
+| clamp_leak | fs_cold | met on the schematic | 0.156072 nA (at most 10) at fs_cold |
+| clamp_response | fs_cold | met on the schematic | 84.3561 ns (at most 200) at fs_cold |
+| clamp_sink | fs_cold | met on the schematic | 291.842 uA (at least 50) at fs_cold |
+| shutdown_current | ss_hot | met on the schematic | 2.25858 nA (at most 500) at ss_hot temp=85 |
+| shutdown_current_stretch | ss_hot | met on the schematic | 2.25858 nA (at most 100) at ss_hot temp=85 |
+| shutdown_current | ff_cold | met on the schematic | 16.95478 nA (at most 500) at ff_cold temp=85 |
+| shutdown_current_stretch | ff_cold | met on the schematic | 16.95478 nA (at most 100) at ff_cold temp=85 |
+| shutdown_current | ff_low_hot | met on the schematic | 11.22421 nA (at most 500) at ff_low_hot temp=85 |
+| shutdown_current_stretch | ff_low_hot | met on the schematic | 11.22421 nA (at most 100) at ff_low_hot temp=85 |
+| shutdown_current | ss_cold_low_rc | met on the schematic | 2.257828 nA (at most 500) at ss_cold_low_rc temp=85 |
+| shutdown_current_stretch | ss_cold_low_rc | met on the schematic | 2.257828 nA (at most 100) at ss_cold_low_rc temp=85 |
+| shutdown_current | ff_hot_high_rc | met on the schematic | 16.95476 nA (at most 500) at ff_hot_high_rc temp=85 |
+| shutdown_current_stretch | ff_hot_high_rc | met on the schematic | 16.95476 nA (at most 100) at ff_hot_high_rc temp=85 |
+| shutdown_current | sf_hot | met on the schematic | 4.041728 nA (at most 500) at sf_hot temp=85 |
+| shutdown_current_stretch | sf_hot | met on the schematic | 4.041728 nA (at most 100) at sf_hot temp=85 |
+| shutdown_current | fs_cold | met on the schematic | 16.68506 nA (at most 500) at fs_cold temp=85 |
+| shutdown_current_stretch | fs_cold | met on the schematic | 16.68506 nA (at most 100) at fs_cold temp=85 |
 
 ## Failures
 
-- row startup_time_stretch at ff_low_hot, missed on the schematic: 2.56801 us (at most 2.5) at ff_low_hot
-  - final from 3 TRIP cycles, 7.387 to 11.063 us
-- row startup_time_stretch at ss_cold_low_rc, missed on the schematic: 3.39603 us (at most 2.5) at ss_cold_low_rc
-  - final from 4 TRIP cycles, 8.104 to 11.551 us
-- row startup_time_stretch at sf_hot, missed on the schematic: 2.61958 us (at most 2.5) at sf_hot
-  - final from 3 TRIP cycles, 8.287 to 11.742 us
+- row startup_time_stretch at ss_hot, missed on the schematic: 2.57308 us (at most 2.5) at ss_hot
+  - final from 3 TRIP cycles, 7.576 to 11.628 us
+- row startup_time_stretch at ff_low_hot, missed on the schematic: 2.96841 us (at most 2.5) at ff_low_hot
+  - final from 5 TRIP cycles, 7.870 to 11.920 us
+- row startup_time_stretch at ss_cold_low_rc, missed on the schematic: 3.79586 us (at most 2.5) at ss_cold_low_rc
+  - final from 5 TRIP cycles, 7.737 to 11.416 us
+- row startup_time_stretch at sf_hot, missed on the schematic: 3.0205 us (at most 2.5) at sf_hot
+  - final from 5 TRIP cycles, 7.971 to 11.926 us

@@ -66,19 +66,19 @@ The transistor start-up needs no fitted parameter, and the comparator and bias r
 
 ## Results
 
-The tt row comes from the `signoff run signoff/korlin_boost.toml` of the last CI run, and the ss_cold and fs_hot rows from one `signoff sim signoff/korlin_boost.toml model --corner CORNER` run each on the same circuit, all with the routed, clock-gated sequencer in the macro (through d_cosim in the transistor start-up). The transistor figures come from the macro with the extracted core, the model figures from the model fitted in the same run. The rows stand at tt only, and the runs at ss_cold and fs_hot check that the fit holds away from it.
+The tt row comes from the `signoff run signoff/korlin_boost.toml` of the CI run on a clean clone of commit 1eebe04, and the ss_cold and fs_hot rows from one `signoff sim signoff/korlin_boost.toml model --corner ss_cold,fs_hot` run of the same commit, all with the routed sequencer in the macro (through d_cosim in the transistor start-up), the referenced output clamp, the mirror's enable and the sixteen-clock settle timer. The transistor figures come from the macro with the extracted core, the model figures from the model fitted in the same run. The rows stand at tt only, and the runs at ss_cold and fs_hot check that the fit holds away from it.
 
 | Corner | Model start-up (us) | Transistor start-up (us) | Error (%) | Model final (V) | Transistor final (V) |
 |---|---|---|---|---|---|
-| tt | 1.961 | 1.992 | -1.54 | 3.313 | 3.323 |
-| ss_cold | 2.511 | 2.571 | -2.34 | 3.430 | 3.431 |
-| fs_hot | 1.386 | 1.417 | -2.18 | 3.304 | 3.323 |
+| tt | 2.386 | 2.393 | -0.31 | 3.331 | 3.346 |
+| ss_cold | 2.886 | 2.946 | -2.03 | 3.420 | 3.425 |
+| fs_hot | 1.836 | 1.842 | -0.35 | 3.359 | 3.381 |
 
 The model's TRIP cycles in regulation are shorter than those of the transistors (about 1.25 us against 2 us at tt), because the model's sense current is VOUT / `r_sense` (1.1 uA at 3.3 V) while the transistors' VOUT falls at about 40 mV/us, or 0.8 uA. `r_sense` is taken from the slope of the sense current so that the comparator's overdrive is right.
 
 ## Planted fault
 
-tests/faults/small_flying_cap.patch draws the phase-A flying capacitor of the pump stage 7.5 um square instead of 17.5 um. The model is refitted from the same weak pump, so the model_agreement row alone would not catch it, and the model_start_time row (4 us at tt) does. In the last `signoff run`, whose faults check applies it to a copy, the model started in 5.161 us. The weak pump does not pass the trip point by 0.6 V, so its pump run lasts the whole 10 us. In a model bench run at tt on a patched copy of this circuit (`signoff sim signoff/korlin_boost.toml model --corner tt`), the model started in 5.161 us and the transistors in 4.866 us (+6.07%), with `v_open` at 3.87 V and `c_fly_eff` at 0.190 pF; with a 16 us pump run it had been 5.086 us (+4.52%), with `v_open` at 3.84 V and `c_fly_eff` at 0.200 pF, and the bench took 201 s alone against 146 s.
+tests/faults/small_flying_cap.patch draws the phase-A flying capacitor of the pump stage 7.5 um square instead of 17.5 um. The model is refitted from the same weak pump, so the model_agreement row alone would not catch it, and the model_start_time row (4 us at tt) does. In the `signoff run` of the CI run of commit 1eebe04, whose faults check applies it to a copy, the model started in 5.586 us. The weak pump does not pass the trip point by 0.6 V, so its pump run lasts the whole 10 us. In a model bench run at tt on a patched copy of the build before the sixteen-clock settle timer (`signoff sim signoff/korlin_boost.toml model --corner tt`), the model started in 5.161 us and the transistors in 4.866 us (+6.07%), with `v_open` at 3.87 V and `c_fly_eff` at 0.190 pF; with a 16 us pump run it had been 5.086 us (+4.52%), with `v_open` at 3.84 V and `c_fly_eff` at 0.200 pF, and the bench took 201 s alone against 146 s.
 
 ## Records
 
