@@ -213,7 +213,7 @@ def test_startup_deck_keeps_the_top_cell_and_enables_once(signoff_files):
     assert f".include {ROOT / 'cells' / 'korlin_boost.spice'}" in deck
     assert f".include {ROOT / 'build' / 'sequencer' / 'korlin_sequencer_cosim.spice'}" in deck
     assert "set xtrtol=7" in deck
-    assert ".param gap=1u t_disable=1.9e-05" in deck
+    assert ".param gap=0.1u t_disable=1.9e-05" in deck
     assert "{t_disable+1n+gap} {vdd})" in deck and "tran 1n 1.8e-05" in deck
 
 
