@@ -190,7 +190,7 @@ Results
 -------
 
 Each figure below comes from the ``signoff run signoff/korlin_boost.toml``
-inside the CI run on a clean clone of commit 1eebe04, which ended
+inside the CI run on a clean clone of commit 3724b5f, which ended
 SIGNOFF PASS, with the project's
 model/korlin_boost_model.sv for the sequencer bench.
 
@@ -213,7 +213,7 @@ run gave, over the five locked corners:
 Row                             Limit        Result
 =============================== ============ ===============================
 sequencer_ready_delay           100-225 ns   169.0 to 198.4 ns
-sequencer_ready_reenable        100-225 ns   157.1 to 201.6 ns
+sequencer_ready_reenable        100-225 ns   155.2 to 201.6 ns
 sequencer_ready_cleared         0.3 V        under 0.1 uV
 sequencer_no_fault              0.3 V        under 0.1 uV
 sequencer_fault_no_trip         127.5-128.5  128 clocks at every corner

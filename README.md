@@ -16,7 +16,7 @@ korlin-boost is a regulated, pulse-skipping charge pump for a SKY130 microcontro
 
 ## Results
 
-Every figure comes from `signoff run signoff/korlin_boost.toml` inside `.ci/run` on a clean clone of commit 1eebe04, which ended SIGNOFF PASS, at the five locked corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, passives high), ff_hot (1.98 V, 85 C, low), sf_cold (sf, 1.62 V, -40 C, low) and fs_hot (fs, 1.98 V, 85 C, high). "Extracted" means the four drawn leaves from their layout (capacitance only) and the other cells as schematics. The sequencer is its routed netlist, as transistor cells in the supply and shutdown benches and through d_cosim elsewhere. Mismatch rows are 40 fixed-seed samples at tt.
+Every figure comes from `signoff run signoff/korlin_boost.toml` inside `.ci/run` on a clean clone of commit 3724b5f, which ended SIGNOFF PASS, at the five locked corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, passives high), ff_hot (1.98 V, 85 C, low), sf_cold (sf, 1.62 V, -40 C, low) and fs_hot (fs, 1.98 V, 85 C, high). "Extracted" means the four drawn leaves from their layout (capacitance only) and the other cells as schematics. The sequencer is its routed netlist, as transistor cells in the supply and shutdown benches and through d_cosim elsewhere. Mismatch rows are 40 fixed-seed samples at tt.
 
 | Row | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | Netlist |
 |---|---|---|---|---|---|---|---|

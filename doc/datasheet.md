@@ -61,7 +61,7 @@ An enable sequencer of sky130_fd_sc_hd logic cells runs on the gated clock. It a
 
 ## Electrical characteristics
 
-The figures come from the `signoff run signoff/korlin_boost.toml` of the whole macro inside the CI run on a clean clone of commit 1eebe04, in ngspice at the five locked corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, passives high), ff_hot (1.98 V, 85 C, passives low), sf_cold (sf, 1.62 V, -40 C, passives low) and fs_hot (fs, 1.98 V, 85 C, passives high). The four drawn core cells (comparator, comparator_bias, sense_resistor, reference_mirror) are simulated from their extracted layout (capacitance only), and the pump, clock driver, switches, timer and output clamp from their schematics. The enable sequencer is its routed netlist: sky130_fd_sc_hd transistor cells in the supply and shutdown runs, and the same netlist through d_cosim on Icarus in the other whole-pump runs. The run ended SIGNOFF PASS. Minimum and maximum are over the five corners, typical is tt. Mismatch figures are 40 fixed-seed samples.
+The figures come from the `signoff run signoff/korlin_boost.toml` of the whole macro inside the CI run on a clean clone of commit 3724b5f, in ngspice at the five locked corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, passives high), ff_hot (1.98 V, 85 C, passives low), sf_cold (sf, 1.62 V, -40 C, passives low) and fs_hot (fs, 1.98 V, 85 C, passives high). The four drawn core cells (comparator, comparator_bias, sense_resistor, reference_mirror) are simulated from their extracted layout (capacitance only), and the pump, clock driver, switches, timer and output clamp from their schematics. The enable sequencer is its routed netlist: sky130_fd_sc_hd transistor cells in the supply and shutdown runs, and the same netlist through d_cosim on Icarus in the other whole-pump runs. The run ended SIGNOFF PASS. Minimum and maximum are over the five corners, typical is tt. Mismatch figures are 40 fixed-seed samples.
 
 | Parameter | Conditions | Min | Typ | Max | Limit | Unit |
 |---|---|---|---|---|---|---|
@@ -78,7 +78,7 @@ The figures come from the `signoff run signoff/korlin_boost.toml` of the whole m
 | Shutdown current, IREF included | 85 C | 2.3 | 3.9 | 17.0 | 500 | nA |
 | Bias start-up to 90% |  | 195 | 215 | 253 | 500 | ns |
 | Clamp-loop phase margin | sinking and sourcing | 51.4 | 60.9, 51.4 | 77.6 | at least 45 | deg |
-| READY after the first trip | from 0 V and on re-enable | 157.1 | 198.4, 157.1 | 201.6 | 100 to 225 | ns |
+| READY after the first trip | from 0 V and on re-enable | 155.2 | 198.4, 155.2 | 201.6 | 100 to 225 | ns |
 | Clocks from PUMP_EN to FAULT | no trip ever | 128 | 128 | 128 | 127.5 to 128.5 | clocks |
 | Highest output, reference doubled | 6.8 us enabled | 3.778 | 4.346 | 4.690 | 5.0 | V |
 | Highest output, R_s cut at SNS | 6.8 us enabled | 3.848 | 4.406 | 4.698 | 5.0 | V |
@@ -121,7 +121,7 @@ The enable sequencer (rtl/korlin_sequencer.sv, 15 flops) is clocked by the gated
 
 It passes its Verilator testbench around the real-number model with no failed check (37 checks), has no unknown output after reset in Icarus on the RTL and on the routed netlist, and routes on sky130hd with 37.38 ns of setup slack at the slow corner, 0.109 ns of hold slack at the fast corner (5% derate, 50 ns clock) and no route violation. The routed netlist has 46 cells of sky130_fd_sc_hd (686 transistors). Two clock gates of the kit (dlclkp_1) stop every flop's clock once READY or FAULT is set and clock the counter only while it counts. The flow may not use the kit's delay cells: their long pfet_01v8_hvt has a broken model bin at the ss corner (see the failure note on the sequencer at the skewed and slow corners).
 
-In the macro, at every corner of the same `signoff run`, READY rose 157 to 202 ns after the first TRIP that held for a clock, from 0 V and on re-enable with VOUT charged, and FAULT stayed under 0.1 uV. With the sense current too small to trip, FAULT rose 128 clocks after PUMP_EN, PUMP_EN fell, and VOUT peaked at 4.690 V at fs_hot with the reference doubled and at 4.698 V with R_s cut at SNS. See doc/sequencer.rst.
+In the macro, at every corner of the same `signoff run`, READY rose 155 to 202 ns after the first TRIP that was high at two clock edges in a row, from 0 V and on re-enable with VOUT charged, and FAULT stayed under 0.1 uV. With the sense current too small to trip, FAULT rose 128 clocks after PUMP_EN, PUMP_EN fell, and VOUT peaked at 4.690 V at fs_hot with the reference doubled and at 4.698 V with R_s cut at SNS. See doc/sequencer.rst.
 
 ## Real-number model
 
@@ -130,7 +130,7 @@ model/korlin_boost_model.sv models the whole macro in real-number SystemVerilog 
     verilator --binary --timing -Wno-fatal --top-module tb_startup model/korlin_boost_model.sv model/korlin_boost_harness.sv model/tb_startup.sv
     obj_dir/Vtb_startup +c_load=30e-12 +i_load=2e-6    # prints start_time_us
 
-At tt the model starts up in 2.386 us against 2.393 us for the transistors (-0.31%, `signoff run` of the same CI run, transistors with the extracted core and the routed sequencer). At ss_cold it starts in 2.886 us against 2.946 us (-2.03%) and at fs_hot in 1.836 us against 1.842 us (-0.35%), from one `signoff sim` of the model bench at those corners on the same commit. `make model-loads` and `make model-bursts` use it for records too long for ngspice (doc/model_loads.md, doc/model_bursts.md), run again on the same commit. See doc/model.md.
+At tt the model starts up in 2.386 us against 2.393 us for the transistors (-0.31%, `signoff run` of the same CI run, transistors with the extracted core and the routed sequencer). At ss_cold it starts in 2.886 us against 2.946 us (-2.03%) and at fs_hot in 1.836 us against 1.842 us (-0.35%), from one `signoff sim` of the model bench at those corners on commit 1eebe04, whose circuit is the same. `make model-loads` and `make model-bursts` use it for records too long for ngspice (doc/model_loads.md, doc/model_bursts.md), run again on commit 1eebe04. See doc/model.md.
 
 ## Using korlin-boost
 
