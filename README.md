@@ -61,7 +61,7 @@ Run the measurement tests and the sign-off of every configuration in signoff/, t
 
 Each command first makes what it needs under build/: the Python environment, the core's GDS and the routed sequencer. While designing, run one bench at one corner, for example `signoff sim signoff/korlin_boost.toml trip_point --corner tt`. Records too long for CI write their pages in doc/: `make crossings`, `make reenable-gaps`, `make open-mismatch`, `make curves`, `make model-loads` and `make model-bursts`.
 
-`.ci/run` on a clean clone of commit 1eebe04 with an empty HOME took 24.9 minutes on this machine's 8 cores, 20.1 of them for the simulations of korlin_boost's rows and 4.0 for its planted faults.
+`.ci/run` on a clean clone of commit 3724b5f with an empty HOME took 25.5 minutes on this machine's 8 cores, 20.7 of them for the simulations of korlin_boost's rows and 3.9 for its planted faults.
 
 ## Ports
 
