@@ -12,7 +12,7 @@ GDS := $(foreach cell,sense_resistor reference_mirror comparator comparator_bias
 SEQUENCER := build/sequencer/korlin_sequencer.spice build/sequencer/korlin_sequencer_cosim.spice
 SEQUENCER_SOURCES := rtl/korlin_sequencer.sv $(wildcard flow/sequencer/*) $(wildcard sequencer/*.py)
 
-.PHONY: all venv startup startup-plot pytest layout layout-plot sequencer signoff test reenable-gaps crossings open-mismatch curves model-loads model-bursts clean
+.PHONY: all venv startup startup-plot pytest layout layout-plot sequencer signoff test reenable-gaps crossings open-mismatch curves model-loads model-bursts well-junction clean
 
 all: startup
 
@@ -114,6 +114,25 @@ model-loads: $(VPY)
 # model through a train of conversion bursts
 model-bursts: $(VPY)
 	$(VPY) -m measure.model_records bursts --bursts $(BURSTS)
+
+# switch p-well junctions at start-up in plain ngspice, outside CI, one run
+# for each kit section with its p-well sheet resistance (ohm/sq), figures
+# under build/well_junction
+WELL_CORNERS ?= tt:3816 ff:2800 fs:4850
+
+well-junction:
+	@mkdir -p build/well_junction
+	@printf 'set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n' > build/well_junction/.spiceinit
+	@rm -f build/well_junction/figures.txt
+	@for corner in $(WELL_CORNERS); do \
+	  process=$${corner%%:*}; sheet=$${corner#*:}; run=build/well_junction/$$process; \
+	  echo "== well_junction at $$process, p-well $$sheet ohm/sq"; \
+	  sed -e "s/sky130.lib.spice tt$$/sky130.lib.spice $$process/" -e "s/^.param sheet=.*/.param sheet=$$sheet/" \
+	    benches/well_junction.sp > $$run.sp; \
+	  SPICE_USERINIT_DIR=build/well_junction ngspice -b $$run.sp > $$run.log 2>&1 || { cat $$run.log; exit 1; }; \
+	  test "$$(grep -cE '^(dc|start-up) ' $$run.log)" -eq 24 || { echo "well_junction: $$run.log is short of figures"; exit 1; }; \
+	  grep -E '^(dc|start-up) ' $$run.log | sed "s/^/$$process /" | tee -a build/well_junction/figures.txt; \
+	done
 
 clean:
 	rm -rf build/signoff

@@ -1,10 +1,11 @@
-pump_open: open-loop pump start-up and step
+pump_open: open-loop pump level in both strengths
 
-* supply start, enable and TRIP times
+* supply start, enable, BOOST and TRIP times
 * VDD ramps from vdd_start*vdd to vdd over the first 50 ns, so vdd_start=1 holds it
-* steady from time zero. TRIP is low until t_trip and high after it, or high and then
-* low with trip_first=1.
-.param vdd_start=0 t_enable=200n t_trip=5.4u trip_first=0
+* steady from time zero. BOOST is boost_first until t_boost and the other level
+* after it. TRIP is low until t_trip and high after it, or high and then low with
+* trip_first=1.
+.param vdd_start=0 t_enable=200n t_boost=3u boost_first=1 t_trip=5.4u trip_first=0 cload=2p
 
 * supplies and pins
 VVDD VDD 0 pwl(0 {vdd_start*vdd} 50n {vdd})
@@ -14,36 +15,43 @@ RCLK CLKSRC CLK 1k
 VENSRC ENSRC 0 pwl(0 0 {t_enable} 0 {t_enable+1n} {vdd})
 REN ENSRC EN 1k
 VBIAS BIAS_OK 0 {vdd}
+VBOOSTSRC BOOSTSRC 0 pwl(0 {boost_first*vdd} {t_boost} {boost_first*vdd} {t_boost+1n} {(1-boost_first)*vdd})
+RBOOST BOOSTSRC BOOST 1k
 
 * Hold TRIP low for the ramp, then high to read the idle current.
 VTRIP TRIP 0 pwl(0 {trip_first*vdd} {t_trip} {trip_first*vdd} {t_trip+1n} {(1-trip_first)*vdd})
 
 * pump, wired as in korlin_boost
-XDRV CLK EN EN TRIP BIAS_OK CLKG PH1 PH2 G1 G1B G2 G2B VDD VSS clock_driver
-XLOW VDD V1 PH1 PH2 GA1 GB1 FA1 FB1 G1 G1B G2 G2B HA1 HB1 VSS VSS pump_stage
-XUP V1 VOUT PH1 PH2 GA2 GB2 FA2 FB2 G1 G1B G2 G2B HA2 HB2 VDD VSS pump_stage wpu=2 lpu=0.5
+XDRV CLK EN EN TRIP BIAS_OK BOOST CLKG PH1 PH2 K1 K2 PH1X PH2X K1X K2X VDD VSS clock_driver
+XLOW VDD V1 PH1 PH2 K1 K2 VSS pump_stage side=12.5 wn=4 wp=4
+XUP V1 VOUT PH1 PH2 K1 K2 VSS pump_stage side=12.5 wn=4 wp=4
+XLOWX VDD V1 PH1X PH2X K1X K2X VSS pump_stage side=17.5 wn=6 wp=6
+XUPX V1 VOUT PH1X PH2X K1X K2X VSS pump_stage side=17.5 wn=6 wp=6
+Cwire_V1 V1 VSS 10f
 
-* load and sense-path stand-in
-* The 1 uA sink fades out below 0.1 V so that it cannot pull VOUT negative.
-CLOAD VOUT 0 20p
-BSENSE VOUT 0 i=1u*min(max(v(VOUT),0)/0.1,1)
+* loads
+* The sense path draws 1 uA at 3.3 V and the clamp's detector about 0.6 uA
+* at 4.3 V, both from resistor strings, so each is a resistor here.
+CLOAD VOUT 0 {cload}
+RSENSE VOUT 0 3.3Meg
+RDETECT VOUT 0 7.2Meg
 
 .option method=gear
 .tran 0.1n 6u
 .save v(VOUT) v(V1) i(VVDD)
 
-* start-up and step near 3.3 V
-* The step is the ramp per half-period between 3.2 V and 3.4 V, less the
-* 4 uA of extra load that the 5 uA case adds.
-.meas tran t32 when v(VOUT)=3.2 rise=1
-.meas tran t34 when v(VOUT)=3.4 rise=1
-.meas tran t33_us param='(t32-t_enable)*1e6'
-.meas tran vout_5us_v find v(VOUT) at=5.2u
-.meas tran step_mv param='1000*(0.2*25n/(t34-t32)-4u*25n/20p)'
+* open-circuit level in each strength
+* With 2 pF the level settles within about 1 us in either strength.
+.meas tran vopen_boost_v avg v(VOUT) from={t_boost-0.6u} to={t_boost-0.1u}
+.meas tran vopen_regulation_v avg v(VOUT) from={t_trip-0.6u} to={t_trip-0.1u}
+.meas tran open_fraction param='vopen_boost_v/(3*vdd)'
+.meas tran open_fraction_regulation param='vopen_regulation_v/(3*vdd)'
 
-* supply current, pumping and idle
-.meas tran ivdd_pump avg i(VVDD) from=4u to=5u
+* supply current, pumping in each strength and idle
+.meas tran ivdd_boost avg i(VVDD) from={t_boost-0.6u} to={t_boost-0.1u}
+.meas tran ivdd_regulation avg i(VVDD) from={t_trip-0.6u} to={t_trip-0.1u}
 .meas tran ivdd_idle avg i(VVDD) from=5.6u to=6u
-.meas tran supply_pump_ua param='-ivdd_pump*1e6'
+.meas tran supply_boost_ua param='-ivdd_boost*1e6'
+.meas tran supply_regulation_ua param='-ivdd_regulation*1e6'
 .meas tran supply_idle_ua param='-ivdd_idle*1e6'
 .end

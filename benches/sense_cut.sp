@@ -14,16 +14,20 @@
 * clock path
 * EN opens the first clock gate only. PUMP_EN from the sequencer allows the
 * transfers and closes the sense switch.
-Xclock CLK EN PUMP_EN TRIP BIAS_SETTLED CLKG PH1 PH2 G1 G1B G2 G2B VDD VSS clock_driver
+Xclock CLK EN PUMP_EN TRIP BIAS_SETTLED BOOST CLKG PH1 PH2 K1 K2 PH1X PH2X K1X K2X VDD VSS clock_driver
 
 * enable sequencer on the gated clock
 * korlin_sequencer is the routed netlist that make sequencer writes to
 * build/sequencer/korlin_sequencer.spice, which each whole-pump bench includes.
-Xsequencer CLKG EN TRIP PUMP_EN READY FAULT VDD VSS korlin_sequencer
+Xsequencer CLKG EN TRIP PUMP_EN READY FAULT BOOST VDD VSS korlin_sequencer
 
 * pump stages
-Xlower VDD V1 PH1 PH2 GA1 GB1 FA1 FB1 G1 G1B G2 G2B HA1 HB1 VSS VSS pump_stage
-Xupper V1 VOUT PH1 PH2 GA2 GB2 FA2 FB2 G1 G1B G2 G2B HA2 HB2 VDD VSS pump_stage wpu=2 lpu=0.5
+* The regulation bank (0.31 pF) is sized for the ripple at fs_hot. The
+* second bank (0.61 pF) joins it on BOOST, from PUMP_EN until READY.
+Xlower VDD V1 PH1 PH2 K1 K2 VSS pump_stage side=12.5 wn=4 wp=4
+Xupper V1 VOUT PH1 PH2 K1 K2 VSS pump_stage side=12.5 wn=4 wp=4
+Xlower_boost VDD V1 PH1X PH2X K1X K2X VSS pump_stage side=17.5 wn=6 wp=6
+Xupper_boost V1 VOUT PH1X PH2X K1X K2X VSS pump_stage side=17.5 wn=6 wp=6
 
 * output clamp, referenced to RREF_P, off in regulation, holds VOUT under 5 V if TRIP never comes
 Xclamp VOUT EN RREF_P VDD VSS output_clamp
@@ -57,6 +61,9 @@ Cwire_in_mirror IN VSS 2f $ mirror output to the comparator input
 Cwire_iref IREF VSS 2f
 Cwire_ph1 PH1 VSS 10f
 Cwire_ph2 PH2 VSS 10f
+Cwire_ph1x PH1X VSS 10f
+Cwire_ph2x PH2X VSS 10f
+Cwire_boost BOOST VSS 5f $ sequencer to the clock driver
 Cwire_pump_en PUMP_EN VSS 5f $ sequencer to the clock driver and the sense switch
 
 .ends korlin_boost_sense_cut

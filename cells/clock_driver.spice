@@ -97,10 +97,9 @@ XP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.4
 .ends clock_driver_slow
 
 * complementary gate phase, both low at each edge
-* Every kicked node in the pump stage is restored by a device gated from the
-* kicked node of the other polarity. If the rising phase led the falling one,
-* that device would still hold its node at GL and eat the kick, so each
-* output rises only after the other has fallen.
+* The active-low output PB kicks the first bank's PMOS gates. It falls
+* before P rises and rises after P falls, so the second bank's kick, which
+* follows P, sits inside it.
 .subckt clock_driver_gate_pair REQB PB P VDD VSS
 XREQ REQB REQ VDD VSS clock_driver_inv
 XSET REQ PBN SETB VDD VSS clock_driver_nand2
@@ -116,16 +115,34 @@ Cwire_PN PN VSS 1f
 Cwire_PBN PBN VSS 1f
 .ends clock_driver_gate_pair
 
-* phase driver for two 0.61 pF flying capacitors
+* phase driver for one bank
 .subckt clock_driver_phase A Y VDD VSS
 XI1 A B VDD VSS clock_driver_inv wn=2 wp=5
-* W=14/34 swings about 1.6 pF (both flying capacitors, both gate kicks) in
-* about 2 ns at ss_cold
+* W=14/34 swings about 1.6 pF (a bank's flying capacitors and NMOS gate
+* kicks in both stages) in about 2 ns at ss_cold
 XI2 B Y VDD VSS clock_driver_inv wn=14 wp=34
 Cwire_B B VSS 1f
 .ends clock_driver_phase
 
-.subckt clock_driver CLK EN PUMP_EN TRIP BIAS_OK CLKG PH1 PH2 G1 G1B G2 G2B VDD VSS
+* BOOST latch, open while its phase is low
+.subckt clock_driver_phase_latch PH D E VDD VSS
+XIPH PH PHB VDD VSS clock_driver_inv
+XT D L PHB PH VDD VSS clock_driver_tg
+XI L EB VDD VSS clock_driver_inv
+XIE EB E VDD VSS clock_driver_inv
+XTF E L PH PHB VDD VSS clock_driver_tg
+Cwire_L L VSS 0.5f
+.ends clock_driver_phase_latch
+
+* active-low PMOS kick of the second bank, inside its gate phase
+.subckt clock_driver_kick G E K VDD VSS
+XNAND G E KB1 VDD VSS clock_driver_nand2
+XI1 KB1 KB2 VDD VSS clock_driver_inv
+XI2 KB2 K VDD VSS clock_driver_inv wn=0.84 wp=1.68
+Cwire_KB1 KB1 VSS 0.5f
+.ends clock_driver_kick
+
+.subckt clock_driver CLK EN PUMP_EN TRIP BIAS_OK BOOST CLKG PH1 PH2 K1 K2 PH1X PH2X K1X K2X VDD VSS
 
 * latch-based clock gate
 * The latch loads EN only while CLK is low and is built from NOR gates whose
@@ -183,8 +200,23 @@ XPH2 N2 PH2 VDD VSS clock_driver_phase
 * phase state, a delay line ahead of the capacitor phase.
 XG1 A1 PH1 G1REQB VDD VSS clock_driver_nand2
 XG2 A2 PH2 G2REQB VDD VSS clock_driver_nand2
-XG1P G1REQB G1B G1 VDD VSS clock_driver_gate_pair
-XG2P G2REQB G2B G2 VDD VSS clock_driver_gate_pair
+XG1P G1REQB K1 G1 VDD VSS clock_driver_gate_pair
+XG2P G2REQB K2 G2 VDD VSS clock_driver_gate_pair
+
+* second bank, on BOOST
+* Each phase takes BOOST through a latch that holds while that phase is
+* high, so the second bank joins or leaves between its own transfers and
+* never gets a cut phase. Its PMOS kicks follow the inner gate phase.
+XB1 PH1 BOOST E1 VDD VSS clock_driver_phase_latch
+XB2 PH2 BOOST E2 VDD VSS clock_driver_phase_latch
+XN1X N1 E1 N1XB VDD VSS clock_driver_nand2
+XN2X N2 E2 N2XB VDD VSS clock_driver_nand2
+XI1X N1XB N1X VDD VSS clock_driver_inv
+XI2X N2XB N2X VDD VSS clock_driver_inv
+XPH1X N1X PH1X VDD VSS clock_driver_phase
+XPH2X N2X PH2X VDD VSS clock_driver_phase
+XK1X G1 E1 K1X VDD VSS clock_driver_kick
+XK2X G2 E2 K2X VDD VSS clock_driver_kick
 
 * wire loads
 Cwire_CLKGB CLKGB VSS 1f
@@ -199,10 +231,16 @@ Cwire_A1 A1 VSS 1f
 Cwire_A2 A2 VSS 1f
 Cwire_PH1 PH1 VSS 20f
 Cwire_PH2 PH2 VSS 20f
-Cwire_G1 G1 VSS 5f
-Cwire_G1B G1B VSS 5f
+Cwire_G1 G1 VSS 2f
+Cwire_K1 K1 VSS 5f
 Cwire_G1REQB G1REQB VSS 1f
-Cwire_G2 G2 VSS 5f
-Cwire_G2B G2B VSS 5f
+Cwire_G2 G2 VSS 2f
+Cwire_K2 K2 VSS 5f
+Cwire_N1 N1 VSS 1f
+Cwire_N2 N2 VSS 1f
+Cwire_PH1X PH1X VSS 20f
+Cwire_PH2X PH2X VSS 20f
+Cwire_K1X K1X VSS 5f
+Cwire_K2X K2X VSS 5f
 Cwire_G2REQB G2REQB VSS 1f
 .ends clock_driver

@@ -5,10 +5,10 @@ The enable sequencer is a small block of logic (rtl/korlin_sequencer.sv)
 clocked by the gated clock CLKG, which runs at 20 MHz only while EN is
 high. It lets the pump run after enable, reports the first trip of the
 comparator as READY, and stops the pump with FAULT when no trip comes.
-It contains 15 flops: two for EN, three for TRIP, a 7-bit counter, and
-PUMP_EN, READY and FAULT, and two clock gates: one stops every flop's
-clock once READY or FAULT is set, the other clocks the counter only on
-the edges on which it counts.
+It contains 16 flops: two for EN, three for TRIP, a 7-bit counter, and
+PUMP_EN, READY, FAULT and BOOST, and two clock gates: one stops every
+flop's clock once READY or FAULT is set, the other clocks the counter
+only on the edges on which it counts.
 
 Ports
 -----
@@ -22,6 +22,7 @@ trip    input     TRIP from the comparator, asynchronous
 pump_en output    transfers allowed, and the sense switch closed
 ready   output    the output has reached its trip point since enable
 fault   output    no trip within 128 clocks of PUMP_EN
+boost   output    second bank of flying capacitors on, from PUMP_EN to READY
 ======= ========= ==========================================================
 
 Operation
@@ -39,6 +40,12 @@ PUMP_EN has been sampled high on 128 edges without a first trip, FAULT
 rises and PUMP_EN falls on that edge. This stops the transfers and opens
 the sense switch until EN falls. After READY the counter stops and the
 pump keeps running under the comparator.
+
+BOOST rises on the edge that raises PUMP_EN and falls on the edge that
+sets READY, so the second bank of flying capacitors helps only to bring
+the output up. FAULT takes it low together with PUMP_EN. BOOST has a flop
+of its own rather than being the AND of PUMP_EN and not READY, because EN
+low clears both flops at once and the AND could pulse while they fall.
 
 Once READY or FAULT is set, no flop can change again until EN falls and
 clears them, so the sequencer stops its own clock. A clock gate, the
@@ -62,7 +69,7 @@ ungated clock").
 Event                       Clock edge, counted from the first CLKG edge
 =========================== =============================================
 clear released              2
-PUMP_EN rises               3
+PUMP_EN and BOOST rise      3
 FAULT rises, PUMP_EN falls  131, with no trip
 =========================== =============================================
 
@@ -80,7 +87,7 @@ sequencer_flow            ``flow/sequencer/run.sh FOLDER``      setup_slack_ns, 
 
 The testbench (tb/korlin_sequencer_tb.sv) runs in Verilator around the
 real-number model, model/korlin_boost_model.sv, with CLKG gated from a
-20 MHz clock as the clock driver gates it. It is built once and run three
+20 MHz clock as the clock driver gates it. It is built once and run four
 times:
 
 - startup: start-up from 0 V, with READY on the fourth edge after the
@@ -91,13 +98,18 @@ times:
 - enable_drop: EN falls 20 clocks into a start, after which every output
   must be low, and the next enable must reach READY.
 - no_trip: the model's trip point is set to 100 V, as with an open sense
-  path. FAULT must rise after exactly 128 clocks of PUMP_EN, PUMP_EN must
-  fall with it and stay low, and VOUT must stay under 5 V.
+  path. FAULT must rise after exactly 128 clocks of PUMP_EN, PUMP_EN and
+  BOOST must fall with it and stay low, and VOUT must stay under 5 V.
+- boost: with TRIP forced, BOOST must rise with PUMP_EN on the third CLKG
+  edge, fall on the READY edge, stay low when TRIP falls again, and rise
+  again on the next enable.
 
-Every run also checks that no output moves while EN is low. The reset
-test (tb/korlin_sequencer_reset_tb.sv) runs in Icarus on the RTL and on
-the routed netlist in the kit's functional cell models with unit delays,
-and counts the outputs that are ever x or z after EN is driven low.
+Every run also checks that no output moves while EN is low, and that
+BOOST equals PUMP_EN and not READY halfway through every clock period.
+The reset test (tb/korlin_sequencer_reset_tb.sv) runs in Icarus on the
+RTL and on the routed netlist in the kit's functional cell models with
+unit delays, and counts the outputs that are ever x or z after EN is
+driven low.
 
 The planted fault tests/faults/sequencer_counter_127.patch ends the count
 one clock short, and the sequencer bench must fail with it.
@@ -144,7 +156,8 @@ In the macro
 
 The top cell (cells/korlin_boost.spice) instantiates korlin_sequencer on
 CLKG, EN and TRIP. PUMP_EN drives the clock driver's transfer enable and
-the sense switch, and READY and FAULT are pins of the macro. EN itself
+the sense switch, BOOST switches in the pump's second bank of flying
+capacitors, and READY and FAULT are pins of the macro. EN itself
 opens only the first clock gate, and the bias, the settle timer and the
 output clamp.
 

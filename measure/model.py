@@ -3,6 +3,7 @@
 import argparse
 import math
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -24,7 +25,8 @@ PUMP_RELEASE = 500e-9
 IDLE_EDGE = 495.5e-9
 FIRST_EDGE = 570.5e-9
 C_LOAD = 20e-12
-SINK = 1e-6
+MODES = ("boost", "regulation")
+PUMP_LOADS = ("RSENSE", "RDETECT")
 ENABLE = 0.2e-6
 START_STOP = 9e-6
 LONGEST_START_STOP = 36e-6
@@ -58,14 +60,22 @@ def derived(deck, title, tail):
 
 
 # decks, each from its bench with the model's own analysis
-def pump_deck(v_trip, stop=PUMP_STOP):
+def pump_deck(v_trip, mode, stop=PUMP_STOP):
+    if mode not in MODES:
+        raise ModelError(f"no pump mode {mode!r}")
     deck = BenchDeck(BENCHES / "pump_open.sp")
+
     # Hold VDD from time zero and start VOUT at 0 V, as in the start-up bench.
-    deck.set_parameters(vdd_start=1, t_enable=f"{PUMP_ENABLE:g}", t_trip=f"{PUMP_RELEASE:g}", trip_first=1)
+    # The bench's own load is 2 pF, so the model's 20 pF is set here, and BOOST
+    # keeps its first level past the stop so that the run sees one law.
+    deck.set_parameters(vdd_start=1, t_enable=f"{PUMP_ENABLE:g}", t_boost=f"{stop + 1e-6:g}",
+                        boost_first=int(mode == "boost"), t_trip=f"{PUMP_RELEASE:g}", trip_first=1,
+                        cload=f"{C_LOAD:g}")
 
     # stop once VOUT is well past the trip point, or at the end for a weak pump
     v_stop = v_trip + PUMP_PAST_TRIP
-    return derived(deck, "korlin-boost pump, open loop, TRIP high for 400 ns after enable and then low", f"""\
+    title = f"korlin-boost pump in {mode} mode, open loop, TRIP high for 400 ns after enable and then low"
+    return derived(deck, title, f"""\
 .ic v(VOUT)=0
 .save v(VOUT)
 .control
@@ -76,10 +86,30 @@ tran 1n {stop:g}
 set wr_singlescale
 set wr_vecnames
 let vout = v(VOUT)
-wrdata pump.txt vout
+wrdata pump_{mode}.txt vout
 .endc
 .end
 """)
+
+
+def spice_number(text):
+    match = re.match(r"(?i)([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?", text)
+    if not match:
+        raise ModelError(f"{text!r} is not a number")
+    scale = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+    return float(match[1]) * scale.get((match[2] or "").lower(), 1.0)
+
+
+def pump_load():
+    """The resistance that the pump bench's loads put on VOUT, all in parallel."""
+    deck = BenchDeck(BENCHES / "pump_open.sp")
+    conductance = 0.0
+    for name in PUMP_LOADS:
+        words = deck.element(name).split()
+        if len(words) < 4 or words[1].upper() != "VOUT" or words[2].upper() not in ("0", "VSS"):
+            raise ModelError(f"{deck.path.name}: {name} is not a resistor from VOUT to ground")
+        conductance += 1 / spice_number(words[3])
+    return 1 / conductance
 
 
 def trip_deck():
@@ -198,7 +228,7 @@ def idle_level(time, vout, edge=IDLE_EDGE):
     return value_at(time, vout, edge - 1e-9)
 
 
-def half_period_steps(time, vout, first_edge=FIRST_EDGE, sink=SINK, c_load=C_LOAD):
+def half_period_steps(time, vout, load, first_edge=FIRST_EDGE, c_load=C_LOAD):
     """Mean transfer a half-period over each clock period, and the level it is taken at."""
     # Span a whole period, because the two halves can transfer unequal charge, and take the
     # level a quarter of the way in, where the mean step of the charge law falls.
@@ -206,8 +236,10 @@ def half_period_steps(time, vout, first_edge=FIRST_EDGE, sink=SINK, c_load=C_LOA
     if len(edges) < 4:
         raise ModelError("the pump run is shorter than two clock periods")
     levels = np.interp(edges - 1e-9, time, vout)
-    drawn = sink * np.clip(levels / 0.1, 0.0, 1.0) * HALF_PERIOD / c_load
-    steps = (levels[2:] - levels[:-2] + drawn[:-2] + drawn[1:-1]) / 2
+
+    # add back what the load drew in each half-period, at the level that ends it
+    drawn = levels / load * HALF_PERIOD / c_load
+    steps = (levels[2:] - levels[:-2] + drawn[1:-1] + drawn[2:]) / 2
     return levels[:-2] + steps / 2, steps
 
 
@@ -257,6 +289,38 @@ def transfer_law(level, parameters, c_load=C_LOAD):
     ideal = (parameters["v_open"] - level) * parameters["c_fly_eff"] / (c_load + parameters["c_fly_eff"])
     limit = (parameters["q_max"] + parameters["q_slope"] * level) / c_load
     return np.minimum(np.maximum(ideal, 0.0), np.maximum(limit, 0.0))
+
+
+def model_names(law, mode):
+    """A fitted law under the names of the model's parameters for its mode."""
+    if mode == "regulation":
+        return dict(law)
+    return {f"{name}_{mode}": value for name, value in law.items()}
+
+
+def pump_laws(runs, v_trip, load):
+    """Both pump laws, the idle level and each law's rms error against its own steps."""
+    parameters, extras = {}, {}
+    for mode in MODES:
+        path = runs.get(mode)
+        if path is None or not Path(path).is_file():
+            raise ModelError(f"the pump run in {mode} mode is missing")
+        table = read_table(path, ("time", "vout"))
+
+        # fit the law and check it against its steps
+        try:
+            levels, steps = half_period_steps(table["time"], table["vout"], load)
+            law = fit_transfer(levels, steps, v_trip)
+        except ModelError as error:
+            raise ModelError(f"{mode} mode: {error}") from error
+        parameters.update(model_names(law, mode))
+        misfit = transfer_law(levels, law) - steps
+        extras[f"transfer_{mode}_rms_mv"] = float(np.sqrt(np.mean(misfit ** 2))) * 1e3
+
+        # The macro starts in boost mode, so its run gives the idle level.
+        if mode == "boost":
+            parameters["v_idle"] = idle_level(table["time"], table["vout"])
+    return parameters, extras
 
 
 def fit_delay(overdrives_na, delays_ns):
@@ -428,15 +492,14 @@ def characterise(folder, vdd):
         parameters["v_trip"] = v_trip
         parameters["r_sense"] = sense_resistance(table)
 
-        # pump transfer law
-        data, _ = run_ngspice("pump", pump_deck(v_trip), folder, "pump.txt")
-        table = read_table(data, ("time", "vout"))
-        levels, steps = half_period_steps(table["time"], table["vout"])
-        law = fit_transfer(levels, steps, v_trip)
-        parameters.update(law)
-        parameters["v_idle"] = idle_level(table["time"], table["vout"])
-        fitted = transfer_law(levels, law)
-        transfer_rms = float(np.sqrt(np.mean((fitted - steps) ** 2)))
+        # pump laws, one run a mode
+        # The runs follow one another to keep the bench on two cores beside the transistor start-up.
+        load = pump_load()
+        runs = {}
+        for mode in MODES:
+            runs[mode], _ = run_ngspice(f"pump_{mode}", pump_deck(v_trip, mode), folder, f"pump_{mode}.txt")
+        laws, extras = pump_laws(runs, v_trip, load)
+        parameters.update(laws)
 
         # comparator delay law
         data, _ = comparator.finish()
@@ -454,7 +517,6 @@ def characterise(folder, vdd):
             if run is not None:
                 run.stop()
 
-    extras = {"transfer_rms_mv": transfer_rms * 1e3}
     extras.update({f"delay_{overdrive}na_ns": delay for overdrive, delay in zip(OVERDRIVES_NA, delays)})
     return parameters, extras
 
@@ -531,6 +593,10 @@ def main(argv=None):
         ("c_fly_eff_pf", parameters["c_fly_eff"] * 1e12),
         ("q_max_pc", parameters["q_max"] * 1e12),
         ("q_slope_pc_per_v", parameters["q_slope"] * 1e12),
+        ("v_open_boost_v", parameters["v_open_boost"]),
+        ("c_fly_eff_boost_pf", parameters["c_fly_eff_boost"] * 1e12),
+        ("q_max_boost_pc", parameters["q_max_boost"] * 1e12),
+        ("q_slope_boost_pc_per_v", parameters["q_slope_boost"] * 1e12),
         ("v_trip_v", parameters["v_trip"]),
         ("r_sense_mohm", parameters["r_sense"] * 1e-6),
         ("t0_ns", parameters["t0_ns"]),

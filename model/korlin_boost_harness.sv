@@ -10,10 +10,28 @@ module korlin_boost_harness #(
 );
 
   logic clk;
+  logic boost;
+  logic trip_last = 1'b0;
+  logic tripped = 1'b0;
   int probe;
   string wave_file = WAVE;
 
-  korlin_boost_model dut (.clk(clk), .en(en), .pump_en(en), .trip(trip), .vout(vout));
+  korlin_boost_model dut (.clk(clk), .en(en), .pump_en(en), .boost(boost), .trip(trip), .vout(vout));
+
+  // BOOST from EN to the first trip, TRIP high on two rising edges in a row
+  /* verilator lint_off SYNCASYNCNET */
+  always @(posedge clk or negedge en) begin
+    if (!en) begin
+      trip_last <= 1'b0;
+      tripped <= 1'b0;
+    end else begin
+      trip_last <= trip;
+      if (trip && trip_last) tripped <= 1'b1;
+    end
+  end
+  /* verilator lint_on SYNCASYNCNET */
+
+  assign boost = en && !tripped;
 
   // 20 MHz clock, rising at 10 ns
   initial begin

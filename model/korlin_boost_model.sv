@@ -5,22 +5,29 @@ module korlin_boost_model (
     input  logic clk,
     input  logic en,
     input  logic pump_en,
+    input  logic boost,
     output logic trip,
     output real  vout
 );
 
-  // parameters, typical values
+  // parameters and their defaults
   // The supply is read for the record only, because the fitted law already holds it.
   /* verilator lint_off UNUSEDSIGNAL */
   real vdd = 1.8;
   /* verilator lint_on UNUSEDSIGNAL */
   real c_load = 20e-12;
   real i_load = 0.0;
+  // The pump defaults are weaker than the fit at tt, because the fitted open-circuit levels
+  // (5.3 to 5.4 V) would take VOUT past 5 V when TRIP never comes, and the model has no clamp.
   real v_idle = 0.88;
   real v_open = 4.55;
   real c_fly_eff = 0.37e-12;
   real q_max = 1.15e-12;
   real q_slope = -0.18e-12;
+  real v_open_boost = 4.55;
+  real c_fly_eff_boost = 0.62e-12;
+  real q_max_boost = 1.6e-12;
+  real q_slope_boost = -0.18e-12;
   real v_trip = 3.29;
   real r_sense = 3.0e6;
   real t0_ns = 16.0;
@@ -39,6 +46,10 @@ module korlin_boost_model (
     void'($value$plusargs("c_fly_eff=%f", c_fly_eff));
     void'($value$plusargs("q_max=%f", q_max));
     void'($value$plusargs("q_slope=%f", q_slope));
+    void'($value$plusargs("v_open_boost=%f", v_open_boost));
+    void'($value$plusargs("c_fly_eff_boost=%f", c_fly_eff_boost));
+    void'($value$plusargs("q_max_boost=%f", q_max_boost));
+    void'($value$plusargs("q_slope_boost=%f", q_slope_boost));
     void'($value$plusargs("v_trip=%f", v_trip));
     void'($value$plusargs("r_sense=%f", r_sense));
     void'($value$plusargs("t0_ns=%f", t0_ns));
@@ -49,11 +60,17 @@ module korlin_boost_model (
   end
 
   // charge law, limited by the switches' conduction
+  // The regulation bank always runs, and the boost law holds for both banks together.
   function automatic real transfer(input real level);
     real ideal;
     real limit;
-    ideal = (v_open - level) * c_fly_eff / (c_load + c_fly_eff);
-    limit = (q_max + q_slope * level) / c_load;
+    if (boost) begin
+      ideal = (v_open_boost - level) * c_fly_eff_boost / (c_load + c_fly_eff_boost);
+      limit = (q_max_boost + q_slope_boost * level) / c_load;
+    end else begin
+      ideal = (v_open - level) * c_fly_eff / (c_load + c_fly_eff);
+      limit = (q_max + q_slope * level) / c_load;
+    end
     if (limit < 0.0) limit = 0.0;
     if (ideal < 0.0) ideal = 0.0;
     return (ideal < limit) ? ideal : limit;

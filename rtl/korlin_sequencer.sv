@@ -6,7 +6,8 @@ module korlin_sequencer (
     input  logic trip,
     output logic pump_en,
     output logic ready,
-    output logic fault
+    output logic fault,
+    output logic boost
 );
 
     localparam int unsigned FAULT_CLOCKS = 128;
@@ -87,6 +88,14 @@ module korlin_sequencer (
                 pump_en <= 1'b1;
             end
         end
+    end
+
+    // BOOST from the PUMP_EN edge to the READY or FAULT edge
+    // A flop, because the clear drops PUMP_EN and READY together and their AND could pulse.
+    always_ff @(posedge clk_gated or negedge clear_n) begin
+        if (!clear_n)                                    boost <= 1'b0;
+        else if (first_trip || (counting && count_done)) boost <= 1'b0;
+        else if (!pump_en && !fault)                     boost <= 1'b1;
     end
 
 endmodule

@@ -14,6 +14,7 @@ RUNS = (
     ("startup", []),
     ("enable_drop", []),
     ("no_trip", ["+v_trip=100.0"]),
+    ("boost", []),
 )
 
 

@@ -4,20 +4,17 @@ import re
 import sys
 from pathlib import Path
 
-from sequencer.netlist import PORTS, SUBCIRCUIT, NetlistError, cell_definitions, strip_comments
+from sequencer.netlist import PORTS, SUBCIRCUIT, NetlistError, cell_definitions, module_ports, strip_comments
 
 BUFFER = "sky130_fd_sc_hd__buf_2"
 
 
 def port_order(verilog_text, module=SUBCIRCUIT):
     """Inputs and outputs of the routed module, each in the order of its port list."""
+    ports = module_ports(verilog_text, module)
     text = strip_comments(verilog_text)
-    header = re.search(rf"\bmodule\s+{module}\s*\(([^)]*)\)\s*;", text)
-    if header is None:
-        raise NetlistError(f"no module {module} with a port list")
-    ports = [port.strip() for port in header.group(1).split(",")]
     directions = dict((name, kind) for kind, name in re.findall(r"\b(input|output)\s+(\w+)\s*;", text))
-    if sorted(ports) != sorted(PORTS) or set(directions) != set(PORTS):
+    if set(directions) != set(PORTS):
         raise NetlistError(f"the routed module's ports {ports} are not {list(PORTS)}")
     inputs = [port for port in ports if directions[port] == "input"]
     outputs = [port for port in ports if directions[port] == "output"]
@@ -31,7 +28,7 @@ def view(image, buffer_text, inputs, outputs):
     logic_out = " ".join(f"{pin}_d" for pin in outputs)
     levels = " ".join(f"{pin}_l" for pin in outputs)
     buffers = "\n".join(f"Xbuf_{pin} {pin}_l VSS VSS VDD VDD {pin} {BUFFER}" for pin in outputs)
-    return f""".subckt {SUBCIRCUIT} clk en trip pump_en ready fault VDD VSS
+    return f""".subckt {SUBCIRCUIT} {' '.join(PORTS)} VDD VSS
 
 * sample the pins at half the supply
 Asample [{' '.join(inputs)}] [{logic_in}] {SUBCIRCUIT}_sample

@@ -4,7 +4,7 @@ import re
 import sys
 from pathlib import Path
 
-PORTS = ("clk", "en", "trip", "pump_en", "ready", "fault")
+PORTS = ("clk", "en", "trip", "pump_en", "ready", "fault", "boost")
 SUBCIRCUIT = "korlin_sequencer"
 SUPPLY_PINS = {"VPWR": "VDD", "VPB": "VDD", "VGND": "VSS", "VNB": "VSS"}
 CONSTANTS = {"1'b0": "VSS", "1'h0": "VSS", "1'b1": "VDD", "1'h1": "VDD"}
@@ -71,6 +71,17 @@ def strip_comments(text):
     return re.sub(r"//[^\n]*", "", text)
 
 
+def module_ports(text, module=SUBCIRCUIT):
+    """Ports of the routed module in the order of its port list."""
+    header = re.search(rf"\bmodule\s+{module}\s*\(([^)]*)\)\s*;", strip_comments(text))
+    if header is None:
+        raise NetlistError(f"no module {module} with a port list")
+    ports = [port.strip() for port in header.group(1).split(",")]
+    if sorted(ports) != sorted(PORTS):
+        raise NetlistError(f"the routed module's ports {ports} are not {list(PORTS)}")
+    return ports
+
+
 def read_verilog(text, module=SUBCIRCUIT):
     """Instances (cell, name, {pin: net}) and aliases of one flat module."""
     body = re.search(rf"\bmodule\s+{module}\b(.*?)\bendmodule\b", strip_comments(text), re.S)
@@ -114,6 +125,7 @@ def spice_name(name):
 def convert(verilog_text, spice_text):
     """SPICE subcircuit of kit cell instances, without tap and fill cells."""
     pins_of = read_cell_pins(spice_text)
+    module_ports(verilog_text)
     instances, aliases = read_verilog(verilog_text)
 
     # resolve aliases and constants

@@ -6,21 +6,21 @@ module korlin_sequencer_reset_tb;
     logic clk = 1'b0;
     logic en = 1'bx;
     logic trip = 1'bx;
-    logic pump_en, ready, fault;
-    logic [2:0] unknown = 3'b000;
+    logic pump_en, ready, fault, boost;
+    logic [3:0] unknown = 4'b0000;
     int samples = 0;
 
     korlin_sequencer dut (
         .clk(clk), .en(en), .trip(trip),
-        .pump_en(pump_en), .ready(ready), .fault(fault)
+        .pump_en(pump_en), .ready(ready), .fault(fault), .boost(boost)
     );
 
     // Note every output that is ever x or z after reset
     task automatic sample();
-        logic [2:0] outputs;
-        outputs = {pump_en, ready, fault};
+        logic [3:0] outputs;
+        outputs = {pump_en, ready, fault, boost};
         samples++;
-        for (int bit_index = 0; bit_index < 3; bit_index++) begin
+        for (int bit_index = 0; bit_index < 4; bit_index++) begin
             if ($isunknown(outputs[bit_index])) unknown[bit_index] = 1'b1;
         end
     endtask
@@ -66,8 +66,8 @@ module korlin_sequencer_reset_tb;
         #100;
         sample();
 
-        $display("reset: pump_en %s, ready %s, fault %s over %0d samples",
-                 state(unknown[2]), state(unknown[1]), state(unknown[0]), samples);
+        $display("reset: pump_en %s, ready %s, fault %s, boost %s over %0d samples",
+                 state(unknown[3]), state(unknown[2]), state(unknown[1]), state(unknown[0]), samples);
         $display("netlist unknown outputs = %0d", $countones(unknown));
         $finish;
     end

@@ -14,16 +14,20 @@ from measure.waveform import MeasureError, read_table
 CASES = ROOT / "tests" / "cases" / "decks"
 VDD = 1.8
 C_LOAD = 20e-12
+LOAD = 1 / (1 / 3.3e6 + 1 / 7.2e6)
 LAW = {"v_open": 4.5, "c_fly_eff": 0.4e-12, "q_max": 1.2e-12, "q_slope": -0.2e-12}
+BOOST_LAW = {"v_open": 4.6, "c_fly_eff": 0.7e-12, "q_max": 2.0e-12, "q_slope": -0.25e-12}
+REGULATION_LAW = {"v_open": 4.4, "c_fly_eff": 0.25e-12, "q_max": 1.0e-12, "q_slope": 0.0}
 
 
-def pump_waveform(law=LAW, idle=0.88, stop=4e-6, sink=model.SINK):
+def pump_waveform(law=LAW, idle=0.88, stop=4e-6, load=LOAD):
     """An ideal pump held at its idle level until the first transfer, then stepping by the law."""
     edges = np.arange(model.FIRST_EDGE, stop, model.HALF_PERIOD)
     level = idle
     knots = [(0.0, 0.0), (100e-9, 0.0), (150e-9, idle), (model.FIRST_EDGE, idle)]
     for edge in edges[1:]:
-        level += model.transfer_law(level, law) - sink * model.HALF_PERIOD / C_LOAD
+        level += model.transfer_law(level, law)
+        level -= level / load * model.HALF_PERIOD / C_LOAD
         knots += [(edge - 2e-9, knots[-1][1]), (edge - 1.5e-9, level)]
     knots = [(edge, value) for edge, value in knots if edge < stop] + [(stop, level)]
     grid = np.unique(np.concatenate([[knot[0] for knot in knots], np.linspace(0, stop, 4000)]))
@@ -32,7 +36,7 @@ def pump_waveform(law=LAW, idle=0.88, stop=4e-6, sink=model.SINK):
 
 def test_transfer_fit_recovers_the_law():
     time, vout = pump_waveform()
-    levels, steps = model.half_period_steps(time, vout)
+    levels, steps = model.half_period_steps(time, vout, LOAD)
     law = model.fit_transfer(levels, steps, v_trip=3.3)
     print(law)
     assert law["v_open"] == pytest.approx(4.5, rel=0.005)
@@ -44,10 +48,74 @@ def test_transfer_fit_recovers_the_law():
 
 def test_transfer_fit_sees_a_halved_flying_capacitor():
     time, vout = pump_waveform(dict(LAW, c_fly_eff=0.2e-12))
-    levels, steps = model.half_period_steps(time, vout)
+    levels, steps = model.half_period_steps(time, vout, LOAD)
     law = model.fit_transfer(levels, steps, v_trip=3.3)
     assert law["c_fly_eff"] == pytest.approx(0.2e-12, rel=0.01)
     assert model.transfer_law(levels, law) == pytest.approx(steps, abs=1e-6)
+
+
+def write_pump_runs(folder, laws):
+    runs = {}
+    for mode, law in laws.items():
+        time, vout = pump_waveform(law, stop=8e-6)
+        runs[mode] = write_wrdata(folder / f"pump_{mode}.txt", {"time": time, "vout": vout})
+    return runs
+
+
+def test_pump_laws_fit_each_mode(tmp_path):
+    runs = write_pump_runs(tmp_path, {"boost": BOOST_LAW, "regulation": REGULATION_LAW})
+    parameters, extras = model.pump_laws(runs, v_trip=3.3, load=LOAD)
+    print(parameters, extras)
+
+    # boost mode, limited by conduction below the split
+    assert parameters["v_open_boost"] == pytest.approx(4.6, rel=0.005)
+    assert parameters["c_fly_eff_boost"] == pytest.approx(0.7e-12, rel=0.01)
+    assert parameters["q_max_boost"] == pytest.approx(2.0e-12, rel=0.01)
+    assert parameters["q_slope_boost"] == pytest.approx(-0.25e-12, rel=0.03)
+
+    # regulation mode, a plain exponential whose limit never binds
+    assert parameters["v_open"] == pytest.approx(4.4, rel=0.005)
+    assert parameters["c_fly_eff"] == pytest.approx(0.25e-12, rel=0.01)
+    assert parameters["q_slope"] == 0.0
+    assert parameters["q_max"] > 2 * C_LOAD * model.transfer_law(parameters["v_idle"], REGULATION_LAW)
+
+    assert parameters["v_idle"] == pytest.approx(0.88, abs=1e-6)
+    assert set(extras) == {"transfer_boost_rms_mv", "transfer_regulation_rms_mv"}
+    assert all(value < 0.1 for value in extras.values())
+
+
+def test_pump_laws_refuse_a_missing_run(tmp_path):
+    runs = write_pump_runs(tmp_path, {"boost": BOOST_LAW, "regulation": REGULATION_LAW})
+    with pytest.raises(model.ModelError, match="regulation mode is missing"):
+        model.pump_laws({"boost": runs["boost"]}, v_trip=3.3, load=LOAD)
+    runs["boost"].unlink()
+    with pytest.raises(model.ModelError, match="boost mode is missing"):
+        model.pump_laws(runs, v_trip=3.3, load=LOAD)
+
+
+def test_pump_laws_name_the_mode_that_fails(tmp_path):
+    runs = write_pump_runs(tmp_path, {"boost": BOOST_LAW, "regulation": dict(REGULATION_LAW, v_open=3.0)})
+    with pytest.raises(model.ModelError, match="regulation mode: open-circuit level"):
+        model.pump_laws(runs, v_trip=3.3, load=LOAD)
+
+
+def test_pump_load_reads_the_bench(tmp_path, monkeypatch):
+    assert model.spice_number("3.3Meg") == pytest.approx(3.3e6)
+    assert model.spice_number("20p") == pytest.approx(20e-12)
+    assert model.spice_number("5m") == pytest.approx(5e-3)
+    assert model.pump_load() > 0
+
+    # a bench of two loads, then one without the detector
+    monkeypatch.setattr(model, "BENCHES", tmp_path)
+    bench = tmp_path / "pump_open.sp"
+    bench.write_text("pump_open\nCLOAD VOUT 0 {cload}\nRSENSE VOUT 0 2Meg\nRDETECT VOUT VSS 6e6\n.end\n")
+    assert model.pump_load() == pytest.approx(1.5e6, rel=1e-9)
+    bench.write_text("pump_open\nCLOAD VOUT 0 {cload}\nRSENSE VOUT 0 2Meg\n.end\n")
+    with pytest.raises(DeckError, match="RDETECT"):
+        model.pump_load()
+    bench.write_text("pump_open\nRSENSE VOUT V1 2Meg\nRDETECT VOUT 0 6e6\n.end\n")
+    with pytest.raises(model.ModelError, match="RSENSE is not a resistor from VOUT to ground"):
+        model.pump_load()
 
 
 def test_transfer_fit_refuses_a_rising_step():
@@ -178,6 +246,29 @@ def test_model_runs_in_icarus_and_starts(tmp_path):
     assert 3.2 < final < 3.45
 
 
+def law_plusargs(law, mode):
+    return [f"+{name}={value:g}" for name, value in model.model_names(law, mode).items()]
+
+
+def test_boost_bank_shortens_the_start(tmp_path):
+    sources = [str(ROOT / source) for source in model.MODEL_SOURCES]
+    subprocess.run(["iverilog", "-g2012", "-o", str(tmp_path / "tb"), *sources], check=True)
+
+    # run with both laws, then with the regulation law in boost mode too
+    regulation = law_plusargs(REGULATION_LAW, "regulation")
+    cases = (("boost", regulation + law_plusargs(BOOST_LAW, "boost")),
+             ("none", regulation + law_plusargs(REGULATION_LAW, "boost")))
+    starts = {}
+    for name, plusargs in cases:
+        subprocess.run(["vvp", "-n", str(tmp_path / "tb"), "+stop_ns=9000", f"+wave={name}.txt", *plusargs],
+                       cwd=tmp_path, check=True, capture_output=True)
+        table = read_table(tmp_path / f"{name}.txt", ("time", "vout", "trip", "en"))
+        starts[name], final = model.start_up(table, name)
+        print(f"{name}: start {starts[name] * 1e6:.3f} us, final {final:.3f} V")
+        assert 3.2 < final < 3.45
+    assert starts["boost"] < 0.85 * starts["none"]
+
+
 @pytest.fixture
 def signoff_files(monkeypatch):
     monkeypatch.setenv("SIGNOFF_HEADER", "/run/header.spice")
@@ -185,8 +276,8 @@ def signoff_files(monkeypatch):
 
 
 def test_decks_take_the_kit_from_signoff_and_run_one_thread(signoff_files):
-    decks = [model.pump_deck(3.3), model.trip_deck(), model.comparator_deck(), model.bias_deck(),
-             model.startup_deck()]
+    decks = [model.pump_deck(3.3, "boost"), model.pump_deck(3.3, "regulation"), model.trip_deck(),
+             model.comparator_deck(), model.bias_deck(), model.startup_deck()]
     for deck in decks:
         print(deck.splitlines()[0])
         assert ".include /run/header.spice" in deck and f".include {CASES / 'cells.spice'}" in deck
@@ -196,9 +287,16 @@ def test_decks_take_the_kit_from_signoff_and_run_one_thread(signoff_files):
 
 
 def test_decks_set_the_bench_parameters(signoff_files):
-    pump = model.pump_deck(3.3)
-    assert ".param vdd_start=1 t_enable=1e-07 t_trip=5e-07 trip_first=1" in pump and ".ic v(VOUT)=0" in pump
-    assert "stop when v(VOUT) > 3.9000" in pump and "tran 1n 1e-05" in pump
+    pump = model.pump_deck(3.3, "boost")
+    assert (".param vdd_start=1 t_enable=1e-07 t_boost=1.1e-05 boost_first=1 t_trip=5e-07 trip_first=1 cload=2e-11"
+            in pump and ".ic v(VOUT)=0" in pump)
+    assert "stop when v(VOUT) > 3.9000" in pump and "tran 1n 1e-05" in pump and "wrdata pump_boost.txt" in pump
+
+    # regulation mode, with BOOST low past the longer stop
+    pump = model.pump_deck(3.3, "regulation", stop=16e-6)
+    assert "t_boost=1.7e-05 boost_first=0" in pump and "cload=2e-11" in pump and "tran 1n 1.6e-05" in pump
+    with pytest.raises(model.ModelError, match="no pump mode"):
+        model.pump_deck(3.3, "both")
     assert ".param ramp=2e-06" in model.trip_deck()
 
     # the comparator's three steps in place of the bench's one

@@ -10,12 +10,13 @@ VERILOG = (CASES / "sequencer_routed.v").read_text()
 CELLS = (CASES / "sequencer_cells.spice").read_text()
 
 EXPECTED = """\
-.subckt korlin_sequencer clk en trip pump_en ready fault VDD VSS
+.subckt korlin_sequencer clk en trip pump_en ready fault boost VDD VSS
 Xcount_0___DFF_PN0_ clk n__00_ en VSS VSS VDD VDD n_count_0_ sky130_fd_sc_hd__dfrtp_1
 X_10_ n_count_0_ VSS VSS VDD VDD n__00_ sky130_fd_sc_hd__inv_1
 X_11_ n_count_0__ VSS VSS VDD VDD pump_en sky130_fd_sc_hd__inv_1
 X_12_ trip VSS VSS VDD VDD nc__12__Y sky130_fd_sc_hd__inv_1
 X_13_ clk VDD en VSS VSS VDD VDD ready sky130_fd_sc_hd__dfrtp_1
+X_14_ ready VSS VSS VDD VDD boost sky130_fd_sc_hd__inv_1
 Vtie0 fault VSS 0
 .ends korlin_sequencer
 """
@@ -25,7 +26,7 @@ def test_known_netlist():
     text, count, skipped = netlist.convert(VERILOG, CELLS)
     print(text)
     assert text == EXPECTED
-    assert (count, skipped) == (5, 1)
+    assert (count, skipped) == (6, 1)
 
 
 def test_pin_order_follows_the_kit():
@@ -48,6 +49,15 @@ def test_unknown_cell_fails():
 def test_unknown_pin_fails():
     with pytest.raises(netlist.NetlistError, match="lacks"):
         netlist.convert(VERILOG.replace(".A(trip)", ".B(trip)"), CELLS)
+
+
+def test_missing_port_fails():
+    without_boost = VERILOG.replace("(boost,\n    clk,", "(clk,").replace(" output boost;\n", "")
+    assert "boost," not in without_boost
+    with pytest.raises(netlist.NetlistError, match="ports"):
+        netlist.convert(without_boost, CELLS)
+    with pytest.raises(netlist.NetlistError, match="ports"):
+        netlist.convert(VERILOG.replace("(boost,", "(boots,"), CELLS)
 
 
 def test_garbled_netlist_fails():

@@ -33,7 +33,7 @@ export PLACE_DENSITY = 0.35
 # per-corner worst slack for the report parser
 export POST_FINAL_REPORT_TCL = $(SEQUENCER_ROOT)/flow/sequencer/corner_slack.tcl
 
-# Fifteen flops at 20 MHz need no strong clock buffers: the smallest keep the
+# Sixteen flops at 20 MHz need no strong clock buffers: the smallest keep the
 # clock tree's switched capacitance, and the supply current, low.
 export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_1 sky130_fd_sc_hd__clkbuf_2
 

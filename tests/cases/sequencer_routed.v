@@ -1,9 +1,11 @@
-module korlin_sequencer (clk,
+module korlin_sequencer (boost,
+    clk,
     en,
     fault,
     pump_en,
     ready,
     trip);
+ output boost;
  input clk;
  input en;
  output fault;
@@ -32,6 +34,8 @@ module korlin_sequencer (clk,
     .D(1'b1),
     .RESET_B(en),
     .Q(ready));
+ sky130_fd_sc_hd__inv_1 _14_ (.A(ready),
+    .Y(boost));
  assign pump_en = net1;
  assign fault = 1'b0;
 endmodule
