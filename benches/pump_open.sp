@@ -38,7 +38,7 @@ RDETECT VOUT 0 7.2Meg
 
 .option method=gear
 .tran 0.1n 6u
-.save v(VOUT) v(V1) i(VVDD)
+.save v(VOUT) v(V1) i(VVDD) v(PH1X) v(PH2X)
 
 * open-circuit level in each strength
 * With 2 pF the level settles within about 1 us in either strength.
@@ -46,6 +46,16 @@ RDETECT VOUT 0 7.2Meg
 .meas tran vopen_regulation_v avg v(VOUT) from={t_trip-0.6u} to={t_trip-0.1u}
 .meas tran open_fraction param='vopen_boost_v/(3*vdd)'
 .meas tran open_fraction_regulation param='vopen_regulation_v/(3*vdd)'
+
+* second bank's phases in each strength
+* Both phases high about 45% of the time each while BOOST is high, and held
+* low while it is low.
+.meas tran ph1x_boost avg v(PH1X) from={t_boost-0.6u} to={t_boost-0.1u}
+.meas tran ph2x_boost avg v(PH2X) from={t_boost-0.6u} to={t_boost-0.1u}
+.meas tran ph1x_regulation avg v(PH1X) from={t_trip-0.6u} to={t_trip-0.1u}
+.meas tran ph2x_regulation avg v(PH2X) from={t_trip-0.6u} to={t_trip-0.1u}
+.meas tran second_bank_boost_duty param='(ph1x_boost+ph2x_boost)/vdd'
+.meas tran second_bank_idle_duty param='(ph1x_regulation+ph2x_regulation)/vdd'
 
 * supply current, pumping in each strength and idle
 .meas tran ivdd_boost avg i(VVDD) from={t_boost-0.6u} to={t_boost-0.1u}

@@ -418,8 +418,16 @@ otherwise.
    * - 11
      - The p-well to deep n-well junctions are capacitance only.
      - minor
-     - Still to come with the pump's second bank.
-     - Still to come.
+     - Kept as capacitance in the pump, because the kit's pw2dn model
+       stalls the transient (its series resistance is divided by the area).
+       A plain diode with the model's other parameters behind the p-well's
+       resistance, and the kit's vertical PNP for the substrate share, give
+       the forward current at start-up, noted beside the junction in
+       pump_stage.
+     - `make well-junction` (benches/well_junction.sp, page "Forward p-well
+       junctions at start-up"): the two upper switch p-wells carry 16 to
+       173 pC forward at a start from 0 V, 15 to 169 pC of it into the
+       substrate, peaking at 2.8 mA, against 66 pC delivered.
    * - 12
      - On a fresh clone `make startup` and `make test` stopped, because
        only .ci/run drew the core and routed the sequencer.

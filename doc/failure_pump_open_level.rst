@@ -10,7 +10,8 @@ Accounting at sf_cold
 ---------------------
 
 The loss was taken apart in an instrumented copy of the open-loop pump
-(both stages and the clock driver as in ``pump_open``, 2 pF and 1 uA on
+of commit 3724b5f (both stages and the clock driver as in ``pump_open``,
+not committed, 2 pF and 1 uA on
 VOUT, started near its final level and averaged over the last 20 clock
 periods of 2.5 us, schematic, ngspice at sf, 1.62 V, -40 C). 0 V ammeters
 sat in each stage's shifter supply, switch terminals and restore devices.
@@ -60,7 +61,7 @@ cross-coupled PMOS pair restores it to OUT. The kick charge comes from the
 gate-phase drivers on VDD. A conducting PMOS sees 0.9 VDD of gate drive plus
 the gap between its flying node and OUT, which is large at start-up.
 
-In the same instrumented bench the new stage reached 4.689 V at sf_cold
+In the same bench, with the new stage and no ammeters, the pump reached 4.689 V at sf_cold
 (0.965 of 3 VDD), 5.241 V at tt, 4.726 V at ss_cold, 5.749 V at ff_hot
 and 5.789 V at fs_hot, with 0.61 pF flying capacitors as before. The
 pump_open bench (schematic, both banks, sense and detector loads as

@@ -1,61 +1,44 @@
 Start-up stretch row at sf_cold and ss_cold: analysis and attempts
 =================================================================
 
-The stretch row asks for start-up within 2.5 us. The ``signoff run`` of
-the last CI run (extracted core, routed sequencer through d_cosim) gave
-3.596 us at sf_cold and 2.946 us at ss_cold, and met it at tt (2.393 us),
-ff_hot (2.092 us) and fs_hot (1.842 us). The binding row, 4 us, is met at
-every corner. The row stays on signoff/pending with 3.596 us as its best
-figure.
-
-These figures are about 400 ns longer than those of the analysis and the
-attempts below (3.197 us at sf_cold, 2.571 us at ss_cold), because the
-settle timer now waits sixteen clocks instead of eight, so that the
-reference mirror is settled when the comparator is released (see the page
-"Reference not settled at the comparator's release"). No transfer runs in
-that wait, so the analysis holds with the wait 400 ns longer.
+The stretch row asks for start-up within 2.5 us. It was missed at 1.62 V
+(3.596 us at sf_cold and 2.946 us at ss_cold in the CI run of commit
+3724b5f) until the pump was given kicked PMOS gates and a second bank of
+flying capacitors that runs from PUMP_EN until READY. With both, the
+``signoff sim`` runs of the startup testbench (extracted core, routed
+sequencer through d_cosim) gave 2.171 us at sf_cold, 1.947 us at ss_cold
+and 1.440 us at fs_hot. The figures at every corner are in the datasheet,
+from the CI run that the README names.
 
 Analysis
 --------
 
-The waits are not the limit. In the open-loop pump bench at sf_cold
-(``signoff sim signoff/korlin_boost.toml pump_open --corner sf_cold``,
-schematic), where BIAS_OK is held high and TRIP low, so that the pump runs
-from the first clock after enable, VOUT reached 3.2 V 2.757 us after enable
-and 3.743 V at 5.2 us. In the whole pump at sf_cold (last ``signoff run``)
-VOUT reached 3.2 V 3.02 us after EN. The whole pump adds the settle
-timer's wait (eight clocks then, 400 to 450 ns), in which no transfer runs, and the
-sense and clamp loads. With no wait at all the pump alone is already past
-2.5 us.
+The settle timer's sixteen clocks (750 to 800 ns) come first, and no
+transfer runs in them, so the pump has about 1.5 us at sf_cold to bring
+VOUT from its idle level to 3.2 V. The charge law VOUT = V_open (1 -
+exp(-t / tau)) with tau = N C_L / (2 f C_fly) (N = 2, C_L = 20 pF,
+f = 20 MHz) sets what that needs.
 
-The charge law VOUT = V_open (1 - exp(-t / tau)) with tau = N C_L / (2 f
-C_fly) = 1.64 us (N = 2, C_L = 20 pF, f = 20 MHz, C_fly = 0.61 pF) passes
-through both points with V_open of 3.90 to 3.93 V (worked by hand from the
-two figures). At 1.62 V the output has to climb to about 85% of its open-circuit level, so the start
-time is tau ln(V_open / (V_open - 3.29 V)), about 1.9 tau. The start-up
-time falls roughly as 1 / C_fly, as attempt 1 and the bound below show.
+With one bank of 0.61 pF flying capacitors, tau was 1.64 us. The level
+shifters that drove the PMOS switch gates drew their gate and crowbar charge
+from the pumped outputs, so V_open was only 3.84 V at sf_cold, 0.79 of
+3 VDD (page "Pump at 80% of its open-circuit level: the shifters' charge from
+OUT"). VOUT then had to climb to 85% of its open-circuit level, about
+1.9 tau. In the open-loop pump bench VOUT reached 3.2 V 2.757 us after
+enable at sf_cold, already past 2.5 us without any wait.
 
-The ripple at 5 uA rises with C_fly, most at fs_hot, where V_open is about
-5.1 V (model fit at fs_hot, ``signoff sim signoff/korlin_boost.toml model
---corner fs_hot``) and every transfer moves VOUT furthest. There the ripple
-was 137.3 mV against its binding 150 mV in the ``signoff run`` of the
-last CI run (133.1 mV in the run before, which differed only in the
-sequencer's clock gates and in numerical detail; the peak to peak of a
-pulse-skipping pump moves by a few millivolts with any such change). A
-larger capacitor for all time therefore trades the binding ripple row for
-the stretch row, and the supply range (1.62 against 1.98 V) with the
-skewed corners sets how far apart the two ends lie.
+A larger flying capacitor for all time traded the binding ripple row at
+fs_hot for the stretch row, because the ripple at 5 uA grows with C_fly and
+with the headroom V_open - 3.3 V, both largest at fs_hot.
 
-Attempts
---------
+Attempts with one bank
+----------------------
 
-Each attempt changed one thing in a copy of the design as it stood before
-the TRIP and BIAS_OK pull-ups went to L=0.25, and ran ``signoff sim
-signoff/korlin_boost.toml startup --corner sf_cold`` and ``signoff sim
-signoff/korlin_boost.toml regulation --corner fs_hot --at iload=5u``
-(extracted core). The as-built row comes from the ``signoff run`` of that
-design; the pull-up change then moved the start-up at sf_cold by under
-1 ns and the ripple at fs_hot by 0.5 mV.
+Each attempt changed one thing in a copy of the design before the TRIP
+and BIAS_OK pull-ups went to L=0.25 and before the settle timer went from
+eight to sixteen clocks, and ran ``signoff sim signoff/korlin_boost.toml
+startup --corner sf_cold`` and ``signoff sim signoff/korlin_boost.toml
+regulation --corner fs_hot --at iload=5u`` (extracted core).
 
 .. list-table::
    :header-rows: 1
@@ -64,7 +47,7 @@ design; the pull-up change then moved the start-up at sf_cold by under
      - Start-up at sf_cold (us)
      - Ripple at fs_hot, 5 uA (mV)
      - Outcome
-   * - As built: C_fly 17.5 x 17.5 um, 0.61 pF
+   * - As built then: C_fly 17.5 x 17.5 um, 0.61 pF
      - 3.197
      - 132.6
      - stretch missed
@@ -75,27 +58,32 @@ design; the pull-up change then moved the start-up at sf_cold by under
    * - 2. Switches wider: NMOS W=8 (was 5), PMOS W=6 (was 4), junctions scaled
      - 3.270
      - 131.6
-     - slower, so the transfers are not limited by the switches'
-       resistance; why it is slower was not probed
+     - slower, because the wider PMOS gates took more charge from OUT
+       through the level shifters on every edge
    * - 3. Upper stage's shifter pull-ups W=1 (was 2), less crowbar charge from VOUT
      - 3.121
      - 136.8
-     - 76 ns faster, still over 2.5 us. READY came 351 ns after the
-       re-enable's first TRIP edge; the bench then timed READY from the
-       first edge, before it took the first TRIP that holds for a clock
-       period, and this attempt was not run again
+     - 76 ns faster, still over 2.5 us
 
 A bound, not an attempt at the design: with C_fly 21 x 21 um (about
-0.88 pF) the start-up at sf_cold was 2.245 us (same command). Between
-this and attempt 1, the row needs about 30 to 40% more flying capacitance
-at sf_cold than the ripple at fs_hot allows.
+0.88 pF) the start-up at sf_cold was 2.245 us (same command).
 
-What would reach it
--------------------
+What met the row
+----------------
 
-A pump whose strength during start-up differs from its strength in
-regulation: a third pair of flying capacitors, about 0.25 pF a phase in
-each stage, driven only until READY, with its capacitor and gate phases
-gated in the clock driver. That is a change of the architecture (the clock
-driver, both pump stages, the sequencer's ports and the model's pump), and
-it is not built. Until then the row stays open, now at 3.596 us.
+Two changes, each at its cause.
+
+1. The level shifters were replaced by kicked PMOS gates, restored to OUT
+   and kicked 0.9 VDD below it from the gate-phase drivers on VDD. The
+   open-circuit level at sf_cold went from 0.79 to 0.95 of 3 VDD with both
+   banks (pump_open, ``open_fraction``, schematic).
+2. The pump has two strengths. The regulation bank (12.5 x 12.5 um,
+   0.31 pF) is sized from the ripple at fs_hot, which the higher open-circuit
+   level would otherwise raise. The second bank (17.5 x 17.5 um, 0.61 pF)
+   joins it on the sequencer's BOOST output, from PUMP_EN until READY, and
+   the clock driver switches it between its own transfers. Start-up runs on
+   0.92 pF, so tau is about 1.1 us.
+
+With both, the ripple at fs_hot and 5 uA was 87.6 mV (``signoff sim
+signoff/korlin_boost.toml regulation --corner fs_hot --at iload=5u``,
+extracted core) against 137.3 mV before.

@@ -30,6 +30,7 @@ module korlin_boost_model (
   real q_slope_boost = -0.18e-12;
   real v_trip = 3.29;
   real r_sense = 3.0e6;
+  real c_speed = 80e-15;
   real t0_ns = 16.0;
   real k_ns = 146.0;
   real t_bias_ns = 116.0;
@@ -52,6 +53,7 @@ module korlin_boost_model (
     void'($value$plusargs("q_slope_boost=%f", q_slope_boost));
     void'($value$plusargs("v_trip=%f", v_trip));
     void'($value$plusargs("r_sense=%f", r_sense));
+    void'($value$plusargs("c_speed=%f", c_speed));
     void'($value$plusargs("t0_ns=%f", t0_ns));
     void'($value$plusargs("k_ns=%f", k_ns));
     void'($value$plusargs("t_bias_ns=%f", t_bias_ns));
@@ -130,25 +132,33 @@ module korlin_boost_model (
 
   // load and sense discharge, and the comparator, on a fixed step
   // The steps sit half a step off the clock edges, so that TRIP is never sampled as it changes.
+  // The speed-up capacitor across half of R_s makes the sense current
+  // (2 vout - lagged) / r_sense, with lagged the output through a lag of
+  // c_speed r_sense / 4, so a fast ramp trips early by about its slope times that lag.
   initial begin
     real load;
+    real lagged;
+    real sensed;
+    lagged = 0.0;
     #(step_ns / 2);
     forever begin
       #(step_ns);
       load = i_load + (en ? vout / r_sense : 0.0);
       vout = vout - load * step_ns * 1e-9 / c_load;
       if (vout < 0.0) vout = 0.0;
+      lagged = lagged + (vout - lagged) * step_ns * 1e-9 / (c_speed * r_sense / 4.0 + step_ns * 1e-9);
+      sensed = 2.0 * vout - lagged;
 
       settled = bias_settled();
       if (!settled) begin
         trip = 1'b0;
         target = 1'b0;
       end else begin
-        if ((vout > v_trip) != target) begin
-          target = (vout > v_trip);
+        if ((sensed > v_trip) != target) begin
+          target = (sensed > v_trip);
           cross_time = $realtime;
         end
-        if (trip != target && $realtime - cross_time >= decision_delay(vout)) begin
+        if (trip != target && $realtime - cross_time >= decision_delay(sensed)) begin
           trip = target;
         end
       end

@@ -59,7 +59,7 @@ Run the measurement tests and the sign-off of every configuration in signoff/, t
 
     make test
 
-Each command first makes what it needs under build/: the Python environment, the core's GDS and the routed sequencer. While designing, run one bench at one corner, for example `signoff sim signoff/korlin_boost.toml trip_point --corner tt`. Records too long for CI write their pages in doc/: `make crossings`, `make reenable-gaps`, `make open-mismatch`, `make curves`, `make model-loads` and `make model-bursts`.
+Each command first makes what it needs under build/: the Python environment, the core's GDS and the routed sequencer. While designing, run one bench at one corner, for example `signoff sim signoff/korlin_boost.toml trip_point --corner tt`. Records too long for CI write their pages in doc/: `make crossings`, `make reenable-gaps`, `make open-mismatch`, `make curves`, `make model-loads`, `make model-bursts` and `make well-junction`.
 
 `.ci/run` on a clean clone of commit 3724b5f with an empty HOME took 25.5 minutes on this machine's 8 cores, 20.7 of them for the simulations of korlin_boost's rows and 3.9 for its planted faults.
 
@@ -82,8 +82,8 @@ Each command first makes what it needs under build/: the Python environment, the
 | Cell | Contents |
 |---|---|
 | korlin_sequencer | rtl/korlin_sequencer.sv routed on sky130hd by `make sequencer`, 46 kit cells |
-| pump_stage | cross-coupled doubler of 5 V devices, 0.61 pF MIM flying capacitors, boosted switch gates |
-| clock_driver | clock gate on EN, TRIP sampled on both edges, half-period gate, non-overlapping phases |
+| pump_stage | cross-coupled doubler of 5 V devices with kicked NMOS and PMOS switch gates; a 0.31 pF regulation bank and a 0.61 pF second bank on BOOST |
+| clock_driver | clock gate on EN, TRIP sampled on both edges, half-period gate, non-overlapping phases for both banks, BOOST latched between transfers |
 | settle_timer | 5-bit counter on the gated clock that passes BIAS_OK as BIAS_SETTLED after sixteen edges |
 | sense_switch | high-side 5 V switch with its level shifter, R_c's switched supply through an lvt diode |
 | sense_resistor | drawn: R_s, R_c (10 units each) and R_r (4) of 300 kohm res_xhigh_po, 80 fF across half of R_s |

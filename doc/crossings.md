@@ -18,7 +18,7 @@ Netlists, as signoff reported them:
 
 - Configured netlists
 - Schematic of clock_driver, pump_stage, output_clamp, sense_switch, settle_timer and 1 more
-- Schematic of clock_driver, pump_stage, output_clamp, sense_switch, settle_timer and 14 more
+- Schematic of clock_driver, pump_stage, output_clamp, sense_switch, settle_timer and 15 more
 - Schematic of output_clamp
 - Schematic of sense_switch, settle_timer
 
@@ -29,30 +29,30 @@ Netlists, as signoff reported them:
 | Figure | ss_hot | ff_cold | ff_low_hot | ss_cold_low_rc | ff_hot_high_rc | sf_hot | fs_cold |
 |---|---|---|---|---|---|---|---|
 | supply | 1.62 | 1.98 | 1.62 | 1.62 | 1.98 | 1.62 | 1.98 |
-| ready_first | 3.064e-06 | 2.963e-06 | 3.513e-06 | 4.464e-06 | 2.213e-06 | 3.563e-06 | 2.463e-06 |
+| ready_first | 2.214e-06 | 2.213e-06 | 2.463e-06 | 2.764e-06 | 1.813e-06 | 2.513e-06 | 1.963e-06 |
 | ready_cleared | 4.45e-09 | 7.063e-09 | 6.476e-08 | 2.847e-09 | 9.733e-08 | 3.638e-09 | 7.242e-09 |
-| ready_again | 1.321e-05 | 1.311e-05 | 1.316e-05 | 1.331e-05 | 1.306e-05 | 1.316e-05 | 1.316e-05 |
-| edge | 2.895e-06..1.303e-05 | 2.673e-06..1.293e-05 | 3.353e-06..1.297e-05 | 4.308e-06..1.313e-05 | 2.053e-06..1.287e-05 | 3.411e-06..1.299e-05 | 2.275e-06..1.3e-05 |
-| sample_a | 2.911e-06..1.306e-05 | 2.711e-06..1.296e-05 | 3.361e-06..1.301e-05 | 4.311e-06..1.316e-05 | 2.061e-06..1.291e-05 | 3.411e-06..1.301e-05 | 2.311e-06..1.301e-05 |
-| trip_a | 1.62 | -1.233e-07..1.98 | 1.62..1.62 | 1.62..1.62 | 1.98..1.98 | 1.5..1.62 | 1.98..1.98 |
-| trip_b | 0.0003113..1.62 | -0.0002208..1.98 | 1.62 | 1.62 | 1.98..1.98 | 1.62 | -2.249e-07..1.98 |
-| ready_delay_ns | 168.9 | 158.3 | 160 | 155.5 | 159.9 | 152.7 | 188.5 |
-| ready_delay_edge_ns | 168.9 | 289.8 | 160 | 155.5 | 159.9 | 152.7 | 188.5 |
+| ready_again | 1.316e-05 | 1.311e-05 | 1.311e-05 | 1.316e-05 | 1.311e-05 | 1.311e-05 | 1.316e-05 |
+| edge | 2.059e-06..1.296e-05 | 1.934e-06..1.294e-05 | 2.295e-06..1.295e-05 | 2.602e-06..1.299e-05 | 1.636e-06..1.293e-05 | 2.314e-06..1.296e-05 | 1.763e-06..1.298e-05 |
+| sample_a | 2.061e-06..1.301e-05 | 1.961e-06..1.296e-05 | 2.311e-06..1.296e-05 | 2.611e-06..1.301e-05 | 1.661e-06..1.296e-05 | 2.361e-06..1.296e-05 | 1.811e-06..1.301e-05 |
+| trip_a | 1.62..1.62 | -1.263e-06..1.98 | 1.62..1.62 | 1.62 | 1.98 | 1.62..1.62 | 1.98 |
+| trip_b | 1.62 | 0.000655..1.98 | 1.62 | 1.62 | 1.98 | 1.62 | 3.37e-08..1.98 |
+| ready_delay_ns | 154 | 162.7 | 168.3 | 161.8 | 177.5 | 199.6 | 200.5 |
+| ready_delay_edge_ns | 154 | 279.4 | 168.3 | 161.8 | 177.5 | 199.6 | 200.5 |
 | short_trips_first | 0 | 1 | 0 | 0 | 0 | 0 | 0 |
-| ready_delay_reenable_ns | 182.6 | 188.5 | 193.4 | 181.5 | 196.7 | 171.8 | 159.4 |
-| ready_delay_reenable_edge_ns | 350.8 | 251.7 | 193.4 | 181.5 | 196.7 | 171.8 | 300 |
-| short_trips_reenable | 1 | 1 | 0 | 0 | 0 | 0 | 1 |
+| ready_delay_reenable_ns | 201 | 173.9 | 159.9 | 175.8 | 187.2 | 154.3 | 180.3 |
+| ready_delay_reenable_edge_ns | 201 | 251.7 | 159.9 | 175.8 | 187.2 | 154.3 | 301.6 |
+| short_trips_reenable | 0 | 1 | 0 | 0 | 0 | 0 | 1 |
 | ready_at_reenable_v | 4.45e-09 | 7.063e-09 | 6.476e-08 | 2.847e-09 | 9.733e-08 | 3.638e-09 | 7.242e-09 |
 | fault_max_v | 4.45e-09 | 7.063e-09 | 6.476e-08 | 2.847e-09 | 9.733e-08 | 3.638e-09 | 7.242e-09 |
-| start_time_us | 2.573 | 2.392 | 2.968 | 3.796 | 1.84 | 3.021 | 2.065 |
-| start_time_first_us | 2.573 | 2.392 | 2.968 | 3.796 | 1.84 | 3.021 | 2.065 |
-| start_time_reenable_us | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| vout_final_v | 3.31 | 3.416 | 3.236 | 3.42 | 3.366 | 3.261 | 3.488 |
-| overshoot_mv | 33.15 | 66.4 | 25.68 | 23.38 | 100.1 | 25.53 | 49.73 |
-| overshoot_first_mv | 32.35 | 66.4 | 25.68 | 23.26 | 70.9 | 25.53 | 49.49 |
-| overshoot_reenable_mv | 33.15 | 44.89 | 24.58 | 23.38 | 100.1 | 25.49 | 49.73 |
-| vin_min_v | -0.06159 | -0.09293 | -0.07132 | -0.06551 | -0.08602 | -0.0728 | -0.07871 |
-| vout_first_trip_v | 3.286 | 3.396 | 3.237 | 3.425 | 3.297 | 3.261 | 3.415 |
+| start_time_us | 1.797 | 1.69 | 1.993 | 2.271 | 1.444 | 2.018 | 1.565 |
+| start_time_first_us | 1.797 | 1.69 | 1.993 | 2.271 | 1.416 | 2.018 | 1.565 |
+| start_time_reenable_us | 1.12 | 0 | 0 | 0 | 1.444 | 0 | 1.033 |
+| vout_final_v | 3.304 | 3.405 | 3.229 | 3.42 | 3.338 | 3.255 | 3.473 |
+| overshoot_mv | 111.4 | 73.73 | 56.61 | 64.56 | 131.1 | 57.02 | 112.7 |
+| overshoot_first_mv | 32.22 | 56.86 | 32.55 | 34.22 | 42.5 | 40.55 | 45.51 |
+| overshoot_reenable_mv | 111.4 | 73.73 | 56.61 | 64.56 | 131.1 | 57.02 | 112.7 |
+| vin_min_v | -0.0616 | -0.09294 | -0.07133 | -0.06551 | -0.08602 | -0.07281 | -0.07871 |
+| vout_first_trip_v | 3.29 | 3.376 | 3.255 | 3.454 | 3.262 | 3.269 | 3.357 |
 
 ### regulation
 
@@ -60,10 +60,10 @@ Run at: ff_cold iload=0, ff_cold iload=5e-06, ff_hot_high_rc iload=0, ff_hot_hig
 
 | Figure | ss_hot | ff_cold | ff_low_hot | ss_cold_low_rc | ff_hot_high_rc | sf_hot | fs_cold |
 |---|---|---|---|---|---|---|---|
-| vout_mean_v (iload=0) | 3.311 | 3.419 | 3.236 | 3.42 | 3.366 | 3.262 | 3.488 |
-| ripple_mv (iload=0) | 68.8 | 79.32 | 53.76 | 51.52 | 144.2 | 53.43 | 101.7 |
-| vout_mean_v (iload=5e-06) | 3.3 | 3.41 | 3.222 | 3.396 | 3.35 | 3.249 | 3.477 |
-| ripple_mv (iload=5e-06) | 81.89 | 78.44 | 62.64 | 42.39 | 134.9 | 52.4 | 93.26 |
+| vout_mean_v (iload=0) | 3.303 | 3.407 | 3.229 | 3.419 | 3.336 | 3.255 | 3.47 |
+| ripple_mv (iload=0) | 58.89 | 51.7 | 46.94 | 45.49 | 85.94 | 43.85 | 80.22 |
+| vout_mean_v (iload=5e-06) | 3.291 | 3.393 | 3.204 | 3.394 | 3.326 | 3.231 | 3.469 |
+| ripple_mv (iload=5e-06) | 57.89 | 50.83 | 49.82 | 39.43 | 88.43 | 46.09 | 73.18 |
 
 ### comparator_delay
 
@@ -147,91 +147,91 @@ Run at: ff_cold temp=85, ff_hot_high_rc temp=85, ff_low_hot temp=85, fs_cold tem
 
 | Figure | ss_hot | ff_cold | ff_low_hot | ss_cold_low_rc | ff_hot_high_rc | sf_hot | fs_cold |
 |---|---|---|---|---|---|---|---|
-| supply_na | 2.259 | 16.95 | 11.22 | 2.258 | 16.95 | 4.042 | 16.68 |
+| supply_na | 2.533 | 17.83 | 12.33 | 2.532 | 17.83 | 6.037 | 17.2 |
 | iref_na | 0.01562 | 0.02395 | 0.02153 | 0.01562 | 0.02395 | 0.02492 | 0.0168 |
-| vout_end_v | 3.3 | 3.3 | 3.3 | 3.3 | 3.3 | 3.299 | 3.3 |
+| vout_end_v | 3.3 | 3.3 | 3.3 | 3.3 | 3.3 | 3.3 | 3.3 |
 
 ## Rows
 
 | Row | Crossing | Verdict | Detail |
 |---|---|---|---|
-| function_typical | ss_hot | met on the schematic | 3.31032 V (at least 3.069, at most 3.531) at ss_hot |
-| function_corners | ss_hot | met on the schematic | 3.31032 V (at least 3.069, at most 3.531) at ss_hot |
-| startup_time | ss_hot | met on the schematic | 2.57308 us (at most 4) at ss_hot |
-| startup_time_stretch | ss_hot | missed on the schematic | 2.57308 us (at most 2.5) at ss_hot |
-| first_trip_vout | ss_hot | met on the schematic | 3.28581 V (at least 3.069) at ss_hot |
-| sequencer_ready_delay | ss_hot | met on the schematic | 168.927 ns (at least 100, at most 225) at ss_hot |
-| sequencer_ready_reenable | ss_hot | met on the schematic | 182.6 ns (at least 100, at most 225) at ss_hot |
+| function_typical | ss_hot | met on the schematic | 3.30378 V (at least 3.069, at most 3.531) at ss_hot |
+| function_corners | ss_hot | met on the schematic | 3.30378 V (at least 3.069, at most 3.531) at ss_hot |
+| startup_time | ss_hot | met on the schematic | 1.79709 us (at most 4) at ss_hot |
+| startup_time_stretch | ss_hot | met on the schematic | 1.79709 us (at most 2.5) at ss_hot |
+| first_trip_vout | ss_hot | met on the schematic | 3.29043 V (at least 3.069) at ss_hot |
+| sequencer_ready_delay | ss_hot | met on the schematic | 154.043 ns (at least 100, at most 225) at ss_hot |
+| sequencer_ready_reenable | ss_hot | met on the schematic | 201.02 ns (at least 100, at most 225) at ss_hot |
 | sequencer_ready_cleared | ss_hot | met on the schematic | 4.449634e-09 V (at most 0.3) at ss_hot |
 | sequencer_no_fault | ss_hot | met on the schematic | 4.449635e-09 V (at most 0.3) at ss_hot |
-| function_typical | ff_cold | met on the schematic | 3.41629 V (at least 3.069, at most 3.531) at ff_cold |
-| function_corners | ff_cold | met on the schematic | 3.41629 V (at least 3.069, at most 3.531) at ff_cold |
-| startup_time | ff_cold | met on the schematic | 2.39235 us (at most 4) at ff_cold |
-| startup_time_stretch | ff_cold | met on the schematic | 2.39235 us (at most 2.5) at ff_cold |
-| first_trip_vout | ff_cold | met on the schematic | 3.39563 V (at least 3.069) at ff_cold |
-| sequencer_ready_delay | ff_cold | met on the schematic | 158.291 ns (at least 100, at most 225) at ff_cold |
-| sequencer_ready_reenable | ff_cold | met on the schematic | 188.48 ns (at least 100, at most 225) at ff_cold |
+| function_typical | ff_cold | met on the schematic | 3.40464 V (at least 3.069, at most 3.531) at ff_cold |
+| function_corners | ff_cold | met on the schematic | 3.40464 V (at least 3.069, at most 3.531) at ff_cold |
+| startup_time | ff_cold | met on the schematic | 1.68967 us (at most 4) at ff_cold |
+| startup_time_stretch | ff_cold | met on the schematic | 1.68967 us (at most 2.5) at ff_cold |
+| first_trip_vout | ff_cold | met on the schematic | 3.37642 V (at least 3.069) at ff_cold |
+| sequencer_ready_delay | ff_cold | met on the schematic | 162.718 ns (at least 100, at most 225) at ff_cold |
+| sequencer_ready_reenable | ff_cold | met on the schematic | 173.92 ns (at least 100, at most 225) at ff_cold |
 | sequencer_ready_cleared | ff_cold | met on the schematic | 7.063078e-09 V (at most 0.3) at ff_cold |
-| sequencer_no_fault | ff_cold | met on the schematic | 7.063079e-09 V (at most 0.3) at ff_cold |
-| function_typical | ff_low_hot | met on the schematic | 3.23566 V (at least 3.069, at most 3.531) at ff_low_hot |
-| function_corners | ff_low_hot | met on the schematic | 3.23566 V (at least 3.069, at most 3.531) at ff_low_hot |
-| startup_time | ff_low_hot | met on the schematic | 2.96841 us (at most 4) at ff_low_hot |
-| startup_time_stretch | ff_low_hot | missed on the schematic | 2.96841 us (at most 2.5) at ff_low_hot |
-| first_trip_vout | ff_low_hot | met on the schematic | 3.23735 V (at least 3.069) at ff_low_hot |
-| sequencer_ready_delay | ff_low_hot | met on the schematic | 160.024 ns (at least 100, at most 225) at ff_low_hot |
-| sequencer_ready_reenable | ff_low_hot | met on the schematic | 193.36 ns (at least 100, at most 225) at ff_low_hot |
+| sequencer_no_fault | ff_cold | met on the schematic | 7.063078e-09 V (at most 0.3) at ff_cold |
+| function_typical | ff_low_hot | met on the schematic | 3.22912 V (at least 3.069, at most 3.531) at ff_low_hot |
+| function_corners | ff_low_hot | met on the schematic | 3.22912 V (at least 3.069, at most 3.531) at ff_low_hot |
+| startup_time | ff_low_hot | met on the schematic | 1.9932 us (at most 4) at ff_low_hot |
+| startup_time_stretch | ff_low_hot | met on the schematic | 1.9932 us (at most 2.5) at ff_low_hot |
+| first_trip_vout | ff_low_hot | met on the schematic | 3.25525 V (at least 3.069) at ff_low_hot |
+| sequencer_ready_delay | ff_low_hot | met on the schematic | 168.297 ns (at least 100, at most 225) at ff_low_hot |
+| sequencer_ready_reenable | ff_low_hot | met on the schematic | 159.9 ns (at least 100, at most 225) at ff_low_hot |
 | sequencer_ready_cleared | ff_low_hot | met on the schematic | 6.475782e-08 V (at most 0.3) at ff_low_hot |
 | sequencer_no_fault | ff_low_hot | met on the schematic | 6.475783e-08 V (at most 0.3) at ff_low_hot |
-| function_typical | ss_cold_low_rc | met on the schematic | 3.42037 V (at least 3.069, at most 3.531) at ss_cold_low_rc |
-| function_corners | ss_cold_low_rc | met on the schematic | 3.42037 V (at least 3.069, at most 3.531) at ss_cold_low_rc |
-| startup_time | ss_cold_low_rc | met on the schematic | 3.79586 us (at most 4) at ss_cold_low_rc |
-| startup_time_stretch | ss_cold_low_rc | missed on the schematic | 3.79586 us (at most 2.5) at ss_cold_low_rc |
-| first_trip_vout | ss_cold_low_rc | met on the schematic | 3.42479 V (at least 3.069) at ss_cold_low_rc |
-| sequencer_ready_delay | ss_cold_low_rc | met on the schematic | 155.455 ns (at least 100, at most 225) at ss_cold_low_rc |
-| sequencer_ready_reenable | ss_cold_low_rc | met on the schematic | 181.5 ns (at least 100, at most 225) at ss_cold_low_rc |
-| sequencer_ready_cleared | ss_cold_low_rc | met on the schematic | 2.846797e-09 V (at most 0.3) at ss_cold_low_rc |
-| sequencer_no_fault | ss_cold_low_rc | met on the schematic | 2.846797e-09 V (at most 0.3) at ss_cold_low_rc |
-| function_typical | ff_hot_high_rc | met on the schematic | 3.36576 V (at least 3.069, at most 3.531) at ff_hot_high_rc |
-| function_corners | ff_hot_high_rc | met on the schematic | 3.36576 V (at least 3.069, at most 3.531) at ff_hot_high_rc |
-| startup_time | ff_hot_high_rc | met on the schematic | 1.83974 us (at most 4) at ff_hot_high_rc |
-| startup_time_stretch | ff_hot_high_rc | met on the schematic | 1.83974 us (at most 2.5) at ff_hot_high_rc |
-| first_trip_vout | ff_hot_high_rc | met on the schematic | 3.29735 V (at least 3.069) at ff_hot_high_rc |
-| sequencer_ready_delay | ff_hot_high_rc | met on the schematic | 159.929 ns (at least 100, at most 225) at ff_hot_high_rc |
-| sequencer_ready_reenable | ff_hot_high_rc | met on the schematic | 196.73 ns (at least 100, at most 225) at ff_hot_high_rc |
+| function_typical | ss_cold_low_rc | met on the schematic | 3.41976 V (at least 3.069, at most 3.531) at ss_cold_low_rc |
+| function_corners | ss_cold_low_rc | met on the schematic | 3.41976 V (at least 3.069, at most 3.531) at ss_cold_low_rc |
+| startup_time | ss_cold_low_rc | met on the schematic | 2.27057 us (at most 4) at ss_cold_low_rc |
+| startup_time_stretch | ss_cold_low_rc | met on the schematic | 2.27057 us (at most 2.5) at ss_cold_low_rc |
+| first_trip_vout | ss_cold_low_rc | met on the schematic | 3.4535 V (at least 3.069) at ss_cold_low_rc |
+| sequencer_ready_delay | ss_cold_low_rc | met on the schematic | 161.799 ns (at least 100, at most 225) at ss_cold_low_rc |
+| sequencer_ready_reenable | ss_cold_low_rc | met on the schematic | 175.78 ns (at least 100, at most 225) at ss_cold_low_rc |
+| sequencer_ready_cleared | ss_cold_low_rc | met on the schematic | 2.846798e-09 V (at most 0.3) at ss_cold_low_rc |
+| sequencer_no_fault | ss_cold_low_rc | met on the schematic | 2.846798e-09 V (at most 0.3) at ss_cold_low_rc |
+| function_typical | ff_hot_high_rc | met on the schematic | 3.33808 V (at least 3.069, at most 3.531) at ff_hot_high_rc |
+| function_corners | ff_hot_high_rc | met on the schematic | 3.33808 V (at least 3.069, at most 3.531) at ff_hot_high_rc |
+| startup_time | ff_hot_high_rc | met on the schematic | 1.44453 us (at most 4) at ff_hot_high_rc |
+| startup_time_stretch | ff_hot_high_rc | met on the schematic | 1.44453 us (at most 2.5) at ff_hot_high_rc |
+| first_trip_vout | ff_hot_high_rc | met on the schematic | 3.26215 V (at least 3.069) at ff_hot_high_rc |
+| sequencer_ready_delay | ff_hot_high_rc | met on the schematic | 177.536 ns (at least 100, at most 225) at ff_hot_high_rc |
+| sequencer_ready_reenable | ff_hot_high_rc | met on the schematic | 187.15 ns (at least 100, at most 225) at ff_hot_high_rc |
 | sequencer_ready_cleared | ff_hot_high_rc | met on the schematic | 9.732918e-08 V (at most 0.3) at ff_hot_high_rc |
 | sequencer_no_fault | ff_hot_high_rc | met on the schematic | 9.732918e-08 V (at most 0.3) at ff_hot_high_rc |
-| function_typical | sf_hot | met on the schematic | 3.26133 V (at least 3.069, at most 3.531) at sf_hot |
-| function_corners | sf_hot | met on the schematic | 3.26133 V (at least 3.069, at most 3.531) at sf_hot |
-| startup_time | sf_hot | met on the schematic | 3.0205 us (at most 4) at sf_hot |
-| startup_time_stretch | sf_hot | missed on the schematic | 3.0205 us (at most 2.5) at sf_hot |
-| first_trip_vout | sf_hot | met on the schematic | 3.26142 V (at least 3.069) at sf_hot |
-| sequencer_ready_delay | sf_hot | met on the schematic | 152.723 ns (at least 100, at most 225) at sf_hot |
-| sequencer_ready_reenable | sf_hot | met on the schematic | 171.75 ns (at least 100, at most 225) at sf_hot |
+| function_typical | sf_hot | met on the schematic | 3.2553 V (at least 3.069, at most 3.531) at sf_hot |
+| function_corners | sf_hot | met on the schematic | 3.2553 V (at least 3.069, at most 3.531) at sf_hot |
+| startup_time | sf_hot | met on the schematic | 2.01834 us (at most 4) at sf_hot |
+| startup_time_stretch | sf_hot | met on the schematic | 2.01834 us (at most 2.5) at sf_hot |
+| first_trip_vout | sf_hot | met on the schematic | 3.26925 V (at least 3.069) at sf_hot |
+| sequencer_ready_delay | sf_hot | met on the schematic | 199.626 ns (at least 100, at most 225) at sf_hot |
+| sequencer_ready_reenable | sf_hot | met on the schematic | 154.29 ns (at least 100, at most 225) at sf_hot |
 | sequencer_ready_cleared | sf_hot | met on the schematic | 3.638237e-09 V (at most 0.3) at sf_hot |
 | sequencer_no_fault | sf_hot | met on the schematic | 3.638238e-09 V (at most 0.3) at sf_hot |
-| function_typical | fs_cold | met on the schematic | 3.48839 V (at least 3.069, at most 3.531) at fs_cold |
-| function_corners | fs_cold | met on the schematic | 3.48839 V (at least 3.069, at most 3.531) at fs_cold |
-| startup_time | fs_cold | met on the schematic | 2.06528 us (at most 4) at fs_cold |
-| startup_time_stretch | fs_cold | met on the schematic | 2.06528 us (at most 2.5) at fs_cold |
-| first_trip_vout | fs_cold | met on the schematic | 3.41494 V (at least 3.069) at fs_cold |
-| sequencer_ready_delay | fs_cold | met on the schematic | 188.495 ns (at least 100, at most 225) at fs_cold |
-| sequencer_ready_reenable | fs_cold | met on the schematic | 159.41 ns (at least 100, at most 225) at fs_cold |
+| function_typical | fs_cold | met on the schematic | 3.47338 V (at least 3.069, at most 3.531) at fs_cold |
+| function_corners | fs_cold | met on the schematic | 3.47338 V (at least 3.069, at most 3.531) at fs_cold |
+| startup_time | fs_cold | met on the schematic | 1.56503 us (at most 4) at fs_cold |
+| startup_time_stretch | fs_cold | met on the schematic | 1.56503 us (at most 2.5) at fs_cold |
+| first_trip_vout | fs_cold | met on the schematic | 3.35705 V (at least 3.069) at fs_cold |
+| sequencer_ready_delay | fs_cold | met on the schematic | 200.471 ns (at least 100, at most 225) at fs_cold |
+| sequencer_ready_reenable | fs_cold | met on the schematic | 180.28 ns (at least 100, at most 225) at fs_cold |
 | sequencer_ready_cleared | fs_cold | met on the schematic | 7.242207e-09 V (at most 0.3) at fs_cold |
-| sequencer_no_fault | fs_cold | met on the schematic | 7.242207e-09 V (at most 0.3) at fs_cold |
-| vout_mean | ss_hot | met on the schematic | 3.31051 V (at least 3.069, at most 3.531) at ss_hot iload=0; 2 values from 3.3004 to 3.3105 |
-| ripple | ss_hot | met on the schematic | 81.8867 mV (at most 150) at ss_hot iload=5e-06 |
-| vout_mean | ff_cold | met on the schematic | 3.41902 V (at least 3.069, at most 3.531) at ff_cold iload=0; 2 values from 3.4102 to 3.419 |
-| ripple | ff_cold | met on the schematic | 78.4356 mV (at most 150) at ff_cold iload=5e-06 |
-| vout_mean | ff_low_hot | met on the schematic | 3.22185 V (at least 3.069, at most 3.531) at ff_low_hot iload=5e-06; 2 values from 3.2218 to 3.2357 |
-| ripple | ff_low_hot | met on the schematic | 62.6402 mV (at most 150) at ff_low_hot iload=5e-06 |
-| vout_mean | ss_cold_low_rc | met on the schematic | 3.42043 V (at least 3.069, at most 3.531) at ss_cold_low_rc iload=0; 2 values from 3.3961 to 3.4204 |
-| ripple | ss_cold_low_rc | met on the schematic | 42.3866 mV (at most 150) at ss_cold_low_rc iload=5e-06 |
-| vout_mean | ff_hot_high_rc | met on the schematic | 3.36594 V (at least 3.069, at most 3.531) at ff_hot_high_rc iload=0; 2 values from 3.3504 to 3.3659 |
-| ripple | ff_hot_high_rc | met on the schematic | 134.925 mV (at most 150) at ff_hot_high_rc iload=5e-06 |
-| vout_mean | sf_hot | met on the schematic | 3.24949 V (at least 3.069, at most 3.531) at sf_hot iload=5e-06; 2 values from 3.2495 to 3.2617 |
-| ripple | sf_hot | met on the schematic | 52.4012 mV (at most 150) at sf_hot iload=5e-06 |
-| vout_mean | fs_cold | met on the schematic | 3.48838 V (at least 3.069, at most 3.531) at fs_cold iload=0; 2 values from 3.4773 to 3.4884 |
-| ripple | fs_cold | met on the schematic | 93.2559 mV (at most 150) at fs_cold iload=5e-06 |
+| sequencer_no_fault | fs_cold | met on the schematic | 7.242208e-09 V (at most 0.3) at fs_cold |
+| vout_mean | ss_hot | met on the schematic | 3.29139 V (at least 3.069, at most 3.531) at ss_hot iload=5e-06; 2 values from 3.2914 to 3.3029 |
+| ripple | ss_hot | met on the schematic | 57.887 mV (at most 150) at ss_hot iload=5e-06 |
+| vout_mean | ff_cold | met on the schematic | 3.40697 V (at least 3.069, at most 3.531) at ff_cold iload=0; 2 values from 3.3929 to 3.407 |
+| ripple | ff_cold | met on the schematic | 50.8271 mV (at most 150) at ff_cold iload=5e-06 |
+| vout_mean | ff_low_hot | met on the schematic | 3.20432 V (at least 3.069, at most 3.531) at ff_low_hot iload=5e-06; 2 values from 3.2043 to 3.2295 |
+| ripple | ff_low_hot | met on the schematic | 49.8176 mV (at most 150) at ff_low_hot iload=5e-06 |
+| vout_mean | ss_cold_low_rc | met on the schematic | 3.41863 V (at least 3.069, at most 3.531) at ss_cold_low_rc iload=0; 2 values from 3.394 to 3.4186 |
+| ripple | ss_cold_low_rc | met on the schematic | 39.4266 mV (at most 150) at ss_cold_low_rc iload=5e-06 |
+| vout_mean | ff_hot_high_rc | met on the schematic | 3.33639 V (at least 3.069, at most 3.531) at ff_hot_high_rc iload=0; 2 values from 3.3257 to 3.3364 |
+| ripple | ff_hot_high_rc | met on the schematic | 88.4268 mV (at most 150) at ff_hot_high_rc iload=5e-06 |
+| vout_mean | sf_hot | met on the schematic | 3.23069 V (at least 3.069, at most 3.531) at sf_hot iload=5e-06; 2 values from 3.2307 to 3.2549 |
+| ripple | sf_hot | met on the schematic | 46.0911 mV (at most 150) at sf_hot iload=5e-06 |
+| vout_mean | fs_cold | met on the schematic | 3.4704 V (at least 3.069, at most 3.531) at fs_cold iload=0; 2 values from 3.469 to 3.4704 |
+| ripple | fs_cold | met on the schematic | 73.1792 mV (at most 150) at fs_cold iload=5e-06 |
 | comparator_delay | ss_hot | met | 47.51 ns (at most 60) at ss_hot |
 | comparator_delay | ff_cold | met | 25.255 ns (at most 60) at ff_cold |
 | comparator_delay | ff_low_hot | met | 40.318 ns (at most 60) at ff_low_hot |
@@ -309,28 +309,21 @@ Run at: ff_cold temp=85, ff_hot_high_rc temp=85, ff_low_hot temp=85, fs_cold tem
 | clamp_leak | fs_cold | met on the schematic | 0.156072 nA (at most 10) at fs_cold |
 | clamp_response | fs_cold | met on the schematic | 84.3561 ns (at most 200) at fs_cold |
 | clamp_sink | fs_cold | met on the schematic | 291.842 uA (at least 50) at fs_cold |
-| shutdown_current | ss_hot | met on the schematic | 2.25858 nA (at most 500) at ss_hot temp=85 |
-| shutdown_current_stretch | ss_hot | met on the schematic | 2.25858 nA (at most 100) at ss_hot temp=85 |
-| shutdown_current | ff_cold | met on the schematic | 16.95478 nA (at most 500) at ff_cold temp=85 |
-| shutdown_current_stretch | ff_cold | met on the schematic | 16.95478 nA (at most 100) at ff_cold temp=85 |
-| shutdown_current | ff_low_hot | met on the schematic | 11.22421 nA (at most 500) at ff_low_hot temp=85 |
-| shutdown_current_stretch | ff_low_hot | met on the schematic | 11.22421 nA (at most 100) at ff_low_hot temp=85 |
-| shutdown_current | ss_cold_low_rc | met on the schematic | 2.257828 nA (at most 500) at ss_cold_low_rc temp=85 |
-| shutdown_current_stretch | ss_cold_low_rc | met on the schematic | 2.257828 nA (at most 100) at ss_cold_low_rc temp=85 |
-| shutdown_current | ff_hot_high_rc | met on the schematic | 16.95476 nA (at most 500) at ff_hot_high_rc temp=85 |
-| shutdown_current_stretch | ff_hot_high_rc | met on the schematic | 16.95476 nA (at most 100) at ff_hot_high_rc temp=85 |
-| shutdown_current | sf_hot | met on the schematic | 4.041728 nA (at most 500) at sf_hot temp=85 |
-| shutdown_current_stretch | sf_hot | met on the schematic | 4.041728 nA (at most 100) at sf_hot temp=85 |
-| shutdown_current | fs_cold | met on the schematic | 16.68506 nA (at most 500) at fs_cold temp=85 |
-| shutdown_current_stretch | fs_cold | met on the schematic | 16.68506 nA (at most 100) at fs_cold temp=85 |
+| shutdown_current | ss_hot | met on the schematic | 2.533078 nA (at most 500) at ss_hot temp=85 |
+| shutdown_current_stretch | ss_hot | met on the schematic | 2.533078 nA (at most 100) at ss_hot temp=85 |
+| shutdown_current | ff_cold | met on the schematic | 17.82554 nA (at most 500) at ff_cold temp=85 |
+| shutdown_current_stretch | ff_cold | met on the schematic | 17.82554 nA (at most 100) at ff_cold temp=85 |
+| shutdown_current | ff_low_hot | met on the schematic | 12.33422 nA (at most 500) at ff_low_hot temp=85 |
+| shutdown_current_stretch | ff_low_hot | met on the schematic | 12.33422 nA (at most 100) at ff_low_hot temp=85 |
+| shutdown_current | ss_cold_low_rc | met on the schematic | 2.532319 nA (at most 500) at ss_cold_low_rc temp=85 |
+| shutdown_current_stretch | ss_cold_low_rc | met on the schematic | 2.532319 nA (at most 100) at ss_cold_low_rc temp=85 |
+| shutdown_current | ff_hot_high_rc | met on the schematic | 17.82556 nA (at most 500) at ff_hot_high_rc temp=85 |
+| shutdown_current_stretch | ff_hot_high_rc | met on the schematic | 17.82556 nA (at most 100) at ff_hot_high_rc temp=85 |
+| shutdown_current | sf_hot | met on the schematic | 6.037035 nA (at most 500) at sf_hot temp=85 |
+| shutdown_current_stretch | sf_hot | met on the schematic | 6.037035 nA (at most 100) at sf_hot temp=85 |
+| shutdown_current | fs_cold | met on the schematic | 17.19925 nA (at most 500) at fs_cold temp=85 |
+| shutdown_current_stretch | fs_cold | met on the schematic | 17.19925 nA (at most 100) at fs_cold temp=85 |
 
 ## Failures
 
-- row startup_time_stretch at ss_hot, missed on the schematic: 2.57308 us (at most 2.5) at ss_hot
-  - final from 3 TRIP cycles, 7.576 to 11.628 us
-- row startup_time_stretch at ff_low_hot, missed on the schematic: 2.96841 us (at most 2.5) at ff_low_hot
-  - final from 5 TRIP cycles, 7.870 to 11.920 us
-- row startup_time_stretch at ss_cold_low_rc, missed on the schematic: 3.79586 us (at most 2.5) at ss_cold_low_rc
-  - final from 5 TRIP cycles, 7.737 to 11.416 us
-- row startup_time_stretch at sf_hot, missed on the schematic: 3.0205 us (at most 2.5) at sf_hot
-  - final from 5 TRIP cycles, 7.971 to 11.926 us
+Every run gave its figures and every row was met.

@@ -2,9 +2,9 @@
 
 korlin-boost is a regulated, pulse-skipping charge pump for SKY130 microcontrollers. It runs from the 1.62 to 1.98 V core supply and holds the gates of the ADC input multiplexer at 3.3 V into 20 pF. You enable it for each conversion burst, and the output is regulated within 4 us of enable at every corner.
 
-Two cross-coupled doubler stages of 5 V devices pump from the chip's 20 MHz clock. The output is sensed as a current of about 1 uA through a res_xhigh_po string (R_s) into a continuous-time current-steering comparator. The comparator's input node sums that current, a second current through R_c from the supply, and the 1 uA bandgap reference copied by a mirror, so it integrates charge and answers by the square-root law of a capacitive input rather than by a slew-limited voltage comparator. The decision TRIP is sampled on both clock edges, and each half-period's transfer is either passed or skipped. Because the reference reaches the macro through R_r, a resistor matched to R_s, the trip point rests on the ratio R_s / R_r and the bandgap voltage.
+Two cross-coupled doubler stages of 5 V devices pump from the chip's 20 MHz clock. Each stage has two banks of flying capacitors: a regulation bank that always runs, and a second bank that joins it from enable until READY, so the start-up is fast while the ripple in regulation stays small. Both switch gates of every flying capacitor sit on kicked nodes, so no gate charge is taken from the pumped outputs, and the open-circuit level is 0.95 of 3 VDD. The output is sensed as a current of about 1 uA through a res_xhigh_po string (R_s) into a continuous-time current-steering comparator. The comparator's input node sums that current, a second current through R_c from the supply, and the 1 uA bandgap reference copied by a mirror, so it integrates charge and answers by the square-root law of a capacitive input rather than by a slew-limited voltage comparator. The decision TRIP is sampled on both clock edges, and each half-period's transfer is either passed or skipped. Because the reference reaches the macro through R_r, a resistor matched to R_s, the trip point rests on the ratio R_s / R_r and the bandgap voltage.
 
-An enable sequencer of sky130_fd_sc_hd logic cells runs on the gated clock. It allows the transfers and closes the sense switch (PUMP_EN) once EN is synchronised, raises READY at the first trip, and raises FAULT and stops the pump if 128 clocks pass without a trip.
+An enable sequencer of sky130_fd_sc_hd logic cells runs on the gated clock. It allows the transfers and closes the sense switch (PUMP_EN) once EN is synchronised, runs the second bank (BOOST) until the first trip, raises READY at the first trip, and raises FAULT and stops the pump if 128 clocks pass without a trip.
 
 ## Block diagram
 
@@ -14,7 +14,7 @@ An enable sequencer of sky130_fd_sc_hd logic cells runs on the gated clock. It a
           half-period gate, non-overlap                      output_clamp ---------+ (divider against RREF_P)
             | CLKG                settle_timer <-- BIAS_OK <-- comparator_bias     |
             v                          | BIAS_SETTLED            |          sense_switch
-   korlin_sequencer --PUMP_EN          v                         v                 | SNS
+   korlin_sequencer --PUMP_EN,BOOST    v                         v                 | SNS
    --READY, FAULT--> pins          comparator <--IN-- sense_resistor: R_s, R_c, R_r on RREF_P, RREF_N
                                        ^
  IREF (bandgap 1 uA) --> reference_mirror (off while EN is low, kicked until BIAS_OK)
@@ -22,8 +22,8 @@ An enable sequencer of sky130_fd_sc_hd logic cells runs on the gated clock. It a
 
 | Block | Function |
 |---|---|
-| pump_stage (two) | cross-coupled doubler with 0.61 pF cap_mim_m3_1 flying capacitors, bootstrapped NMOS and level-shifted PMOS switch gates |
-| clock_driver | clock gate on EN, TRIP sampling on both edges, half-period gate, non-overlapping phases |
+| pump_stage (two a bank) | cross-coupled doubler with cap_mim_m3_1 flying capacitors (0.31 pF in the regulation bank, 0.61 pF in the second bank) and kicked NMOS and PMOS switch gates |
+| clock_driver | clock gate on EN, TRIP sampling on both edges, half-period gate, non-overlapping phases, the second bank's phases while BOOST is high |
 | settle_timer | holds decisions and transfers for sixteen clock edges after enable, while the bias and the reference settle |
 | sense_switch | opens the sense path in shutdown, supplies R_c through an lvt diode |
 | sense_resistor | R_s, R_c and R_r of matched res_xhigh_po units, and the speed-up capacitor |
@@ -31,7 +31,7 @@ An enable sequencer of sky130_fd_sc_hd logic cells runs on the gated clock. It a
 | comparator | cascoded inverter amplifier with a common-gate clamp pair, restoring inverters and output driver |
 | comparator_bias | self-biased beta multiplier with a start-up branch, replicas and the BIAS_OK detector |
 | output_clamp | a divider of VOUT against the bandgap's 1.2 V on RREF_P drives a shunt that holds VOUT under 5 V whatever the sense path or IREF does |
-| korlin_sequencer | synchronises EN and TRIP, drives PUMP_EN, READY and FAULT; synthesised and routed by the OpenROAD flow |
+| korlin_sequencer | synchronises EN and TRIP, drives PUMP_EN, READY, FAULT and BOOST; synthesised and routed by the OpenROAD flow |
 
 ## Pins
 

@@ -6,7 +6,7 @@ The model follows the circuit's own steps. After EN rises, every decision and tr
 
     dV = min( (v_open - VOUT) * c_fly_eff / (c_load + c_fly_eff),  (q_max + q_slope * VOUT) / c_load )
 
-that is, the charge law of a capacitor pump towards its open-circuit level, limited by the charge that the switches conduct in half a period. Between transfers, `i_load` and the sense current `VOUT / r_sense` discharge `c_load`. The sense current flows only while EN is high. TRIP follows the sign of VOUT - `v_trip` after a delay of `t0_ns + k_ns / sqrt(overdrive)`, with the overdrive in nA equal to |VOUT - `v_trip`| / `r_sense` * 1e9. The delay is timed from the sign change, and it is evaluated again on every step of `step_ns`, so a decision comes sooner as the overdrive grows. TRIP is held low until the settle wait ends.
+that is, the charge law of a capacitor pump towards its open-circuit level, limited by the charge that the switches conduct in half a period. Between transfers, `i_load` and the sense current `VOUT / r_sense` discharge `c_load`. The sense current flows only while EN is high. The comparator sees the sense current as the output through the sense resistor with its speed-up capacitor `c_speed` across half of it, that is (2 VOUT - V_lag) / `r_sense`, where V_lag follows VOUT through a first-order lag of `c_speed` * `r_sense` / 4 (60 ns at tt). On a fast ramp the comparator therefore sees its trip about the slope times that lag early, and at DC it sees VOUT. TRIP follows the sign of that sensed level V_sense - `v_trip` after a delay of `t0_ns + k_ns / sqrt(overdrive)`, with the overdrive in nA equal to |V_sense - `v_trip`| / `r_sense` * 1e9. The delay is timed from the sign change, and it is evaluated again on every step of `step_ns`, so a decision comes sooner as the overdrive grows. TRIP is held low until the settle wait ends.
 
 The pump has two strengths, and the model has a law for each. The regulation bank (0.31 pF flying capacitors) always runs, and the second bank (0.61 pF) joins it while the sequencer's BOOST output is high, from PUMP_EN until READY. While `boost` is high, a transfer follows the same law with `v_open_boost`, `c_fly_eff_boost`, `q_max_boost` and `q_slope_boost`, which describe both banks together:
 
@@ -45,6 +45,7 @@ Each parameter is a real read once at time zero with `$value$plusargs` (for exam
 | q_slope_boost | C/V | -0.18e-12 | 0 | change of the boost law's conduction limit with VOUT | pump_boost run, below `v_trip` - 0.5 V |
 | v_trip | V | 3.29 | 3.306 | output at the trip | trip run, mean of both TRIP edges |
 | r_sense | ohm | 3.0e6 | 2.99e6 | sense resistance, VOUT over the sense current's slope | trip run, sense current at 2.7 and 3.9 V |
+| c_speed | F | 80e-15 | 80e-15 | speed-up capacitor across half of R_s | the sense_resistor cell (XCff) |
 | t0_ns | ns | 16 | 15.8 | comparator delay at a large overdrive | comparator run at 30, 100 and 300 nA |
 | k_ns | ns | 146 | 146.1 | comparator delay coefficient (ns times the square root of nA) | comparator run at 30, 100 and 300 nA |
 | t_bias_ns | ns | 116 | 117.0 | EN to BIAS_OK | bias run |
@@ -80,11 +81,15 @@ The transistor start-up needs no fitted parameter, and the comparator and bias r
 
 ## Results
 
-The two-bank pump was run in one model bench run at tt (`signoff sim signoff/korlin_boost.toml model --corner tt`), with the routed sequencer in the macro (through d_cosim) driving BOOST. The transistor figures are from the macro with the four drawn core leaves from their extracted layout and the other cells from their schematics. The model figures are from the model fitted in the same run.
+The two-bank pump was run in one model bench run at tt and fs_hot (`signoff sim signoff/korlin_boost.toml model --corner tt,fs_hot`) on the circuit of commit c8193ad, with the routed sequencer in the macro (through d_cosim) driving BOOST, and at ss_cold in another run before the speed-up term was added to the model. The transistor figures are from the macro with the four drawn core leaves from their extracted layout and the other cells from their schematics. The model figures are from the model fitted in the same run. The rows stand at tt only, and the other corners check that the fit holds away from it. The CI run's figures are in the README.
 
 | Corner | Model start-up (us) | Transistor start-up (us) | Error (%) | Model final (V) | Transistor final (V) |
 |---|---|---|---|---|---|
-| tt | 1.711 | 1.717 | -0.34 | 3.319 | 3.330 |
+| tt | 1.711 | 1.717 | -0.33 | 3.322 | 3.330 |
+| ss_cold, no speed-up term | 1.936 | 1.947 | -0.54 | 3.415 | 3.418 |
+| fs_hot | 1.436 | 1.440 | -0.32 | 3.340 | 3.353 |
+
+Before the speed-up term, the same fit at fs_hot gave 1.745 us against 1.440 us (+21.1%), because the boost bank's ramp near the trip point (about 2.5 mV/ns) ran past the trip by the comparator's whole delay in the model, while the speed-up capacitor advances the transistors' trip by about as much. See the failure note "Model late at fs_hot: the speed-up capacitor left out".
 
 In the same run the model's TRIP cycles in regulation were 0.78 to 0.80 us long, against 0.92 to 1.05 us for the transistors. The boost law matched the steps of its run to 0.23 mV rms. The regulation law matched its steps above `v_trip` - 0.5 V to 0.14 mV rms, but 4.79 mV rms over the whole run, because the regulation run's steps below about 2.8 V do not follow the form of the law. Those steps are 2 to 15% larger than the charge law gives, except in a dip between 2.26 and 2.37 V, where seven steps fall more than 5% short of it. The conduction limit is fitted to those seven steps and then refitted through the charge law at the split, so the regulation law is limited below about 2.8 V and understates the steps there. The model uses the regulation law only after READY, with VOUT near `v_trip`, where the limit does not bind.
 
@@ -100,7 +105,7 @@ With the single-bank pump the model's TRIP cycles in regulation were shorter tha
 
 ## Planted fault
 
-tests/faults/small_flying_cap.patch draws the flying capacitors of the pump stage 7.5 um square in place of their `side` parameter, 0.11 pF in every bank and stage. The model is refitted from the same weak pump, so the model_agreement row alone would not catch it, and the model_start_time row does. The figures below are from the single-bank pump, whose patch drew only the phase-A capacitor 7.5 um square instead of 17.5 um, and have not been repeated with two banks. In the `signoff run` of the CI run of commit 1eebe04, whose faults check applies it to a copy, the model started in 5.586 us. The weak pump does not pass the trip point by 0.6 V, so its pump run lasts the whole 10 us. In a model bench run at tt on a patched copy of the build before the sixteen-clock settle timer (`signoff sim signoff/korlin_boost.toml model --corner tt`), the model started in 5.161 us and the transistors in 4.866 us (+6.07%), with `v_open` at 3.87 V and `c_fly_eff` at 0.190 pF; with a 16 us pump run it had been 5.086 us (+4.52%), with `v_open` at 3.84 V and `c_fly_eff` at 0.200 pF, and the bench took 201 s alone against 146 s.
+tests/faults/small_flying_cap.patch draws the flying capacitors of the pump stage 7.5 um square in place of their `side` parameter, 0.11 pF in every bank and stage. The model is refitted from the same weak pump, so the model_agreement row alone would not catch it, and the model_start_time row does. In a model bench run at tt on a patched copy of commit c8193ad (`signoff sim signoff/korlin_boost.toml model --corner tt`, schematic pump), the model started in 4.786 us and the transistors in 4.716 us (+1.49%), with `v_open_boost` at 5.01 V and `c_fly_eff_boost` at 0.118 pF. The CI run's own figure is in the README.
 
 ## Records
 

@@ -15,11 +15,15 @@ The block runs take the four drawn core leaves from their extracted layout and t
 | i_load | 0 |
 | v_trip | 3.3056 |
 | r_sense | 2.9907e+06 |
-| v_open | 4.5417 |
-| c_fly_eff | 3.775e-13 |
-| q_max | 1.1525e-12 |
-| q_slope | -1.8151e-13 |
-| v_idle | 0.88138 |
+| v_open_boost | 5.3174 |
+| c_fly_eff_boost | 4.3647e-13 |
+| q_max_boost | 4.5426e-12 |
+| q_slope_boost | 0 |
+| v_idle | 0.62356 |
+| v_open | 5.3975 |
+| c_fly_eff | 1.397e-13 |
+| q_max | 4.8803e-13 |
+| q_slope | -4.5781e-14 |
 | t0_ns | 15.845 |
 | k_ns | 146.06 |
 | t_bias_ns | 117.02 |
@@ -31,14 +35,14 @@ The model was started once from 0 V for each load capacitance, with no external 
 
 | Load (pF) | Start-up (us) | First trip (us) | Final VOUT (V) | Overshoot (mV) | Run (us) | Status |
 |---|---|---|---|---|---|---|
-| 5 | 1.186 | 1.228 | 3.3675 | 85.2 | 9 | ran |
-| 10 | 1.586 | 1.661 | 3.3369 | 60.6 | 9 | ran |
-| 20 | 2.386 | 2.512 | 3.3306 | 33.6 | 9 | ran |
-| 30 | 3.186 | 3.369 | 3.3223 | 22.3 | 13.5 | ran |
-| 40 | 3.961 | 4.224 | 3.3178 | 16.9 | 18 | ran |
-| 50 | 4.761 | 5.077 | 3.3151 | 14.8 | 22.5 | ran |
+| 5 | 1.611 | 1.067 | 3.3394 | 229.0 | 9 | ran |
+| 10 | 1.496 | 1.323 | 3.3343 | 121.3 | 9 | ran |
+| 20 | 1.711 | 1.810 | 3.3186 | 76.0 | 9 | ran |
+| 30 | 2.186 | 2.311 | 3.3139 | 59.7 | 13.5 | ran |
+| 40 | 2.661 | 2.811 | 3.3146 | 48.3 | 18 | ran |
+| 50 | 3.111 | 3.295 | 3.3129 | 26.9 | 22.5 | ran |
 
-The slowest start-up was 4.761 us, at 50 pF.
+The slowest start-up was 3.111 us, at 50 pF.
 
 ## Failures
 
