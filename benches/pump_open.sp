@@ -5,7 +5,7 @@ pump_open: open-loop pump level in both strengths
 * steady from time zero. BOOST is boost_first until t_boost and the other level
 * after it. TRIP is low until t_trip and high after it, or high and then low with
 * trip_first=1.
-.param vdd_start=0 t_enable=200n t_boost=3u boost_first=1 t_trip=5.4u trip_first=0 cload=2p
+.param vdd_start=0 t_enable=200n t_boost=2u boost_first=1 t_trip=3.8u trip_first=0 cload=2p
 
 * supplies and pins
 VVDD VDD 0 pwl(0 {vdd_start*vdd} 50n {vdd})
@@ -37,11 +37,12 @@ RSENSE VOUT 0 3.3Meg
 RDETECT VOUT 0 7.2Meg
 
 .option method=gear
-.tran 0.1n 6u
+.tran 0.1n 4.4u
 .save v(VOUT) v(V1) i(VVDD) v(PH1X) v(PH2X)
 
 * open-circuit level in each strength
-* With 2 pF the level settles within about 1 us in either strength.
+* With 2 pF the level settles within about 1 us in either strength, from 0 V or
+* from the other strength.
 .meas tran vopen_boost_v avg v(VOUT) from={t_boost-0.6u} to={t_boost-0.1u}
 .meas tran vopen_regulation_v avg v(VOUT) from={t_trip-0.6u} to={t_trip-0.1u}
 .meas tran open_fraction param='vopen_boost_v/(3*vdd)'
@@ -60,7 +61,7 @@ RDETECT VOUT 0 7.2Meg
 * supply current, pumping in each strength and idle
 .meas tran ivdd_boost avg i(VVDD) from={t_boost-0.6u} to={t_boost-0.1u}
 .meas tran ivdd_regulation avg i(VVDD) from={t_trip-0.6u} to={t_trip-0.1u}
-.meas tran ivdd_idle avg i(VVDD) from=5.6u to=6u
+.meas tran ivdd_idle avg i(VVDD) from={t_trip+0.2u} to=4.4u
 .meas tran supply_boost_ua param='-ivdd_boost*1e6'
 .meas tran supply_regulation_ua param='-ivdd_regulation*1e6'
 .meas tran supply_idle_ua param='-ivdd_idle*1e6'

@@ -3,9 +3,9 @@
 .include ../build/sequencer/korlin_sequencer_cosim.spice
 .include bandgap.spice
 .param iload=0
-* Run longer without a load, whose sawtooth is slowest (about 3 us a cycle at
-* fs_hot), so that the judged part holds at least two whole TRIP cycles.
-.param tstop={iload > 1e-6 ? 9.6e-6 : 13e-6}
+* Run longer without a load, whose sawtooth is slowest (about 1.8 us a cycle
+* at fs_hot), so that the judged part holds at least two whole TRIP cycles.
+.param tstop={iload > 1e-6 ? 8e-6 : 11e-6}
 
 * supply
 VDD vdd 0 {vdd}

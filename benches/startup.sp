@@ -5,7 +5,7 @@
 * The re-enable gap sweep (make reenable-gaps, commit 1eebe04) gave
 * re-enable overshoots of 44.6 to 45.0 mV from 0.1 to 10 us at tt, highest
 * at 0.1 us, and no re-enable left the 3% band.
-.param gap=0.1u t_disable=12u
+.param gap=0.1u t_disable=9u
 
 * supply
 VDD vdd 0 {vdd}

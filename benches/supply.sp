@@ -24,7 +24,7 @@ Ctrip trip 0 10f
 Cready ready 0 10f
 Cfault fault 0 10f
 * Start near the trip point, so the part after 1.6 us that is judged follows
-* a short settling rather than the start-up. 10 us hold four or more whole
+* a short settling rather than the start-up. 8 us hold five or more whole
 * TRIP cycles without a load.
 .ic v(vout)=3.25
 * Operating-point guess for the sense chain, which the shutdown tie holds at
@@ -37,7 +37,7 @@ Cfault fault 0 10f
 .control
 * KLU, because the sequencer's transistors double the matrix
 option klu
-tran 1n 10u
+tran 1n 8u
 set wr_singlescale
 set wr_vecnames
 let vout = v(vout)
