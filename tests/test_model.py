@@ -1,5 +1,6 @@
 # Model fit and start-up tests
 
+import re
 import shutil
 import subprocess
 
@@ -316,7 +317,9 @@ def test_startup_deck_keeps_the_top_cell_and_enables_once(signoff_files):
 
 
 def test_startup_deck_needs_a_disable_time(signoff_files, monkeypatch, tmp_path):
-    bench = (model.BENCHES / "startup.sp").read_text().replace(" t_disable=12u", "")
+    text = (model.BENCHES / "startup.sp").read_text()
+    bench = re.sub(r" t_disable=\S+", "", text)
+    assert bench != text, "the startup bench holds no t_disable to remove"
     (tmp_path / "startup.sp").write_text(bench)
     monkeypatch.setattr(model, "BENCHES", tmp_path)
     with pytest.raises(Exception, match="t_disable"):
