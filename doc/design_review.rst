@@ -321,10 +321,9 @@ Cases of the review of the build of the whole specification
 
 The build that met every row of the specification was read again cell by
 cell and run outside CI. The cases below that concern the clamp, the
-reference and the measurements were mended at their cause. The pump's
-open-circuit level and the bias start-up whatever the supply order belong
-to the pump's second bank and to the supply-order work, and their runs
-are still to come. Figures are from the `signoff run` of the clean-clone
+reference, the measurements and the pump's open-circuit level were mended
+at their cause. The bias start-up whatever the supply order belongs to the
+supply-order work, and its runs are still to come. Figures are from the `signoff run` of the clean-clone
 CI run named in the README, with the core extracted, unless a row says
 otherwise.
 
@@ -344,8 +343,10 @@ otherwise.
      - A clamp that acts (case 2). The sense_cut testbench is written from
        sense_open and the top cell with R_s cut at SNS and the reference at
        1 uA.
-     - sense_cut_vout at every corner (4.698 V at worst, fs_hot).
-       sense_open and its rows stay.
+     - sense_cut_vout, now once at fs_hot, in the pump's strongest mode
+       (4.803 V); in the CI run of commit 5419362, before it was cut to
+       one corner for CI time, 4.649 to 4.803 V over the five corners,
+       highest at fs_hot. sense_open and its rows stay at every corner.
    * - 2
      - The clamp's threshold was a ratio of two leakages (48 nA at 3.3 V at
        fs_hot, nothing below 5.5 V at ss_cold).
@@ -371,10 +372,16 @@ otherwise.
    * - 4
      - The pump reaches about 80% of its ideal open-circuit level.
      - serious
-     - Still to come with the pump's second bank: the loss is accounted
-       mechanism by mechanism and mended at its cause.
-     - Still to come: pump_open's open-circuit row; startup_time_stretch,
-       listed in signoff/pending.
+     - The loss at sf_cold was taken apart mechanism by mechanism: the
+       level shifters' gate and crowbar charge from the stage outputs cost
+       836 of its 1020 mV (failure note "Pump at 80% of its open-circuit
+       level: the shifters' charge from OUT"). The PMOS gates are now kicked
+       nodes restored to OUT, and a second bank joins the regulation bank
+       from PUMP_EN until READY.
+     - open_fraction at every corner (0.950 to 0.961, both banks, schematic);
+       startup_time_stretch met at every corner (1.440 to 2.171 us), and at the seven
+       crossings (`make crossings`, at most 2.271 us); second_bank_boost and
+       second_bank_idle; fault boost_bank_inverted.
    * - 5
      - The bias start-up is a one-shot, so with EN high while VDD ramps
        nothing starts the multiplier.
@@ -412,9 +419,10 @@ otherwise.
    * - 10
      - The no-load sawtooth reaches 147 mV at fs_hot, which no row judges.
      - minor
-     - None here. The pump's second bank changes it.
-     - regulation at no load prints ripple_mv (141.5 mV at
-       fs_hot), judged by no row.
+     - The regulation bank is 0.31 pF, sized from the ripple at fs_hot with
+       the higher open-circuit level.
+     - regulation at no load prints ripple_mv (92.7 mV at fs_hot), judged by
+       no row.
    * - 11
      - The p-well to deep n-well junctions are capacitance only.
      - minor
@@ -441,8 +449,9 @@ otherwise.
        of 3.531 V.
      - minor
      - None here.
-     - `make crossings` on commit 8b5055c (doc/crossings.md): 3.488 V
-       after enable and 3.434 V at the trip, both at fs_cold.
+     - `make crossings` on the circuit of commit c8193ad (doc/crossings.md):
+       3.473 V after enable and 3.434 V at the trip, both at fs_cold
+       (3.488 V after enable on commit 8b5055c, before the second bank).
 
 Faults of the review of the plan for the 3.9 V level and the referenced clamp
 -----------------------------------------------------------------------------
@@ -460,9 +469,14 @@ Faults of the review of the plan for the 3.9 V level and the referenced clamp
      - One bank of flying capacitors cannot meet both the 3.9 V start-up
        and the 3.3 V ripple.
      - serious
-     - Still to come: a regulation bank and a second bank that joins it
-       until the first trip and at the 3.9 V level.
-     - Still to come: start-up and ripple at both levels.
+     - A regulation bank of 0.31 pF and a second bank of 0.61 pF that the
+       sequencer's BOOST runs from PUMP_EN until READY, latched in the
+       clock driver between transfers. The 3.9 V level, at which the
+       second bank is to run too, is still to come.
+     - At 3.3 V: startup_time at every corner (1.440 to 2.171 us) and ripple at
+       5 uA (41.7 to 87.6 mV); pump_open's second-bank rows; fault
+       boost_bank_inverted, caught by second_bank_idle. At 3.9 V: still to
+       come.
    * - 2
      - The sequencer could not see the settle timer's release.
      - serious
@@ -473,8 +487,8 @@ Faults of the review of the plan for the 3.9 V level and the referenced clamp
      - serious
      - The clamp's reference is the bandgap voltage on RREF_P, which a
        gate senses, and nothing that the sense path or IREF does moves it.
-     - open_sense_vout (4.690 V at worst, fs_hot) and sense_cut_vout at every
-       corner; clamp_threshold.
+     - open_sense_vout at every corner (4.786 V at worst, fs_hot) and
+       sense_cut_vout at fs_hot; clamp_threshold.
    * - 4
      - The mirror's enable broke the shutdown testbench and the charged
        re-enable.
@@ -490,9 +504,13 @@ Faults of the review of the plan for the 3.9 V level and the referenced clamp
      - serious
      - Regulation runs the sequencer through d_cosim, and the supply row
        has a testbench of its own at tt with the sequencer as transistor
-       cells.
-     - The clean-clone .ci/run with an empty HOME: 24.9 minutes on
-       commit 1eebe04, under the 30-minute limit. The 15 minutes aimed at
-       were not reached. In that run sense_cut took 1340 core-seconds,
-       the supply run 382, the clamp's 45 runs 209, and regulation,
-       with its no-load runs now 13 us long, 2276.
+       cells. With the second bank every whole-pump run grew by about half,
+       so sense_cut now runs once, at fs_hot in the strongest mode, as the
+       plan had it, and the first enable of startup, the regulation runs,
+       the supply run and pump_open were cut to what their windows need.
+     - The clean-clone .ci/run with an empty HOME: 32.1 minutes on
+       commit 4b7c733 (1472 s of rows, 399 s of faults), over the
+       30-minute limit (failure note "CI time with the second bank"). The
+       run of commit 5419362, with sense_cut at every corner and the longer runs,
+       took 45.5 minutes (spec 1888 s, faults 794 s). Before the second
+       bank, 24.9 minutes on commit 1eebe04.

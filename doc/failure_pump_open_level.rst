@@ -66,4 +66,5 @@ In the same bench, with the new stage and no ammeters, the pump reached 4.689 V 
 and 5.789 V at fs_hot, with 0.61 pF flying capacitors as before. The
 pump_open bench (schematic, both banks, sense and detector loads as
 resistors) prints the fraction as ``open_fraction``, and its project row
-asks for at least 0.88 at every corner.
+asks for at least 0.88 at every corner. The CI run named in the README
+gave 0.950 to 0.961.

@@ -203,21 +203,21 @@ Results
 -------
 
 Each figure below comes from the ``signoff run signoff/korlin_boost.toml``
-inside the CI run on a clean clone of commit 3724b5f, which ended
+inside the CI run on a clean clone of commit 4b7c733, which ended
 SIGNOFF PASS, with the project's
 model/korlin_boost_model.sv for the sequencer bench.
 
 =============================== ======= ========================================
 Row                             Limit   Result
 =============================== ======= ========================================
-sequencer_bench                 0       0 failures of 37 checks
+sequencer_bench                 0       0 failures of 58 checks
 sequencer_reset                 0       0 unknown outputs, RTL and routed netlist
-sequencer_setup_slack           0 ns    37.381 ns (slow corner)
-sequencer_hold_slack            0 ns    0.109 ns (fast corner)
+sequencer_setup_slack           0 ns    37.347 ns (slow corner)
+sequencer_hold_slack            0 ns    0.098 ns (fast corner)
 sequencer_route_violations      0       0
 =============================== ======= ========================================
 
-The routed netlist has 46 cells of 14 kinds, 686 transistors, among them
+The routed netlist has 53 cells of 15 kinds, 732 transistors, among them
 two sky130_fd_sc_hd__dlclkp_1 clock gates and nine clkbuf_2 in the clock
 trees of CLKG, the gated clock and the counter's clock. In the whole pump the same
 run gave, over the five locked corners:
@@ -225,15 +225,15 @@ run gave, over the five locked corners:
 =============================== ============ ===============================
 Row                             Limit        Result
 =============================== ============ ===============================
-sequencer_ready_delay           100-225 ns   169.0 to 198.4 ns
-sequencer_ready_reenable        100-225 ns   155.2 to 201.6 ns
+sequencer_ready_delay           100-225 ns   165.3 to 201.6 ns
+sequencer_ready_reenable        100-225 ns   188.0 to 201.6 ns
 sequencer_ready_cleared         0.3 V        under 0.1 uV
 sequencer_no_fault              0.3 V        under 0.1 uV
 sequencer_fault_no_trip         127.5-128.5  128 clocks at every corner
-sequencer_fault_stops_pump      0.1 V        under 0.04 mV
+sequencer_fault_stops_pump      0.1 V        under 0.05 mV
 sequencer_no_ready              0.3 V        under 0.1 uV
-supply_current                  40 uA        22.6 uA at tt, IREF included
-shutdown_current                500 nA       2.3 to 17.0 nA, IREF included
+supply_current                  40 uA        23.1 uA at tt, IREF included
+shutdown_current                500 nA       2.5 to 17.8 nA, IREF included
 =============================== ============ ===============================
 
 The first two and the two after them come from the startup bench, the next

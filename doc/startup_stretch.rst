@@ -1,5 +1,5 @@
 Start-up stretch row at sf_cold and ss_cold: analysis and attempts
-=================================================================
+==================================================================
 
 The stretch row asks for start-up within 2.5 us. It was missed at 1.62 V
 (3.596 us at sf_cold and 2.946 us at ss_cold in the CI run of commit

@@ -1,6 +1,6 @@
 # korlin-boost
 
-korlin-boost is a regulated, pulse-skipping charge pump for a SKY130 microcontroller. It runs from the 1.62 to 1.98 V core supply and drives the ADC input multiplexer's gates at 3.3 V into 20 pF, within 4 us of enable. Two cross-coupled stages of 5 V devices pump from the 20 MHz clock. The output is sensed as about 1 uA through res_xhigh_po into a continuous-time current-steering comparator, which subtracts the bandgap's 1 uA reference, and each half-period's transfer is passed or skipped on its decision. A settle timer holds every decision and transfer for sixteen clocks after enable. An enable sequencer of kit logic cells raises READY at the first trip, and raises FAULT and stops the pump if 128 clocks pass without one. An output clamp referenced to the bandgap voltage holds VOUT under 5 V if the sense path fails.
+korlin-boost is a regulated, pulse-skipping charge pump for a SKY130 microcontroller. It runs from the 1.62 to 1.98 V core supply and drives the ADC input multiplexer's gates at 3.3 V into 20 pF, within 4 us of enable. Two cross-coupled stages of 5 V devices pump from the 20 MHz clock, each with a second bank of flying capacitors that runs from enable until READY. The output is sensed as about 1 uA through res_xhigh_po into a continuous-time current-steering comparator, which subtracts the bandgap's 1 uA reference, and each half-period's transfer is passed or skipped on its decision. A settle timer holds every decision and transfer for sixteen clocks after enable. An enable sequencer of kit logic cells raises READY at the first trip, and raises FAULT and stops the pump if 128 clocks pass without one. An output clamp referenced to the bandgap voltage holds VOUT under 5 V if the sense path fails.
 
 ```
  CLK --> clock_driver --PH1,PH2--> pump_stage (lower) --V1--> pump_stage (upper) --+--> VOUT (20 pF)
@@ -8,7 +8,7 @@ korlin-boost is a regulated, pulse-skipping charge pump for a SKY130 microcontro
           half-period gate, non-overlap                      output_clamp ---------+ (divider against RREF_P)
             | CLKG                settle_timer <-- BIAS_OK <-- comparator_bias     |
             v                          | BIAS_SETTLED            |          sense_switch
-   korlin_sequencer --PUMP_EN          v                         v                 | SNS
+   korlin_sequencer --PUMP_EN,BOOST    v                         v                 | SNS
    --READY, FAULT--> pins          comparator <--IN-- sense_resistor: R_s, R_c, R_r on RREF_P, RREF_N
                                        ^
  IREF (bandgap 1 uA) --> reference_mirror (off while EN is low, kicked until BIAS_OK)
@@ -16,36 +16,37 @@ korlin-boost is a regulated, pulse-skipping charge pump for a SKY130 microcontro
 
 ## Results
 
-Every figure comes from `signoff run signoff/korlin_boost.toml` inside `.ci/run` on a clean clone of commit 3724b5f, which ended SIGNOFF PASS, at the five locked corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, passives high), ff_hot (1.98 V, 85 C, low), sf_cold (sf, 1.62 V, -40 C, low) and fs_hot (fs, 1.98 V, 85 C, high). "Extracted" means the four drawn leaves from their layout (capacitance only) and the other cells as schematics. The sequencer is its routed netlist, as transistor cells in the supply and shutdown benches and through d_cosim elsewhere. Mismatch rows are 40 fixed-seed samples at tt.
+Every figure comes from `signoff run signoff/korlin_boost.toml` inside `.ci/run` on a clean clone of commit 4b7c733, which ended SIGNOFF PASS, at the five locked corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, passives high), ff_hot (1.98 V, 85 C, low), sf_cold (sf, 1.62 V, -40 C, low) and fs_hot (fs, 1.98 V, 85 C, high). "Extracted" means the four drawn leaves from their layout (capacitance only) and the other cells as schematics. The sequencer is its routed netlist, as transistor cells in the supply and shutdown benches and through d_cosim elsewhere. Mismatch rows are 40 fixed-seed samples at tt.
 
 | Row | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | Netlist |
 |---|---|---|---|---|---|---|---|
-| Output regulated after enable, no load (V) | 3.069 to 3.531 | 3.346 | 3.425 | 3.291 | 3.377 | 3.381 | extracted |
-| Mean output, 0 and 5 uA (V) | 3.069 to 3.531 | 3.346, 3.325 | 3.425, 3.405 | 3.291, 3.284 | 3.376, 3.353 | 3.381, 3.359 | extracted |
-| Start-up to 3% of final (us) | 4 (stretch 2.5) | 2.393 | 2.946 | 2.092 | 3.596 | 1.842 | extracted |
-| Ripple at 5 uA (mV) | 150 | 77.6 | 77.8 | 98.7 | 44.1 | 130.5 | extracted |
+| Output regulated after enable, no load (V) | 3.069 to 3.531 | 3.330 | 3.418 | 3.283 | 3.372 | 3.353 | extracted |
+| Mean output, 0 and 5 uA (V) | 3.069 to 3.531 | 3.330, 3.319 | 3.418, 3.396 | 3.282, 3.274 | 3.373, 3.348 | 3.354, 3.335 | extracted |
+| Start-up to 3% of final (us) | 4 (stretch 2.5) | 1.717 | 1.947 | 1.565 | 2.171 | 1.440 | extracted |
+| Ripple at 5 uA (mV) | 150 | 60.3 | 55.4 | 76.7 | 41.7 | 87.6 | extracted |
 | Comparator delay (ns) | 60 | 33.0 | 47.0 | 37.2 | 41.4 | 51.6 | extracted |
 | Comparator offset, 3 sigma (nA) | -30 to +30 | -14.3 to +6.6 |  |  |  |  | extracted |
-| Supply current, no load, IREF included (uA) | 40 | 22.6 |  |  |  |  | extracted, sequencer as transistors |
-| Shutdown at 85 C, IREF included (nA) | 500 (stretch 100) | 3.9 | 2.3 | 17.0 | 4.0 | 16.7 | extracted, sequencer as transistors |
+| Supply current, no load, IREF included (uA) | 40 | 23.1 |  |  |  |  | extracted, sequencer as transistors |
+| Shutdown at 85 C, IREF included (nA) | 500 (stretch 100) | 4.3 | 2.5 | 17.8 | 6.0 | 17.2 | extracted, sequencer as transistors |
 | Bias start-up to 90% (ns) | 500 | 215 | 253 | 195 | 231 | 212 | extracted |
 | Clamp-loop margin, sink and source (deg) | 45 | 60.9, 51.4 | 74.1, 68.1 | 52.8, 68.2 | 71.3, 65.9 | 57.2, 77.6 | extracted |
-| Model start-up against the transistors (%) | -10 to +10 | -0.31 |  |  |  |  | model |
+| Model start-up against the transistors (%) | -10 to +10 | -0.33 |  |  |  |  | model |
 | Sequencer failures, unknowns, route violations | 0 | 0, 0, 0 |  |  |  |  | RTL and routed netlist |
-| Sequencer setup and hold slack (ns) | 0 | 37.38, 0.109 |  |  |  |  | routed netlist |
+| Sequencer setup and hold slack (ns) | 0 | 37.35, 0.098 |  |  |  |  | routed netlist |
 | Trip point, slow ramp (V) | 3.069 to 3.531 | 3.306 | 3.403 | 3.254 | 3.367 | 3.317 | extracted |
 | Trip point, 3 sigma (V) | 3.069 to 3.531 | 3.192 to 3.437 |  |  |  |  | extracted |
 | Reference at the release (%) | -1 to +1 | +0.02 | +0.14 | +0.15 | +0.05 | +0.06 | extracted |
-| Highest output, reference doubled (V) | 5.0 | 4.346 | 3.897 | 4.653 | 3.778 | 4.690 | extracted |
-| Highest output, R_s cut at SNS (V) | 5.0 | 4.406 | 3.935 | 4.663 | 3.848 | 4.698 | extracted |
+| Open-circuit output over 3 VDD, both banks | at least 0.88 | 0.956 | 0.961 | 0.950 | 0.951 | 0.961 | schematic |
+| Highest output, reference doubled (V) | 5.0 | 4.719 | 4.652 | 4.741 | 4.580 | 4.786 | extracted |
+| Highest output, R_s cut at SNS (V) | 5.0 |  |  |  |  | 4.803 | extracted |
 | Clamp threshold (V) | 4.4 to 4.9 | 4.661 | 4.664 | 4.658 | 4.658 | 4.664 | schematic |
 | Clamp threshold, 3 sigma (V) | 4.4 to 4.9 | 4.552 to 4.771 |  |  |  |  | schematic |
 
-The clamp rows come from the output clamp's own testbench. sense_cut runs the whole pump with R_s cut at SNS, and sense_open with the reference doubled. signoff/pending lists what is not met: the 2.5 us start-up stretch at ss_cold and sf_cold (doc/startup_stretch.rst).
+The clamp rows come from the clamp's own testbench and the open-circuit row from pump_open. sense_cut (R_s cut at SNS) runs once, at fs_hot, and sense_open (reference doubled) at every corner. signoff/pending is empty, and the 2.5 us start-up stretch is met.
 
-Five planted faults, patches in tests/faults/ that `signoff run` applies to a copy, were caught in the same run: R_c's supply diode with its gate on VSS (trip_point row), a small flying capacitor (model_start_time), the clamp divider's tap moved one unit (clamp_threshold), an R_s unit off its track in the layout script (LVS) and the fault counter stopping at 127 (sequencer_bench).
+Six planted faults (tests/faults/) were caught in the same run: R_c's supply diode with its gate on VSS (trip_point), the flying capacitors drawn 7.5 um square (model_start_time), the second bank on BOOST's wrong polarity (second_bank_idle), the clamp divider's tap moved one unit (clamp_threshold), an R_s unit off its track in the layout script (LVS) and the fault counter stopping at 127 (sequencer_bench).
 
-The four drawn leaves each pass their own `signoff run signoff/CELL.toml` (DRC, LVS and one row on the extracted leaf). doc/datasheet.md is the user guide. doc/design_review.rst keeps the reviews with the run that covers each case, and each doc/failure_*.rst note describes one design failure.
+The four drawn leaves each pass their own `signoff run signoff/CELL.toml`. doc/datasheet.md is the user guide, doc/design_review.rst keeps the reviews, and each doc/failure_*.rst note describes one design failure.
 
 ## Getting started
 
@@ -59,9 +60,9 @@ Run the measurement tests and the sign-off of every configuration in signoff/, t
 
     make test
 
-Each command first makes what it needs under build/: the Python environment, the core's GDS and the routed sequencer. While designing, run one bench at one corner, for example `signoff sim signoff/korlin_boost.toml trip_point --corner tt`. Records too long for CI write their pages in doc/: `make crossings`, `make reenable-gaps`, `make open-mismatch`, `make curves`, `make model-loads`, `make model-bursts` and `make well-junction`.
+Each command first makes what it needs under build/. While designing, run one bench at one corner, for example `signoff sim signoff/korlin_boost.toml trip_point --corner tt`. Records too long for CI write their pages in doc/: `make crossings`, `make reenable-gaps`, `make open-mismatch`, `make curves`, `make model-loads`, `make model-bursts` and `make well-junction`.
 
-`.ci/run` on a clean clone of commit 3724b5f with an empty HOME took 25.5 minutes on this machine's 8 cores, 20.7 of them for the simulations of korlin_boost's rows and 3.9 for its planted faults.
+`.ci/run` on a clean clone of commit 4b7c733 with an empty HOME took 32.1 minutes on this machine's 8 cores, over the 30 minutes that CI aims at.
 
 ## Ports
 
@@ -82,8 +83,8 @@ Each command first makes what it needs under build/: the Python environment, the
 | Cell | Contents |
 |---|---|
 | korlin_sequencer | rtl/korlin_sequencer.sv routed on sky130hd by `make sequencer`, 46 kit cells |
-| pump_stage | cross-coupled doubler of 5 V devices with kicked NMOS and PMOS switch gates; a 0.31 pF regulation bank and a 0.61 pF second bank on BOOST |
-| clock_driver | clock gate on EN, TRIP sampled on both edges, half-period gate, non-overlapping phases for both banks, BOOST latched between transfers |
+| pump_stage | cross-coupled doubler of 5 V devices, kicked switch gates; 0.31 pF regulation bank, 0.61 pF second bank |
+| clock_driver | clock gate on EN, TRIP sampled on both edges, non-overlapping phases for both banks |
 | settle_timer | 5-bit counter on the gated clock that passes BIAS_OK as BIAS_SETTLED after sixteen edges |
 | sense_switch | high-side 5 V switch with its level shifter, R_c's switched supply through an lvt diode |
 | sense_resistor | drawn: R_s, R_c (10 units each) and R_r (4) of 300 kohm res_xhigh_po, 80 fF across half of R_s |
@@ -92,4 +93,4 @@ Each command first makes what it needs under build/: the Python environment, the
 | comparator_bias | drawn: beta multiplier with a start-up kick, replicas that set E, VN and VP, BIAS_OK detector |
 | output_clamp | switched 27-unit divider of VOUT against RREF_P, 5 V NMOS shunt |
 
-korlin_boost wires these cells. Benches are plain ngspice decks in benches/, with the bandgap's output modelled in benches/bandgap.spice, and measurements are Python in measure/ with tests in tests/.
+korlin_boost wires these cells. Benches are ngspice decks in benches/ (the bandgap's output in benches/bandgap.spice), and measurements are Python in measure/.

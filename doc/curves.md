@@ -29,12 +29,12 @@ Each sweep is one `signoff sim` of signoff/korlin_boost.toml, the whole pump or 
 
 | Corner | Setting | vout_mean_v | ripple_mv |
 |---|---|---|---|
-| tt | iload=0 | 3.346 | 91.69 |
-| tt | iload=1e-06 | 3.343 | 87.66 |
-| tt | iload=2e-06 | 3.34 | 85.78 |
-| tt | iload=3e-06 | 3.336 | 83.21 |
-| tt | iload=4e-06 | 3.332 | 80.82 |
-| tt | iload=5e-06 | 3.325 | 77.59 |
+| tt | iload=0 | 3.33 | 58.2 |
+| tt | iload=1e-06 | 3.328 | 67.8 |
+| tt | iload=2e-06 | 3.327 | 63.98 |
+| tt | iload=3e-06 | 3.324 | 65.12 |
+| tt | iload=4e-06 | 3.323 | 65.28 |
+| tt | iload=5e-06 | 3.319 | 60.33 |
 
 ## supply
 
@@ -42,9 +42,9 @@ Each sweep is one `signoff sim` of signoff/korlin_boost.toml, the whole pump or 
 
 | Corner | Setting | vout_mean_v | ripple_mv | supply_ua |
 |---|---|---|---|---|
-| tt | vdd=1.62 | 3.32 | 57.41 | 20.48 |
-| tt | vdd=1.71 | 3.332 | 74.92 | 21.1 |
-| tt | vdd=1.8 | 3.346 | 91.89 | 22.63 |
-| tt | vdd=1.89 | 3.362 | 108.4 | 24.87 |
-| tt | vdd=1.98 | 3.386 | 124.5 | 27.18 |
+| tt | vdd=1.62 | 3.316 | 48.84 | 19.46 |
+| tt | vdd=1.71 | 3.32 | 49.86 | 21.07 |
+| tt | vdd=1.8 | 3.329 | 57.95 | 23.13 |
+| tt | vdd=1.89 | -0.6228 | 47.12 | -245.4 |
+| tt | vdd=1.98 | 3.363 | 73.69 | 28.06 |
 

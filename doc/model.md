@@ -105,7 +105,7 @@ With the single-bank pump the model's TRIP cycles in regulation were shorter tha
 
 ## Planted fault
 
-tests/faults/small_flying_cap.patch draws the flying capacitors of the pump stage 7.5 um square in place of their `side` parameter, 0.11 pF in every bank and stage. The model is refitted from the same weak pump, so the model_agreement row alone would not catch it, and the model_start_time row does. In a model bench run at tt on a patched copy of commit c8193ad (`signoff sim signoff/korlin_boost.toml model --corner tt`, schematic pump), the model started in 4.786 us and the transistors in 4.716 us (+1.49%), with `v_open_boost` at 5.01 V and `c_fly_eff_boost` at 0.118 pF. The CI run's own figure is in the README.
+tests/faults/small_flying_cap.patch draws the flying capacitors of the pump stage 7.5 um square in place of their `side` parameter, 0.11 pF in every bank and stage. The model is refitted from the same weak pump, so the model_agreement row alone would not catch it, and the model_start_time row does. In a model bench run at tt on a patched copy of commit c8193ad (`signoff sim signoff/korlin_boost.toml model --corner tt`, schematic pump), the model started in 4.786 us and the transistors in 4.716 us (+1.49%), with `v_open_boost` at 5.01 V and `c_fly_eff_boost` at 0.118 pF. In the faults check of the CI run named in the README (commit 4b7c733, model with the speed-up term) the model started in 4.811 us and the transistors in 4.716 us (+2.00%).
 
 ## Records
 
