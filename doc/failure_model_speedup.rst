@@ -9,10 +9,10 @@ model row stands at tt only, so the sign-off would not have seen it.
 
 Cause. The model timed TRIP from VOUT crossing its trip point, with the
 comparator's delay for the overdrive of that moment. The transistors' sense
-resistor has an 80 fF speed-up capacitor across half of R_s, which makes the
-sense current lead VOUT by a lag of C R_s / 4 (about 60 ns). With one bank
-the ramp near 3.3 V was slow enough that this lead did not matter. With both
-banks at fs_hot the ramp is about 2.5 mV/ns, so the lead advances the
+resistor has an 80 fF speed-up capacitor across half of R_s, which puts the
+sense current ahead of VOUT by a lag of C R_s / 4 (about 60 ns). With one
+bank the ramp near 3.3 V was slow enough that this did not matter. With both
+banks at fs_hot the ramp is about 2.5 mV/ns, so the capacitor advances the
 transistors' trip by about 150 mV, about as much as the comparator's delay
 holds it back. The model ran on by the whole delay, peaked at 3.453 V, above
 the 3% band, and took until 1.75 us to settle into it.

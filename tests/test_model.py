@@ -353,7 +353,7 @@ def test_speed_up_capacitor_advances_a_fast_trip(tmp_path):
     fast = ["+v_open_boost=5.8565", "+c_fly_eff_boost=0.48647e-12", "+q_max_boost=5.5627e-12",
             "+q_slope_boost=0", "+v_trip=3.3165", "+r_sense=3.4488e6", "+t0_ns=20.4", "+k_ns=249.6"]
     peaks = {}
-    for name, c_speed in (("lead", "80e-15"), ("none", "0")):
+    for name, c_speed in (("speed_up", "80e-15"), ("none", "0")):
         subprocess.run(["vvp", "-n", str(tmp_path / "tb"), "+stop_ns=9000", f"+wave={name}.txt",
                         f"+c_speed={c_speed}", *fast], cwd=tmp_path, check=True, capture_output=True)
         table = read_table(tmp_path / f"{name}.txt", ("time", "vout", "trip", "en"))
@@ -361,5 +361,5 @@ def test_speed_up_capacitor_advances_a_fast_trip(tmp_path):
         assert len(rises), f"{name}: TRIP never rises"
         peaks[name] = table["vout"][: rises[0] + 20].max()
         print(f"{name}: VOUT {peaks[name]:.3f} V at the first trip")
-    assert peaks["lead"] < peaks["none"] - 0.05
-    assert peaks["lead"] < 3.3165 + 0.12
+    assert peaks["speed_up"] < peaks["none"] - 0.05
+    assert peaks["speed_up"] < 3.3165 + 0.12

@@ -70,7 +70,7 @@ To run fewer corners, list them as process:sheet pairs, for example `make well-j
 
 ## Results
 
-Every figure below comes from `make well-junction` with ngspice-45, run on the working tree of 2026-12-26 with the current pump stage (no level shifters) and both banks.
+Every figure below comes from `make well-junction` with ngspice-45, run on the pump stage and the two banks of commit c8193ad (no level shifters).
 
 ### Forward current at the first instant
 
