@@ -29,7 +29,7 @@ CLOAD VOUT 0 20p
 
 * clamp, its VOUT current read through a 0 V source
 VSENSE VOUT VCLAMP 0
-XDUT VCLAMP EN RREF_P VDD VSS output_clamp
+XDUT VCLAMP EN RREF_P VDD VSS SG SG output_clamp
 
 .save v(OUTSRC) v(VOUT) v(EN) i(VSENSE) i(VVDD) i(VREF)
 

@@ -21,7 +21,7 @@ Xlower_boost VDD V1 PH1X PH2X K1X K2X VSS pump_stage side=17.5 wn=6 wp=6
 Xupper_boost V1 VOUT PH1X PH2X K1X K2X VSS pump_stage side=17.5 wn=6 wp=6
 
 * output clamp, referenced to RREF_P, off in regulation, holds VOUT under 5 V if TRIP never comes
-Xclamp VOUT EN RREF_P VDD VSS output_clamp
+Xclamp VOUT EN RREF_P VDD VSS CLAMP_SG CLAMP_SG output_clamp
 
 * sense path
 Xswitch VOUT SNS VCMP PUMP_EN VDD VSS sense_switch

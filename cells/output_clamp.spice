@@ -1,6 +1,6 @@
 * Output overvoltage clamp
 
-.subckt output_clamp VOUT EN RREF_P VDD VSS
+.subckt output_clamp VOUT EN RREF_P VDD VSS SG SHG
 
 * enable inverter
 XMenp ENB EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ drives gates only; long L trims shutdown leakage
@@ -105,7 +105,7 @@ Xdrv_n2 SG NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps
 Xoff_sg SG ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, holds the shunt off in shutdown
 
 * shunt
-Xshunt VOUT SG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 180 uA at 5.0 V with SG at 1.62 V, ss_cold; off current under 1 nA at ff_hot
+Xshunt VOUT SHG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 180 uA at 5.0 V with SG at 1.62 V, ss_cold; off current under 1 nA at ff_hot
 
 * n-wells to substrate
 Xwell_vout VSS VOUT sky130_fd_pr__model__parasitic__diode_pd2nw area=30 perim=22 $ one well holds the divider switch and the shifter loads
