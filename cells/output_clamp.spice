@@ -50,66 +50,76 @@ Xd27 d26 VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=40.6
 Xdummy1 VSS VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=40.6
 Xdummy2 VSS VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=40.6
 
-* speed-up capacitor
-* Xcff carries most of a VOUT step to the tap at once, which brings the
-* response at ss_cold from about 137 to 105 ns. It is kept under the value
-* that matches the divider ratio, so the tap never overshoots its final level.
-* A 5.1 fF capacitor overshot by 9% of the step at ss_cold. The bottom plate
-* is on DTOP, which the switch drives.
-Xcff TAP DTOP sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4 $ 3.9 fF
+* tap capacitor
+* Xcff cancels the pole that the tap's 1.56 Mohm makes with the pair's gate a
+* few MHz above the loop's crossover. The margin at 5 uA, fs_hot, was 20
+* degrees without it and 39 degrees with 3.9 fF. The bottom plate is on DTOP,
+* which the switch drives.
+Xcff TAP DTOP sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ 8 fF
 
-* bias, VDD less a diode over 16 units
-* About 0.25 uA at tt, 0.17 uA at ss_cold and 0.35 uA at ff_hot. The tail and
-* the driver's sink each copy it once.
+* bias, VDD less a diode over 4 units
+* About 0.9 uA at tt, 0.6 uA at ss_cold and 1.3 uA at ff_hot. The tail copies
+* it once and the driver's sink twice.
 Xb_en BTOP ENB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, under 10 mV of drop
-Xb1 BTOP b1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=40.6 $ 16 units for 4.8 Mohm keep the clamp's VDD current under 1 uA
+Xb1 BTOP b1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=40.6 $ 1.2 Mohm; the tail current sets the shunt's full current
 Xb2 b1 b2 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=40.6
 Xb3 b2 b3 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=40.6
-Xb4 b3 b4 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=40.6
-Xb5 b4 b5 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=40.6
-Xb6 b5 b6 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=40.6
-Xb7 b6 b7 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=40.6
-Xb8 b7 b8 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=40.6
-Xb9 b8 b9 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=40.6
-Xb10 b9 b10 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=40.6
-Xb11 b10 b11 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=40.6
-Xb12 b11 b12 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=40.6
-Xb13 b12 b13 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=40.6
-Xb14 b13 b14 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=40.6
-Xb15 b14 b15 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=40.6
-Xb16 b15 NB VSS sky130_fd_pr__res_xhigh_po w=0.35 l=40.6
+Xb4 b3 NB VSS sky130_fd_pr__res_xhigh_po w=0.35 l=40.6
 Xb_d1 NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit; long L for matching and output resistance
 Xb_d2 NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ second unit of the diode
 Xb_off NB ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, holds the copies off in shutdown
 
-* comparator, tap against RREF_P
-* RREF_P sees the gate of Xin_ref and nothing else.
+* detector
+* Every node of the loop but VOUT is a diode. The pair's loads are diodes,
+* the driver copies the tap side four times against a sink of two tails, and
+* the shunt copies the diode on SG, so OUTA and SG have their poles far above
+* the crossover of about 1.5 MHz that VOUT's 20 pF sets. At balance the copies
+* equal the sink, so the shunt starts as the tap passes RREF_P whatever the
+* shunt's threshold. Its full current is the copy ratio times two tails.
+Xamp_en VDDA ENB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cuts the PMOS copies' lvt leakage in shutdown; one supply for the loads and copies keeps their ratio
 Xtail1 TAIL NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two units, the whole bias current
 Xtail2 TAIL NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xin_tap OUTA TAP TAIL VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 um2 for 2.4 mV of Vt sigma, weak inversion
-Xin_ref MIR RREF_P TAIL VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches Xin_tap
-Xld_d MIR MIR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt for headroom at 1.62 V and -40 C; 2 um2, since the loads dominate the offset
-Xld_o OUTA MIR VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches Xld_d
-Xoff_outa OUTA EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, holds the driver off in shutdown
+Xin_ref MIR RREF_P TAIL VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches Xin_tap; RREF_P sees this gate and nothing else
+Xld_d MIR MIR VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ keeps the pair's drains alike
+Xld_o OUTA OUTA VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt for headroom at 1.62 V and -40 C; L=1 keeps OUTA's five gates small
 
-* shunt gate driver
-* Xdrv_p has the loads' L and Vt at half their width, so at balance it sources
-* a quarter of what the sinks take and SG rises only once the tap is past
-* RREF_P. Its lvt leakage (3 nA at fs_hot) stays far under the sinks while
-* enabled, and Xdrv_en cuts it in shutdown. At enable SG reaches about 0.19 V
-* before the sinks start, which passes under 5 nA.
-Xdrv_en DRVS ENB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ regular Vt, pA off at 85 C
-Xdrv_p SG OUTA DRVS VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half the load's width, same L
-Xdrv_n1 SG NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two units, the whole bias current
+* driver
+Xdrv_p1 SG OUTA VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ four copies of Xld_o
+Xdrv_p2 SG OUTA VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xdrv_p3 SG OUTA VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xdrv_p4 SG OUTA VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xdrv_n1 SG NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ four units, two tails' worth
 Xdrv_n2 SG NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xdrv_n3 SG NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xdrv_n4 SG NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xoff_sg SG ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, holds the shunt off in shutdown
 
-* shunt
-Xshunt VOUT SHG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 180 uA at 5.0 V with SG at 1.62 V, ss_cold; off current under 1 nA at ff_hot
+* shunt, a copy of Xsg_d
+* The units are Xsg_d's length and share its width bin of the model, so the
+* ratio holds at every corner; a single 0.42 um diode against one wide shunt
+* gave 41 at tt and 23 at sf_cold.
+Xsg_d SG SG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, so SG's pole stays high at 5 uA
+Xshunt1 VOUT SHG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ 16 units, a ratio of about 40 for 59 uA at 5.0 V, ss_cold; L=1 for under 2 nA off at ff_hot
+Xshunt2 VOUT SHG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+Xshunt3 VOUT SHG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+Xshunt4 VOUT SHG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+Xshunt5 VOUT SHG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+Xshunt6 VOUT SHG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+Xshunt7 VOUT SHG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+Xshunt8 VOUT SHG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+Xshunt9 VOUT SHG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+Xshunt10 VOUT SHG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+Xshunt11 VOUT SHG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+Xshunt12 VOUT SHG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+Xshunt13 VOUT SHG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+Xshunt14 VOUT SHG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+Xshunt15 VOUT SHG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+Xshunt16 VOUT SHG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
 * n-wells to substrate
 Xwell_vout VSS VOUT sky130_fd_pr__model__parasitic__diode_pd2nw area=30 perim=22 $ one well holds the divider switch and the shifter loads
-Xwell_vdd VSS VDD sky130_fd_pr__model__parasitic__diode_pd2nw area=30 perim=22 $ one well holds the seven thin-oxide PMOS
+Xwell_vdd VSS VDD sky130_fd_pr__model__parasitic__diode_pd2nw area=40 perim=26 $ one well holds the nine thin-oxide PMOS
 
 * wire loads
 Cwire_gate GATE VSS 1f
@@ -118,11 +128,11 @@ Cwire_enb ENB VSS 1f $ runs to the shifter, the bias and both pull-downs
 Cwire_dtop DTOP VSS 1f $ to the resistor row, with Xcff's bottom plate
 Cwire_tap TAP VSS 2f $ from the middle of the row to the pair
 Cwire_btop BTOP VSS 0.5f
-Cwire_nb NB VSS 2f $ to the tail and the driver's sinks
+Cwire_nb NB VSS 2f $ to the tail and the driver's sink
 Cwire_tail TAIL VSS 0.5f
 Cwire_mir MIR VSS 0.5f
-Cwire_outa OUTA VSS 1f
-Cwire_drvs DRVS VSS 0.5f
-Cwire_sg SG VSS 2f $ to the shunt beside VOUT
+Cwire_outa OUTA VSS 1f $ to the load and the four copies
+Cwire_vdda VDDA VSS 0.5f
+Cwire_sg SG VSS 2f $ to the shunt units beside VOUT
 
 .ends output_clamp

@@ -452,6 +452,13 @@ otherwise.
      - `make crossings` on the circuit of commit c8193ad (doc/crossings.md):
        3.473 V after enable and 3.434 V at the trip, both at fs_cold
        (3.488 V after enable on commit 8b5055c, before the second bank).
+   * - 14
+     - The output clamp's shunt loop oscillated while sinking (-57 to -109
+       degrees).
+     - minor
+     - A current-mirror detector leaves VOUT the only high-impedance node.
+     - shunt_margin rows at 5, 20 and 50 uA, every corner (51 to 87
+       degrees).
 
 Faults of the review of the plan for the 3.9 V level and the referenced clamp
 -----------------------------------------------------------------------------

@@ -59,6 +59,19 @@ def first_crossing(time, values, level, start, stop):
     return float(hits[0]) if len(hits) else None
 
 
+def lasting_crossing(time, values, level, start, stop):
+    """Upward crossing of a level inside [start, stop] after which the values stay above it to stop, or None."""
+    hits = crossings(time, values, level, "rise")
+    hits = hits[(hits >= start) & (hits <= stop)]
+    if len(hits) == 0:
+        return None
+    last = float(hits[-1])
+    after = (time > last) & (time <= stop)
+    if np.any(values[after] < level):
+        return None
+    return last
+
+
 def find_step(table, after):
     """Middle of the fastest rising edge of the source after a given time."""
     time, source = table["time"], table["source"]
@@ -145,9 +158,19 @@ def measure(table):
         notes.append(f"the shunt still sinks {leak_hold * 1e6:.2f} uA at {LEAK_VOLTAGE} V before the step, "
                      "so the response is not measured")
     else:
-        response_time = first_crossing(time, shunt, SHUNT_LEVEL, step, float(time[-1]))
+        # time the shunt from its lasting crossing, because the step's edge drives
+        # displacement current through the shunt's drain junction
+        leaving = np.nonzero((time > step + STEP_WINDOW) & (source < high - FLAT))[0]
+        if len(leaving) == 0:
+            raise MeasureError(f"the source does not leave {high:.3f} V after the step")
+        hold_end = float(time[leaving[0]])
+        response_time = lasting_crossing(time, shunt, SHUNT_LEVEL, step, hold_end)
         if response_time is None:
-            raise MeasureError(f"the shunt never reaches {SHUNT_LEVEL * 1e6:g} uA after the step")
+            raise MeasureError(f"the shunt does not stay above {SHUNT_LEVEL * 1e6:g} uA after the step")
+        first = first_crossing(time, shunt, SHUNT_LEVEL, step, hold_end)
+        if first < response_time:
+            notes.append(f"{SHUNT_LEVEL * 1e6:g} uA first crossed {(first - step) * 1e9:.2f} ns after the step "
+                         "and left again")
         response = (response_time - step) * 1e9
     releases = crossings(time, shunt, SHUNT_LEVEL, "fall")
     releases = releases[(releases > top) & (releases < step)]

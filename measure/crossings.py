@@ -32,6 +32,7 @@ BENCHES = [
     ("bias_startup", []),
     ("trip_point", []),
     ("clamp_threshold", []),
+    ("clamp_stability", []),
     ("shutdown", []),
 ]
 

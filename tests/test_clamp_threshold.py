@@ -150,3 +150,23 @@ def test_garbled_current_fails(tmp_path, call_main):
     print(errors.strip())
     assert status != 0 and figures == {}
     assert "iclamp is not a number" in errors
+
+
+def test_displacement_spike_at_the_step_is_not_the_response(tmp_path, call_main):
+    # 15 uA for 3 ns at the step's edge, then the shunt 50 ns late as before
+    status, figures, output, _ = run(tmp_path, call_main, clamp_run(extra=(STEP + 0.2e-9, STEP + 3e-9, 15e-6)))
+    assert status == 0
+    assert figures["response_ns"] == pytest.approx(DELAY * 1e9, abs=0.5)
+    assert "left again" in output
+
+
+def test_shunt_that_lets_go_reads_from_its_return(tmp_path, call_main):
+    status, figures, _, _ = run(tmp_path, call_main, clamp_run(extra=(17.2e-6, 17.3e-6, -80e-6)))
+    assert status == 0
+    assert figures["response_ns"] == pytest.approx((17.3e-6 - STEP) * 1e9, abs=1.0)
+
+
+def test_shunt_that_lets_go_before_the_source_falls_fails(tmp_path, call_main):
+    status, figures, _, errors = run(tmp_path, call_main, clamp_run(extra=(17.5e-6, 17.7e-6, -80e-6)))
+    assert status != 0 and figures == {}
+    assert "does not stay above" in errors

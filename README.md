@@ -29,7 +29,7 @@ Every figure comes from `signoff run signoff/korlin_boost.toml` inside `.ci/run`
 | Supply current, no load, IREF included (uA) | 40 | 23.1 |  |  |  |  | extracted, sequencer as transistors |
 | Shutdown at 85 C, IREF included (nA) | 500 (stretch 100) | 4.3 | 2.5 | 17.8 | 6.0 | 17.2 | extracted, sequencer as transistors |
 | Bias start-up to 90% (ns) | 500 | 215 | 253 | 195 | 231 | 212 | extracted |
-| Clamp-loop margin, sink and source (deg) | 45 | 60.9, 51.4 | 74.1, 68.1 | 52.8, 68.2 | 71.3, 65.9 | 57.2, 77.6 | extracted |
+| Clamp-loop margin, 100 nA either side of the trip, sink and source (deg) | 45 | 60.9, 51.4 | 74.1, 68.1 | 52.8, 68.2 | 71.3, 65.9 | 57.2, 77.6 | extracted |
 | Model start-up against the transistors (%) | -10 to +10 | -0.33 |  |  |  |  | model |
 | Sequencer failures, unknowns, route violations | 0 | 0, 0, 0 |  |  |  |  | RTL and routed netlist |
 | Sequencer setup and hold slack (ns) | 0 | 37.35, 0.098 |  |  |  |  | routed netlist |
@@ -91,6 +91,6 @@ Each command first makes what it needs under build/. While designing, run one be
 | reference_mirror | drawn: 1:1 nfet_01v8 pair in common centroid, enable switches, an OTA kick that buffers IREF onto the gate until BIAS_OK |
 | comparator | drawn: cascoded inverter amplifier, common-gate clamp pair, restoring inverters; out and fb tied one level up |
 | comparator_bias | drawn: beta multiplier with a start-up kick, replicas that set E, VN and VP, BIAS_OK detector |
-| output_clamp | switched 27-unit divider of VOUT against RREF_P, 5 V NMOS shunt |
+| output_clamp | switched 27-unit divider of VOUT against RREF_P, current-mirror detector, 5 V NMOS shunt copying a diode 40 times |
 
 korlin_boost wires these cells. Benches are ngspice decks in benches/ (the bandgap's output in benches/bandgap.spice), and measurements are Python in measure/.

@@ -30,7 +30,7 @@ An enable sequencer of sky130_fd_sc_hd logic cells runs on the gated clock. It a
 | reference_mirror | copies the bandgap reference into the comparator's input while EN is high; an OTA buffers IREF onto its gate until BIAS_OK |
 | comparator | cascoded inverter amplifier with a common-gate clamp pair, restoring inverters and output driver |
 | comparator_bias | self-biased beta multiplier with a start-up branch, replicas and the BIAS_OK detector |
-| output_clamp | a divider of VOUT against the bandgap's 1.2 V on RREF_P drives a shunt that holds VOUT under 5 V whatever the sense path or IREF does |
+| output_clamp | a divider of VOUT against the bandgap's 1.2 V on RREF_P drives a 5 V shunt through a chain of current mirrors, so that VOUT is the loop's only high-impedance node; it holds VOUT under 5 V whatever the sense path or IREF does |
 | korlin_sequencer | synchronises EN and TRIP, drives PUMP_EN, READY, FAULT and BOOST; synthesised and routed by the OpenROAD flow |
 
 ## Pins
@@ -44,7 +44,7 @@ An enable sequencer of sky130_fd_sc_hd logic cells runs on the gated clock. It a
 | IREF | input | 1 uA reference current from the bandgap, sunk by the macro while EN is high and blocked while EN is low |
 | RREF_P, RREF_N | analog | ends of R_r, which the bandgap uses as its reference resistor; the output clamp senses RREF_P's 1.2 V with a gate |
 | VOUT | output | regulated 3.3 V, for up to 20 pF and 0 to 5 uA |
-| TRIP | output | comparator decision, high while VOUT is above its trip point |
+| TRIP | output | comparator decision, high while VOUT is above its trip point; it can toggle more than once while VOUT crosses the trip slowly |
 | READY | output | VDD logic, high from the first trip after enable that lasts a clock period until EN falls |
 | FAULT | output | VDD logic, high after 128 clocks of PUMP_EN without a first trip; the pump is stopped and the sense switch open until EN falls |
 
@@ -77,7 +77,7 @@ The figures come from the `signoff run signoff/korlin_boost.toml` of the whole m
 | Supply current, enabled, IREF included | no load | | 23.1 | | 40 | uA |
 | Shutdown current, IREF included | 85 C | 2.5 | 4.3 | 17.8 | 500 (stretch 100) | nA |
 | Bias start-up to 90% |  | 195 | 215 | 253 | 500 | ns |
-| Clamp-loop phase margin | sinking and sourcing | 51.4 | 60.9, 51.4 | 77.6 | at least 45 | deg |
+| Clamp-loop phase margin | 100 nA either side of the trip, sinking and sourcing | 51.4 | 60.9, 51.4 | 77.6 | at least 45 | deg |
 | READY after the first trip | from 0 V and on re-enable | 165.3 | 199.5, 201.5 | 201.6 | 100 to 225 | ns |
 | Clocks from PUMP_EN to FAULT | no trip ever | 128 | 128 | 128 | 127.5 to 128.5 | clocks |
 | Open-circuit output over 3 VDD | both banks, open loop | 0.950 | 0.956 | 0.961 | at least 0.88 | |
