@@ -60,7 +60,7 @@ Xcff TAP DTOP sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ 8 fF
 * bias, VDD less a diode over 4 units
 * About 0.9 uA at tt, 0.6 uA at ss_cold and 1.3 uA at ff_hot. The tail copies
 * it once and the driver's sink twice.
-Xb_en BTOP ENB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, under 10 mV of drop
+Xb_en BTOP ENB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch, about 20 mV of drop
 Xb1 BTOP b1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=40.6 $ 1.2 Mohm; the tail current sets the shunt's full current
 Xb2 b1 b2 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=40.6
 Xb3 b2 b3 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=40.6
