@@ -31,28 +31,28 @@ Netlists, as signoff reported them:
 | supply | 1.62 | 1.98 | 1.62 | 1.62 | 1.98 | 1.62 | 1.98 |
 | ready_first | 2.214e-06 | 2.213e-06 | 2.463e-06 | 2.764e-06 | 1.813e-06 | 2.513e-06 | 1.963e-06 |
 | ready_cleared | 4.45e-09 | 7.063e-09 | 6.476e-08 | 2.847e-09 | 9.733e-08 | 3.638e-09 | 7.242e-09 |
-| ready_again | 1.316e-05 | 1.311e-05 | 1.311e-05 | 1.316e-05 | 1.311e-05 | 1.311e-05 | 1.316e-05 |
-| edge | 2.059e-06..1.296e-05 | 1.934e-06..1.294e-05 | 2.295e-06..1.295e-05 | 2.602e-06..1.299e-05 | 1.636e-06..1.293e-05 | 2.314e-06..1.296e-05 | 1.763e-06..1.298e-05 |
-| sample_a | 2.061e-06..1.301e-05 | 1.961e-06..1.296e-05 | 2.311e-06..1.296e-05 | 2.611e-06..1.301e-05 | 1.661e-06..1.296e-05 | 2.361e-06..1.296e-05 | 1.811e-06..1.301e-05 |
-| trip_a | 1.62..1.62 | -1.263e-06..1.98 | 1.62..1.62 | 1.62 | 1.98 | 1.62..1.62 | 1.98 |
-| trip_b | 1.62 | 0.000655..1.98 | 1.62 | 1.62 | 1.98 | 1.62 | 3.37e-08..1.98 |
-| ready_delay_ns | 154 | 162.7 | 168.3 | 161.8 | 177.5 | 199.6 | 200.5 |
-| ready_delay_edge_ns | 154 | 279.4 | 168.3 | 161.8 | 177.5 | 199.6 | 200.5 |
+| ready_again | 1.006e-05 | 1.016e-05 | 1.011e-05 | 1.016e-05 | 1.021e-05 | 1.016e-05 | 1.016e-05 |
+| edge | 2.061e-06..9.863e-06 | 1.935e-06..9.965e-06 | 2.296e-06..9.956e-06 | 2.603e-06..9.977e-06 | 1.636e-06..1.002e-05 | 2.315e-06..9.966e-06 | 1.764e-06..9.964e-06 |
+| sample_a | 2.061e-06..9.911e-06 | 1.961e-06..1.001e-05 | 2.311e-06..9.961e-06 | 2.611e-06..1.001e-05 | 1.661e-06..1.006e-05 | 2.361e-06..1.001e-05 | 1.811e-06..1.001e-05 |
+| trip_a | 1.53..1.62 | 1.98..1.98 | 1.62..1.62 | 1.62..1.62 | 1.98 | 1.62 | -8.775e-05..1.98 |
+| trip_b | 1.62 | 8.365e-08..1.98 | 1.62 | 1.62 | -0.0001518..1.98 | 1.62 | 1.647e-07..1.98 |
+| ready_delay_ns | 152.8 | 163.6 | 166.8 | 160.7 | 176.8 | 198.6 | 199.5 |
+| ready_delay_edge_ns | 152.8 | 277.9 | 166.8 | 160.7 | 176.8 | 198.6 | 199.5 |
 | short_trips_first | 0 | 1 | 0 | 0 | 0 | 0 | 0 |
-| ready_delay_reenable_ns | 201 | 173.9 | 159.9 | 175.8 | 187.2 | 154.3 | 180.3 |
-| ready_delay_reenable_edge_ns | 201 | 251.7 | 159.9 | 175.8 | 187.2 | 154.3 | 301.6 |
-| short_trips_reenable | 0 | 1 | 0 | 0 | 0 | 0 | 1 |
+| ready_delay_reenable_ns | 200.9 | 198.3 | 156.9 | 186.4 | 193.3 | 197.7 | 198.9 |
+| ready_delay_reenable_edge_ns | 200.9 | 301.7 | 156.9 | 186.4 | 351.6 | 197.7 | 301.6 |
+| short_trips_reenable | 0 | 1 | 0 | 0 | 1 | 0 | 1 |
 | ready_at_reenable_v | 4.45e-09 | 7.063e-09 | 6.476e-08 | 2.847e-09 | 9.733e-08 | 3.638e-09 | 7.242e-09 |
 | fault_max_v | 4.45e-09 | 7.063e-09 | 6.476e-08 | 2.847e-09 | 9.733e-08 | 3.638e-09 | 7.242e-09 |
-| start_time_us | 1.797 | 1.69 | 1.993 | 2.271 | 1.444 | 2.018 | 1.565 |
+| start_time_us | 1.797 | 1.69 | 1.993 | 2.271 | 3.127 | 2.018 | 2.058 |
 | start_time_first_us | 1.797 | 1.69 | 1.993 | 2.271 | 1.416 | 2.018 | 1.565 |
-| start_time_reenable_us | 1.12 | 0 | 0 | 0 | 1.444 | 0 | 1.033 |
-| vout_final_v | 3.304 | 3.405 | 3.229 | 3.42 | 3.338 | 3.255 | 3.473 |
-| overshoot_mv | 111.4 | 73.73 | 56.61 | 64.56 | 131.1 | 57.02 | 112.7 |
-| overshoot_first_mv | 32.22 | 56.86 | 32.55 | 34.22 | 42.5 | 40.55 | 45.51 |
-| overshoot_reenable_mv | 111.4 | 73.73 | 56.61 | 64.56 | 131.1 | 57.02 | 112.7 |
-| vin_min_v | -0.0616 | -0.09294 | -0.07133 | -0.06551 | -0.08602 | -0.07281 | -0.07871 |
-| vout_first_trip_v | 3.29 | 3.376 | 3.255 | 3.454 | 3.262 | 3.269 | 3.357 |
+| start_time_reenable_us | 0 | 0 | 0 | 0 | 3.127 | 0 | 2.058 |
+| vout_final_v | 3.302 | 3.406 | 3.229 | 3.419 | 3.337 | 3.255 | 3.47 |
+| overshoot_mv | 41.92 | 78.39 | 51.68 | 59.24 | 211 | 70.14 | 166.3 |
+| overshoot_first_mv | 34.09 | 53.73 | 30.81 | 33.69 | 42.74 | 40.12 | 48.94 |
+| overshoot_reenable_mv | 41.92 | 78.39 | 51.68 | 59.24 | 211 | 70.14 | 166.3 |
+| vin_min_v | -0.06143 | -0.09225 | -0.07201 | -0.0654 | -0.08561 | -0.07282 | -0.07811 |
+| vout_first_trip_v | 3.289 | 3.374 | 3.258 | 3.453 | 3.26 | 3.268 | 3.355 |
 
 ### regulation
 
@@ -60,10 +60,10 @@ Run at: ff_cold iload=0, ff_cold iload=5e-06, ff_hot_high_rc iload=0, ff_hot_hig
 
 | Figure | ss_hot | ff_cold | ff_low_hot | ss_cold_low_rc | ff_hot_high_rc | sf_hot | fs_cold |
 |---|---|---|---|---|---|---|---|
-| vout_mean_v (iload=0) | 3.303 | 3.407 | 3.229 | 3.419 | 3.336 | 3.255 | 3.47 |
-| ripple_mv (iload=0) | 58.89 | 51.7 | 46.94 | 45.49 | 85.94 | 43.85 | 80.22 |
-| vout_mean_v (iload=5e-06) | 3.291 | 3.393 | 3.204 | 3.394 | 3.326 | 3.231 | 3.469 |
-| ripple_mv (iload=5e-06) | 57.89 | 50.83 | 49.82 | 39.43 | 88.43 | 46.09 | 73.18 |
+| vout_mean_v (iload=0) | 3.304 | 3.405 | 3.229 | 3.419 | 3.335 | 3.255 | 3.474 |
+| ripple_mv (iload=0) | 58.74 | 49.52 | 46.27 | 45.94 | 85.56 | 43.84 | 79.71 |
+| vout_mean_v (iload=5e-06) | 3.291 | 3.393 | 3.204 | 3.394 | 3.325 | 3.231 | 3.468 |
+| ripple_mv (iload=5e-06) | 59.5 | 50.22 | 48.3 | 39.33 | 87.23 | 46.19 | 78.45 |
 
 ### comparator_delay
 
@@ -132,14 +132,34 @@ Run at: ff_cold iload=0, ff_cold iload=5e-06, ff_hot_high_rc iload=0, ff_hot_hig
 
 | Figure | ss_hot | ff_cold | ff_low_hot | ss_cold_low_rc | ff_hot_high_rc | sf_hot | fs_cold |
 |---|---|---|---|---|---|---|---|
-| threshold_v | 4.669 | 4.655 | 4.66 | 4.66 | 4.661 | 4.662 | 4.661 |
-| leak_na | 0.2931 | 0.2141 | 0.9525 | 0.2335 | 0.8823 | 1.829 | 0.1561 |
-| response_ns | 105.8 | 64.58 | 70.74 | 79.67 | 81.85 | 77.6 | 84.36 |
-| sink_ua | 151.2 | 369.1 | 200.8 | 175.8 | 305.4 | 204.1 | 291.8 |
-| detector_ua | 0.4631 | 0.6264 | 0.627 | 0.6263 | 0.4637 | 0.6278 | 0.4631 |
-| vdd_ua | 0.3801 | 0.6562 | 0.5282 | 0.4651 | 0.5226 | 0.5322 | 0.4696 |
-| shutdown_vout_na | 0.1433 | 0.02176 | 0.7362 | 0.0216 | 0.748 | 1.588 | 0.03288 |
-| shutdown_vdd_na | 0.3718 | 0.2189 | 0.2668 | 0.2231 | 0.3076 | 0.2987 | 0.2861 |
+| threshold_v | 4.663 | 4.635 | 4.636 | 4.677 | 4.614 | 4.658 | 4.637 |
+| leak_na | 0.5017 | 0.2805 | 1.306 | 0.3001 | 1.267 | 2.283 | 0.2197 |
+| response_ns | 63.35 | 39.86 | 47.62 | 67.11 | 32.65 | 48.16 | 50.02 |
+| sink_ua | 58.14 | 108.6 | 74.57 | 75.26 | 82.77 | 66.37 | 99.41 |
+| detector_ua | 0.4633 | 0.6264 | 0.6273 | 0.6264 | 0.4641 | 0.6282 | 0.4631 |
+| vdd_ua | 1.384 | 2.453 | 1.934 | 1.695 | 1.969 | 1.923 | 1.768 |
+| shutdown_vout_na | 0.2851 | 0.0864 | 0.8068 | 0.08632 | 0.8274 | 1.538 | 0.1061 |
+| shutdown_vdd_na | 0.06475 | 0.06396 | 0.03057 | 0.06575 | 0.0473 | 0.07864 | 0.06814 |
+
+### clamp_stability
+
+| Figure | ss_hot | ff_cold | ff_low_hot | ss_cold_low_rc | ff_hot_high_rc | sf_hot | fs_cold |
+|---|---|---|---|---|---|---|---|
+| vout_5ua_v | 4.624 | 4.613 | 4.601 | 4.651 | 4.581 | 4.621 | 4.614 |
+| unity | 8.291e+05..1.168e+06 | 1.861e+06..2.274e+06 | 1.207e+06..1.479e+06 | 1.454e+06..1.871e+06 | 1.198e+06..1.437e+06 | 1.125e+06..1.371e+06 | 1.707e+06..2.024e+06 |
+| phase | -120.3..-93.65 | -126.2..-103.7 | -121.4..-98.55 | -126.5..-98.49 | -120.7..-98.68 | -117.5..-96.38 | -129.5..-99.57 |
+| dc_gain | 23.09..46.61 | 32.75..51.27 | 27.45..47.6 | 28.14..49.79 | 28.71..48.37 | 25.93..46.67 | 31.85..52.23 |
+| margin_5ua_deg | 59.72 | 53.79 | 58.6 | 53.51 | 59.31 | 62.49 | 50.46 |
+| unity_5ua_mhz | 1.022 | 1.861 | 1.207 | 1.585 | 1.198 | 1.125 | 1.707 |
+| dc_gain_5ua_db | 46.61 | 51.27 | 47.6 | 49.79 | 48.37 | 46.67 | 52.23 |
+| vout_20ua_v | 4.712 | 4.659 | 4.677 | 4.706 | 4.653 | 4.704 | 4.658 |
+| margin_20ua_deg | 75.25 | 68.9 | 72.67 | 70.64 | 73.95 | 74.79 | 72.14 |
+| unity_20ua_mhz | 1.168 | 2.275 | 1.479 | 1.871 | 1.437 | 1.371 | 2.024 |
+| dc_gain_20ua_db | 35.63 | 41.39 | 37.41 | 39.14 | 38.21 | 36.5 | 41.56 |
+| vout_50ua_v | 4.913 | 4.748 | 4.828 | 4.83 | 4.793 | 4.871 | 4.752 |
+| margin_50ua_deg | 86.35 | 76.28 | 81.45 | 81.51 | 81.32 | 83.62 | 80.43 |
+| unity_50ua_mhz | 0.8291 | 2.174 | 1.287 | 1.454 | 1.327 | 1.136 | 1.788 |
+| dc_gain_50ua_db | 23.09 | 32.75 | 27.45 | 28.14 | 28.71 | 25.93 | 31.85 |
 
 ### shutdown
 
@@ -147,91 +167,91 @@ Run at: ff_cold temp=85, ff_hot_high_rc temp=85, ff_low_hot temp=85, fs_cold tem
 
 | Figure | ss_hot | ff_cold | ff_low_hot | ss_cold_low_rc | ff_hot_high_rc | sf_hot | fs_cold |
 |---|---|---|---|---|---|---|---|
-| supply_na | 2.533 | 17.83 | 12.33 | 2.532 | 17.83 | 6.037 | 17.2 |
-| iref_na | 0.01562 | 0.02395 | 0.02153 | 0.01562 | 0.02395 | 0.02492 | 0.0168 |
+| supply_na | 2.52 | 17.81 | 12.32 | 2.52 | 17.81 | 6.021 | 17.19 |
+| iref_na | 0.01562 | 0.02396 | 0.02153 | 0.01562 | 0.02395 | 0.02492 | 0.01681 |
 | vout_end_v | 3.3 | 3.3 | 3.3 | 3.3 | 3.3 | 3.3 | 3.3 |
 
 ## Rows
 
 | Row | Crossing | Verdict | Detail |
 |---|---|---|---|
-| function_typical | ss_hot | met on the schematic | 3.30378 V (at least 3.069, at most 3.531) at ss_hot |
-| function_corners | ss_hot | met on the schematic | 3.30378 V (at least 3.069, at most 3.531) at ss_hot |
-| startup_time | ss_hot | met on the schematic | 1.79709 us (at most 4) at ss_hot |
-| startup_time_stretch | ss_hot | met on the schematic | 1.79709 us (at most 2.5) at ss_hot |
-| first_trip_vout | ss_hot | met on the schematic | 3.29043 V (at least 3.069) at ss_hot |
-| sequencer_ready_delay | ss_hot | met on the schematic | 154.043 ns (at least 100, at most 225) at ss_hot |
-| sequencer_ready_reenable | ss_hot | met on the schematic | 201.02 ns (at least 100, at most 225) at ss_hot |
+| function_typical | ss_hot | met on the schematic | 3.30177 V (at least 3.069, at most 3.531) at ss_hot |
+| function_corners | ss_hot | met on the schematic | 3.30177 V (at least 3.069, at most 3.531) at ss_hot |
+| startup_time | ss_hot | met on the schematic | 1.79706 us (at most 4) at ss_hot |
+| startup_time_stretch | ss_hot | met on the schematic | 1.79706 us (at most 2.5) at ss_hot |
+| first_trip_vout | ss_hot | met on the schematic | 3.28865 V (at least 3.069) at ss_hot |
+| sequencer_ready_delay | ss_hot | met on the schematic | 152.794 ns (at least 100, at most 225) at ss_hot |
+| sequencer_ready_reenable | ss_hot | met on the schematic | 200.857 ns (at least 100, at most 225) at ss_hot |
 | sequencer_ready_cleared | ss_hot | met on the schematic | 4.449634e-09 V (at most 0.3) at ss_hot |
 | sequencer_no_fault | ss_hot | met on the schematic | 4.449635e-09 V (at most 0.3) at ss_hot |
-| function_typical | ff_cold | met on the schematic | 3.40464 V (at least 3.069, at most 3.531) at ff_cold |
-| function_corners | ff_cold | met on the schematic | 3.40464 V (at least 3.069, at most 3.531) at ff_cold |
-| startup_time | ff_cold | met on the schematic | 1.68967 us (at most 4) at ff_cold |
-| startup_time_stretch | ff_cold | met on the schematic | 1.68967 us (at most 2.5) at ff_cold |
-| first_trip_vout | ff_cold | met on the schematic | 3.37642 V (at least 3.069) at ff_cold |
-| sequencer_ready_delay | ff_cold | met on the schematic | 162.718 ns (at least 100, at most 225) at ff_cold |
-| sequencer_ready_reenable | ff_cold | met on the schematic | 173.92 ns (at least 100, at most 225) at ff_cold |
+| function_typical | ff_cold | met on the schematic | 3.40561 V (at least 3.069, at most 3.531) at ff_cold |
+| function_corners | ff_cold | met on the schematic | 3.40561 V (at least 3.069, at most 3.531) at ff_cold |
+| startup_time | ff_cold | met on the schematic | 1.68976 us (at most 4) at ff_cold |
+| startup_time_stretch | ff_cold | met on the schematic | 1.68976 us (at most 2.5) at ff_cold |
+| first_trip_vout | ff_cold | met on the schematic | 3.3741 V (at least 3.069) at ff_cold |
+| sequencer_ready_delay | ff_cold | met on the schematic | 163.551 ns (at least 100, at most 225) at ff_cold |
+| sequencer_ready_reenable | ff_cold | met on the schematic | 198.288 ns (at least 100, at most 225) at ff_cold |
 | sequencer_ready_cleared | ff_cold | met on the schematic | 7.063078e-09 V (at most 0.3) at ff_cold |
 | sequencer_no_fault | ff_cold | met on the schematic | 7.063078e-09 V (at most 0.3) at ff_cold |
-| function_typical | ff_low_hot | met on the schematic | 3.22912 V (at least 3.069, at most 3.531) at ff_low_hot |
-| function_corners | ff_low_hot | met on the schematic | 3.22912 V (at least 3.069, at most 3.531) at ff_low_hot |
-| startup_time | ff_low_hot | met on the schematic | 1.9932 us (at most 4) at ff_low_hot |
-| startup_time_stretch | ff_low_hot | met on the schematic | 1.9932 us (at most 2.5) at ff_low_hot |
-| first_trip_vout | ff_low_hot | met on the schematic | 3.25525 V (at least 3.069) at ff_low_hot |
-| sequencer_ready_delay | ff_low_hot | met on the schematic | 168.297 ns (at least 100, at most 225) at ff_low_hot |
-| sequencer_ready_reenable | ff_low_hot | met on the schematic | 159.9 ns (at least 100, at most 225) at ff_low_hot |
-| sequencer_ready_cleared | ff_low_hot | met on the schematic | 6.475782e-08 V (at most 0.3) at ff_low_hot |
+| function_typical | ff_low_hot | met on the schematic | 3.22918 V (at least 3.069, at most 3.531) at ff_low_hot |
+| function_corners | ff_low_hot | met on the schematic | 3.22918 V (at least 3.069, at most 3.531) at ff_low_hot |
+| startup_time | ff_low_hot | met on the schematic | 1.99337 us (at most 4) at ff_low_hot |
+| startup_time_stretch | ff_low_hot | met on the schematic | 1.99337 us (at most 2.5) at ff_low_hot |
+| first_trip_vout | ff_low_hot | met on the schematic | 3.25766 V (at least 3.069) at ff_low_hot |
+| sequencer_ready_delay | ff_low_hot | met on the schematic | 166.814 ns (at least 100, at most 225) at ff_low_hot |
+| sequencer_ready_reenable | ff_low_hot | met on the schematic | 156.896 ns (at least 100, at most 225) at ff_low_hot |
+| sequencer_ready_cleared | ff_low_hot | met on the schematic | 6.475783e-08 V (at most 0.3) at ff_low_hot |
 | sequencer_no_fault | ff_low_hot | met on the schematic | 6.475783e-08 V (at most 0.3) at ff_low_hot |
-| function_typical | ss_cold_low_rc | met on the schematic | 3.41976 V (at least 3.069, at most 3.531) at ss_cold_low_rc |
-| function_corners | ss_cold_low_rc | met on the schematic | 3.41976 V (at least 3.069, at most 3.531) at ss_cold_low_rc |
-| startup_time | ss_cold_low_rc | met on the schematic | 2.27057 us (at most 4) at ss_cold_low_rc |
-| startup_time_stretch | ss_cold_low_rc | met on the schematic | 2.27057 us (at most 2.5) at ss_cold_low_rc |
-| first_trip_vout | ss_cold_low_rc | met on the schematic | 3.4535 V (at least 3.069) at ss_cold_low_rc |
-| sequencer_ready_delay | ss_cold_low_rc | met on the schematic | 161.799 ns (at least 100, at most 225) at ss_cold_low_rc |
-| sequencer_ready_reenable | ss_cold_low_rc | met on the schematic | 175.78 ns (at least 100, at most 225) at ss_cold_low_rc |
-| sequencer_ready_cleared | ss_cold_low_rc | met on the schematic | 2.846798e-09 V (at most 0.3) at ss_cold_low_rc |
+| function_typical | ss_cold_low_rc | met on the schematic | 3.41915 V (at least 3.069, at most 3.531) at ss_cold_low_rc |
+| function_corners | ss_cold_low_rc | met on the schematic | 3.41915 V (at least 3.069, at most 3.531) at ss_cold_low_rc |
+| startup_time | ss_cold_low_rc | met on the schematic | 2.27061 us (at most 4) at ss_cold_low_rc |
+| startup_time_stretch | ss_cold_low_rc | met on the schematic | 2.27061 us (at most 2.5) at ss_cold_low_rc |
+| first_trip_vout | ss_cold_low_rc | met on the schematic | 3.45266 V (at least 3.069) at ss_cold_low_rc |
+| sequencer_ready_delay | ss_cold_low_rc | met on the schematic | 160.673 ns (at least 100, at most 225) at ss_cold_low_rc |
+| sequencer_ready_reenable | ss_cold_low_rc | met on the schematic | 186.389 ns (at least 100, at most 225) at ss_cold_low_rc |
+| sequencer_ready_cleared | ss_cold_low_rc | met on the schematic | 2.846796e-09 V (at most 0.3) at ss_cold_low_rc |
 | sequencer_no_fault | ss_cold_low_rc | met on the schematic | 2.846798e-09 V (at most 0.3) at ss_cold_low_rc |
-| function_typical | ff_hot_high_rc | met on the schematic | 3.33808 V (at least 3.069, at most 3.531) at ff_hot_high_rc |
-| function_corners | ff_hot_high_rc | met on the schematic | 3.33808 V (at least 3.069, at most 3.531) at ff_hot_high_rc |
-| startup_time | ff_hot_high_rc | met on the schematic | 1.44453 us (at most 4) at ff_hot_high_rc |
-| startup_time_stretch | ff_hot_high_rc | met on the schematic | 1.44453 us (at most 2.5) at ff_hot_high_rc |
-| first_trip_vout | ff_hot_high_rc | met on the schematic | 3.26215 V (at least 3.069) at ff_hot_high_rc |
-| sequencer_ready_delay | ff_hot_high_rc | met on the schematic | 177.536 ns (at least 100, at most 225) at ff_hot_high_rc |
-| sequencer_ready_reenable | ff_hot_high_rc | met on the schematic | 187.15 ns (at least 100, at most 225) at ff_hot_high_rc |
+| function_typical | ff_hot_high_rc | met on the schematic | 3.33678 V (at least 3.069, at most 3.531) at ff_hot_high_rc |
+| function_corners | ff_hot_high_rc | met on the schematic | 3.33678 V (at least 3.069, at most 3.531) at ff_hot_high_rc |
+| startup_time | ff_hot_high_rc | met on the schematic | 3.12753 us (at most 4) at ff_hot_high_rc |
+| startup_time_stretch | ff_hot_high_rc | missed on the schematic | 3.12753 us (at most 2.5) at ff_hot_high_rc |
+| first_trip_vout | ff_hot_high_rc | met on the schematic | 3.26053 V (at least 3.069) at ff_hot_high_rc |
+| sequencer_ready_delay | ff_hot_high_rc | met on the schematic | 176.847 ns (at least 100, at most 225) at ff_hot_high_rc |
+| sequencer_ready_reenable | ff_hot_high_rc | met on the schematic | 193.29 ns (at least 100, at most 225) at ff_hot_high_rc |
 | sequencer_ready_cleared | ff_hot_high_rc | met on the schematic | 9.732918e-08 V (at most 0.3) at ff_hot_high_rc |
 | sequencer_no_fault | ff_hot_high_rc | met on the schematic | 9.732918e-08 V (at most 0.3) at ff_hot_high_rc |
-| function_typical | sf_hot | met on the schematic | 3.2553 V (at least 3.069, at most 3.531) at sf_hot |
-| function_corners | sf_hot | met on the schematic | 3.2553 V (at least 3.069, at most 3.531) at sf_hot |
-| startup_time | sf_hot | met on the schematic | 2.01834 us (at most 4) at sf_hot |
-| startup_time_stretch | sf_hot | met on the schematic | 2.01834 us (at most 2.5) at sf_hot |
-| first_trip_vout | sf_hot | met on the schematic | 3.26925 V (at least 3.069) at sf_hot |
-| sequencer_ready_delay | sf_hot | met on the schematic | 199.626 ns (at least 100, at most 225) at sf_hot |
-| sequencer_ready_reenable | sf_hot | met on the schematic | 154.29 ns (at least 100, at most 225) at sf_hot |
+| function_typical | sf_hot | met on the schematic | 3.25475 V (at least 3.069, at most 3.531) at sf_hot |
+| function_corners | sf_hot | met on the schematic | 3.25475 V (at least 3.069, at most 3.531) at sf_hot |
+| startup_time | sf_hot | met on the schematic | 2.01844 us (at most 4) at sf_hot |
+| startup_time_stretch | sf_hot | met on the schematic | 2.01844 us (at most 2.5) at sf_hot |
+| first_trip_vout | sf_hot | met on the schematic | 3.268 V (at least 3.069) at sf_hot |
+| sequencer_ready_delay | sf_hot | met on the schematic | 198.567 ns (at least 100, at most 225) at sf_hot |
+| sequencer_ready_reenable | sf_hot | met on the schematic | 197.734 ns (at least 100, at most 225) at sf_hot |
 | sequencer_ready_cleared | sf_hot | met on the schematic | 3.638237e-09 V (at most 0.3) at sf_hot |
 | sequencer_no_fault | sf_hot | met on the schematic | 3.638238e-09 V (at most 0.3) at sf_hot |
-| function_typical | fs_cold | met on the schematic | 3.47338 V (at least 3.069, at most 3.531) at fs_cold |
-| function_corners | fs_cold | met on the schematic | 3.47338 V (at least 3.069, at most 3.531) at fs_cold |
-| startup_time | fs_cold | met on the schematic | 1.56503 us (at most 4) at fs_cold |
-| startup_time_stretch | fs_cold | met on the schematic | 1.56503 us (at most 2.5) at fs_cold |
-| first_trip_vout | fs_cold | met on the schematic | 3.35705 V (at least 3.069) at fs_cold |
-| sequencer_ready_delay | fs_cold | met on the schematic | 200.471 ns (at least 100, at most 225) at fs_cold |
-| sequencer_ready_reenable | fs_cold | met on the schematic | 180.28 ns (at least 100, at most 225) at fs_cold |
-| sequencer_ready_cleared | fs_cold | met on the schematic | 7.242207e-09 V (at most 0.3) at fs_cold |
-| sequencer_no_fault | fs_cold | met on the schematic | 7.242208e-09 V (at most 0.3) at fs_cold |
-| vout_mean | ss_hot | met on the schematic | 3.29139 V (at least 3.069, at most 3.531) at ss_hot iload=5e-06; 2 values from 3.2914 to 3.3029 |
-| ripple | ss_hot | met on the schematic | 57.887 mV (at most 150) at ss_hot iload=5e-06 |
-| vout_mean | ff_cold | met on the schematic | 3.40697 V (at least 3.069, at most 3.531) at ff_cold iload=0; 2 values from 3.3929 to 3.407 |
-| ripple | ff_cold | met on the schematic | 50.8271 mV (at most 150) at ff_cold iload=5e-06 |
-| vout_mean | ff_low_hot | met on the schematic | 3.20432 V (at least 3.069, at most 3.531) at ff_low_hot iload=5e-06; 2 values from 3.2043 to 3.2295 |
-| ripple | ff_low_hot | met on the schematic | 49.8176 mV (at most 150) at ff_low_hot iload=5e-06 |
-| vout_mean | ss_cold_low_rc | met on the schematic | 3.41863 V (at least 3.069, at most 3.531) at ss_cold_low_rc iload=0; 2 values from 3.394 to 3.4186 |
-| ripple | ss_cold_low_rc | met on the schematic | 39.4266 mV (at most 150) at ss_cold_low_rc iload=5e-06 |
-| vout_mean | ff_hot_high_rc | met on the schematic | 3.33639 V (at least 3.069, at most 3.531) at ff_hot_high_rc iload=0; 2 values from 3.3257 to 3.3364 |
-| ripple | ff_hot_high_rc | met on the schematic | 88.4268 mV (at most 150) at ff_hot_high_rc iload=5e-06 |
-| vout_mean | sf_hot | met on the schematic | 3.23069 V (at least 3.069, at most 3.531) at sf_hot iload=5e-06; 2 values from 3.2307 to 3.2549 |
-| ripple | sf_hot | met on the schematic | 46.0911 mV (at most 150) at sf_hot iload=5e-06 |
-| vout_mean | fs_cold | met on the schematic | 3.4704 V (at least 3.069, at most 3.531) at fs_cold iload=0; 2 values from 3.469 to 3.4704 |
-| ripple | fs_cold | met on the schematic | 73.1792 mV (at most 150) at fs_cold iload=5e-06 |
+| function_typical | fs_cold | met on the schematic | 3.46969 V (at least 3.069, at most 3.531) at fs_cold |
+| function_corners | fs_cold | met on the schematic | 3.46969 V (at least 3.069, at most 3.531) at fs_cold |
+| startup_time | fs_cold | met on the schematic | 2.05804 us (at most 4) at fs_cold |
+| startup_time_stretch | fs_cold | met on the schematic | 2.05804 us (at most 2.5) at fs_cold |
+| first_trip_vout | fs_cold | met on the schematic | 3.35496 V (at least 3.069) at fs_cold |
+| sequencer_ready_delay | fs_cold | met on the schematic | 199.484 ns (at least 100, at most 225) at fs_cold |
+| sequencer_ready_reenable | fs_cold | met on the schematic | 198.946 ns (at least 100, at most 225) at fs_cold |
+| sequencer_ready_cleared | fs_cold | met on the schematic | 7.242206e-09 V (at most 0.3) at fs_cold |
+| sequencer_no_fault | fs_cold | met on the schematic | 7.242207e-09 V (at most 0.3) at fs_cold |
+| vout_mean | ss_hot | met on the schematic | 3.29123 V (at least 3.069, at most 3.531) at ss_hot iload=5e-06; 2 values from 3.2912 to 3.3039 |
+| ripple | ss_hot | met on the schematic | 59.4968 mV (at most 150) at ss_hot iload=5e-06 |
+| vout_mean | ff_cold | met on the schematic | 3.40468 V (at least 3.069, at most 3.531) at ff_cold iload=0; 2 values from 3.3929 to 3.4047 |
+| ripple | ff_cold | met on the schematic | 50.2211 mV (at most 150) at ff_cold iload=5e-06 |
+| vout_mean | ff_low_hot | met on the schematic | 3.20406 V (at least 3.069, at most 3.531) at ff_low_hot iload=5e-06; 2 values from 3.2041 to 3.2295 |
+| ripple | ff_low_hot | met on the schematic | 48.2992 mV (at most 150) at ff_low_hot iload=5e-06 |
+| vout_mean | ss_cold_low_rc | met on the schematic | 3.41878 V (at least 3.069, at most 3.531) at ss_cold_low_rc iload=0; 2 values from 3.3941 to 3.4188 |
+| ripple | ss_cold_low_rc | met on the schematic | 39.3307 mV (at most 150) at ss_cold_low_rc iload=5e-06 |
+| vout_mean | ff_hot_high_rc | met on the schematic | 3.33537 V (at least 3.069, at most 3.531) at ff_hot_high_rc iload=0; 2 values from 3.3253 to 3.3354 |
+| ripple | ff_hot_high_rc | met on the schematic | 87.2329 mV (at most 150) at ff_hot_high_rc iload=5e-06 |
+| vout_mean | sf_hot | met on the schematic | 3.23091 V (at least 3.069, at most 3.531) at sf_hot iload=5e-06; 2 values from 3.2309 to 3.2553 |
+| ripple | sf_hot | met on the schematic | 46.1891 mV (at most 150) at sf_hot iload=5e-06 |
+| vout_mean | fs_cold | met on the schematic | 3.47392 V (at least 3.069, at most 3.531) at fs_cold iload=0; 2 values from 3.4684 to 3.4739 |
+| ripple | fs_cold | met on the schematic | 78.4498 mV (at most 150) at fs_cold iload=5e-06 |
 | comparator_delay | ss_hot | met | 47.51 ns (at most 60) at ss_hot |
 | comparator_delay | ff_cold | met | 25.255 ns (at most 60) at ff_cold |
 | comparator_delay | ff_low_hot | met | 40.318 ns (at most 60) at ff_low_hot |
@@ -281,49 +301,71 @@ Run at: ff_cold temp=85, ff_hot_high_rc temp=85, ff_low_hot temp=85, fs_cold tem
 | reference_release | sf_hot | met on the schematic | 0.30696 % (at least -1, at most 1) at sf_hot |
 | trip_point | fs_cold | met on the schematic | 3.43424 V (at least 3.069, at most 3.531) at fs_cold |
 | reference_release | fs_cold | met on the schematic | 0.0429422 % (at least -1, at most 1) at fs_cold |
-| clamp_threshold | ss_hot | met on the schematic | 4.66863 V (at least 4.4, at most 4.9) at ss_hot |
-| clamp_leak | ss_hot | met on the schematic | 0.293117 nA (at most 10) at ss_hot |
-| clamp_response | ss_hot | met on the schematic | 105.854 ns (at most 200) at ss_hot |
-| clamp_sink | ss_hot | met on the schematic | 151.181 uA (at least 50) at ss_hot |
-| clamp_threshold | ff_cold | met on the schematic | 4.65537 V (at least 4.4, at most 4.9) at ff_cold |
-| clamp_leak | ff_cold | met on the schematic | 0.214137 nA (at most 10) at ff_cold |
-| clamp_response | ff_cold | met on the schematic | 64.5792 ns (at most 200) at ff_cold |
-| clamp_sink | ff_cold | met on the schematic | 369.08 uA (at least 50) at ff_cold |
-| clamp_threshold | ff_low_hot | met on the schematic | 4.6603 V (at least 4.4, at most 4.9) at ff_low_hot |
-| clamp_leak | ff_low_hot | met on the schematic | 0.952525 nA (at most 10) at ff_low_hot |
-| clamp_response | ff_low_hot | met on the schematic | 70.739 ns (at most 200) at ff_low_hot |
-| clamp_sink | ff_low_hot | met on the schematic | 200.843 uA (at least 50) at ff_low_hot |
-| clamp_threshold | ss_cold_low_rc | met on the schematic | 4.6598 V (at least 4.4, at most 4.9) at ss_cold_low_rc |
-| clamp_leak | ss_cold_low_rc | met on the schematic | 0.233535 nA (at most 10) at ss_cold_low_rc |
-| clamp_response | ss_cold_low_rc | met on the schematic | 79.6734 ns (at most 200) at ss_cold_low_rc |
-| clamp_sink | ss_cold_low_rc | met on the schematic | 175.805 uA (at least 50) at ss_cold_low_rc |
-| clamp_threshold | ff_hot_high_rc | met on the schematic | 4.66124 V (at least 4.4, at most 4.9) at ff_hot_high_rc |
-| clamp_leak | ff_hot_high_rc | met on the schematic | 0.882325 nA (at most 10) at ff_hot_high_rc |
-| clamp_response | ff_hot_high_rc | met on the schematic | 81.8507 ns (at most 200) at ff_hot_high_rc |
-| clamp_sink | ff_hot_high_rc | met on the schematic | 305.374 uA (at least 50) at ff_hot_high_rc |
-| clamp_threshold | sf_hot | met on the schematic | 4.66212 V (at least 4.4, at most 4.9) at sf_hot |
-| clamp_leak | sf_hot | met on the schematic | 1.82935 nA (at most 10) at sf_hot |
-| clamp_response | sf_hot | met on the schematic | 77.601 ns (at most 200) at sf_hot |
-| clamp_sink | sf_hot | met on the schematic | 204.055 uA (at least 50) at sf_hot |
-| clamp_threshold | fs_cold | met on the schematic | 4.66093 V (at least 4.4, at most 4.9) at fs_cold |
-| clamp_leak | fs_cold | met on the schematic | 0.156072 nA (at most 10) at fs_cold |
-| clamp_response | fs_cold | met on the schematic | 84.3561 ns (at most 200) at fs_cold |
-| clamp_sink | fs_cold | met on the schematic | 291.842 uA (at least 50) at fs_cold |
-| shutdown_current | ss_hot | met on the schematic | 2.533078 nA (at most 500) at ss_hot temp=85 |
-| shutdown_current_stretch | ss_hot | met on the schematic | 2.533078 nA (at most 100) at ss_hot temp=85 |
-| shutdown_current | ff_cold | met on the schematic | 17.82554 nA (at most 500) at ff_cold temp=85 |
-| shutdown_current_stretch | ff_cold | met on the schematic | 17.82554 nA (at most 100) at ff_cold temp=85 |
-| shutdown_current | ff_low_hot | met on the schematic | 12.33422 nA (at most 500) at ff_low_hot temp=85 |
-| shutdown_current_stretch | ff_low_hot | met on the schematic | 12.33422 nA (at most 100) at ff_low_hot temp=85 |
-| shutdown_current | ss_cold_low_rc | met on the schematic | 2.532319 nA (at most 500) at ss_cold_low_rc temp=85 |
-| shutdown_current_stretch | ss_cold_low_rc | met on the schematic | 2.532319 nA (at most 100) at ss_cold_low_rc temp=85 |
-| shutdown_current | ff_hot_high_rc | met on the schematic | 17.82556 nA (at most 500) at ff_hot_high_rc temp=85 |
-| shutdown_current_stretch | ff_hot_high_rc | met on the schematic | 17.82556 nA (at most 100) at ff_hot_high_rc temp=85 |
-| shutdown_current | sf_hot | met on the schematic | 6.037035 nA (at most 500) at sf_hot temp=85 |
-| shutdown_current_stretch | sf_hot | met on the schematic | 6.037035 nA (at most 100) at sf_hot temp=85 |
-| shutdown_current | fs_cold | met on the schematic | 17.19925 nA (at most 500) at fs_cold temp=85 |
-| shutdown_current_stretch | fs_cold | met on the schematic | 17.19925 nA (at most 100) at fs_cold temp=85 |
+| clamp_threshold | ss_hot | met on the schematic | 4.66312 V (at least 4.4, at most 4.9) at ss_hot |
+| clamp_leak | ss_hot | met on the schematic | 0.501673 nA (at most 10) at ss_hot |
+| clamp_response | ss_hot | met on the schematic | 63.3499 ns (at most 200) at ss_hot |
+| clamp_sink | ss_hot | met on the schematic | 58.1442 uA (at least 50) at ss_hot |
+| clamp_threshold | ff_cold | met on the schematic | 4.6347 V (at least 4.4, at most 4.9) at ff_cold |
+| clamp_leak | ff_cold | met on the schematic | 0.280539 nA (at most 10) at ff_cold |
+| clamp_response | ff_cold | met on the schematic | 39.8578 ns (at most 200) at ff_cold |
+| clamp_sink | ff_cold | met on the schematic | 108.638 uA (at least 50) at ff_cold |
+| clamp_threshold | ff_low_hot | met on the schematic | 4.63573 V (at least 4.4, at most 4.9) at ff_low_hot |
+| clamp_leak | ff_low_hot | met on the schematic | 1.30647 nA (at most 10) at ff_low_hot |
+| clamp_response | ff_low_hot | met on the schematic | 47.6247 ns (at most 200) at ff_low_hot |
+| clamp_sink | ff_low_hot | met on the schematic | 74.5691 uA (at least 50) at ff_low_hot |
+| clamp_threshold | ss_cold_low_rc | met on the schematic | 4.67657 V (at least 4.4, at most 4.9) at ss_cold_low_rc |
+| clamp_leak | ss_cold_low_rc | met on the schematic | 0.300096 nA (at most 10) at ss_cold_low_rc |
+| clamp_response | ss_cold_low_rc | met on the schematic | 67.1048 ns (at most 200) at ss_cold_low_rc |
+| clamp_sink | ss_cold_low_rc | met on the schematic | 75.2584 uA (at least 50) at ss_cold_low_rc |
+| clamp_threshold | ff_hot_high_rc | met on the schematic | 4.61429 V (at least 4.4, at most 4.9) at ff_hot_high_rc |
+| clamp_leak | ff_hot_high_rc | met on the schematic | 1.26696 nA (at most 10) at ff_hot_high_rc |
+| clamp_response | ff_hot_high_rc | met on the schematic | 32.6504 ns (at most 200) at ff_hot_high_rc |
+| clamp_sink | ff_hot_high_rc | met on the schematic | 82.7678 uA (at least 50) at ff_hot_high_rc |
+| clamp_threshold | sf_hot | met on the schematic | 4.65825 V (at least 4.4, at most 4.9) at sf_hot |
+| clamp_leak | sf_hot | met on the schematic | 2.28295 nA (at most 10) at sf_hot |
+| clamp_response | sf_hot | met on the schematic | 48.165 ns (at most 200) at sf_hot |
+| clamp_sink | sf_hot | met on the schematic | 66.3658 uA (at least 50) at sf_hot |
+| clamp_threshold | fs_cold | met on the schematic | 4.63703 V (at least 4.4, at most 4.9) at fs_cold |
+| clamp_leak | fs_cold | met on the schematic | 0.219736 nA (at most 10) at fs_cold |
+| clamp_response | fs_cold | met on the schematic | 50.0165 ns (at most 200) at fs_cold |
+| clamp_sink | fs_cold | met on the schematic | 99.4112 uA (at least 50) at fs_cold |
+| shunt_margin_5ua | ss_hot | met on the schematic | 59.723 deg (at least 0) at ss_hot |
+| shunt_margin_20ua | ss_hot | met on the schematic | 75.2461 deg (at least 0) at ss_hot |
+| shunt_margin_50ua | ss_hot | met on the schematic | 86.3468 deg (at least 0) at ss_hot |
+| shunt_margin_5ua | ff_cold | met on the schematic | 53.7896 deg (at least 0) at ff_cold |
+| shunt_margin_20ua | ff_cold | met on the schematic | 68.8976 deg (at least 0) at ff_cold |
+| shunt_margin_50ua | ff_cold | met on the schematic | 76.2801 deg (at least 0) at ff_cold |
+| shunt_margin_5ua | ff_low_hot | met on the schematic | 58.6037 deg (at least 0) at ff_low_hot |
+| shunt_margin_20ua | ff_low_hot | met on the schematic | 72.669 deg (at least 0) at ff_low_hot |
+| shunt_margin_50ua | ff_low_hot | met on the schematic | 81.4523 deg (at least 0) at ff_low_hot |
+| shunt_margin_5ua | ss_cold_low_rc | met on the schematic | 53.5068 deg (at least 0) at ss_cold_low_rc |
+| shunt_margin_20ua | ss_cold_low_rc | met on the schematic | 70.643 deg (at least 0) at ss_cold_low_rc |
+| shunt_margin_50ua | ss_cold_low_rc | met on the schematic | 81.5097 deg (at least 0) at ss_cold_low_rc |
+| shunt_margin_5ua | ff_hot_high_rc | met on the schematic | 59.3121 deg (at least 0) at ff_hot_high_rc |
+| shunt_margin_20ua | ff_hot_high_rc | met on the schematic | 73.9533 deg (at least 0) at ff_hot_high_rc |
+| shunt_margin_50ua | ff_hot_high_rc | met on the schematic | 81.3197 deg (at least 0) at ff_hot_high_rc |
+| shunt_margin_5ua | sf_hot | met on the schematic | 62.4903 deg (at least 0) at sf_hot |
+| shunt_margin_20ua | sf_hot | met on the schematic | 74.7871 deg (at least 0) at sf_hot |
+| shunt_margin_50ua | sf_hot | met on the schematic | 83.6214 deg (at least 0) at sf_hot |
+| shunt_margin_5ua | fs_cold | met on the schematic | 50.4571 deg (at least 0) at fs_cold |
+| shunt_margin_20ua | fs_cold | met on the schematic | 72.1364 deg (at least 0) at fs_cold |
+| shunt_margin_50ua | fs_cold | met on the schematic | 80.4341 deg (at least 0) at fs_cold |
+| shutdown_current | ss_hot | met on the schematic | 2.52045 nA (at most 500) at ss_hot temp=85 |
+| shutdown_current_stretch | ss_hot | met on the schematic | 2.52045 nA (at most 100) at ss_hot temp=85 |
+| shutdown_current | ff_cold | met on the schematic | 17.81178 nA (at most 500) at ff_cold temp=85 |
+| shutdown_current_stretch | ff_cold | met on the schematic | 17.81178 nA (at most 100) at ff_cold temp=85 |
+| shutdown_current | ff_low_hot | met on the schematic | 12.31916 nA (at most 500) at ff_low_hot temp=85 |
+| shutdown_current_stretch | ff_low_hot | met on the schematic | 12.31916 nA (at most 100) at ff_low_hot temp=85 |
+| shutdown_current | ss_cold_low_rc | met on the schematic | 2.519703 nA (at most 500) at ss_cold_low_rc temp=85 |
+| shutdown_current_stretch | ss_cold_low_rc | met on the schematic | 2.519703 nA (at most 100) at ss_cold_low_rc temp=85 |
+| shutdown_current | ff_hot_high_rc | met on the schematic | 17.81178 nA (at most 500) at ff_hot_high_rc temp=85 |
+| shutdown_current_stretch | ff_hot_high_rc | met on the schematic | 17.81178 nA (at most 100) at ff_hot_high_rc temp=85 |
+| shutdown_current | sf_hot | met on the schematic | 6.021241 nA (at most 500) at sf_hot temp=85 |
+| shutdown_current_stretch | sf_hot | met on the schematic | 6.021241 nA (at most 100) at sf_hot temp=85 |
+| shutdown_current | fs_cold | met on the schematic | 17.1877 nA (at most 500) at fs_cold temp=85 |
+| shutdown_current_stretch | fs_cold | met on the schematic | 17.1877 nA (at most 100) at fs_cold temp=85 |
 
 ## Failures
 
-Every run gave its figures and every row was met.
+- row startup_time_stretch at ff_hot_high_rc, missed on the schematic: 3.12753 us (at most 2.5) at ff_hot_high_rc
+  - final from 2 TRIP cycles, 3.775 to 7.247 us
