@@ -324,7 +324,7 @@ cell and run outside CI. The cases below that concern the clamp, the
 reference, the measurements and the pump's open-circuit level were mended
 at their cause. The bias start-up whatever the supply order belongs to the
 supply-order work, and its runs are still to come. Figures are from the `signoff run` of the clean-clone
-CI run named in the README, with the core extracted, unless a row says
+CI run of commit 4b7c733, with the core extracted, unless a row says
 otherwise.
 
 .. list-table::
@@ -457,8 +457,8 @@ otherwise.
        degrees).
      - minor
      - A current-mirror detector leaves VOUT the only high-impedance node.
-     - shunt_margin rows at 5, 20 and 50 uA, every corner (51 to 87
-       degrees).
+     - shunt_margin rows, 5 to 50 uA, every corner, 51 to 87 degrees
+       (CI run of commit 8aea320).
 
 Faults of the review of the plan for the 3.9 V level and the referenced clamp
 -----------------------------------------------------------------------------

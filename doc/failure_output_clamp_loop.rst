@@ -3,7 +3,7 @@ Output clamp's shunt loop oscillating while it sinks
 
 Seen with the output clamp alone, enabled, RREF_P at 1.2 V, VOUT on 20 pF
 fed a constant current as the pump feeds it in a FAULT burst. With 20 and
-50 uA from VOUT = 4.3 V, VOUT never settled: it ran a relaxation cycle of
+50 uA from VOUT = 4.3 V, VOUT never settled: it cycled by
 580 to 946 mV peak to peak from 5 to 8 us over the five locked corners,
 peaking at 4.75 to 4.98 V (a scratch transient deck of the circuit of the
 testbench below). The 5 V hold was met, so no row had moved.
@@ -44,7 +44,9 @@ Attempts on the way, all `signoff sim` of the schematic:
   margin at 5 uA was 38.9 degrees at fs_hot, and 20.3 degrees without it:
   the tap's 1.56 Mohm with the pair's gate makes a pole a few MHz up.
 - An 8 fF tap capacitor cancels that pole. The margin is 51 to 87 degrees
-  over the three loads and five corners.
+  over the three loads and five corners, in `signoff sim` and in the CI
+  run of commit 8aea320, and 50 to 86 degrees at the seven crossings
+  (`make crossings`).
 
 The same transient deck now settles at every corner with 5, 20 and 50 uA
 (0 mV peak to peak from 5 to 8 us). The first peak reached 5.055 V at ss_cold with 50 uA, which is
@@ -55,8 +57,9 @@ degrees at tt, ss_cold and fs_hot (the testbench with its loads changed).
 What it costs. The clamp draws 1.8 uA from VDD at tt instead of 0.5 uA, and
 its shunt is softer: VOUT settles at 4.62 V with 5 uA and 4.81 V with
 50 uA at tt, where the old shunt sank 245 uA at 5.0 V and the new one
-80 uA. The threshold's 3-sigma spread is 4.507 to 4.771 V (4.552 to
-4.771 V before), and the response is shorter.
+80 uA. The threshold's 3-sigma spread is 4.507 to 4.770 V (4.552 to
+4.771 V before), and the response is shorter (34 to 79 ns against 65 to
+104 ns).
 
 The response row counts from the step to the lasting crossing of 10 uA.
 The 40 um shunt's drain junction carries about 11 uA of displacement
