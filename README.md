@@ -1,6 +1,6 @@
 # korlin-boost
 
-korlin-boost is a regulated, pulse-skipping charge pump for a SKY130 microcontroller. It runs from the 1.62 to 1.98 V core supply and drives the ADC input multiplexer's gates at 3.3 V into 20 pF, within 4 us of enable. Two cross-coupled stages of 5 V devices pump from the 20 MHz clock, each with a second bank of flying capacitors that runs from enable until READY. The output is sensed as about 1 uA through res_xhigh_po into a continuous-time current-steering comparator, which subtracts the bandgap's 1 uA reference, and each half-period's transfer is passed or skipped on its decision. A settle timer holds every decision and transfer for sixteen clocks after enable. An enable sequencer of kit logic cells raises READY at the first trip, and raises FAULT and stops the pump if 128 clocks pass without one. An output clamp referenced to the bandgap voltage holds VOUT under 5 V if the sense path fails.
+korlin-boost is a regulated, pulse-skipping charge pump for a SKY130 microcontroller. It runs from the 1.62 to 1.98 V core supply and drives the ADC input multiplexer's gates at 3.3 V into 20 pF, within 4 us of enable. Two cross-coupled stages of 5 V devices pump from the 20 MHz clock, each with a second bank of flying capacitors that runs from enable until READY. The output is sensed as about 1 uA through res_xhigh_po into a continuous-time current-steering comparator, and each half-period's transfer is passed or skipped on its decision. An enable sequencer of kit logic cells raises READY at the first trip, and raises FAULT and stops the pump if 128 clocks pass without one. An output clamp referenced to the bandgap voltage holds VOUT under 5 V if the sense path fails.
 
 ```
  CLK --> clock_driver --PH1,PH2--> pump_stage (lower) --V1--> pump_stage (upper) --+--> VOUT (20 pF)
@@ -16,7 +16,7 @@ korlin-boost is a regulated, pulse-skipping charge pump for a SKY130 microcontro
 
 ## Results
 
-Every figure comes from `signoff run signoff/korlin_boost.toml` inside `.ci/run` on a clean clone of commit 8aea320, which ended SIGNOFF PASS, at the five locked corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, passives high), ff_hot (1.98 V, 85 C, low), sf_cold (sf, 1.62 V, -40 C, low) and fs_hot (fs, 1.98 V, 85 C, high). "Extracted" means the four drawn leaves from their layout (capacitance only) and the other cells as schematics. The sequencer is its routed netlist, as transistor cells in the supply and shutdown benches and through d_cosim elsewhere. Mismatch rows are 40 fixed-seed samples at tt.
+Every figure comes from `signoff run signoff/korlin_boost.toml` inside `.ci/run` on a clean clone of commit 8aea320, which ended SIGNOFF PASS, at the five locked corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, passives high), ff_hot (1.98 V, 85 C, low), sf_cold (sf, 1.62 V, -40 C, low) and fs_hot (fs, 1.98 V, 85 C, high). "Extracted" means the four drawn leaves from their layout (capacitance only) and the other cells as schematics. Mismatch rows are 40 fixed-seed samples at tt.
 
 | Row | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | Netlist |
 |---|---|---|---|---|---|---|---|
@@ -43,11 +43,11 @@ Every figure comes from `signoff run signoff/korlin_boost.toml` inside `.ci/run`
 | Clamp threshold, 3 sigma (V) | 4.4 to 4.9 | 4.507 to 4.770 |  |  |  |  | schematic |
 | Clamp shunt-loop margin, 5, 20 and 50 uA (deg) | at least 0 | 55.9, 71.6, 80.3 | 59.8, 76.3, 87.5 | 53.6, 68.2, 76.0 | 64.7, 76.2, 85.4 | 51.4, 70.2, 79.1 | schematic |
 
-The clamp rows come from the clamp's own testbenches, the shunt-loop margin with VOUT on 20 pF fed a constant current and the loop opened at the shunt's gate, and the open-circuit row from pump_open. sense_cut (R_s cut at SNS) runs once, at fs_hot, and sense_open (reference doubled) at every corner. The 2.5 us start-up stretch is met at the five corners.
+The clamp rows come from the clamp's own testbenches and the open-circuit row from pump_open. sense_cut runs once, at fs_hot.
 
-The stability of the comparator's clamp loop at the trip fails. Its margin holds 100 nA either side of the trip, where clamp_loop measures it, but at the trip itself the loop is not stable, and TRIP can toggle more than once as VOUT crosses the trip slowly. It stands in signoff/pending until it is mended, beside the start-up stretch missed at one crossing (3.127 us at ff, 1.98 V, 85 C, high RC, `make crossings`).
+The stability of the comparator's clamp loop at the trip fails. At the trip itself the loop is not stable, and TRIP can toggle more than once as VOUT crosses the trip slowly. It stands in signoff/pending until it is mended, beside the start-up stretch missed at one crossing (3.127 us, `make crossings`).
 
-Six planted faults (tests/faults/) were caught in the same run: R_c's supply diode with its gate on VSS (trip_point), the flying capacitors drawn 7.5 um square (model_start_time), the second bank on BOOST's wrong polarity (second_bank_idle), the clamp divider's tap moved one unit (clamp_threshold), an R_s unit off its track in the layout script (LVS) and the fault counter stopping at 127 (sequencer_bench).
+Six planted faults (tests/faults/) were caught in the same run, in the sense path, the pump, the second bank, the clamp's divider, the layout script and the sequencer.
 
 The four drawn leaves each pass their own `signoff run signoff/CELL.toml`. doc/datasheet.md is the user guide, doc/design_review.rst keeps the reviews, and each doc/failure_*.rst note describes one design failure.
 
@@ -85,7 +85,7 @@ Each command first makes what it needs under build/. While designing, run one be
 
 | Cell | Contents |
 |---|---|
-| korlin_sequencer | rtl/korlin_sequencer.sv routed on sky130hd by `make sequencer`, 46 kit cells |
+| korlin_sequencer | rtl/korlin_sequencer.sv routed on sky130hd by `make sequencer`, 53 kit cells |
 | pump_stage | cross-coupled doubler of 5 V devices, kicked switch gates; 0.31 pF regulation bank, 0.61 pF second bank |
 | clock_driver | clock gate on EN, TRIP sampled on both edges, non-overlapping phases for both banks |
 | settle_timer | 5-bit counter on the gated clock that passes BIAS_OK as BIAS_SETTLED after sixteen edges |
@@ -96,4 +96,4 @@ Each command first makes what it needs under build/. While designing, run one be
 | comparator_bias | drawn: beta multiplier with a start-up kick, replicas that set E, VN and VP, BIAS_OK detector |
 | output_clamp | switched 27-unit divider of VOUT against RREF_P, current-mirror detector, 5 V NMOS shunt copying a diode 40 times |
 
-korlin_boost wires these cells. Benches are ngspice decks in benches/ (the bandgap's output in benches/bandgap.spice), and measurements are Python in measure/.
+korlin_boost wires these cells. Benches are ngspice decks in benches/, and measurements are Python in measure/.
