@@ -76,19 +76,23 @@ Xb_off NB ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=
 * the crossover of about 1.5 MHz that VOUT's 20 pF sets. At balance the copies
 * equal the sink, so the shunt starts as the tap passes RREF_P whatever the
 * shunt's threshold. Its full current is the copy ratio times two tails.
+* The loads and copies have their bodies on VDD, so while VDDA floats in
+* shutdown they are back-biased, which cuts the clamp's shutdown current
+* at fs_hot from 13.5 to 8.3 nA.
 Xamp_en VDDA ENB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cuts the PMOS copies' lvt leakage in shutdown; one supply for the loads and copies keeps their ratio
 Xtail1 TAIL NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ two units, the whole bias current
 Xtail2 TAIL NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xin_tap OUTA TAP TAIL VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 um2 for 2.4 mV of Vt sigma, weak inversion
 Xin_ref MIR RREF_P TAIL VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches Xin_tap; RREF_P sees this gate and nothing else
-Xld_d MIR MIR VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ keeps the pair's drains alike
-Xld_o OUTA OUTA VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt for headroom at 1.62 V and -40 C; L=1 keeps OUTA's five gates small
+Xld_d MIR MIR VDDA VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ keeps the pair's drains alike
+Xld_o OUTA OUTA VDDA VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt for headroom at 1.62 V and -40 C; L=1 keeps OUTA's five gates small
+Xoff_outa OUTA EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum; without it OUTA decays to VSS in shutdown and the copies fire the shunt at enable
 
 * driver
-Xdrv_p1 SG OUTA VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ four copies of Xld_o
-Xdrv_p2 SG OUTA VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xdrv_p3 SG OUTA VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xdrv_p4 SG OUTA VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xdrv_p1 SG OUTA VDDA VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ four copies of Xld_o
+Xdrv_p2 SG OUTA VDDA VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xdrv_p3 SG OUTA VDDA VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xdrv_p4 SG OUTA VDDA VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xdrv_n1 SG NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ four units, two tails' worth
 Xdrv_n2 SG NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xdrv_n3 SG NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -119,7 +123,7 @@ Xshunt16 VOUT SHG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=1 ad=0.725 as=0.7
 
 * n-wells to substrate
 Xwell_vout VSS VOUT sky130_fd_pr__model__parasitic__diode_pd2nw area=30 perim=22 $ one well holds the divider switch and the shifter loads
-Xwell_vdd VSS VDD sky130_fd_pr__model__parasitic__diode_pd2nw area=40 perim=26 $ one well holds the nine thin-oxide PMOS
+Xwell_vdd VSS VDD sky130_fd_pr__model__parasitic__diode_pd2nw area=40 perim=26 $ one well holds the ten thin-oxide PMOS
 
 * wire loads
 Cwire_gate GATE VSS 1f

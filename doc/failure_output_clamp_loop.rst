@@ -54,6 +54,17 @@ The same transient deck now settles at every corner with 5, 20 and 50 uA
 that current above 4.67 V. With 1 and 2 uA the margin read 44 to 55
 degrees at tt, ss_cold and fs_hot (the testbench with its loads changed).
 
+The first mended circuit had lost the old detector's pull-up on OUTA in
+shutdown. OUTA then decayed to VSS with the amplifier's supply switch open,
+and at the next enable the four copies fired the shunt before OUTA caught
+up: SG rose to 0.83 V at fs_hot and VOUT on 20 pF alone lost 58.6 mV
+instead of the 40.4 mV it loses with the pull-up (a scratch transient from a
+discharged detector). Xoff_outa
+holds OUTA at VDD again, and SG now stays under 0.09 V at enable at every
+corner. It costs shutdown current through the lvt loads, 13.5 nA at
+fs_hot, and with the loads' and copies' bodies on VDD 8.3 nA (clamp
+testbench, schematic).
+
 What it costs. The clamp draws 1.8 uA from VDD at tt instead of 0.5 uA, and
 its shunt is softer: VOUT settles at 4.62 V with 5 uA and 4.81 V with
 50 uA at tt, where the old shunt sank 245 uA at 5.0 V and the new one
