@@ -458,7 +458,7 @@ otherwise.
      - minor
      - A current-mirror detector leaves VOUT the only high-impedance node.
      - shunt_margin rows, 5 to 50 uA, every corner, 51 to 87 degrees
-       (CI run of commit 8aea320).
+       (CI run of commit a85ae65).
 
 Faults of the review of the plan for the 3.9 V level and the referenced clamp
 -----------------------------------------------------------------------------

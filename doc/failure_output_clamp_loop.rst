@@ -45,7 +45,7 @@ Attempts on the way, all `signoff sim` of the schematic:
   the tap's 1.56 Mohm with the pair's gate makes a pole a few MHz up.
 - An 8 fF tap capacitor cancels that pole. The margin is 51 to 87 degrees
   over the three loads and five corners, in `signoff sim` and in the CI
-  run of commit 8aea320, and 50 to 86 degrees at the seven crossings
+  run of commit a85ae65, and 50 to 86 degrees at the seven crossings
   (`make crossings`).
 
 The same transient deck now settles at every corner with 5, 20 and 50 uA
@@ -68,8 +68,8 @@ testbench, schematic).
 What it costs. The clamp draws 1.8 uA from VDD at tt instead of 0.5 uA, and
 its shunt is softer: VOUT settles at 4.62 V with 5 uA and 4.81 V with
 50 uA at tt, where the old shunt sank 245 uA at 5.0 V and the new one
-80 uA. The threshold's 3-sigma spread is 4.507 to 4.770 V (4.552 to
-4.771 V before), and the response is shorter (34 to 79 ns against 65 to
+80 uA. The threshold's 3-sigma spread is 4.505 to 4.770 V (4.552 to
+4.771 V before), and the response is shorter (35 to 79 ns against 65 to
 104 ns).
 
 The response row counts from the step to the lasting crossing of 10 uA.

@@ -16,18 +16,18 @@ korlin-boost is a regulated, pulse-skipping charge pump for a SKY130 microcontro
 
 ## Results
 
-Every figure comes from `signoff run signoff/korlin_boost.toml` inside `.ci/run` on a clean clone of commit 8aea320, which ended SIGNOFF PASS, at the five locked corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, passives high), ff_hot (1.98 V, 85 C, low), sf_cold (sf, 1.62 V, -40 C, low) and fs_hot (fs, 1.98 V, 85 C, high). "Extracted" means the four drawn leaves from their layout (capacitance only) and the other cells as schematics. Mismatch rows are 40 fixed-seed samples at tt.
+Every figure comes from `signoff run signoff/korlin_boost.toml` inside `.ci/run` on a clean clone of commit a85ae65, which ended SIGNOFF PASS, at the five locked corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, passives high), ff_hot (1.98 V, 85 C, low), sf_cold (sf, 1.62 V, -40 C, low) and fs_hot (fs, 1.98 V, 85 C, high). "Extracted" means the four drawn leaves from their layout (capacitance only) and the other cells as schematics. Mismatch rows are 40 fixed-seed samples at tt.
 
 | Row | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | Netlist |
 |---|---|---|---|---|---|---|---|
-| Output regulated after enable, no load (V) | 3.069 to 3.531 | 3.330 | 3.419 | 3.282 | 3.373 | 3.352 | extracted |
-| Mean output, 0 and 5 uA (V) | 3.069 to 3.531 | 3.330, 3.319 | 3.418, 3.396 | 3.282, 3.275 | 3.372, 3.348 | 3.352, 3.336 | extracted |
+| Output regulated after enable, no load (V) | 3.069 to 3.531 | 3.331 | 3.418 | 3.282 | 3.373 | 3.353 | extracted |
+| Mean output, 0 and 5 uA (V) | 3.069 to 3.531 | 3.330, 3.320 | 3.418, 3.396 | 3.282, 3.275 | 3.372, 3.348 | 3.351, 3.335 | extracted |
 | Start-up to 3% of final (us) | 4 (stretch 2.5) | 1.717 | 1.947 | 1.565 | 2.171 | 1.440 | extracted |
-| Ripple at 5 uA (mV) | 150 | 61.0 | 55.5 | 53.6 | 41.6 | 91.6 | extracted |
+| Ripple at 5 uA (mV) | 150 | 60.8 | 55.5 | 53.6 | 41.4 | 87.5 | extracted |
 | Comparator delay (ns) | 60 | 33.0 | 47.0 | 37.2 | 41.4 | 51.6 | extracted |
 | Comparator offset, 3 sigma (nA) | -30 to +30 | -14.3 to +6.6 |  |  |  |  | extracted |
 | Supply current, no load, IREF included (uA) | 40 | 24.5 |  |  |  |  | extracted, sequencer as transistors |
-| Shutdown at 85 C, IREF included (nA) | 500 (stretch 100) | 4.3 | 2.5 | 17.8 | 6.0 | 17.2 | extracted, sequencer as transistors |
+| Shutdown at 85 C, IREF included (nA) | 500 (stretch 100) | 4.7 | 2.6 | 20.2 | 6.0 | 25.5 | extracted, sequencer as transistors |
 | Bias start-up to 90% (ns) | 500 | 215 | 253 | 195 | 231 | 212 | extracted |
 | Clamp-loop margin, 100 nA either side of the trip, sink and source (deg) | 45 | 60.9, 51.4 | 74.1, 68.1 | 52.8, 68.2 | 71.3, 65.9 | 57.2, 77.6 | extracted |
 | Model start-up against the transistors (%) | -10 to +10 | -0.34 |  |  |  |  | model |
@@ -37,15 +37,15 @@ Every figure comes from `signoff run signoff/korlin_boost.toml` inside `.ci/run`
 | Trip point, 3 sigma (V) | 3.069 to 3.531 | 3.192 to 3.437 |  |  |  |  | extracted |
 | Reference at the release (%) | -1 to +1 | +0.02 | +0.14 | +0.15 | +0.05 | +0.06 | extracted |
 | Open-circuit output over 3 VDD, both banks | at least 0.88 | 0.956 | 0.961 | 0.950 | 0.951 | 0.961 | schematic |
-| Highest output, reference doubled (V) | 5.0 | 4.689 | 4.645 | 4.684 | 4.580 | 4.735 | extracted |
-| Highest output, R_s cut at SNS (V) | 5.0 |  |  |  |  | 4.739 | extracted |
-| Clamp threshold (V) | 4.4 to 4.9 | 4.646 | 4.684 | 4.612 | 4.680 | 4.604 | schematic |
-| Clamp threshold, 3 sigma (V) | 4.4 to 4.9 | 4.507 to 4.770 |  |  |  |  | schematic |
-| Clamp shunt-loop margin, 5, 20 and 50 uA (deg) | at least 0 | 55.9, 71.6, 80.3 | 59.8, 76.3, 87.5 | 53.6, 68.2, 76.0 | 64.7, 76.2, 85.4 | 51.4, 70.2, 79.1 | schematic |
+| Highest output, reference doubled (V) | 5.0 | 4.689 | 4.645 | 4.684 | 4.580 | 4.736 | extracted |
+| Highest output, R_s cut at SNS (V) | 5.0 |  |  |  |  | 4.740 | extracted |
+| Clamp threshold (V) | 4.4 to 4.9 | 4.646 | 4.684 | 4.612 | 4.681 | 4.605 | schematic |
+| Clamp threshold, 3 sigma (V) | 4.4 to 4.9 | 4.505 to 4.770 |  |  |  |  | schematic |
+| Clamp shunt-loop margin, 5, 20 and 50 uA (deg) | at least 0 | 55.8, 71.5, 80.2 | 59.7, 76.2, 87.5 | 53.5, 68.1, 75.9 | 64.6, 76.0, 85.4 | 51.4, 70.1, 79.0 | schematic |
 
 The clamp rows come from the clamp's own testbenches and the open-circuit row from pump_open. sense_cut runs once, at fs_hot.
 
-The stability of the comparator's clamp loop at the trip fails. At the trip itself the loop is not stable, and TRIP can toggle more than once as VOUT crosses the trip slowly. It stands in signoff/pending until it is mended, beside the start-up stretch missed at one crossing (3.127 us, `make crossings`).
+The stability of the comparator's clamp loop at the trip fails. At the trip itself the loop is not stable, and TRIP can toggle more than once as VOUT crosses the trip slowly. It stands in signoff/pending until it is mended.
 
 Six planted faults (tests/faults/) were caught in the same run, in the sense path, the pump, the second bank, the clamp's divider, the layout script and the sequencer.
 
@@ -65,7 +65,7 @@ Run the measurement tests and the sign-off of every configuration in signoff/, t
 
 Each command first makes what it needs under build/. While designing, run one bench at one corner, for example `signoff sim signoff/korlin_boost.toml trip_point --corner tt`. Records too long for CI write their pages in doc/: `make crossings`, `make reenable-gaps`, `make open-mismatch`, `make curves`, `make model-loads`, `make model-bursts` and `make well-junction`.
 
-`.ci/run` on a clean clone of commit 8aea320 with an empty HOME took 34.1 minutes on this machine's 8 cores, over the 30 minutes that CI aims at.
+`.ci/run` on a clean clone of commit a85ae65 with an empty HOME took 38.3 minutes on this machine's 8 cores, over the 30 minutes that CI aims at.
 
 ## Ports
 

@@ -31,28 +31,28 @@ Netlists, as signoff reported them:
 | supply | 1.62 | 1.98 | 1.62 | 1.62 | 1.98 | 1.62 | 1.98 |
 | ready_first | 2.214e-06 | 2.213e-06 | 2.463e-06 | 2.764e-06 | 1.813e-06 | 2.513e-06 | 1.963e-06 |
 | ready_cleared | 4.45e-09 | 7.063e-09 | 6.476e-08 | 2.847e-09 | 9.733e-08 | 3.638e-09 | 7.242e-09 |
-| ready_again | 1.006e-05 | 1.016e-05 | 1.011e-05 | 1.016e-05 | 1.021e-05 | 1.016e-05 | 1.016e-05 |
-| edge | 2.061e-06..9.863e-06 | 1.935e-06..9.965e-06 | 2.296e-06..9.956e-06 | 2.603e-06..9.977e-06 | 1.636e-06..1.002e-05 | 2.315e-06..9.966e-06 | 1.764e-06..9.964e-06 |
-| sample_a | 2.061e-06..9.911e-06 | 1.961e-06..1.001e-05 | 2.311e-06..9.961e-06 | 2.611e-06..1.001e-05 | 1.661e-06..1.006e-05 | 2.361e-06..1.001e-05 | 1.811e-06..1.001e-05 |
-| trip_a | 1.53..1.62 | 1.98..1.98 | 1.62..1.62 | 1.62..1.62 | 1.98 | 1.62 | -8.775e-05..1.98 |
-| trip_b | 1.62 | 8.365e-08..1.98 | 1.62 | 1.62 | -0.0001518..1.98 | 1.62 | 1.647e-07..1.98 |
-| ready_delay_ns | 152.8 | 163.6 | 166.8 | 160.7 | 176.8 | 198.6 | 199.5 |
-| ready_delay_edge_ns | 152.8 | 277.9 | 166.8 | 160.7 | 176.8 | 198.6 | 199.5 |
+| ready_again | 1.006e-05 | 1.016e-05 | 1.011e-05 | 1.016e-05 | 1.006e-05 | 1.016e-05 | 1.016e-05 |
+| edge | 2.061e-06..9.863e-06 | 1.935e-06..9.968e-06 | 2.297e-06..9.956e-06 | 2.603e-06..9.977e-06 | 1.636e-06..9.862e-06 | 2.315e-06..9.966e-06 | 1.764e-06..9.964e-06 |
+| sample_a | 2.061e-06..9.911e-06 | 1.961e-06..1.001e-05 | 2.311e-06..9.961e-06 | 2.611e-06..1.001e-05 | 1.661e-06..9.911e-06 | 2.361e-06..1.001e-05 | 1.811e-06..1.001e-05 |
+| trip_a | 1.519..1.62 | 1.98..1.98 | 1.62..1.62 | 1.62..1.62 | 1.98 | 1.62 | -0.000944..1.98 |
+| trip_b | 1.62 | 5.831e-08..1.98 | 1.62 | 1.62 | 1.98 | 1.62 | 2.218e-07..1.98 |
+| ready_delay_ns | 152.8 | 162.8 | 166.8 | 160.6 | 176.9 | 198.7 | 199.3 |
+| ready_delay_edge_ns | 152.8 | 278.5 | 166.8 | 160.6 | 176.9 | 198.7 | 199.3 |
 | short_trips_first | 0 | 1 | 0 | 0 | 0 | 0 | 0 |
-| ready_delay_reenable_ns | 200.9 | 198.3 | 156.9 | 186.4 | 193.3 | 197.7 | 198.9 |
-| ready_delay_reenable_edge_ns | 200.9 | 301.7 | 156.9 | 186.4 | 351.6 | 197.7 | 301.6 |
-| short_trips_reenable | 0 | 1 | 0 | 0 | 1 | 0 | 1 |
+| ready_delay_reenable_ns | 200.9 | 195.7 | 156.9 | 186.4 | 201.6 | 197.8 | 199.3 |
+| ready_delay_reenable_edge_ns | 200.9 | 301.6 | 156.9 | 186.4 | 201.6 | 197.8 | 301.6 |
+| short_trips_reenable | 0 | 1 | 0 | 0 | 0 | 0 | 1 |
 | ready_at_reenable_v | 4.45e-09 | 7.063e-09 | 6.476e-08 | 2.847e-09 | 9.733e-08 | 3.638e-09 | 7.242e-09 |
 | fault_max_v | 4.45e-09 | 7.063e-09 | 6.476e-08 | 2.847e-09 | 9.733e-08 | 3.638e-09 | 7.242e-09 |
-| start_time_us | 1.797 | 1.69 | 1.993 | 2.271 | 3.127 | 2.018 | 2.058 |
-| start_time_first_us | 1.797 | 1.69 | 1.993 | 2.271 | 1.416 | 2.018 | 1.565 |
-| start_time_reenable_us | 0 | 0 | 0 | 0 | 3.127 | 0 | 2.058 |
-| vout_final_v | 3.302 | 3.406 | 3.229 | 3.419 | 3.337 | 3.255 | 3.47 |
-| overshoot_mv | 41.92 | 78.39 | 51.68 | 59.24 | 211 | 70.14 | 166.3 |
-| overshoot_first_mv | 34.09 | 53.73 | 30.81 | 33.69 | 42.74 | 40.12 | 48.94 |
-| overshoot_reenable_mv | 41.92 | 78.39 | 51.68 | 59.24 | 211 | 70.14 | 166.3 |
-| vin_min_v | -0.06143 | -0.09225 | -0.07201 | -0.0654 | -0.08561 | -0.07282 | -0.07811 |
-| vout_first_trip_v | 3.289 | 3.374 | 3.258 | 3.453 | 3.26 | 3.268 | 3.355 |
+| start_time_us | 1.797 | 1.69 | 1.993 | 2.271 | 1.416 | 2.019 | 2.073 |
+| start_time_first_us | 1.797 | 1.69 | 1.993 | 2.271 | 1.416 | 2.019 | 1.565 |
+| start_time_reenable_us | 0 | 0 | 0 | 0 | 0 | 0 | 2.073 |
+| vout_final_v | 3.302 | 3.403 | 3.229 | 3.419 | 3.338 | 3.256 | 3.47 |
+| overshoot_mv | 41.92 | 82.28 | 51.64 | 59.15 | 84.59 | 69.03 | 167.1 |
+| overshoot_first_mv | 34.07 | 57.19 | 30.84 | 33.27 | 42.41 | 39 | 48.94 |
+| overshoot_reenable_mv | 41.92 | 82.28 | 51.64 | 59.15 | 84.59 | 69.03 | 167.1 |
+| vin_min_v | -0.0616 | -0.09294 | -0.07133 | -0.06551 | -0.0856 | -0.07281 | -0.07871 |
+| vout_first_trip_v | 3.289 | 3.375 | 3.258 | 3.452 | 3.261 | 3.268 | 3.354 |
 
 ### regulation
 
@@ -60,10 +60,10 @@ Run at: ff_cold iload=0, ff_cold iload=5e-06, ff_hot_high_rc iload=0, ff_hot_hig
 
 | Figure | ss_hot | ff_cold | ff_low_hot | ss_cold_low_rc | ff_hot_high_rc | sf_hot | fs_cold |
 |---|---|---|---|---|---|---|---|
-| vout_mean_v (iload=0) | 3.304 | 3.405 | 3.229 | 3.419 | 3.335 | 3.255 | 3.474 |
-| ripple_mv (iload=0) | 58.74 | 49.52 | 46.27 | 45.94 | 85.56 | 43.84 | 79.71 |
-| vout_mean_v (iload=5e-06) | 3.291 | 3.393 | 3.204 | 3.394 | 3.325 | 3.231 | 3.468 |
-| ripple_mv (iload=5e-06) | 59.5 | 50.22 | 48.3 | 39.33 | 87.23 | 46.19 | 78.45 |
+| vout_mean_v (iload=0) | 3.303 | 3.406 | 3.229 | 3.419 | 3.336 | 3.255 | 3.471 |
+| ripple_mv (iload=0) | 58.82 | 55.38 | 37.58 | 45.96 | 85.26 | 43.95 | 79.84 |
+| vout_mean_v (iload=5e-06) | 3.291 | 3.393 | 3.204 | 3.394 | 3.326 | 3.231 | 3.468 |
+| ripple_mv (iload=5e-06) | 58.88 | 50.54 | 49.44 | 39.91 | 96.65 | 46.03 | 78.41 |
 
 ### comparator_delay
 
@@ -132,34 +132,34 @@ Run at: ff_cold iload=0, ff_cold iload=5e-06, ff_hot_high_rc iload=0, ff_hot_hig
 
 | Figure | ss_hot | ff_cold | ff_low_hot | ss_cold_low_rc | ff_hot_high_rc | sf_hot | fs_cold |
 |---|---|---|---|---|---|---|---|
-| threshold_v | 4.663 | 4.635 | 4.636 | 4.677 | 4.614 | 4.658 | 4.637 |
-| leak_na | 0.5017 | 0.2805 | 1.306 | 0.3001 | 1.267 | 2.283 | 0.2197 |
-| response_ns | 63.35 | 39.86 | 47.62 | 67.11 | 32.65 | 48.16 | 50.02 |
-| sink_ua | 58.14 | 108.6 | 74.57 | 75.26 | 82.77 | 66.37 | 99.41 |
+| threshold_v | 4.663 | 4.635 | 4.636 | 4.677 | 4.615 | 4.659 | 4.637 |
+| leak_na | 0.4926 | 0.2767 | 1.306 | 0.2971 | 1.267 | 2.273 | 0.2166 |
+| response_ns | 64 | 40.12 | 48.38 | 67.83 | 33.09 | 48.74 | 50.39 |
+| sink_ua | 58.02 | 108.5 | 74.29 | 75.03 | 82.58 | 66.2 | 99.32 |
 | detector_ua | 0.4633 | 0.6264 | 0.6273 | 0.6264 | 0.4641 | 0.6282 | 0.4631 |
-| vdd_ua | 1.384 | 2.453 | 1.934 | 1.695 | 1.969 | 1.923 | 1.768 |
-| shutdown_vout_na | 0.2851 | 0.0864 | 0.8068 | 0.08632 | 0.8274 | 1.538 | 0.1061 |
-| shutdown_vdd_na | 0.06475 | 0.06396 | 0.03057 | 0.06575 | 0.0473 | 0.07864 | 0.06814 |
+| vdd_ua | 1.376 | 2.45 | 1.933 | 1.693 | 1.968 | 1.912 | 1.764 |
+| shutdown_vout_na | 0.2851 | 0.08644 | 0.8065 | 0.08632 | 0.8272 | 1.538 | 0.1062 |
+| shutdown_vdd_na | 0.1473 | 0.1238 | 1.098 | 0.07929 | 1.047 | 0.1217 | 0.1694 |
 
 ### clamp_stability
 
 | Figure | ss_hot | ff_cold | ff_low_hot | ss_cold_low_rc | ff_hot_high_rc | sf_hot | fs_cold |
 |---|---|---|---|---|---|---|---|
-| vout_5ua_v | 4.624 | 4.613 | 4.601 | 4.651 | 4.581 | 4.621 | 4.614 |
-| unity | 8.291e+05..1.168e+06 | 1.861e+06..2.274e+06 | 1.207e+06..1.479e+06 | 1.454e+06..1.871e+06 | 1.198e+06..1.437e+06 | 1.125e+06..1.371e+06 | 1.707e+06..2.024e+06 |
-| phase | -120.3..-93.65 | -126.2..-103.7 | -121.4..-98.55 | -126.5..-98.49 | -120.7..-98.68 | -117.5..-96.38 | -129.5..-99.57 |
-| dc_gain | 23.09..46.61 | 32.75..51.27 | 27.45..47.6 | 28.14..49.79 | 28.71..48.37 | 25.93..46.67 | 31.85..52.23 |
-| margin_5ua_deg | 59.72 | 53.79 | 58.6 | 53.51 | 59.31 | 62.49 | 50.46 |
-| unity_5ua_mhz | 1.022 | 1.861 | 1.207 | 1.585 | 1.198 | 1.125 | 1.707 |
-| dc_gain_5ua_db | 46.61 | 51.27 | 47.6 | 49.79 | 48.37 | 46.67 | 52.23 |
-| vout_20ua_v | 4.712 | 4.659 | 4.677 | 4.706 | 4.653 | 4.704 | 4.658 |
-| margin_20ua_deg | 75.25 | 68.9 | 72.67 | 70.64 | 73.95 | 74.79 | 72.14 |
-| unity_20ua_mhz | 1.168 | 2.275 | 1.479 | 1.871 | 1.437 | 1.371 | 2.024 |
-| dc_gain_20ua_db | 35.63 | 41.39 | 37.41 | 39.14 | 38.21 | 36.5 | 41.56 |
-| vout_50ua_v | 4.913 | 4.748 | 4.828 | 4.83 | 4.793 | 4.871 | 4.752 |
-| margin_50ua_deg | 86.35 | 76.28 | 81.45 | 81.51 | 81.32 | 83.62 | 80.43 |
-| unity_50ua_mhz | 0.8291 | 2.174 | 1.287 | 1.454 | 1.327 | 1.136 | 1.788 |
-| dc_gain_50ua_db | 23.09 | 32.75 | 27.45 | 28.14 | 28.71 | 25.93 | 31.85 |
+| vout_5ua_v | 4.624 | 4.613 | 4.602 | 4.651 | 4.582 | 4.621 | 4.614 |
+| unity | 8.263e+05..1.167e+06 | 1.86e+06..2.273e+06 | 1.206e+06..1.476e+06 | 1.447e+06..1.867e+06 | 1.197e+06..1.435e+06 | 1.124e+06..1.369e+06 | 1.707e+06..2.022e+06 |
+| phase | -120.3..-93.7 | -126.3..-103.8 | -121.5..-98.65 | -126.6..-98.57 | -120.8..-98.75 | -117.6..-96.45 | -129.6..-99.67 |
+| dc_gain | 23.05..46.59 | 32.74..51.25 | 27.44..47.58 | 28.09..49.77 | 28.69..48.36 | 25.89..46.65 | 31.84..52.22 |
+| margin_5ua_deg | 59.65 | 53.72 | 58.55 | 53.42 | 59.24 | 62.42 | 50.38 |
+| unity_5ua_mhz | 1.021 | 1.861 | 1.206 | 1.583 | 1.197 | 1.123 | 1.707 |
+| dc_gain_5ua_db | 46.59 | 51.25 | 47.58 | 49.77 | 48.36 | 46.65 | 52.22 |
+| vout_20ua_v | 4.712 | 4.659 | 4.678 | 4.707 | 4.654 | 4.704 | 4.658 |
+| margin_20ua_deg | 75.11 | 68.78 | 72.58 | 70.5 | 73.86 | 74.66 | 72.01 |
+| unity_20ua_mhz | 1.167 | 2.273 | 1.476 | 1.867 | 1.435 | 1.369 | 2.022 |
+| dc_gain_20ua_db | 35.63 | 41.39 | 37.38 | 39.11 | 38.19 | 36.49 | 41.56 |
+| vout_50ua_v | 4.914 | 4.748 | 4.828 | 4.831 | 4.794 | 4.872 | 4.752 |
+| margin_50ua_deg | 86.3 | 76.17 | 81.35 | 81.43 | 81.25 | 83.55 | 80.33 |
+| unity_50ua_mhz | 0.8263 | 2.171 | 1.286 | 1.447 | 1.324 | 1.131 | 1.786 |
+| dc_gain_50ua_db | 23.05 | 32.74 | 27.44 | 28.09 | 28.69 | 25.89 | 31.84 |
 
 ### shutdown
 
@@ -167,91 +167,91 @@ Run at: ff_cold temp=85, ff_hot_high_rc temp=85, ff_low_hot temp=85, fs_cold tem
 
 | Figure | ss_hot | ff_cold | ff_low_hot | ss_cold_low_rc | ff_hot_high_rc | sf_hot | fs_cold |
 |---|---|---|---|---|---|---|---|
-| supply_na | 2.52 | 17.81 | 12.32 | 2.52 | 17.81 | 6.021 | 17.19 |
-| iref_na | 0.01562 | 0.02396 | 0.02153 | 0.01562 | 0.02395 | 0.02492 | 0.01681 |
+| supply_na | 2.571 | 20.2 | 14.67 | 2.57 | 20.2 | 6.043 | 25.46 |
+| iref_na | 0.01562 | 0.02395 | 0.02153 | 0.01562 | 0.02395 | 0.02492 | 0.0168 |
 | vout_end_v | 3.3 | 3.3 | 3.3 | 3.3 | 3.3 | 3.3 | 3.3 |
 
 ## Rows
 
 | Row | Crossing | Verdict | Detail |
 |---|---|---|---|
-| function_typical | ss_hot | met on the schematic | 3.30177 V (at least 3.069, at most 3.531) at ss_hot |
-| function_corners | ss_hot | met on the schematic | 3.30177 V (at least 3.069, at most 3.531) at ss_hot |
+| function_typical | ss_hot | met on the schematic | 3.30175 V (at least 3.069, at most 3.531) at ss_hot |
+| function_corners | ss_hot | met on the schematic | 3.30175 V (at least 3.069, at most 3.531) at ss_hot |
 | startup_time | ss_hot | met on the schematic | 1.79706 us (at most 4) at ss_hot |
 | startup_time_stretch | ss_hot | met on the schematic | 1.79706 us (at most 2.5) at ss_hot |
-| first_trip_vout | ss_hot | met on the schematic | 3.28865 V (at least 3.069) at ss_hot |
-| sequencer_ready_delay | ss_hot | met on the schematic | 152.794 ns (at least 100, at most 225) at ss_hot |
+| first_trip_vout | ss_hot | met on the schematic | 3.28864 V (at least 3.069) at ss_hot |
+| sequencer_ready_delay | ss_hot | met on the schematic | 152.78 ns (at least 100, at most 225) at ss_hot |
 | sequencer_ready_reenable | ss_hot | met on the schematic | 200.857 ns (at least 100, at most 225) at ss_hot |
 | sequencer_ready_cleared | ss_hot | met on the schematic | 4.449634e-09 V (at most 0.3) at ss_hot |
 | sequencer_no_fault | ss_hot | met on the schematic | 4.449635e-09 V (at most 0.3) at ss_hot |
-| function_typical | ff_cold | met on the schematic | 3.40561 V (at least 3.069, at most 3.531) at ff_cold |
-| function_corners | ff_cold | met on the schematic | 3.40561 V (at least 3.069, at most 3.531) at ff_cold |
-| startup_time | ff_cold | met on the schematic | 1.68976 us (at most 4) at ff_cold |
-| startup_time_stretch | ff_cold | met on the schematic | 1.68976 us (at most 2.5) at ff_cold |
-| first_trip_vout | ff_cold | met on the schematic | 3.3741 V (at least 3.069) at ff_cold |
-| sequencer_ready_delay | ff_cold | met on the schematic | 163.551 ns (at least 100, at most 225) at ff_cold |
-| sequencer_ready_reenable | ff_cold | met on the schematic | 198.288 ns (at least 100, at most 225) at ff_cold |
+| function_typical | ff_cold | met on the schematic | 3.40264 V (at least 3.069, at most 3.531) at ff_cold |
+| function_corners | ff_cold | met on the schematic | 3.40264 V (at least 3.069, at most 3.531) at ff_cold |
+| startup_time | ff_cold | met on the schematic | 1.68966 us (at most 4) at ff_cold |
+| startup_time_stretch | ff_cold | met on the schematic | 1.68966 us (at most 2.5) at ff_cold |
+| first_trip_vout | ff_cold | met on the schematic | 3.37468 V (at least 3.069) at ff_cold |
+| sequencer_ready_delay | ff_cold | met on the schematic | 162.806 ns (at least 100, at most 225) at ff_cold |
+| sequencer_ready_reenable | ff_cold | met on the schematic | 195.702 ns (at least 100, at most 225) at ff_cold |
 | sequencer_ready_cleared | ff_cold | met on the schematic | 7.063078e-09 V (at most 0.3) at ff_cold |
 | sequencer_no_fault | ff_cold | met on the schematic | 7.063078e-09 V (at most 0.3) at ff_cold |
-| function_typical | ff_low_hot | met on the schematic | 3.22918 V (at least 3.069, at most 3.531) at ff_low_hot |
-| function_corners | ff_low_hot | met on the schematic | 3.22918 V (at least 3.069, at most 3.531) at ff_low_hot |
-| startup_time | ff_low_hot | met on the schematic | 1.99337 us (at most 4) at ff_low_hot |
-| startup_time_stretch | ff_low_hot | met on the schematic | 1.99337 us (at most 2.5) at ff_low_hot |
-| first_trip_vout | ff_low_hot | met on the schematic | 3.25766 V (at least 3.069) at ff_low_hot |
-| sequencer_ready_delay | ff_low_hot | met on the schematic | 166.814 ns (at least 100, at most 225) at ff_low_hot |
-| sequencer_ready_reenable | ff_low_hot | met on the schematic | 156.896 ns (at least 100, at most 225) at ff_low_hot |
+| function_typical | ff_low_hot | met on the schematic | 3.22907 V (at least 3.069, at most 3.531) at ff_low_hot |
+| function_corners | ff_low_hot | met on the schematic | 3.22907 V (at least 3.069, at most 3.531) at ff_low_hot |
+| startup_time | ff_low_hot | met on the schematic | 1.99331 us (at most 4) at ff_low_hot |
+| startup_time_stretch | ff_low_hot | met on the schematic | 1.99331 us (at most 2.5) at ff_low_hot |
+| first_trip_vout | ff_low_hot | met on the schematic | 3.25764 V (at least 3.069) at ff_low_hot |
+| sequencer_ready_delay | ff_low_hot | met on the schematic | 166.78 ns (at least 100, at most 225) at ff_low_hot |
+| sequencer_ready_reenable | ff_low_hot | met on the schematic | 156.895 ns (at least 100, at most 225) at ff_low_hot |
 | sequencer_ready_cleared | ff_low_hot | met on the schematic | 6.475783e-08 V (at most 0.3) at ff_low_hot |
 | sequencer_no_fault | ff_low_hot | met on the schematic | 6.475783e-08 V (at most 0.3) at ff_low_hot |
-| function_typical | ss_cold_low_rc | met on the schematic | 3.41915 V (at least 3.069, at most 3.531) at ss_cold_low_rc |
-| function_corners | ss_cold_low_rc | met on the schematic | 3.41915 V (at least 3.069, at most 3.531) at ss_cold_low_rc |
-| startup_time | ss_cold_low_rc | met on the schematic | 2.27061 us (at most 4) at ss_cold_low_rc |
-| startup_time_stretch | ss_cold_low_rc | met on the schematic | 2.27061 us (at most 2.5) at ss_cold_low_rc |
-| first_trip_vout | ss_cold_low_rc | met on the schematic | 3.45266 V (at least 3.069) at ss_cold_low_rc |
-| sequencer_ready_delay | ss_cold_low_rc | met on the schematic | 160.673 ns (at least 100, at most 225) at ss_cold_low_rc |
-| sequencer_ready_reenable | ss_cold_low_rc | met on the schematic | 186.389 ns (at least 100, at most 225) at ss_cold_low_rc |
-| sequencer_ready_cleared | ss_cold_low_rc | met on the schematic | 2.846796e-09 V (at most 0.3) at ss_cold_low_rc |
+| function_typical | ss_cold_low_rc | met on the schematic | 3.41912 V (at least 3.069, at most 3.531) at ss_cold_low_rc |
+| function_corners | ss_cold_low_rc | met on the schematic | 3.41912 V (at least 3.069, at most 3.531) at ss_cold_low_rc |
+| startup_time | ss_cold_low_rc | met on the schematic | 2.27063 us (at most 4) at ss_cold_low_rc |
+| startup_time_stretch | ss_cold_low_rc | met on the schematic | 2.27063 us (at most 2.5) at ss_cold_low_rc |
+| first_trip_vout | ss_cold_low_rc | met on the schematic | 3.45225 V (at least 3.069) at ss_cold_low_rc |
+| sequencer_ready_delay | ss_cold_low_rc | met on the schematic | 160.555 ns (at least 100, at most 225) at ss_cold_low_rc |
+| sequencer_ready_reenable | ss_cold_low_rc | met on the schematic | 186.357 ns (at least 100, at most 225) at ss_cold_low_rc |
+| sequencer_ready_cleared | ss_cold_low_rc | met on the schematic | 2.846794e-09 V (at most 0.3) at ss_cold_low_rc |
 | sequencer_no_fault | ss_cold_low_rc | met on the schematic | 2.846798e-09 V (at most 0.3) at ss_cold_low_rc |
-| function_typical | ff_hot_high_rc | met on the schematic | 3.33678 V (at least 3.069, at most 3.531) at ff_hot_high_rc |
-| function_corners | ff_hot_high_rc | met on the schematic | 3.33678 V (at least 3.069, at most 3.531) at ff_hot_high_rc |
-| startup_time | ff_hot_high_rc | met on the schematic | 3.12753 us (at most 4) at ff_hot_high_rc |
-| startup_time_stretch | ff_hot_high_rc | missed on the schematic | 3.12753 us (at most 2.5) at ff_hot_high_rc |
-| first_trip_vout | ff_hot_high_rc | met on the schematic | 3.26053 V (at least 3.069) at ff_hot_high_rc |
-| sequencer_ready_delay | ff_hot_high_rc | met on the schematic | 176.847 ns (at least 100, at most 225) at ff_hot_high_rc |
-| sequencer_ready_reenable | ff_hot_high_rc | met on the schematic | 193.29 ns (at least 100, at most 225) at ff_hot_high_rc |
+| function_typical | ff_hot_high_rc | met on the schematic | 3.33789 V (at least 3.069, at most 3.531) at ff_hot_high_rc |
+| function_corners | ff_hot_high_rc | met on the schematic | 3.33789 V (at least 3.069, at most 3.531) at ff_hot_high_rc |
+| startup_time | ff_hot_high_rc | met on the schematic | 1.41603 us (at most 4) at ff_hot_high_rc |
+| startup_time_stretch | ff_hot_high_rc | met on the schematic | 1.41603 us (at most 2.5) at ff_hot_high_rc |
+| first_trip_vout | ff_hot_high_rc | met on the schematic | 3.26059 V (at least 3.069) at ff_hot_high_rc |
+| sequencer_ready_delay | ff_hot_high_rc | met on the schematic | 176.867 ns (at least 100, at most 225) at ff_hot_high_rc |
+| sequencer_ready_reenable | ff_hot_high_rc | met on the schematic | 201.633 ns (at least 100, at most 225) at ff_hot_high_rc |
 | sequencer_ready_cleared | ff_hot_high_rc | met on the schematic | 9.732918e-08 V (at most 0.3) at ff_hot_high_rc |
 | sequencer_no_fault | ff_hot_high_rc | met on the schematic | 9.732918e-08 V (at most 0.3) at ff_hot_high_rc |
-| function_typical | sf_hot | met on the schematic | 3.25475 V (at least 3.069, at most 3.531) at sf_hot |
-| function_corners | sf_hot | met on the schematic | 3.25475 V (at least 3.069, at most 3.531) at sf_hot |
-| startup_time | sf_hot | met on the schematic | 2.01844 us (at most 4) at sf_hot |
-| startup_time_stretch | sf_hot | met on the schematic | 2.01844 us (at most 2.5) at sf_hot |
-| first_trip_vout | sf_hot | met on the schematic | 3.268 V (at least 3.069) at sf_hot |
-| sequencer_ready_delay | sf_hot | met on the schematic | 198.567 ns (at least 100, at most 225) at sf_hot |
-| sequencer_ready_reenable | sf_hot | met on the schematic | 197.734 ns (at least 100, at most 225) at sf_hot |
+| function_typical | sf_hot | met on the schematic | 3.25594 V (at least 3.069, at most 3.531) at sf_hot |
+| function_corners | sf_hot | met on the schematic | 3.25594 V (at least 3.069, at most 3.531) at sf_hot |
+| startup_time | sf_hot | met on the schematic | 2.01863 us (at most 4) at sf_hot |
+| startup_time_stretch | sf_hot | met on the schematic | 2.01863 us (at most 2.5) at sf_hot |
+| first_trip_vout | sf_hot | met on the schematic | 3.26813 V (at least 3.069) at sf_hot |
+| sequencer_ready_delay | sf_hot | met on the schematic | 198.715 ns (at least 100, at most 225) at sf_hot |
+| sequencer_ready_reenable | sf_hot | met on the schematic | 197.767 ns (at least 100, at most 225) at sf_hot |
 | sequencer_ready_cleared | sf_hot | met on the schematic | 3.638237e-09 V (at most 0.3) at sf_hot |
 | sequencer_no_fault | sf_hot | met on the schematic | 3.638238e-09 V (at most 0.3) at sf_hot |
-| function_typical | fs_cold | met on the schematic | 3.46969 V (at least 3.069, at most 3.531) at fs_cold |
-| function_corners | fs_cold | met on the schematic | 3.46969 V (at least 3.069, at most 3.531) at fs_cold |
-| startup_time | fs_cold | met on the schematic | 2.05804 us (at most 4) at fs_cold |
-| startup_time_stretch | fs_cold | met on the schematic | 2.05804 us (at most 2.5) at fs_cold |
-| first_trip_vout | fs_cold | met on the schematic | 3.35496 V (at least 3.069) at fs_cold |
-| sequencer_ready_delay | fs_cold | met on the schematic | 199.484 ns (at least 100, at most 225) at fs_cold |
-| sequencer_ready_reenable | fs_cold | met on the schematic | 198.946 ns (at least 100, at most 225) at fs_cold |
+| function_typical | fs_cold | met on the schematic | 3.46965 V (at least 3.069, at most 3.531) at fs_cold |
+| function_corners | fs_cold | met on the schematic | 3.46965 V (at least 3.069, at most 3.531) at fs_cold |
+| startup_time | fs_cold | met on the schematic | 2.07281 us (at most 4) at fs_cold |
+| startup_time_stretch | fs_cold | met on the schematic | 2.07281 us (at most 2.5) at fs_cold |
+| first_trip_vout | fs_cold | met on the schematic | 3.35435 V (at least 3.069) at fs_cold |
+| sequencer_ready_delay | fs_cold | met on the schematic | 199.261 ns (at least 100, at most 225) at fs_cold |
+| sequencer_ready_reenable | fs_cold | met on the schematic | 199.348 ns (at least 100, at most 225) at fs_cold |
 | sequencer_ready_cleared | fs_cold | met on the schematic | 7.242206e-09 V (at most 0.3) at fs_cold |
 | sequencer_no_fault | fs_cold | met on the schematic | 7.242207e-09 V (at most 0.3) at fs_cold |
-| vout_mean | ss_hot | met on the schematic | 3.29123 V (at least 3.069, at most 3.531) at ss_hot iload=5e-06; 2 values from 3.2912 to 3.3039 |
-| ripple | ss_hot | met on the schematic | 59.4968 mV (at most 150) at ss_hot iload=5e-06 |
-| vout_mean | ff_cold | met on the schematic | 3.40468 V (at least 3.069, at most 3.531) at ff_cold iload=0; 2 values from 3.3929 to 3.4047 |
-| ripple | ff_cold | met on the schematic | 50.2211 mV (at most 150) at ff_cold iload=5e-06 |
-| vout_mean | ff_low_hot | met on the schematic | 3.20406 V (at least 3.069, at most 3.531) at ff_low_hot iload=5e-06; 2 values from 3.2041 to 3.2295 |
-| ripple | ff_low_hot | met on the schematic | 48.2992 mV (at most 150) at ff_low_hot iload=5e-06 |
-| vout_mean | ss_cold_low_rc | met on the schematic | 3.41878 V (at least 3.069, at most 3.531) at ss_cold_low_rc iload=0; 2 values from 3.3941 to 3.4188 |
-| ripple | ss_cold_low_rc | met on the schematic | 39.3307 mV (at most 150) at ss_cold_low_rc iload=5e-06 |
-| vout_mean | ff_hot_high_rc | met on the schematic | 3.33537 V (at least 3.069, at most 3.531) at ff_hot_high_rc iload=0; 2 values from 3.3253 to 3.3354 |
-| ripple | ff_hot_high_rc | met on the schematic | 87.2329 mV (at most 150) at ff_hot_high_rc iload=5e-06 |
-| vout_mean | sf_hot | met on the schematic | 3.23091 V (at least 3.069, at most 3.531) at sf_hot iload=5e-06; 2 values from 3.2309 to 3.2553 |
-| ripple | sf_hot | met on the schematic | 46.1891 mV (at most 150) at sf_hot iload=5e-06 |
-| vout_mean | fs_cold | met on the schematic | 3.47392 V (at least 3.069, at most 3.531) at fs_cold iload=0; 2 values from 3.4684 to 3.4739 |
-| ripple | fs_cold | met on the schematic | 78.4498 mV (at most 150) at fs_cold iload=5e-06 |
+| vout_mean | ss_hot | met on the schematic | 3.29136 V (at least 3.069, at most 3.531) at ss_hot iload=5e-06; 2 values from 3.2914 to 3.3031 |
+| ripple | ss_hot | met on the schematic | 58.8839 mV (at most 150) at ss_hot iload=5e-06 |
+| vout_mean | ff_cold | met on the schematic | 3.40601 V (at least 3.069, at most 3.531) at ff_cold iload=0; 2 values from 3.3929 to 3.406 |
+| ripple | ff_cold | met on the schematic | 50.5392 mV (at most 150) at ff_cold iload=5e-06 |
+| vout_mean | ff_low_hot | met on the schematic | 3.20412 V (at least 3.069, at most 3.531) at ff_low_hot iload=5e-06; 2 values from 3.2041 to 3.229 |
+| ripple | ff_low_hot | met on the schematic | 49.4422 mV (at most 150) at ff_low_hot iload=5e-06 |
+| vout_mean | ss_cold_low_rc | met on the schematic | 3.41877 V (at least 3.069, at most 3.531) at ss_cold_low_rc iload=0; 2 values from 3.3941 to 3.4188 |
+| ripple | ss_cold_low_rc | met on the schematic | 39.9055 mV (at most 150) at ss_cold_low_rc iload=5e-06 |
+| vout_mean | ff_hot_high_rc | met on the schematic | 3.33619 V (at least 3.069, at most 3.531) at ff_hot_high_rc iload=0; 2 values from 3.326 to 3.3362 |
+| ripple | ff_hot_high_rc | met on the schematic | 96.6503 mV (at most 150) at ff_hot_high_rc iload=5e-06 |
+| vout_mean | sf_hot | met on the schematic | 3.2309 V (at least 3.069, at most 3.531) at sf_hot iload=5e-06; 2 values from 3.2309 to 3.2547 |
+| ripple | sf_hot | met on the schematic | 46.0265 mV (at most 150) at sf_hot iload=5e-06 |
+| vout_mean | fs_cold | met on the schematic | 3.47087 V (at least 3.069, at most 3.531) at fs_cold iload=0; 2 values from 3.4684 to 3.4709 |
+| ripple | fs_cold | met on the schematic | 78.4114 mV (at most 150) at fs_cold iload=5e-06 |
 | comparator_delay | ss_hot | met | 47.51 ns (at most 60) at ss_hot |
 | comparator_delay | ff_cold | met | 25.255 ns (at most 60) at ff_cold |
 | comparator_delay | ff_low_hot | met | 40.318 ns (at most 60) at ff_low_hot |
@@ -301,71 +301,70 @@ Run at: ff_cold temp=85, ff_hot_high_rc temp=85, ff_low_hot temp=85, fs_cold tem
 | reference_release | sf_hot | met on the schematic | 0.30696 % (at least -1, at most 1) at sf_hot |
 | trip_point | fs_cold | met on the schematic | 3.43424 V (at least 3.069, at most 3.531) at fs_cold |
 | reference_release | fs_cold | met on the schematic | 0.0429422 % (at least -1, at most 1) at fs_cold |
-| clamp_threshold | ss_hot | met on the schematic | 4.66312 V (at least 4.4, at most 4.9) at ss_hot |
-| clamp_leak | ss_hot | met on the schematic | 0.501673 nA (at most 10) at ss_hot |
-| clamp_response | ss_hot | met on the schematic | 63.3499 ns (at most 200) at ss_hot |
-| clamp_sink | ss_hot | met on the schematic | 58.1442 uA (at least 50) at ss_hot |
-| clamp_threshold | ff_cold | met on the schematic | 4.6347 V (at least 4.4, at most 4.9) at ff_cold |
-| clamp_leak | ff_cold | met on the schematic | 0.280539 nA (at most 10) at ff_cold |
-| clamp_response | ff_cold | met on the schematic | 39.8578 ns (at most 200) at ff_cold |
-| clamp_sink | ff_cold | met on the schematic | 108.638 uA (at least 50) at ff_cold |
-| clamp_threshold | ff_low_hot | met on the schematic | 4.63573 V (at least 4.4, at most 4.9) at ff_low_hot |
-| clamp_leak | ff_low_hot | met on the schematic | 1.30647 nA (at most 10) at ff_low_hot |
-| clamp_response | ff_low_hot | met on the schematic | 47.6247 ns (at most 200) at ff_low_hot |
-| clamp_sink | ff_low_hot | met on the schematic | 74.5691 uA (at least 50) at ff_low_hot |
-| clamp_threshold | ss_cold_low_rc | met on the schematic | 4.67657 V (at least 4.4, at most 4.9) at ss_cold_low_rc |
-| clamp_leak | ss_cold_low_rc | met on the schematic | 0.300096 nA (at most 10) at ss_cold_low_rc |
-| clamp_response | ss_cold_low_rc | met on the schematic | 67.1048 ns (at most 200) at ss_cold_low_rc |
-| clamp_sink | ss_cold_low_rc | met on the schematic | 75.2584 uA (at least 50) at ss_cold_low_rc |
-| clamp_threshold | ff_hot_high_rc | met on the schematic | 4.61429 V (at least 4.4, at most 4.9) at ff_hot_high_rc |
-| clamp_leak | ff_hot_high_rc | met on the schematic | 1.26696 nA (at most 10) at ff_hot_high_rc |
-| clamp_response | ff_hot_high_rc | met on the schematic | 32.6504 ns (at most 200) at ff_hot_high_rc |
-| clamp_sink | ff_hot_high_rc | met on the schematic | 82.7678 uA (at least 50) at ff_hot_high_rc |
-| clamp_threshold | sf_hot | met on the schematic | 4.65825 V (at least 4.4, at most 4.9) at sf_hot |
-| clamp_leak | sf_hot | met on the schematic | 2.28295 nA (at most 10) at sf_hot |
-| clamp_response | sf_hot | met on the schematic | 48.165 ns (at most 200) at sf_hot |
-| clamp_sink | sf_hot | met on the schematic | 66.3658 uA (at least 50) at sf_hot |
-| clamp_threshold | fs_cold | met on the schematic | 4.63703 V (at least 4.4, at most 4.9) at fs_cold |
-| clamp_leak | fs_cold | met on the schematic | 0.219736 nA (at most 10) at fs_cold |
-| clamp_response | fs_cold | met on the schematic | 50.0165 ns (at most 200) at fs_cold |
-| clamp_sink | fs_cold | met on the schematic | 99.4112 uA (at least 50) at fs_cold |
-| shunt_margin_5ua | ss_hot | met on the schematic | 59.723 deg (at least 0) at ss_hot |
-| shunt_margin_20ua | ss_hot | met on the schematic | 75.2461 deg (at least 0) at ss_hot |
-| shunt_margin_50ua | ss_hot | met on the schematic | 86.3468 deg (at least 0) at ss_hot |
-| shunt_margin_5ua | ff_cold | met on the schematic | 53.7896 deg (at least 0) at ff_cold |
-| shunt_margin_20ua | ff_cold | met on the schematic | 68.8976 deg (at least 0) at ff_cold |
-| shunt_margin_50ua | ff_cold | met on the schematic | 76.2801 deg (at least 0) at ff_cold |
-| shunt_margin_5ua | ff_low_hot | met on the schematic | 58.6037 deg (at least 0) at ff_low_hot |
-| shunt_margin_20ua | ff_low_hot | met on the schematic | 72.669 deg (at least 0) at ff_low_hot |
-| shunt_margin_50ua | ff_low_hot | met on the schematic | 81.4523 deg (at least 0) at ff_low_hot |
-| shunt_margin_5ua | ss_cold_low_rc | met on the schematic | 53.5068 deg (at least 0) at ss_cold_low_rc |
-| shunt_margin_20ua | ss_cold_low_rc | met on the schematic | 70.643 deg (at least 0) at ss_cold_low_rc |
-| shunt_margin_50ua | ss_cold_low_rc | met on the schematic | 81.5097 deg (at least 0) at ss_cold_low_rc |
-| shunt_margin_5ua | ff_hot_high_rc | met on the schematic | 59.3121 deg (at least 0) at ff_hot_high_rc |
-| shunt_margin_20ua | ff_hot_high_rc | met on the schematic | 73.9533 deg (at least 0) at ff_hot_high_rc |
-| shunt_margin_50ua | ff_hot_high_rc | met on the schematic | 81.3197 deg (at least 0) at ff_hot_high_rc |
-| shunt_margin_5ua | sf_hot | met on the schematic | 62.4903 deg (at least 0) at sf_hot |
-| shunt_margin_20ua | sf_hot | met on the schematic | 74.7871 deg (at least 0) at sf_hot |
-| shunt_margin_50ua | sf_hot | met on the schematic | 83.6214 deg (at least 0) at sf_hot |
-| shunt_margin_5ua | fs_cold | met on the schematic | 50.4571 deg (at least 0) at fs_cold |
-| shunt_margin_20ua | fs_cold | met on the schematic | 72.1364 deg (at least 0) at fs_cold |
-| shunt_margin_50ua | fs_cold | met on the schematic | 80.4341 deg (at least 0) at fs_cold |
-| shutdown_current | ss_hot | met on the schematic | 2.52045 nA (at most 500) at ss_hot temp=85 |
-| shutdown_current_stretch | ss_hot | met on the schematic | 2.52045 nA (at most 100) at ss_hot temp=85 |
-| shutdown_current | ff_cold | met on the schematic | 17.81178 nA (at most 500) at ff_cold temp=85 |
-| shutdown_current_stretch | ff_cold | met on the schematic | 17.81178 nA (at most 100) at ff_cold temp=85 |
-| shutdown_current | ff_low_hot | met on the schematic | 12.31916 nA (at most 500) at ff_low_hot temp=85 |
-| shutdown_current_stretch | ff_low_hot | met on the schematic | 12.31916 nA (at most 100) at ff_low_hot temp=85 |
-| shutdown_current | ss_cold_low_rc | met on the schematic | 2.519703 nA (at most 500) at ss_cold_low_rc temp=85 |
-| shutdown_current_stretch | ss_cold_low_rc | met on the schematic | 2.519703 nA (at most 100) at ss_cold_low_rc temp=85 |
-| shutdown_current | ff_hot_high_rc | met on the schematic | 17.81178 nA (at most 500) at ff_hot_high_rc temp=85 |
-| shutdown_current_stretch | ff_hot_high_rc | met on the schematic | 17.81178 nA (at most 100) at ff_hot_high_rc temp=85 |
-| shutdown_current | sf_hot | met on the schematic | 6.021241 nA (at most 500) at sf_hot temp=85 |
-| shutdown_current_stretch | sf_hot | met on the schematic | 6.021241 nA (at most 100) at sf_hot temp=85 |
-| shutdown_current | fs_cold | met on the schematic | 17.1877 nA (at most 500) at fs_cold temp=85 |
-| shutdown_current_stretch | fs_cold | met on the schematic | 17.1877 nA (at most 100) at fs_cold temp=85 |
+| clamp_threshold | ss_hot | met on the schematic | 4.66343 V (at least 4.4, at most 4.9) at ss_hot |
+| clamp_leak | ss_hot | met on the schematic | 0.492568 nA (at most 10) at ss_hot |
+| clamp_response | ss_hot | met on the schematic | 64.0021 ns (at most 200) at ss_hot |
+| clamp_sink | ss_hot | met on the schematic | 58.0251 uA (at least 50) at ss_hot |
+| clamp_threshold | ff_cold | met on the schematic | 4.63481 V (at least 4.4, at most 4.9) at ff_cold |
+| clamp_leak | ff_cold | met on the schematic | 0.276686 nA (at most 10) at ff_cold |
+| clamp_response | ff_cold | met on the schematic | 40.1225 ns (at most 200) at ff_cold |
+| clamp_sink | ff_cold | met on the schematic | 108.526 uA (at least 50) at ff_cold |
+| clamp_threshold | ff_low_hot | met on the schematic | 4.63636 V (at least 4.4, at most 4.9) at ff_low_hot |
+| clamp_leak | ff_low_hot | met on the schematic | 1.30617 nA (at most 10) at ff_low_hot |
+| clamp_response | ff_low_hot | met on the schematic | 48.3766 ns (at most 200) at ff_low_hot |
+| clamp_sink | ff_low_hot | met on the schematic | 74.2927 uA (at least 50) at ff_low_hot |
+| clamp_threshold | ss_cold_low_rc | met on the schematic | 4.67694 V (at least 4.4, at most 4.9) at ss_cold_low_rc |
+| clamp_leak | ss_cold_low_rc | met on the schematic | 0.297109 nA (at most 10) at ss_cold_low_rc |
+| clamp_response | ss_cold_low_rc | met on the schematic | 67.8347 ns (at most 200) at ss_cold_low_rc |
+| clamp_sink | ss_cold_low_rc | met on the schematic | 75.034 uA (at least 50) at ss_cold_low_rc |
+| clamp_threshold | ff_hot_high_rc | met on the schematic | 4.61469 V (at least 4.4, at most 4.9) at ff_hot_high_rc |
+| clamp_leak | ff_hot_high_rc | met on the schematic | 1.26673 nA (at most 10) at ff_hot_high_rc |
+| clamp_response | ff_hot_high_rc | met on the schematic | 33.0859 ns (at most 200) at ff_hot_high_rc |
+| clamp_sink | ff_hot_high_rc | met on the schematic | 82.5782 uA (at least 50) at ff_hot_high_rc |
+| clamp_threshold | sf_hot | met on the schematic | 4.6586 V (at least 4.4, at most 4.9) at sf_hot |
+| clamp_leak | sf_hot | met on the schematic | 2.27263 nA (at most 10) at sf_hot |
+| clamp_response | sf_hot | met on the schematic | 48.741 ns (at most 200) at sf_hot |
+| clamp_sink | sf_hot | met on the schematic | 66.1964 uA (at least 50) at sf_hot |
+| clamp_threshold | fs_cold | met on the schematic | 4.63713 V (at least 4.4, at most 4.9) at fs_cold |
+| clamp_leak | fs_cold | met on the schematic | 0.216576 nA (at most 10) at fs_cold |
+| clamp_response | fs_cold | met on the schematic | 50.3864 ns (at most 200) at fs_cold |
+| clamp_sink | fs_cold | met on the schematic | 99.3207 uA (at least 50) at fs_cold |
+| shunt_margin_5ua | ss_hot | met on the schematic | 59.6524 deg (at least 0) at ss_hot |
+| shunt_margin_20ua | ss_hot | met on the schematic | 75.115 deg (at least 0) at ss_hot |
+| shunt_margin_50ua | ss_hot | met on the schematic | 86.3003 deg (at least 0) at ss_hot |
+| shunt_margin_5ua | ff_cold | met on the schematic | 53.7234 deg (at least 0) at ff_cold |
+| shunt_margin_20ua | ff_cold | met on the schematic | 68.7775 deg (at least 0) at ff_cold |
+| shunt_margin_50ua | ff_cold | met on the schematic | 76.1742 deg (at least 0) at ff_cold |
+| shunt_margin_5ua | ff_low_hot | met on the schematic | 58.5545 deg (at least 0) at ff_low_hot |
+| shunt_margin_20ua | ff_low_hot | met on the schematic | 72.5768 deg (at least 0) at ff_low_hot |
+| shunt_margin_50ua | ff_low_hot | met on the schematic | 81.3492 deg (at least 0) at ff_low_hot |
+| shunt_margin_5ua | ss_cold_low_rc | met on the schematic | 53.4186 deg (at least 0) at ss_cold_low_rc |
+| shunt_margin_20ua | ss_cold_low_rc | met on the schematic | 70.5016 deg (at least 0) at ss_cold_low_rc |
+| shunt_margin_50ua | ss_cold_low_rc | met on the schematic | 81.4295 deg (at least 0) at ss_cold_low_rc |
+| shunt_margin_5ua | ff_hot_high_rc | met on the schematic | 59.239 deg (at least 0) at ff_hot_high_rc |
+| shunt_margin_20ua | ff_hot_high_rc | met on the schematic | 73.8556 deg (at least 0) at ff_hot_high_rc |
+| shunt_margin_50ua | ff_hot_high_rc | met on the schematic | 81.2447 deg (at least 0) at ff_hot_high_rc |
+| shunt_margin_5ua | sf_hot | met on the schematic | 62.4167 deg (at least 0) at sf_hot |
+| shunt_margin_20ua | sf_hot | met on the schematic | 74.6639 deg (at least 0) at sf_hot |
+| shunt_margin_50ua | sf_hot | met on the schematic | 83.5527 deg (at least 0) at sf_hot |
+| shunt_margin_5ua | fs_cold | met on the schematic | 50.3753 deg (at least 0) at fs_cold |
+| shunt_margin_20ua | fs_cold | met on the schematic | 72.0135 deg (at least 0) at fs_cold |
+| shunt_margin_50ua | fs_cold | met on the schematic | 80.3301 deg (at least 0) at fs_cold |
+| shutdown_current | ss_hot | met on the schematic | 2.571178 nA (at most 500) at ss_hot temp=85 |
+| shutdown_current_stretch | ss_hot | met on the schematic | 2.571178 nA (at most 100) at ss_hot temp=85 |
+| shutdown_current | ff_cold | met on the schematic | 20.19863 nA (at most 500) at ff_cold temp=85 |
+| shutdown_current_stretch | ff_cold | met on the schematic | 20.19863 nA (at most 100) at ff_cold temp=85 |
+| shutdown_current | ff_low_hot | met on the schematic | 14.67278 nA (at most 500) at ff_low_hot temp=85 |
+| shutdown_current_stretch | ff_low_hot | met on the schematic | 14.67278 nA (at most 100) at ff_low_hot temp=85 |
+| shutdown_current | ss_cold_low_rc | met on the schematic | 2.570408 nA (at most 500) at ss_cold_low_rc temp=85 |
+| shutdown_current_stretch | ss_cold_low_rc | met on the schematic | 2.570408 nA (at most 100) at ss_cold_low_rc temp=85 |
+| shutdown_current | ff_hot_high_rc | met on the schematic | 20.19865 nA (at most 500) at ff_hot_high_rc temp=85 |
+| shutdown_current_stretch | ff_hot_high_rc | met on the schematic | 20.19865 nA (at most 100) at ff_hot_high_rc temp=85 |
+| shutdown_current | sf_hot | met on the schematic | 6.043099 nA (at most 500) at sf_hot temp=85 |
+| shutdown_current_stretch | sf_hot | met on the schematic | 6.043099 nA (at most 100) at sf_hot temp=85 |
+| shutdown_current | fs_cold | met on the schematic | 25.45618 nA (at most 500) at fs_cold temp=85 |
+| shutdown_current_stretch | fs_cold | met on the schematic | 25.45618 nA (at most 100) at fs_cold temp=85 |
 
 ## Failures
 
-- row startup_time_stretch at ff_hot_high_rc, missed on the schematic: 3.12753 us (at most 2.5) at ff_hot_high_rc
-  - final from 2 TRIP cycles, 3.775 to 7.247 us
+Every run gave its figures and every row was met.

@@ -61,35 +61,35 @@ An enable sequencer of sky130_fd_sc_hd logic cells runs on the gated clock. It a
 
 ## Electrical characteristics
 
-The figures come from the `signoff run signoff/korlin_boost.toml` of the whole macro inside the CI run on a clean clone of commit 8aea320, in ngspice at the five locked corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, passives high), ff_hot (1.98 V, 85 C, passives low), sf_cold (sf, 1.62 V, -40 C, passives low) and fs_hot (fs, 1.98 V, 85 C, passives high). The four drawn core cells (comparator, comparator_bias, sense_resistor, reference_mirror) are simulated from their extracted layout (capacitance only), and the pump, clock driver, switches, timer and output clamp from their schematics. The enable sequencer is its routed netlist: sky130_fd_sc_hd transistor cells in the supply and shutdown runs, and the same netlist through d_cosim on Icarus in the other whole-pump runs. The run ended SIGNOFF PASS. Minimum and maximum are over the five corners, typical is tt. Mismatch figures are 40 fixed-seed samples.
+The figures come from the `signoff run signoff/korlin_boost.toml` of the whole macro inside the CI run on a clean clone of commit a85ae65, in ngspice at the five locked corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, passives high), ff_hot (1.98 V, 85 C, passives low), sf_cold (sf, 1.62 V, -40 C, passives low) and fs_hot (fs, 1.98 V, 85 C, passives high). The four drawn core cells (comparator, comparator_bias, sense_resistor, reference_mirror) are simulated from their extracted layout (capacitance only), and the pump, clock driver, switches, timer and output clamp from their schematics. The enable sequencer is its routed netlist: sky130_fd_sc_hd transistor cells in the supply and shutdown runs, and the same netlist through d_cosim on Icarus in the other whole-pump runs. The run ended SIGNOFF PASS. Minimum and maximum are over the five corners, typical is tt. Mismatch figures are 40 fixed-seed samples.
 
 | Parameter | Conditions | Min | Typ | Max | Limit | Unit |
 |---|---|---|---|---|---|---|
-| Output voltage, mean | 0 to 5 uA | 3.275 | 3.330, 3.319 | 3.418 | 3.069 to 3.531 | V |
-| Output ripple, peak to peak | 5 uA | 41.6 | 61.0 | 91.6 | 150 | mV |
+| Output voltage, mean | 0 to 5 uA | 3.275 | 3.330, 3.320 | 3.418 | 3.069 to 3.531 | V |
+| Output ripple, peak to peak | 5 uA | 41.4 | 60.8 | 87.5 | 150 | mV |
 | Start-up time, enable to 3% of final | 20 pF, no load | 1.440 | 1.717 | 2.171 | 4 (stretch 2.5) | us |
-| Output at the first trip after enable | 20 pF, no load | 3.293 | 3.293 | 3.418 | at least 3.069 | V |
+| Output at the first trip after enable | 20 pF, no load | 3.293 | 3.293 | 3.419 | at least 3.069 | V |
 | Trip point, slow ramp | sense path alone | 3.254 | 3.306 | 3.403 | 3.069 to 3.531 | V |
 | Trip point spread, 3 sigma | tt, mismatch | 3.192 | | 3.437 | 3.069 to 3.531 | V |
 | Reference at the comparator's release | against its final value | +0.02 | +0.02 | +0.15 | -1 to +1 | % |
 | Comparator delay | -100 to +100 nA step | 33.0 | 33.0 | 51.6 | 60 | ns |
 | Comparator offset, 3 sigma about the mean | tt, mismatch | -14.3 | | +6.6 | -30 to +30 | nA |
 | Supply current, enabled, IREF included | no load | | 24.5 | | 40 | uA |
-| Shutdown current, IREF included | 85 C | 2.5 | 4.3 | 17.8 | 500 (stretch 100) | nA |
+| Shutdown current, IREF included | 85 C | 2.6 | 4.7 | 25.5 | 500 (stretch 100) | nA |
 | Bias start-up to 90% |  | 195 | 215 | 253 | 500 | ns |
 | Clamp-loop phase margin | 100 nA either side of the trip, sinking and sourcing | 51.4 | 60.9, 51.4 | 77.6 | at least 45 | deg |
-| READY after the first trip | from 0 V and on re-enable | 163.9 | 198.5, 202.0 | 202.0 | 100 to 225 | ns |
+| READY after the first trip | from 0 V and on re-enable | 164.1 | 198.4, 201.1 | 201.6 | 100 to 225 | ns |
 | Clocks from PUMP_EN to FAULT | no trip ever | 128 | 128 | 128 | 127.5 to 128.5 | clocks |
 | Open-circuit output over 3 VDD | both banks, open loop | 0.950 | 0.956 | 0.961 | at least 0.88 | |
-| Highest output, reference doubled | 6.8 us enabled | 4.580 | 4.689 | 4.735 | 5.0 | V |
-| Highest output, R_s cut at SNS | 6.8 us enabled, fs_hot | | | 4.739 | 5.0 | V |
-| Output clamp threshold | shunt at 10 uA | 4.604 | 4.646 | 4.684 | 4.4 to 4.9 | V |
-| Output clamp threshold, 3 sigma | tt, mismatch | 4.507 | | 4.770 | 4.4 to 4.9 | V |
-| Output clamp shunt current | VOUT 4.3 V | 0.23 | 0.28 | 1.39 | 10 | nA |
-| Output clamp response | VOUT 4.3 to 5.0 V | 34 | 50 | 79 | 200 | ns |
+| Highest output, reference doubled | 6.8 us enabled | 4.580 | 4.689 | 4.736 | 5.0 | V |
+| Highest output, R_s cut at SNS | 6.8 us enabled, fs_hot | | | 4.740 | 5.0 | V |
+| Output clamp threshold | shunt at 10 uA | 4.605 | 4.646 | 4.684 | 4.4 to 4.9 | V |
+| Output clamp threshold, 3 sigma | tt, mismatch | 4.505 | | 4.770 | 4.4 to 4.9 | V |
+| Output clamp shunt current | VOUT 4.3 V | 0.23 | 0.27 | 1.39 | 10 | nA |
+| Output clamp response | VOUT 4.3 to 5.0 V | 35 | 50 | 79 | 200 | ns |
 | Output clamp shunt current | VOUT 5.0 V | 59 | 80 | 104 | at least 50 | uA |
-| Output clamp shunt-loop phase margin | VOUT on 20 pF fed 5, 20 and 50 uA | 51.4 | 55.9, 71.6, 80.3 | 87.5 | at least 0 | deg |
-| Output while the clamp sinks | VOUT on 20 pF fed 5 to 50 uA | 4.574 | 4.616 to 4.810 | 4.900 | | V |
+| Output clamp shunt-loop phase margin | VOUT on 20 pF fed 5, 20 and 50 uA | 51.4 | 55.8, 71.5, 80.2 | 87.5 | at least 0 | deg |
+| Output while the clamp sinks | VOUT on 20 pF fed 5 to 50 uA | 4.575 | 4.616 to 4.811 | 4.901 | | V |
 
 At the trip itself the clamp loop is not stable, and TRIP can toggle more than once as VOUT crosses the trip slowly.
 
@@ -126,7 +126,7 @@ The enable sequencer (rtl/korlin_sequencer.sv, 16 flops) is clocked by the gated
 
 It passes its Verilator testbench around the real-number model with no failed check (58 checks), has no unknown output after reset in Icarus on the RTL and on the routed netlist, and routes on sky130hd with 37.35 ns of setup slack at the slow corner, 0.098 ns of hold slack at the fast corner (5% derate, 50 ns clock) and no route violation. The routed netlist has 53 cells of sky130_fd_sc_hd (732 transistors). Two clock gates of the kit (dlclkp_1) stop every flop's clock once READY or FAULT is set and clock the counter only while it counts. The flow may not use the kit's delay cells: their long pfet_01v8_hvt has a broken model bin at the ss corner (see the failure note on the sequencer at the skewed and slow corners).
 
-In the macro, at every corner of the same `signoff run`, READY rose 164 to 202 ns after the first TRIP that was high at two clock edges in a row, from 0 V and on re-enable with VOUT charged, and FAULT stayed under 0.1 uV. With the sense current too small to trip, FAULT rose 128 clocks after PUMP_EN, PUMP_EN fell, and VOUT peaked at 4.735 V at fs_hot with the reference doubled and at 4.739 V there with R_s cut at SNS. See doc/sequencer.rst.
+In the macro, at every corner of the same `signoff run`, READY rose 164 to 202 ns after the first TRIP that was high at two clock edges in a row, from 0 V and on re-enable with VOUT charged, and FAULT stayed under 0.1 uV. With the sense current too small to trip, FAULT rose 128 clocks after PUMP_EN, PUMP_EN fell, and VOUT peaked at 4.736 V at fs_hot with the reference doubled and at 4.740 V there with R_s cut at SNS. See doc/sequencer.rst.
 
 ## Real-number model
 
@@ -143,12 +143,12 @@ Raise EN with CLK running and the bandgap's current available at IREF. The bias 
 
 Wait for READY before you start a conversion. It rises three to four clock periods after the first trip, with VOUT already above 3.069 V at every corner, and stays high until EN falls. TRIP itself can be watched as a status output.
 
-If FAULT rises, the sense path did not trip within 128 clocks: the pump has stopped and the sense switch is open. The output clamp holds VOUT under 5 V meanwhile, whatever the sense path or IREF does, because its threshold comes from the bandgap's 1.2 V on RREF_P through a divider of VOUT. Its loop is stable: while its shunt sinks the pump's current, 5 to 50 uA, VOUT settles between 4.57 and 4.90 V over the corners, and the shunt releases below its threshold. Drop EN to clear FAULT and READY, then raise it again to retry.
+If FAULT rises, the sense path did not trip within 128 clocks: the pump has stopped and the sense switch is open. The output clamp holds VOUT under 5 V meanwhile, whatever the sense path or IREF does, because its threshold comes from the bandgap's 1.2 V on RREF_P through a divider of VOUT. Its loop is stable: while its shunt sinks the pump's current, 5 to 50 uA, VOUT settles between 4.58 and 4.90 V over the corners, and the shunt releases below its threshold. Drop EN to clear FAULT and READY, then raise it again to retry.
 
 ## What is still open
 
-signoff/pending lists every item that is not met or not built yet. The stability of the comparator's clamp loop at the trip fails: its margin is shown 100 nA either side of the trip, but at the trip itself the loop is not stable, so TRIP can toggle more than once as VOUT crosses the trip slowly. It stands in signoff/pending until it is mended. The start-up stretch is missed at one crossing (below). Every other row of the specification and of the project is met at the five corners, with the start-up stretch of 2.5 us (2.171 us worst, sf_cold) and the shutdown stretch of 100 nA (17.8 nA worst, ff_hot, the current into IREF counted).
+signoff/pending lists every item that is not met or not built yet. The stability of the comparator's clamp loop at the trip fails: its margin is shown 100 nA either side of the trip, but at the trip itself the loop is not stable, so TRIP can toggle more than once as VOUT crosses the trip slowly. It stands in signoff/pending until it is mended. Every other row of the specification and of the project is met at the five corners, with the start-up stretch of 2.5 us (2.171 us worst, sf_cold) and the shutdown stretch of 100 nA (25.5 nA worst, fs_hot, the current into IREF counted).
 
 The bias start-up with EN high while VDD ramps is not yet mended, and the 3.9 V flash-read level is not built. The pump and the output clamp are schematics with estimated wire loads and are not drawn. The p-well junctions of the pump stages are modelled as capacitance alone. A converging model of them (`make well-junction`, page "Forward p-well junctions at start-up") puts 15 to 169 pC into the substrate at a start from 0 V, peaking at 2.8 mA for about 100 ns, with a substrate gain taken from the kit's vertical PNP, a different structure.
 
-The crossings beyond the five corners (`make crossings`, doc/crossings.md) were run on the circuit of commit 15bcd1b, the one of this release, and met every specification and project row. The start-up stretch of 2.5 us was missed at one: 3.127 us at ff, 1.98 V, 85 C with high RC, where the re-enable after the startup testbench's 0.1 us gap overshoots by 211 mV and VOUT settles back through the light load (2.913 us there with the output clamp before its current-mirror detector). Otherwise start-up was at most 2.271 us (ss, -40 C, low RC). The highest mean output was 3.474 V (fs, 1.98 V, -40 C), the greatest ripple at 5 uA 87.2 mV (ff, 1.98 V, 85 C, high RC), and the output clamp's shunt-loop margin 50 to 86 degrees. The re-enable gap sweep (doc/reenable_gaps.md) and the open-sense mismatch record (doc/open_mismatch.md) were made on commit 1eebe04, with one bank and level-shifted gates, and were not run again.
+The crossings beyond the five corners (`make crossings`, doc/crossings.md) were run on the circuit of commit a85ae65, the one of this release, and met every specification and project row, both stretch rows included. Start-up was at most 2.271 us (ss, -40 C, low RC), the highest mean output 3.471 V (fs, 1.98 V, -40 C), the greatest ripple at 5 uA 96.7 mV (ff, 1.98 V, 85 C, high RC), and the output clamp's shunt-loop margin 50 to 86 degrees. The re-enable gap sweep (doc/reenable_gaps.md) and the open-sense mismatch record (doc/open_mismatch.md) were made on commit 1eebe04, with one bank and level-shifted gates, and were not run again.
