@@ -77,7 +77,7 @@ test: $(VPY) $(GDS) $(SEQUENCER)
 # sweeps outside CI, each writing its page in doc/
 # Narrow them while working, e.g. make crossings BENCHES=trip_point CROSSINGS=ss_hot
 GAPS ?= 0.1u,0.3u,1u,3u,10u
-BENCHES ?= startup,regulation,comparator_delay,clamp_loop,clamp_range,bias_startup,trip_point,clamp_threshold,clamp_stability,shutdown
+BENCHES ?= startup,regulation,comparator_delay,clamp_loop,clamp_range,bias_startup,trip_point,clamp_threshold,clamp_stability,trip_loop,shutdown
 CROSSINGS ?= ss_hot,ff_cold,ff_low_hot,ss_cold_low_rc,ff_hot_high_rc,sf_hot,fs_cold
 JOBS ?= 4
 

@@ -40,9 +40,13 @@ XMcl IN enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.
 * threshold sits near E, at short L, so that it loads out lightly. Its
 * threshold mismatch reaches the offset only through the clamp pair's
 * current at the switching point, which the long Mn and Mp keep near 1 nA.
+* Its cascodes share VCP and VCN with the amplifier's, and rp and rn swing
+* by hundreds of millivolts as it switches. Their gate capacitance couples
+* that swing into the lines and so into the amplifier's starved current,
+* which closes a second loop around out. The cascodes are therefore small.
 XMri_p rp out VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ short, to keep out light
-XMrc_p rst VCP rp VDD sky130_fd_pr__pfet_01v8 w=5.04 l=1 ad=1.46 as=1.46 pd=10.6 ps=10.6 $ same current density as the amplifier cascode
-XMrc_n rst VCN rn VSS sky130_fd_pr__nfet_01v8 w=5.04 l=1 ad=1.46 as=1.46 pd=10.6 ps=10.6
+XMrc_p rst VCP rp VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.25 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ W/L of 5 sets the starved current, on a sixteenth of the gate area of 5.04/1
+XMrc_n rst VCN rn VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.25 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ as Mrc_p
 XMri_n rn out VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * gate the decision with BIAS_OK

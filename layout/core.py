@@ -791,8 +791,8 @@ def comparator_bias(layout):
 # The clamp pair, the amplifier, the first restoring inverter and the gate
 # sit at the left, each NMOS under its PMOS partner in the same column, and
 # the nets between the rows (COMPARATOR_BAND) run in met2 between them, a
-# few um long. The cascodes are two fingers around one drain, which halves
-# the drain diffusion and metal on out and rst.
+# few um long. The amplifier's cascodes are two fingers around one drain,
+# which halves the drain diffusion and metal on out.
 COMPARATOR_NMOS = [
     # name, W, L, drain, gate, source, column, fingers
     ("Mn", 0.42, 0.6, "IN", "VN", "fb", 0),
@@ -800,7 +800,7 @@ COMPARATOR_NMOS = [
     ("Mai_n", 1.26, 4, "an", "IN", "VSS", 2),
     ("Mac_n", 2, 0.5, "out", "VCN", "an", 3, 2),
     ("Mri_n", 0.42, 1, "rn", "out", "VSS", 4),
-    ("Mrc_n", 5.04, 1, "rst", "VCN", "rn", 5, 2),
+    ("Mrc_n", 1.26, 0.25, "rst", "VCN", "rn", 5),
     ("Mg_na", 0.42, 0.15, "tripb", "rst", "gn", 6),
     ("Mg_nb", 0.42, 0.15, "gn", "BIAS_OK", "VSS", 7),
     ("Mo_n", 0.5, 0.15, "TRIP", "tripb", "VSS", 8),
@@ -811,7 +811,7 @@ COMPARATOR_PMOS = [
     ("Mai_p", 3, 4, "ap", "IN", "VDD", 2),
     ("Mac_p", 2, 0.5, "out", "VCP", "ap", 3, 2),
     ("Mri_p", 0.5, 0.5, "rp", "out", "VDD", 4),
-    ("Mrc_p", 5.04, 1, "rst", "VCP", "rp", 5, 2),
+    ("Mrc_p", 1.26, 0.25, "rst", "VCP", "rp", 5),
     ("Mg_pa", 0.42, 0.15, "tripb", "rst", "VDD", 6),
     ("Mg_pb", 0.42, 0.15, "tripb", "BIAS_OK", "VDD", 7),
     ("Mo_p", 1.5, 0.25, "TRIP", "tripb", "VDD", 8),

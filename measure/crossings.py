@@ -33,6 +33,7 @@ BENCHES = [
     ("trip_point", []),
     ("clamp_threshold", []),
     ("clamp_stability", []),
+    ("trip_loop", []),
     ("shutdown", []),
 ]
 

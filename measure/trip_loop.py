@@ -1,13 +1,10 @@
 # Clamp loop margin at the trip and TRIP's edges on a slow ramp through it
 
-import math
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
-from measure.waveform import MeasureError, logic_edges, read_table, value_at
+from measure.waveform import MeasureError, locate, logic_edges, read_table, report, value_at
 
 # net input currents at which the deck writes the loop gain, by file suffix
 POINTS = (("m10", -10), ("m3", -3), ("0", 0), ("p3", 3), ("p10", 10))
@@ -104,36 +101,18 @@ def edges(table):
     return figures, notes
 
 
+def measure_folder(folder):
+    figures, notes = margins(folder)
+    edge_figures, edge_notes = edges(read_table(folder / "trip_loop_ramp.txt", RAMP_COLUMNS))
+    return figures + edge_figures, notes + edge_notes
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else list(argv)
-    if len(argv) > 1:
-        print("measure.trip_loop: usage: python -m measure.trip_loop [folder]", file=sys.stderr)
+    folder = locate("measure.trip_loop", "", argv)
+    if folder is None:
         return 2
-    if argv:
-        folder = Path(argv[0])
-    elif os.environ.get("SIGNOFF_DIR"):
-        folder = Path(os.environ["SIGNOFF_DIR"])
-    else:
-        print("measure.trip_loop: no folder given and SIGNOFF_DIR is not set", file=sys.stderr)
-        return 2
-
-    # measure, printing nothing unless every figure is sound
-    try:
-        figures, notes = margins(folder)
-        edge_figures, edge_notes = edges(read_table(folder / "trip_loop_ramp.txt", RAMP_COLUMNS))
-        figures, notes = figures + edge_figures, notes + edge_notes
-        for name, value in figures:
-            if not math.isfinite(value):
-                raise MeasureError(f"{name} came out as {value}")
-    except MeasureError as error:
-        print(f"measure.trip_loop: {folder}: {error}", file=sys.stderr)
-        return 1
-
-    for note in notes:
-        print(f"note: {note}")
-    for name, value in figures:
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report("measure.trip_loop", folder, lambda: measure_folder(folder))
 
 
 if __name__ == "__main__":

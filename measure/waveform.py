@@ -142,26 +142,23 @@ def whole_cycles(edges, start, stop):
     return list(zip(inside[:-1], inside[1:]))
 
 
-def run_measurement(program, file_name, columns, measure, argv=None):
-    """Read the data file, print notes and figures, and return the exit status."""
-    argv = sys.argv[1:] if argv is None else list(argv)
-
-    # find the data file
+def locate(program, file_name, argv):
+    """The path named on the command line, or file_name in SIGNOFF_DIR; None after a usage message."""
     if len(argv) > 1:
-        print(f"{program}: usage: python -m {program} [{file_name}]", file=sys.stderr)
-        return 2
+        print(f"{program}: usage: python -m {program} [{file_name or 'folder'}]", file=sys.stderr)
+        return None
     if argv:
-        path = Path(argv[0])
-    elif os.environ.get("SIGNOFF_DIR"):
-        path = Path(os.environ["SIGNOFF_DIR"]) / file_name
-    else:
-        print(f"{program}: no data file given and SIGNOFF_DIR is not set", file=sys.stderr)
-        return 2
+        return Path(argv[0])
+    if os.environ.get("SIGNOFF_DIR"):
+        return Path(os.environ["SIGNOFF_DIR"]) / file_name
+    print(f"{program}: no {'data file' if file_name else 'folder'} given and SIGNOFF_DIR is not set", file=sys.stderr)
+    return None
 
-    # measure, printing nothing unless every figure is sound
+
+def report(program, path, compute):
+    """Print the notes and figures that compute returns, printing nothing unless every figure is sound."""
     try:
-        table = read_table(path, columns)
-        figures, notes = measure(table)
+        figures, notes = compute()
         for name, value in figures:
             if not math.isfinite(value):
                 raise MeasureError(f"{name} came out as {value}")
@@ -174,3 +171,12 @@ def run_measurement(program, file_name, columns, measure, argv=None):
     for name, value in figures:
         print(f"{name} = {value:.6g}")
     return 0
+
+
+def run_measurement(program, file_name, columns, measure, argv=None):
+    """Read the data file, print notes and figures, and return the exit status."""
+    argv = sys.argv[1:] if argv is None else list(argv)
+    path = locate(program, file_name, argv)
+    if path is None:
+        return 2
+    return report(program, path, lambda: measure(read_table(path, columns)))
