@@ -459,6 +459,13 @@ otherwise.
      - A current-mirror detector leaves VOUT the only high-impedance node.
      - shunt_margin rows, 5 to 50 uA, every corner, 51 to 87 degrees
        (CI run of commit a85ae65).
+   * - 15
+     - Comparator clamp loop without margin at the trip; TRIP toggled on
+       slow crossings.
+     - minor
+     - Smaller restoring-inverter cascodes no longer kick VCN and VCP.
+     - trip_loop, every corner: 24 to 74 degrees, one TRIP edge
+       (CI run of commit 67021c6).
 
 Faults of the review of the plan for the 3.9 V level and the referenced clamp
 -----------------------------------------------------------------------------

@@ -62,7 +62,8 @@ Attempts, each `signoff sim` of trip_loop:
   resistor and a capacitor in the drawn cell and filters less.
 - 1.26/0.25, one finger, drawn and extracted: the rows below.
 
-After the fix, on the extracted core:
+After the fix, on the extracted core (`signoff sim`, and the same figures
+in the clean-clone CI run of commit 67021c6, which ended SIGNOFF PASS):
 
 ======== ========= ============== =========== ==============
 corner   at 0 nA   3 nA, worse    10 nA,      TRIP edges on
@@ -84,6 +85,16 @@ a polarity error. The trip point's 3-sigma spread read 3.167 to 3.457 V
 order, so each sample draws other mismatch; on the schematic, where the
 samples draw the same, the spread was 3.186 to 3.442 V after the fix and
 3.188 to 3.443 V before.
+
+In that CI run the start-up row at fs_hot moved from 1.440 us (CI run of
+commit a85ae65) to 2.467 us, still under the 2.5 us stretch. The start from
+0 V took 1.417 us; the re-enable set the figure. The first enable's
+regulation left VOUT at 3.302 V at the re-enable, against 3.357 V before, so at
+the settle timer's release VOUT stood within 10 mV of the trip with the
+comparator's input not yet settled. TRIP read low, three transfers of both
+banks ran (179 mV over, 49 mV before), and VOUT fell back on the sense
+current alone. Where EN falls in the ripple sets this, and the comparator's
+delay at 100 nA fell at every corner.
 
 What remains at the trip is the clamp loop itself: the clamp pair carries
 a few nA there, its source conductance puts a pole on out near the

@@ -203,7 +203,7 @@ Results
 -------
 
 Each figure below comes from the ``signoff run signoff/korlin_boost.toml``
-inside the CI run on a clean clone of commit a85ae65, which ended
+inside the CI run on a clean clone of commit 67021c6, which ended
 SIGNOFF PASS, with the project's
 model/korlin_boost_model.sv for the sequencer bench.
 
@@ -225,14 +225,14 @@ run gave, over the five locked corners:
 =============================== ============ ===============================
 Row                             Limit        Result
 =============================== ============ ===============================
-sequencer_ready_delay           100-225 ns   164.1 to 200.8 ns
-sequencer_ready_reenable        100-225 ns   187.5 to 201.6 ns
+sequencer_ready_delay           100-225 ns   153.2 to 200.7 ns
+sequencer_ready_reenable        100-225 ns   161.7 to 201.3 ns
 sequencer_ready_cleared         0.3 V        under 0.1 uV
 sequencer_no_fault              0.3 V        under 0.1 uV
 sequencer_fault_no_trip         127.5-128.5  128 clocks at every corner
 sequencer_fault_stops_pump      0.1 V        under 0.05 mV
 sequencer_no_ready              0.3 V        under 0.1 uV
-supply_current                  40 uA        24.5 uA at tt, IREF included
+supply_current                  40 uA        24.8 uA at tt, IREF included
 shutdown_current                500 nA       2.6 to 25.5 nA, IREF included
 =============================== ============ ===============================
 
@@ -247,8 +247,8 @@ that stays high for a clock period, the sequencer's first trip. In an
 earlier run, on the re-enable at tt, a 36 ns TRIP pulse came first, and
 READY rose 301.5 ns after it (see the failure note "READY late on
 re-enable: a TRIP pulse shorter than a clock"). In this run one such pulse
-came first, on the re-enable at tt, and READY rose 351.4 ns after it and
-201.1 ns after the first trip.
+came first, on the re-enable at tt, and READY rose 301.4 ns after it and
+191.7 ns after the first trip.
 
 In a sequencer bench run of the build before the sixteen-clock settle timer, the model, at its typical parameters, reached READY
 from 0 V with VOUT at 3.339 V, and with no trip VOUT rose no higher

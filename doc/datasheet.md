@@ -44,7 +44,7 @@ An enable sequencer of sky130_fd_sc_hd logic cells runs on the gated clock. It a
 | IREF | input | 1 uA reference current from the bandgap, sunk by the macro while EN is high and blocked while EN is low |
 | RREF_P, RREF_N | analog | ends of R_r, which the bandgap uses as its reference resistor; the output clamp senses RREF_P's 1.2 V with a gate |
 | VOUT | output | regulated 3.3 V, for up to 20 pF and 0 to 5 uA |
-| TRIP | output | comparator decision, high while VOUT is above its trip point; it can toggle more than once while VOUT crosses the trip slowly |
+| TRIP | output | comparator decision, high while VOUT is above its trip point |
 | READY | output | VDD logic, high from the first trip after enable that lasts a clock period until EN falls |
 | FAULT | output | VDD logic, high after 128 clocks of PUMP_EN without a first trip; the pump is stopped and the sense switch open until EN falls |
 
@@ -61,24 +61,26 @@ An enable sequencer of sky130_fd_sc_hd logic cells runs on the gated clock. It a
 
 ## Electrical characteristics
 
-The figures come from the `signoff run signoff/korlin_boost.toml` of the whole macro inside the CI run on a clean clone of commit a85ae65, in ngspice at the five locked corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, passives high), ff_hot (1.98 V, 85 C, passives low), sf_cold (sf, 1.62 V, -40 C, passives low) and fs_hot (fs, 1.98 V, 85 C, passives high). The four drawn core cells (comparator, comparator_bias, sense_resistor, reference_mirror) are simulated from their extracted layout (capacitance only), and the pump, clock driver, switches, timer and output clamp from their schematics. The enable sequencer is its routed netlist: sky130_fd_sc_hd transistor cells in the supply and shutdown runs, and the same netlist through d_cosim on Icarus in the other whole-pump runs. The run ended SIGNOFF PASS. Minimum and maximum are over the five corners, typical is tt. Mismatch figures are 40 fixed-seed samples.
+The figures come from the `signoff run signoff/korlin_boost.toml` of the whole macro inside the CI run on a clean clone of commit 67021c6, in ngspice at the five locked corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, passives high), ff_hot (1.98 V, 85 C, passives low), sf_cold (sf, 1.62 V, -40 C, passives low) and fs_hot (fs, 1.98 V, 85 C, passives high). The four drawn core cells (comparator, comparator_bias, sense_resistor, reference_mirror) are simulated from their extracted layout (capacitance only), and the pump, clock driver, switches, timer and output clamp from their schematics. The enable sequencer is its routed netlist: sky130_fd_sc_hd transistor cells in the supply and shutdown runs, and the same netlist through d_cosim on Icarus in the other whole-pump runs. The run ended SIGNOFF PASS. Minimum and maximum are over the five corners, typical is tt. Mismatch figures are 40 fixed-seed samples.
 
 | Parameter | Conditions | Min | Typ | Max | Limit | Unit |
 |---|---|---|---|---|---|---|
-| Output voltage, mean | 0 to 5 uA | 3.275 | 3.330, 3.320 | 3.418 | 3.069 to 3.531 | V |
-| Output ripple, peak to peak | 5 uA | 41.4 | 60.8 | 87.5 | 150 | mV |
-| Start-up time, enable to 3% of final | 20 pF, no load | 1.440 | 1.717 | 2.171 | 4 (stretch 2.5) | us |
-| Output at the first trip after enable | 20 pF, no load | 3.293 | 3.293 | 3.419 | at least 3.069 | V |
-| Trip point, slow ramp | sense path alone | 3.254 | 3.306 | 3.403 | 3.069 to 3.531 | V |
-| Trip point spread, 3 sigma | tt, mismatch | 3.192 | | 3.437 | 3.069 to 3.531 | V |
+| Output voltage, mean | 0 to 5 uA | 3.260 | 3.322, 3.317 | 3.413 | 3.069 to 3.531 | V |
+| Output ripple, peak to peak | 5 uA | 41.2 | 52.8 | 87.1 | 150 | mV |
+| Start-up time, enable to 3% of final | 20 pF, no load | 1.565 | 1.717 | 2.467 | 4 (stretch 2.5) | us |
+| Output at the first trip after enable | 20 pF, no load | 3.293 | 3.293 | 3.394 | at least 3.069 | V |
+| Trip point, slow ramp | sense path alone | 3.252 | 3.304 | 3.402 | 3.069 to 3.531 | V |
+| Trip point spread, 3 sigma | tt, mismatch | 3.167 | | 3.457 | 3.069 to 3.531 | V |
 | Reference at the comparator's release | against its final value | +0.02 | +0.02 | +0.15 | -1 to +1 | % |
-| Comparator delay | -100 to +100 nA step | 33.0 | 33.0 | 51.6 | 60 | ns |
-| Comparator offset, 3 sigma about the mean | tt, mismatch | -14.3 | | +6.6 | -30 to +30 | nA |
-| Supply current, enabled, IREF included | no load | | 24.5 | | 40 | uA |
+| Comparator delay | -100 to +100 nA step | 30.4 | 30.4 | 49.7 | 60 | ns |
+| Comparator offset, 3 sigma about the mean | tt, mismatch | -14.5 | | +6.3 | -30 to +30 | nA |
+| Supply current, enabled, IREF included | no load | | 24.8 | | 40 | uA |
 | Shutdown current, IREF included | 85 C | 2.6 | 4.7 | 25.5 | 500 (stretch 100) | nA |
-| Bias start-up to 90% |  | 195 | 215 | 253 | 500 | ns |
-| Clamp-loop phase margin | 100 nA either side of the trip, sinking and sourcing | 51.4 | 60.9, 51.4 | 77.6 | at least 45 | deg |
-| READY after the first trip | from 0 V and on re-enable | 164.1 | 198.4, 201.1 | 201.6 | 100 to 225 | ns |
+| Bias start-up to 90% |  | 195 | 214 | 253 | 500 | ns |
+| Clamp-loop phase margin | 100 nA either side of the trip, sinking and sourcing | 51.8 | 61.1, 51.8 | 78.3 | at least 45 | deg |
+| Clamp-loop phase margin at the trip | net input 0, 3 and 10 nA either side, through the sense path | 24.3 | 30.6, 27.3, 31.3 | 74.4 | at least 0 | deg |
+| TRIP edges on a crossing of the trip | VOUT ramped at 40 mV/us | 1 | 1 | 1 | at most 1 | |
+| READY after the first trip | from 0 V and on re-enable | 153.2 | 200.7, 191.7 | 201.3 | 100 to 225 | ns |
 | Clocks from PUMP_EN to FAULT | no trip ever | 128 | 128 | 128 | 127.5 to 128.5 | clocks |
 | Open-circuit output over 3 VDD | both banks, open loop | 0.950 | 0.956 | 0.961 | at least 0.88 | |
 | Highest output, reference doubled | 6.8 us enabled | 4.580 | 4.689 | 4.736 | 5.0 | V |
@@ -87,17 +89,19 @@ The figures come from the `signoff run signoff/korlin_boost.toml` of the whole m
 | Output clamp threshold, 3 sigma | tt, mismatch | 4.505 | | 4.770 | 4.4 to 4.9 | V |
 | Output clamp shunt current | VOUT 4.3 V | 0.23 | 0.27 | 1.39 | 10 | nA |
 | Output clamp response | VOUT 4.3 to 5.0 V | 35 | 50 | 79 | 200 | ns |
-| Output clamp shunt current | VOUT 5.0 V | 59 | 80 | 104 | at least 50 | uA |
+| Output clamp shunt current | VOUT 5.0 V | 59 | 80 | 103 | at least 50 | uA |
 | Output clamp shunt-loop phase margin | VOUT on 20 pF fed 5, 20 and 50 uA | 51.4 | 55.8, 71.5, 80.2 | 87.5 | at least 0 | deg |
 | Output while the clamp sinks | VOUT on 20 pF fed 5 to 50 uA | 4.575 | 4.616 to 4.811 | 4.901 | | V |
 
-At the trip itself the clamp loop is not stable, and TRIP can toggle more than once as VOUT crosses the trip slowly.
+The clamp-loop rows open the loop between the amplifier's output and the clamp pair with a two-injection probe. clamp_loop feeds IN from an ideal source 100 nA either side of the trip. trip_loop wires the sense path, mirror and comparator as the macro does, holds VOUT where the net current into IN is 0, 3 or 10 nA either side of the trip, and reads the smallest margin over every unity crossing; it then ramps VOUT through the trip at 40 mV/us and counts TRIP's edges. The margin at the trip is lower than at 100 nA, because the clamp pair carries only a few nA there.
+
+The start-up time is the worse of a start from 0 V and a re-enable after 0.1 us with VOUT charged. At fs_hot the re-enable was the worse: VOUT stood within 10 mV of the trip at the settle timer's release, before the comparator's input had settled, so TRIP read low and three transfers of both banks ran before the sampled TRIP stopped them. VOUT, 179 mV over, then fell back into the 3% band on the sense current alone. From 0 V, start-up took 1.417 to 2.171 us.
 
 The supply and shutdown currents include the sequencer, as transistor cells, and the current that enters IREF from the bandgap model. The supply current is taken at tt, over whole TRIP cycles of an 8 us run with no load. The trip point's spread includes the bench's model of the bandgap output, whose copy mirror spreads by 1.2% (sigma) on its own, about 36 mV at VOUT by hand; with an ideal reference source the CI run of commit 7e3f102 read 3.224 to 3.357 V on the earlier build. The READY delay counts from the first TRIP that stays high for a clock period, which is the sequencer's first trip, to READY. FAULT counts from the rise of PUMP_EN. The open-circuit row comes from pump_open, the pump stages and clock driver alone into 2 pF, with resistors for the sense and clamp-detector loads. sense_cut runs once, at fs_hot, in the pump's strongest mode. The output clamp's rows come from its own testbenches, the clamp alone: clamp_threshold ramps VOUT from 3.5 to 5.2 V and steps it from 4.3 to 5.0 V through 100 ohm, and clamp_stability holds VOUT on 20 pF fed a constant current and opens the loop at the shunt's gate with a two-injection probe. The response counts from the step to the shunt's lasting crossing of 10 uA. The clamp is a schematic.
 
 ## Typical curves
 
-The curves below are drawn by `make curves` (measure/curves.py) from `signoff sim` sweeps of the same configuration on commit 4b7c733 and from the start-up waveforms of the `signoff run` in the CI run of commit c07e9a5. Their pump, sense path and startup testbench are those named above, and their output clamp the one before its current-mirror detector, which draws about 1.3 uA less from VDD; doc/curves.md lists every point. The supply curve comes from the supply testbench, with the sequencer as transistor cells and the current into IREF included.
+The curves below are drawn by `make curves` (measure/curves.py) from `signoff sim` sweeps of the same configuration on commit 4b7c733 and from the start-up waveforms of the `signoff run` in the CI run of commit c07e9a5. Their pump, sense path and startup testbench are those named above. Their output clamp is the one before its current-mirror detector, which draws about 1.3 uA less from VDD, and their comparator the one before its restoring inverter's cascodes went from 5.04/1 to 1.26/0.25; doc/curves.md lists every point. The supply curve comes from the supply testbench, with the sequencer as transistor cells and the current into IREF included.
 
 ![Start-up at the five corners](datasheet_startup.png)
 
@@ -126,7 +130,7 @@ The enable sequencer (rtl/korlin_sequencer.sv, 16 flops) is clocked by the gated
 
 It passes its Verilator testbench around the real-number model with no failed check (58 checks), has no unknown output after reset in Icarus on the RTL and on the routed netlist, and routes on sky130hd with 37.35 ns of setup slack at the slow corner, 0.098 ns of hold slack at the fast corner (5% derate, 50 ns clock) and no route violation. The routed netlist has 53 cells of sky130_fd_sc_hd (732 transistors). Two clock gates of the kit (dlclkp_1) stop every flop's clock once READY or FAULT is set and clock the counter only while it counts. The flow may not use the kit's delay cells: their long pfet_01v8_hvt has a broken model bin at the ss corner (see the failure note on the sequencer at the skewed and slow corners).
 
-In the macro, at every corner of the same `signoff run`, READY rose 164 to 202 ns after the first TRIP that was high at two clock edges in a row, from 0 V and on re-enable with VOUT charged, and FAULT stayed under 0.1 uV. With the sense current too small to trip, FAULT rose 128 clocks after PUMP_EN, PUMP_EN fell, and VOUT peaked at 4.736 V at fs_hot with the reference doubled and at 4.740 V there with R_s cut at SNS. See doc/sequencer.rst.
+In the macro, at every corner of the same `signoff run`, READY rose 153 to 202 ns after the first TRIP that was high at two clock edges in a row, from 0 V and on re-enable with VOUT charged, and FAULT stayed under 0.1 uV. With the sense current too small to trip, FAULT rose 128 clocks after PUMP_EN, PUMP_EN fell, and VOUT peaked at 4.736 V at fs_hot with the reference doubled and at 4.740 V there with R_s cut at SNS. See doc/sequencer.rst.
 
 ## Real-number model
 
@@ -135,11 +139,11 @@ model/korlin_boost_model.sv models the whole macro in real-number SystemVerilog 
     verilator --binary --timing -Wno-fatal --top-module tb_startup model/korlin_boost_model.sv model/korlin_boost_harness.sv model/tb_startup.sv
     obj_dir/Vtb_startup +c_load=30e-12 +i_load=2e-6    # prints start_time_us
 
-At tt the model starts up in 1.711 us against 1.717 us for the transistors (-0.34%, `signoff run` of the same CI run, transistors with the extracted core and the routed sequencer). At fs_hot it starts in 1.436 us against 1.440 us (-0.32%), from one `signoff sim` of the model bench at tt and fs_hot on the circuit of commit c8193ad with the model of commit 5419362. `make model-loads` and `make model-bursts` use it for records too long for ngspice (doc/model_loads.md, doc/model_bursts.md), run again on commit 4b7c733. See doc/model.md.
+At tt the model starts up in 1.711 us against 1.717 us for the transistors (-0.31%, `signoff run` of the same CI run, transistors with the extracted core and the routed sequencer). At fs_hot it starts in 1.436 us against 1.440 us (-0.32%), from one `signoff sim` of the model bench at tt and fs_hot on the circuit of commit c8193ad with the model of commit 5419362. `make model-loads` and `make model-bursts` use it for records too long for ngspice (doc/model_loads.md, doc/model_bursts.md), run again on commit 4b7c733. See doc/model.md.
 
 ## Using korlin-boost
 
-Raise EN with CLK running and the bandgap's current available at IREF. The bias settles within about 250 ns, the reference mirror's gate is brought up by its kick, and the settle timer lets the first transfer through sixteen clock edges after enable, when the reference is within 0.2% of its final value at every corner. The second bank runs from the third clock edge until READY. VOUT reaches 3% of its final value within 1.440 to 2.171 us. Between bursts, drop EN: the clock stops at the first gate, the sense path opens, the mirror blocks IREF, and VOUT keeps its charge on the load, so a re-enable after a short gap settles at once. Keep the load under 5 uA and the load capacitance near 20 pF, since the ripple and the start-up time scale with both.
+Raise EN with CLK running and the bandgap's current available at IREF. The bias settles within about 250 ns, the reference mirror's gate is brought up by its kick, and the settle timer lets the first transfer through sixteen clock edges after enable, when the reference is within 0.2% of its final value at every corner. The second bank runs from the third clock edge until READY. VOUT reaches 3% of its final value within 1.417 to 2.171 us from 0 V, and within 2.467 us on a re-enable that begins near the trip. Between bursts, drop EN: the clock stops at the first gate, the sense path opens, the mirror blocks IREF, and VOUT keeps its charge on the load, so a re-enable after a short gap settles at once. Keep the load under 5 uA and the load capacitance near 20 pF, since the ripple and the start-up time scale with both.
 
 Wait for READY before you start a conversion. It rises three to four clock periods after the first trip, with VOUT already above 3.069 V at every corner, and stays high until EN falls. TRIP itself can be watched as a status output.
 
@@ -147,7 +151,7 @@ If FAULT rises, the sense path did not trip within 128 clocks: the pump has stop
 
 ## What is still open
 
-signoff/pending lists every item that is not met or not built yet. The stability of the comparator's clamp loop at the trip fails: its margin is shown 100 nA either side of the trip, but at the trip itself the loop is not stable, so TRIP can toggle more than once as VOUT crosses the trip slowly. It stands in signoff/pending until it is mended. Every other row of the specification and of the project is met at the five corners, with the start-up stretch of 2.5 us (2.171 us worst, sf_cold) and the shutdown stretch of 100 nA (25.5 nA worst, fs_hot, the current into IREF counted).
+signoff/pending lists every item that is not met or not built yet; it is empty. Every row of the specification and of the project is met at the five corners, with the start-up stretch of 2.5 us (2.467 us worst, fs_hot, on the re-enable) and the shutdown stretch of 100 nA (25.5 nA worst, fs_hot, the current into IREF counted).
 
 The bias start-up with EN high while VDD ramps is not yet mended, and the 3.9 V flash-read level is not built. The pump and the output clamp are schematics with estimated wire loads and are not drawn. The p-well junctions of the pump stages are modelled as capacitance alone. A converging model of them (`make well-junction`, page "Forward p-well junctions at start-up") puts 15 to 169 pC into the substrate at a start from 0 V, peaking at 2.8 mA for about 100 ns, with a substrate gain taken from the kit's vertical PNP, a different structure.
 
