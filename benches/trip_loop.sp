@@ -19,7 +19,8 @@ VIREF BGO IREF 0
 VSET VSET 0 3.3
 VRAMP VOUT VSET pwl(0 0 1.5u -60m 2u -60m 5u 60m 5.5u 60m 8.5u -60m 9u -60m)
 
-* sense path, mirror and comparator as the top cell wires them
+* sense path, mirror and comparator as the top cell wires them, except that
+* BIAS_OK releases the comparator, since no clock runs the settle timer
 Xswitch VOUT SNS VCMP EN VDD VSS sense_switch
 Xresistor SNS VCMP IN RREF_P RREF_N VSS sense_resistor
 Xmirror IREF IN EN BIAS_OK VDD VSS reference_mirror

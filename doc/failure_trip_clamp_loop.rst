@@ -96,6 +96,17 @@ banks ran (179 mV over, 49 mV before), and VOUT fell back on the sense
 current alone. Where EN falls in the ripple sets this, and the comparator's
 delay at 100 nA fell at every corner.
 
+The crossings (`make crossings` on commit 67021c6) then read one polarity
+error in clamp_range at ff_cold and at ff_hot_high_rc, at the end of the
+first step, where the input sinks 1 uA. TRIP was low, as it should be, and
+IN was the same as before to 0.1 mV. The net current comes from two
+ammeters, and from one time point to the next they alternated between
++0.805 and -2.847 uA at ff_cold (+0.999 and -3.042 uA before the fix, whose
+step ended on the negative point); the measurement read the last point
+alone. It now averages the net current over the last 20 ns of each step,
+as the trip-point measurement does with the mirror's current, and both
+runs read no error.
+
 What remains at the trip is the clamp loop itself: the clamp pair carries
 a few nA there, its source conductance puts a pole on out near the
 crossover, and the margin is 24 to 74 degrees rather than the 45 that the

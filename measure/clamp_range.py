@@ -2,10 +2,14 @@
 
 import numpy as np
 
-from measure.waveform import MeasureError, run_measurement
+from measure.waveform import MeasureError, run_measurement, time_mean
 
 COLUMNS = ("time", "level", "inet", "trip", "vin", "supply")
 DEAD_BAND = 0.1e-6
+# The net current comes from ammeters, which the integrator can leave
+# alternating from one time point to the next by microamps about their
+# value. It is averaged over the last nanoseconds of each step.
+CURRENT_WINDOW = 20e-9
 LOGIC_LOW, LOGIC_HIGH = 0.2, 0.8
 MINIMUM_STEPS = 4
 
@@ -28,8 +32,12 @@ def measure(table):
 
     # judge every step outside the dead band at its end
     errors, judged, signs = 0, 0, set()
+    time = table["time"]
     for index in ends:
-        current = float(table["inet"][index])
+        end = float(time[index])
+        if end - CURRENT_WINDOW < time[0]:
+            raise MeasureError(f"the step ending at {end * 1e6:.3f} us is shorter than the current window")
+        current = time_mean(time, table["inet"], end - CURRENT_WINDOW, end)
         if abs(current) <= DEAD_BAND:
             continue
         judged += 1

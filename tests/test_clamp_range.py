@@ -134,3 +134,16 @@ def test_garbled_file_fails(tmp_path, call_main):
     print(errors.strip())
     assert status != 0 and figures == {}
     assert "not a number" in errors
+
+
+def test_ammeter_ringing_at_a_step_end_is_averaged(tmp_path, call_main):
+    # alternate points of the net current swing by 3.8 uA about it, as the
+    # integrator left them in a run at ff_cold; the last point of a step can
+    # then read the wrong sign
+    table = staircase()
+    swing = np.where(np.arange(len(table["time"])) % 2 == 0, 1.9e-6, -1.9e-6)
+    table["inet"] = table["inet"] + swing
+    status, figures, output, _, _ = run(tmp_path, call_main, table)
+    assert status == 0
+    assert figures["polarity_errors"] == 0
+    assert "22 of 23 steps judged" in output
