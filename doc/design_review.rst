@@ -465,7 +465,7 @@ otherwise.
      - minor
      - Smaller restoring-inverter cascodes no longer kick VCN and VCP.
      - trip_loop, every corner: 24 to 74 degrees, one TRIP edge
-       (CI run of commit 67021c6).
+       (CI run of commit 0eeea5e).
 
 Faults of the review of the plan for the 3.9 V level and the referenced clamp
 -----------------------------------------------------------------------------

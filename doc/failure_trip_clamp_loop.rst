@@ -63,7 +63,8 @@ Attempts, each `signoff sim` of trip_loop:
 - 1.26/0.25, one finger, drawn and extracted: the rows below.
 
 After the fix, on the extracted core (`signoff sim`, and the same figures
-in the clean-clone CI run of commit 67021c6, which ended SIGNOFF PASS):
+in the clean-clone CI runs of commits 67021c6 and 0eeea5e, which ended
+SIGNOFF PASS):
 
 ======== ========= ============== =========== ==============
 corner   at 0 nA   3 nA, worse    10 nA,      TRIP edges on
@@ -101,11 +102,13 @@ error in clamp_range at ff_cold and at ff_hot_high_rc, at the end of the
 first step, where the input sinks 1 uA. TRIP was low, as it should be, and
 IN was the same as before to 0.1 mV. The net current comes from two
 ammeters, and from one time point to the next they alternated between
-+0.805 and -2.847 uA at ff_cold (+0.999 and -3.042 uA before the fix, whose
-step ended on the negative point); the measurement read the last point
-alone. It now averages the net current over the last 20 ns of each step,
++0.805 and -2.847 uA at ff_cold (+0.999 and -3.042 uA with the cascodes
+at 5.04/1, where the step ended on the negative point); the measurement
+read the last point alone. It now averages the net current over the last 20 ns of each step,
 as the trip-point measurement does with the mirror's current, and both
-runs read no error.
+runs read no error. The crossings of commit 0eeea5e met every row, with
+the margin at the trip at 22.9 to 67.8 degrees and one TRIP edge on each
+crossing of the ramp.
 
 What remains at the trip is the clamp loop itself: the clamp pair carries
 a few nA there, its source conductance puts a pole on out near the

@@ -203,7 +203,7 @@ Results
 -------
 
 Each figure below comes from the ``signoff run signoff/korlin_boost.toml``
-inside the CI run on a clean clone of commit 67021c6, which ended
+inside the CI run on a clean clone of commit 0eeea5e, which ended
 SIGNOFF PASS, with the project's
 model/korlin_boost_model.sv for the sequencer bench.
 

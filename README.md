@@ -16,7 +16,7 @@ korlin-boost is a regulated, pulse-skipping charge pump for a SKY130 microcontro
 
 ## Results
 
-Every figure comes from `signoff run signoff/korlin_boost.toml` inside `.ci/run` on a clean clone of commit 67021c6, which ended SIGNOFF PASS, at the five locked corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, passives high), ff_hot (1.98 V, 85 C, low), sf_cold (sf, 1.62 V, -40 C, low) and fs_hot (fs, 1.98 V, 85 C, high). "Extracted" means the four drawn leaves from their layout (capacitance only) and the other cells as schematics. Mismatch rows are 40 fixed-seed samples at tt.
+Every figure comes from `signoff run signoff/korlin_boost.toml` inside `.ci/run` on a clean clone of commit 0eeea5e, which ended SIGNOFF PASS, at the five locked corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, passives high), ff_hot (1.98 V, 85 C, low), sf_cold (sf, 1.62 V, -40 C, low) and fs_hot (fs, 1.98 V, 85 C, high). "Extracted" means the four drawn leaves from their layout (capacitance only) and the other cells as schematics. Mismatch rows are 40 fixed-seed samples at tt.
 
 | Row | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | Netlist |
 |---|---|---|---|---|---|---|---|
@@ -65,7 +65,7 @@ Run the measurement tests and the sign-off of every configuration in signoff/, t
 
 Each command first makes what it needs under build/. While designing, run one bench at one corner: `signoff sim signoff/korlin_boost.toml trip_point --corner tt`. Records too long for CI write their pages in doc/: `make crossings`, `make reenable-gaps`, `make open-mismatch`, `make curves`, `make model-loads`, `make model-bursts` and `make well-junction`.
 
-`.ci/run` on a clean clone of commit 67021c6 with an empty HOME took 32.3 minutes on this machine's 8 cores, over the 30 minutes that CI aims at.
+`.ci/run` on a clean clone of commit 0eeea5e with an empty HOME took 40.0 minutes on 8 cores (32.3 for 67021c6, the same circuit), over CI's 30-minute aim.
 
 ## Ports
 

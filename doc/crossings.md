@@ -20,6 +20,7 @@ Netlists, as signoff reported them:
 - Schematic of clock_driver, pump_stage, output_clamp, sense_switch, settle_timer and 1 more
 - Schematic of clock_driver, pump_stage, output_clamp, sense_switch, settle_timer and 15 more
 - Schematic of output_clamp
+- Schematic of sense_switch
 - Schematic of sense_switch, settle_timer
 
 ## Figures
@@ -29,30 +30,30 @@ Netlists, as signoff reported them:
 | Figure | ss_hot | ff_cold | ff_low_hot | ss_cold_low_rc | ff_hot_high_rc | sf_hot | fs_cold |
 |---|---|---|---|---|---|---|---|
 | supply | 1.62 | 1.98 | 1.62 | 1.62 | 1.98 | 1.62 | 1.98 |
-| ready_first | 2.214e-06 | 2.213e-06 | 2.463e-06 | 2.764e-06 | 1.813e-06 | 2.513e-06 | 1.963e-06 |
+| ready_first | 2.214e-06 | 2.113e-06 | 2.463e-06 | 2.764e-06 | 1.813e-06 | 2.463e-06 | 1.963e-06 |
 | ready_cleared | 4.45e-09 | 7.063e-09 | 6.476e-08 | 2.847e-09 | 9.733e-08 | 3.638e-09 | 7.242e-09 |
-| ready_again | 1.006e-05 | 1.016e-05 | 1.011e-05 | 1.016e-05 | 1.006e-05 | 1.016e-05 | 1.016e-05 |
-| edge | 2.061e-06..9.863e-06 | 1.935e-06..9.968e-06 | 2.297e-06..9.956e-06 | 2.603e-06..9.977e-06 | 1.636e-06..9.862e-06 | 2.315e-06..9.966e-06 | 1.764e-06..9.964e-06 |
-| sample_a | 2.061e-06..9.911e-06 | 1.961e-06..1.001e-05 | 2.311e-06..9.961e-06 | 2.611e-06..1.001e-05 | 1.661e-06..9.911e-06 | 2.361e-06..1.001e-05 | 1.811e-06..1.001e-05 |
-| trip_a | 1.519..1.62 | 1.98..1.98 | 1.62..1.62 | 1.62..1.62 | 1.98 | 1.62 | -0.000944..1.98 |
-| trip_b | 1.62 | 5.831e-08..1.98 | 1.62 | 1.62 | 1.98 | 1.62 | 2.218e-07..1.98 |
-| ready_delay_ns | 152.8 | 162.8 | 166.8 | 160.6 | 176.9 | 198.7 | 199.3 |
-| ready_delay_edge_ns | 152.8 | 278.5 | 166.8 | 160.6 | 176.9 | 198.7 | 199.3 |
-| short_trips_first | 0 | 1 | 0 | 0 | 0 | 0 | 0 |
-| ready_delay_reenable_ns | 200.9 | 195.7 | 156.9 | 186.4 | 201.6 | 197.8 | 199.3 |
-| ready_delay_reenable_edge_ns | 200.9 | 301.6 | 156.9 | 186.4 | 201.6 | 197.8 | 301.6 |
-| short_trips_reenable | 0 | 1 | 0 | 0 | 0 | 0 | 1 |
+| ready_again | 1.011e-05 | 1.006e-05 | 1.011e-05 | 1.016e-05 | 1.011e-05 | 1.011e-05 | 1.011e-05 |
+| edge | 2.053e-06..9.951e-06 | 1.939e-06..9.873e-06 | 2.29e-06..9.95e-06 | 2.594e-06..9.968e-06 | 1.638e-06..9.93e-06 | 2.307e-06..9.947e-06 | 1.767e-06..9.919e-06 |
+| sample_a | 2.061e-06..9.961e-06 | 1.961e-06..9.911e-06 | 2.311e-06..9.961e-06 | 2.611e-06..1.001e-05 | 1.661e-06..9.961e-06 | 2.311e-06..9.961e-06 | 1.811e-06..9.961e-06 |
+| trip_a | 1.62 | 1.98 | 1.62..1.62 | 1.62 | 1.98 | 1.62..1.62 | 1.98 |
+| trip_b | 1.62 | 1.98 | 1.62 | 1.62 | 1.98 | 1.62 | 1.98 |
+| ready_delay_ns | 160.6 | 174.1 | 173.2 | 170 | 175.2 | 156.3 | 196.2 |
+| ready_delay_edge_ns | 160.6 | 174.1 | 173.2 | 170 | 175.2 | 156.3 | 196.2 |
+| short_trips_first | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| ready_delay_reenable_ns | 162.1 | 190.1 | 163.2 | 195.9 | 183.1 | 166.4 | 194.5 |
+| ready_delay_reenable_edge_ns | 162.1 | 190.1 | 163.2 | 195.9 | 183.1 | 166.4 | 194.5 |
+| short_trips_reenable | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | ready_at_reenable_v | 4.45e-09 | 7.063e-09 | 6.476e-08 | 2.847e-09 | 9.733e-08 | 3.638e-09 | 7.242e-09 |
 | fault_max_v | 4.45e-09 | 7.063e-09 | 6.476e-08 | 2.847e-09 | 9.733e-08 | 3.638e-09 | 7.242e-09 |
-| start_time_us | 1.797 | 1.69 | 1.993 | 2.271 | 1.416 | 2.019 | 2.073 |
-| start_time_first_us | 1.797 | 1.69 | 1.993 | 2.271 | 1.416 | 2.019 | 1.565 |
-| start_time_reenable_us | 0 | 0 | 0 | 0 | 0 | 0 | 2.073 |
-| vout_final_v | 3.302 | 3.403 | 3.229 | 3.419 | 3.338 | 3.256 | 3.47 |
-| overshoot_mv | 41.92 | 82.28 | 51.64 | 59.15 | 84.59 | 69.03 | 167.1 |
-| overshoot_first_mv | 34.07 | 57.19 | 30.84 | 33.27 | 42.41 | 39 | 48.94 |
-| overshoot_reenable_mv | 41.92 | 82.28 | 51.64 | 59.15 | 84.59 | 69.03 | 167.1 |
-| vin_min_v | -0.0616 | -0.09294 | -0.07133 | -0.06551 | -0.0856 | -0.07281 | -0.07871 |
-| vout_first_trip_v | 3.289 | 3.375 | 3.258 | 3.452 | 3.261 | 3.268 | 3.354 |
+| start_time_us | 1.797 | 1.69 | 1.993 | 2.27 | 1.415 | 2.018 | 1.565 |
+| start_time_first_us | 1.797 | 1.69 | 1.993 | 2.27 | 1.415 | 2.018 | 1.565 |
+| start_time_reenable_us | 0 | 0 | 0 | 0 | 1.399 | 0 | 1.195 |
+| vout_final_v | 3.302 | 3.405 | 3.227 | 3.417 | 3.319 | 3.254 | 3.462 |
+| overshoot_mv | 85.06 | 51.48 | 53.45 | 60.72 | 128 | 67.32 | 123.4 |
+| overshoot_first_mv | 23.72 | 23.51 | 32.8 | 35.01 | 46.92 | 18.76 | 30.24 |
+| overshoot_reenable_mv | 85.06 | 51.48 | 53.45 | 60.72 | 128 | 67.32 | 123.4 |
+| vin_min_v | -0.06153 | -0.09309 | -0.0721 | -0.06574 | -0.08619 | -0.07335 | -0.07893 |
+| vout_first_trip_v | 3.288 | 3.375 | 3.232 | 3.428 | 3.261 | 3.268 | 3.401 |
 
 ### regulation
 
@@ -60,46 +61,46 @@ Run at: ff_cold iload=0, ff_cold iload=5e-06, ff_hot_high_rc iload=0, ff_hot_hig
 
 | Figure | ss_hot | ff_cold | ff_low_hot | ss_cold_low_rc | ff_hot_high_rc | sf_hot | fs_cold |
 |---|---|---|---|---|---|---|---|
-| vout_mean_v (iload=0) | 3.303 | 3.406 | 3.229 | 3.419 | 3.336 | 3.255 | 3.471 |
-| ripple_mv (iload=0) | 58.82 | 55.38 | 37.58 | 45.96 | 85.26 | 43.95 | 79.84 |
-| vout_mean_v (iload=5e-06) | 3.291 | 3.393 | 3.204 | 3.394 | 3.326 | 3.231 | 3.468 |
-| ripple_mv (iload=5e-06) | 58.88 | 50.54 | 49.44 | 39.91 | 96.65 | 46.03 | 78.41 |
+| vout_mean_v (iload=0) | 3.3 | 3.404 | 3.227 | 3.417 | 3.318 | 3.254 | 3.462 |
+| ripple_mv (iload=0) | 48.47 | 48.23 | 38.01 | 39.39 | 65.11 | 36.24 | 61.22 |
+| vout_mean_v (iload=5e-06) | 3.288 | 3.376 | 3.203 | 3.393 | 3.308 | 3.23 | 3.446 |
+| ripple_mv (iload=5e-06) | 56.79 | 52.93 | 46.77 | 39.54 | 87.7 | 45.54 | 68.45 |
 
 ### comparator_delay
 
 | Figure | ss_hot | ff_cold | ff_low_hot | ss_cold_low_rc | ff_hot_high_rc | sf_hot | fs_cold |
 |---|---|---|---|---|---|---|---|
 | supply | 1.62 | 1.98 | 1.62 | 1.62 | 1.98 | 1.62 | 1.98 |
-| search_rise | 1.004e-06 | 1.013e-06 | 1.011e-06 | 9.974e-07 | 1.02e-06 | 1.004e-06 | 1.013e-06 |
-| search_fall | 9.881e-07 | 1.005e-06 | 9.964e-07 | 9.807e-07 | 1.005e-06 | 9.9e-07 | 1.003e-06 |
-| shunt_rise | 0.8094 | 0.979 | 0.8416 | 0.7646 | 1.045 | 0.7574 | 1.038 |
-| shunt_fall | 0.8067 | 0.979 | 0.8396 | 0.7618 | 1.045 | 0.7551 | 1.038 |
-| trip_na | 1004 | 1019 | 1012 | 996.7 | 1023 | 1004 | 1018 |
-| t_rise | 2.048e-06 | 2.025e-06 | 2.041e-06 | 2.045e-06 | 2.045e-06 | 2.039e-06 | 2.033e-06 |
-| t_fall | 3.039e-06 | 3.026e-06 | 3.032e-06 | 3.037e-06 | 3.037e-06 | 3.033e-06 | 3.03e-06 |
-| delay_rise_ns | 47.51 | 24.71 | 40.32 | 43.96 | 44.63 | 38.45 | 32.32 |
-| delay_fall_ns | 38.3 | 25.25 | 31.21 | 36.03 | 36.27 | 32.14 | 29.86 |
-| delay_ns | 47.51 | 25.25 | 40.32 | 43.96 | 44.63 | 38.45 | 32.32 |
+| search_rise | 1.004e-06 | 1.016e-06 | 1.01e-06 | 9.962e-07 | 1.021e-06 | 1.003e-06 | 1.015e-06 |
+| search_fall | 9.885e-07 | 1.002e-06 | 9.956e-07 | 9.814e-07 | 1.001e-06 | 9.902e-07 | 9.99e-07 |
+| shunt_rise | 0.8092 | 0.9797 | 0.8414 | 0.7645 | 1.046 | 0.7573 | 1.038 |
+| shunt_fall | 0.8067 | 0.9782 | 0.8394 | 0.7619 | 1.044 | 0.7551 | 1.037 |
+| trip_na | 1004 | 1019 | 1011 | 996.4 | 1021 | 1004 | 1018 |
+| t_rise | 2.043e-06 | 2.024e-06 | 2.037e-06 | 2.037e-06 | 2.045e-06 | 2.034e-06 | 2.031e-06 |
+| t_fall | 3.034e-06 | 3.027e-06 | 3.029e-06 | 3.032e-06 | 3.039e-06 | 3.029e-06 | 3.033e-06 |
+| delay_rise_ns | 42.43 | 23.34 | 36.7 | 36.98 | 44.18 | 33.66 | 30.73 |
+| delay_fall_ns | 33.66 | 26.28 | 29.04 | 31.12 | 38.06 | 28.36 | 31.98 |
+| delay_ns | 42.43 | 26.28 | 36.7 | 36.98 | 44.18 | 33.66 | 31.98 |
 
 ### clamp_loop
 
 | Figure | ss_hot | ff_cold | ff_low_hot | ss_cold_low_rc | ff_hot_high_rc | sf_hot | fs_cold |
 |---|---|---|---|---|---|---|---|
-| f_sink | 1.034e+07 | 1.851e+07 | 1.424e+07 | 1.058e+07 | 1.24e+07 | 1.232e+07 | 1.451e+07 |
-| phase_sink | -113 | -124.4 | -120.7 | -108.4 | -120.5 | -117.7 | -118.9 |
-| dc_gain_sink_db | 66.03 | 68.44 | 68.37 | 63.91 | 67.76 | 65.53 | 66.93 |
-| margin_sink_deg | 67 | 55.58 | 59.33 | 71.59 | 59.53 | 62.28 | 61.14 |
-| f_source | 7.729e+06 | 1.603e+07 | 7.372e+06 | 9.97e+06 | 5.944e+06 | 1.014e+07 | 1.12e+07 |
-| phase_source | -123.1 | -130.3 | -112.1 | -115.1 | -105.8 | -127.6 | -124.5 |
-| dc_gain_source_db | 56.79 | 64.18 | 49.69 | 63.56 | 48.86 | 60.3 | 57.28 |
-| margin_source_deg | 56.91 | 49.65 | 67.86 | 64.89 | 74.22 | 52.4 | 55.52 |
+| f_sink | 1.033e+07 | 1.746e+07 | 1.411e+07 | 1.059e+07 | 1.167e+07 | 1.231e+07 | 1.361e+07 |
+| phase_sink | -113.1 | -121.6 | -120.5 | -108.5 | -117.7 | -117.8 | -116.2 |
+| dc_gain_sink_db | 66.03 | 68.43 | 68.37 | 63.91 | 67.73 | 65.53 | 66.91 |
+| margin_sink_deg | 66.86 | 58.36 | 59.51 | 71.47 | 62.32 | 62.15 | 63.76 |
+| f_source | 7.724e+06 | 1.536e+07 | 7.336e+06 | 9.971e+06 | 5.578e+06 | 1.014e+07 | 1.068e+07 |
+| phase_source | -123.1 | -126.9 | -112 | -115.3 | -104.3 | -127.6 | -121.2 |
+| dc_gain_source_db | 56.79 | 64.18 | 49.69 | 63.56 | 48.86 | 60.29 | 57.27 |
+| margin_source_deg | 56.93 | 53.13 | 67.96 | 64.73 | 75.72 | 52.38 | 58.78 |
 
 ### clamp_range
 
 | Figure | ss_hot | ff_cold | ff_low_hot | ss_cold_low_rc | ff_hot_high_rc | sf_hot | fs_cold |
 |---|---|---|---|---|---|---|---|
 | polarity_errors | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| in_min_v | 0.5587 | 0.8976 | 0.5777 | 0.5966 | 0.8267 | 0.5657 | 0.9262 |
+| in_min_v | 0.5587 | 0.8976 | 0.5777 | 0.5966 | 0.8265 | 0.5657 | 0.9262 |
 | in_max_v | 0.9048 | 1.042 | 0.9199 | 0.8706 | 1.127 | 0.849 | 1.11 |
 
 ### bias_startup
@@ -109,24 +110,24 @@ Run at: ff_cold iload=0, ff_cold iload=5e-06, ff_hot_high_rc iload=0, ff_hot_hig
 | supply | 1.62 | 1.98 | 1.62 | 1.62 | 1.98 | 1.62 | 1.98 |
 | t_en | 1.006e-07 | 1.006e-07 | 1.006e-07 | 1.006e-07 | 1.006e-07 | 1.006e-07 | 1.006e-07 |
 | vr_final | 0.1085 | 0.07809 | 0.09887 | 0.0887 | 0.09735 | 0.09931 | 0.08611 |
-| t_ok | 2.814e-07 | 1.749e-07 | 2.228e-07 | 2.807e-07 | 1.831e-07 | 2.407e-07 | 1.995e-07 |
-| vr_at_ok | 0.147 | 0.1378 | 0.1538 | 0.1104 | 0.1877 | 0.1483 | 0.13 |
-| bias_a | 3.405e-06 | 5.146e-06 | 4.433e-06 | 3.364e-06 | 5.014e-06 | 3.979e-06 | 4.442e-06 |
-| comparator_a | 2.602e-06 | 8.678e-06 | 5.709e-06 | 1.042e-06 | 1.078e-05 | 2.716e-06 | 7.898e-06 |
-| settle_ns | 263.1 | 171.6 | 223.1 | 227.3 | 218.1 | 236.8 | 186.6 |
-| bias_ok_ns | 180.8 | 74.3 | 122.2 | 180.1 | 82.51 | 140.1 | 98.88 |
-| bias_ok_pct | 135.6 | 176.5 | 155.6 | 124.4 | 192.8 | 149.3 | 150.9 |
-| bias_ua | 3.405 | 5.146 | 4.433 | 3.364 | 5.014 | 3.979 | 4.442 |
-| comparator_ua | 2.602 | 8.678 | 5.709 | 1.042 | 10.78 | 2.716 | 7.898 |
+| t_ok | 2.815e-07 | 1.749e-07 | 2.229e-07 | 2.808e-07 | 1.831e-07 | 2.409e-07 | 1.996e-07 |
+| vr_at_ok | 0.147 | 0.1379 | 0.1538 | 0.1104 | 0.1877 | 0.1479 | 0.1302 |
+| bias_a | 3.405e-06 | 5.146e-06 | 4.433e-06 | 3.364e-06 | 5.013e-06 | 3.979e-06 | 4.441e-06 |
+| comparator_a | 2.629e-06 | 8.853e-06 | 5.861e-06 | 1.047e-06 | 1.1e-05 | 2.75e-06 | 8.028e-06 |
+| settle_ns | 263.1 | 173.2 | 223.1 | 227.1 | 218.1 | 237.4 | 185.3 |
+| bias_ok_ns | 180.9 | 74.28 | 122.3 | 180.2 | 82.53 | 140.3 | 98.97 |
+| bias_ok_pct | 135.6 | 176.6 | 155.6 | 124.4 | 192.8 | 148.9 | 151.2 |
+| bias_ua | 3.405 | 5.146 | 4.433 | 3.364 | 5.013 | 3.979 | 4.441 |
+| comparator_ua | 2.629 | 8.853 | 5.861 | 1.047 | 11 | 2.75 | 8.028 |
 
 ### trip_point
 
 | Figure | ss_hot | ff_cold | ff_low_hot | ss_cold_low_rc | ff_hot_high_rc | sf_hot | fs_cold |
 |---|---|---|---|---|---|---|---|
-| vout_trip_v | 3.287 | 3.341 | 3.219 | 3.411 | 3.295 | 3.247 | 3.434 |
-| vout_trip_rise_v | 3.296 | 3.389 | 3.238 | 3.437 | 3.3 | 3.264 | 3.428 |
-| vout_trip_fall_v | 3.278 | 3.294 | 3.201 | 3.385 | 3.29 | 3.229 | 3.441 |
-| reference_release_pct | 0.262 | 0.008664 | 0.2006 | 0.04652 | 0.07343 | 0.307 | 0.04294 |
+| vout_trip_v | 3.285 | 3.382 | 3.216 | 3.41 | 3.29 | 3.246 | 3.429 |
+| vout_trip_rise_v | 3.291 | 3.396 | 3.233 | 3.429 | 3.306 | 3.259 | 3.435 |
+| vout_trip_fall_v | 3.28 | 3.369 | 3.198 | 3.39 | 3.273 | 3.232 | 3.424 |
+| reference_release_pct | 0.2638 | 0.009706 | 0.2022 | 0.04754 | 0.07579 | 0.3041 | 0.04805 |
 
 ### clamp_threshold
 
@@ -161,118 +162,134 @@ Run at: ff_cold iload=0, ff_cold iload=5e-06, ff_hot_high_rc iload=0, ff_hot_hig
 | unity_50ua_mhz | 0.8263 | 2.171 | 1.286 | 1.447 | 1.324 | 1.131 | 1.786 |
 | dc_gain_50ua_db | 23.05 | 32.74 | 27.44 | 28.09 | 28.69 | 25.89 | 31.84 |
 
+### trip_loop
+
+| Figure | ss_hot | ff_cold | ff_low_hot | ss_cold_low_rc | ff_hot_high_rc | sf_hot | fs_cold |
+|---|---|---|---|---|---|---|---|
+| vout_m10na_v | 3.251 | 3.365 | 3.192 | 3.386 | 3.264 | 3.218 | 3.41 |
+| vout_m3na_v | 3.276 | 3.384 | 3.211 | 3.405 | 3.29 | 3.237 | 3.436 |
+| vout_0na_v | 3.287 | 3.393 | 3.219 | 3.413 | 3.303 | 3.245 | 3.447 |
+| vout_p3na_v | 3.297 | 3.401 | 3.227 | 3.421 | 3.314 | 3.252 | 3.458 |
+| vout_p10na_v | 3.322 | 3.419 | 3.245 | 3.439 | 3.339 | 3.271 | 3.482 |
+| vout_trip_v | 3.287 | 3.393 | 3.219 | 3.413 | 3.303 | 3.245 | 3.447 |
+| margin_0na_deg | 29.07 | 61.47 | 27.33 | 34.32 | 67.76 | 30.19 | 49.83 |
+| unity_0na_mhz | 3.074 | 2.397 | 2.725 | 4.722 | 1.446 | 3.573 | 3.205 |
+| margin_3na_deg | 28.28 | 36.73 | 27.4 | 25.96 | 45.92 | 26.71 | 22.95 |
+| margin_10na_deg | 34.29 | 35.69 | 30.28 | 32.65 | 42.47 | 29.33 | 41.19 |
+| trip_edges | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+
 ### shutdown
 
 Run at: ff_cold temp=85, ff_hot_high_rc temp=85, ff_low_hot temp=85, fs_cold temp=85, sf_hot temp=85, ss_cold_low_rc temp=85, ss_hot temp=85.
 
 | Figure | ss_hot | ff_cold | ff_low_hot | ss_cold_low_rc | ff_hot_high_rc | sf_hot | fs_cold |
 |---|---|---|---|---|---|---|---|
-| supply_na | 2.571 | 20.2 | 14.67 | 2.57 | 20.2 | 6.043 | 25.46 |
-| iref_na | 0.01562 | 0.02395 | 0.02153 | 0.01562 | 0.02395 | 0.02492 | 0.0168 |
+| supply_na | 2.571 | 20.2 | 14.68 | 2.57 | 20.2 | 6.042 | 25.46 |
+| iref_na | 0.01562 | 0.02395 | 0.02153 | 0.01562 | 0.02395 | 0.02492 | 0.01681 |
 | vout_end_v | 3.3 | 3.3 | 3.3 | 3.3 | 3.3 | 3.3 | 3.3 |
 
 ## Rows
 
 | Row | Crossing | Verdict | Detail |
 |---|---|---|---|
-| function_typical | ss_hot | met on the schematic | 3.30175 V (at least 3.069, at most 3.531) at ss_hot |
-| function_corners | ss_hot | met on the schematic | 3.30175 V (at least 3.069, at most 3.531) at ss_hot |
-| startup_time | ss_hot | met on the schematic | 1.79706 us (at most 4) at ss_hot |
-| startup_time_stretch | ss_hot | met on the schematic | 1.79706 us (at most 2.5) at ss_hot |
-| first_trip_vout | ss_hot | met on the schematic | 3.28864 V (at least 3.069) at ss_hot |
-| sequencer_ready_delay | ss_hot | met on the schematic | 152.78 ns (at least 100, at most 225) at ss_hot |
-| sequencer_ready_reenable | ss_hot | met on the schematic | 200.857 ns (at least 100, at most 225) at ss_hot |
+| function_typical | ss_hot | met on the schematic | 3.30165 V (at least 3.069, at most 3.531) at ss_hot |
+| function_corners | ss_hot | met on the schematic | 3.30165 V (at least 3.069, at most 3.531) at ss_hot |
+| startup_time | ss_hot | met on the schematic | 1.79704 us (at most 4) at ss_hot |
+| startup_time_stretch | ss_hot | met on the schematic | 1.79704 us (at most 2.5) at ss_hot |
+| first_trip_vout | ss_hot | met on the schematic | 3.28757 V (at least 3.069) at ss_hot |
+| sequencer_ready_delay | ss_hot | met on the schematic | 160.581 ns (at least 100, at most 225) at ss_hot |
+| sequencer_ready_reenable | ss_hot | met on the schematic | 162.124 ns (at least 100, at most 225) at ss_hot |
 | sequencer_ready_cleared | ss_hot | met on the schematic | 4.449634e-09 V (at most 0.3) at ss_hot |
 | sequencer_no_fault | ss_hot | met on the schematic | 4.449635e-09 V (at most 0.3) at ss_hot |
-| function_typical | ff_cold | met on the schematic | 3.40264 V (at least 3.069, at most 3.531) at ff_cold |
-| function_corners | ff_cold | met on the schematic | 3.40264 V (at least 3.069, at most 3.531) at ff_cold |
-| startup_time | ff_cold | met on the schematic | 1.68966 us (at most 4) at ff_cold |
-| startup_time_stretch | ff_cold | met on the schematic | 1.68966 us (at most 2.5) at ff_cold |
-| first_trip_vout | ff_cold | met on the schematic | 3.37468 V (at least 3.069) at ff_cold |
-| sequencer_ready_delay | ff_cold | met on the schematic | 162.806 ns (at least 100, at most 225) at ff_cold |
-| sequencer_ready_reenable | ff_cold | met on the schematic | 195.702 ns (at least 100, at most 225) at ff_cold |
+| function_typical | ff_cold | met on the schematic | 3.40462 V (at least 3.069, at most 3.531) at ff_cold |
+| function_corners | ff_cold | met on the schematic | 3.40462 V (at least 3.069, at most 3.531) at ff_cold |
+| startup_time | ff_cold | met on the schematic | 1.68971 us (at most 4) at ff_cold |
+| startup_time_stretch | ff_cold | met on the schematic | 1.68971 us (at most 2.5) at ff_cold |
+| first_trip_vout | ff_cold | met on the schematic | 3.37503 V (at least 3.069) at ff_cold |
+| sequencer_ready_delay | ff_cold | met on the schematic | 174.096 ns (at least 100, at most 225) at ff_cold |
+| sequencer_ready_reenable | ff_cold | met on the schematic | 190.071 ns (at least 100, at most 225) at ff_cold |
 | sequencer_ready_cleared | ff_cold | met on the schematic | 7.063078e-09 V (at most 0.3) at ff_cold |
 | sequencer_no_fault | ff_cold | met on the schematic | 7.063078e-09 V (at most 0.3) at ff_cold |
-| function_typical | ff_low_hot | met on the schematic | 3.22907 V (at least 3.069, at most 3.531) at ff_low_hot |
-| function_corners | ff_low_hot | met on the schematic | 3.22907 V (at least 3.069, at most 3.531) at ff_low_hot |
-| startup_time | ff_low_hot | met on the schematic | 1.99331 us (at most 4) at ff_low_hot |
-| startup_time_stretch | ff_low_hot | met on the schematic | 1.99331 us (at most 2.5) at ff_low_hot |
-| first_trip_vout | ff_low_hot | met on the schematic | 3.25764 V (at least 3.069) at ff_low_hot |
-| sequencer_ready_delay | ff_low_hot | met on the schematic | 166.78 ns (at least 100, at most 225) at ff_low_hot |
-| sequencer_ready_reenable | ff_low_hot | met on the schematic | 156.895 ns (at least 100, at most 225) at ff_low_hot |
+| function_typical | ff_low_hot | met on the schematic | 3.22731 V (at least 3.069, at most 3.531) at ff_low_hot |
+| function_corners | ff_low_hot | met on the schematic | 3.22731 V (at least 3.069, at most 3.531) at ff_low_hot |
+| startup_time | ff_low_hot | met on the schematic | 1.9932 us (at most 4) at ff_low_hot |
+| startup_time_stretch | ff_low_hot | met on the schematic | 1.9932 us (at most 2.5) at ff_low_hot |
+| first_trip_vout | ff_low_hot | met on the schematic | 3.23221 V (at least 3.069) at ff_low_hot |
+| sequencer_ready_delay | ff_low_hot | met on the schematic | 173.21 ns (at least 100, at most 225) at ff_low_hot |
+| sequencer_ready_reenable | ff_low_hot | met on the schematic | 163.202 ns (at least 100, at most 225) at ff_low_hot |
 | sequencer_ready_cleared | ff_low_hot | met on the schematic | 6.475783e-08 V (at most 0.3) at ff_low_hot |
 | sequencer_no_fault | ff_low_hot | met on the schematic | 6.475783e-08 V (at most 0.3) at ff_low_hot |
-| function_typical | ss_cold_low_rc | met on the schematic | 3.41912 V (at least 3.069, at most 3.531) at ss_cold_low_rc |
-| function_corners | ss_cold_low_rc | met on the schematic | 3.41912 V (at least 3.069, at most 3.531) at ss_cold_low_rc |
-| startup_time | ss_cold_low_rc | met on the schematic | 2.27063 us (at most 4) at ss_cold_low_rc |
-| startup_time_stretch | ss_cold_low_rc | met on the schematic | 2.27063 us (at most 2.5) at ss_cold_low_rc |
-| first_trip_vout | ss_cold_low_rc | met on the schematic | 3.45225 V (at least 3.069) at ss_cold_low_rc |
-| sequencer_ready_delay | ss_cold_low_rc | met on the schematic | 160.555 ns (at least 100, at most 225) at ss_cold_low_rc |
-| sequencer_ready_reenable | ss_cold_low_rc | met on the schematic | 186.357 ns (at least 100, at most 225) at ss_cold_low_rc |
-| sequencer_ready_cleared | ss_cold_low_rc | met on the schematic | 2.846794e-09 V (at most 0.3) at ss_cold_low_rc |
+| function_typical | ss_cold_low_rc | met on the schematic | 3.41722 V (at least 3.069, at most 3.531) at ss_cold_low_rc |
+| function_corners | ss_cold_low_rc | met on the schematic | 3.41722 V (at least 3.069, at most 3.531) at ss_cold_low_rc |
+| startup_time | ss_cold_low_rc | met on the schematic | 2.27045 us (at most 4) at ss_cold_low_rc |
+| startup_time_stretch | ss_cold_low_rc | met on the schematic | 2.27045 us (at most 2.5) at ss_cold_low_rc |
+| first_trip_vout | ss_cold_low_rc | met on the schematic | 3.42776 V (at least 3.069) at ss_cold_low_rc |
+| sequencer_ready_delay | ss_cold_low_rc | met on the schematic | 170.003 ns (at least 100, at most 225) at ss_cold_low_rc |
+| sequencer_ready_reenable | ss_cold_low_rc | met on the schematic | 195.948 ns (at least 100, at most 225) at ss_cold_low_rc |
+| sequencer_ready_cleared | ss_cold_low_rc | met on the schematic | 2.846797e-09 V (at most 0.3) at ss_cold_low_rc |
 | sequencer_no_fault | ss_cold_low_rc | met on the schematic | 2.846798e-09 V (at most 0.3) at ss_cold_low_rc |
-| function_typical | ff_hot_high_rc | met on the schematic | 3.33789 V (at least 3.069, at most 3.531) at ff_hot_high_rc |
-| function_corners | ff_hot_high_rc | met on the schematic | 3.33789 V (at least 3.069, at most 3.531) at ff_hot_high_rc |
-| startup_time | ff_hot_high_rc | met on the schematic | 1.41603 us (at most 4) at ff_hot_high_rc |
-| startup_time_stretch | ff_hot_high_rc | met on the schematic | 1.41603 us (at most 2.5) at ff_hot_high_rc |
-| first_trip_vout | ff_hot_high_rc | met on the schematic | 3.26059 V (at least 3.069) at ff_hot_high_rc |
-| sequencer_ready_delay | ff_hot_high_rc | met on the schematic | 176.867 ns (at least 100, at most 225) at ff_hot_high_rc |
-| sequencer_ready_reenable | ff_hot_high_rc | met on the schematic | 201.633 ns (at least 100, at most 225) at ff_hot_high_rc |
+| function_typical | ff_hot_high_rc | met on the schematic | 3.31881 V (at least 3.069, at most 3.531) at ff_hot_high_rc |
+| function_corners | ff_hot_high_rc | met on the schematic | 3.31881 V (at least 3.069, at most 3.531) at ff_hot_high_rc |
+| startup_time | ff_hot_high_rc | met on the schematic | 1.4153 us (at most 4) at ff_hot_high_rc |
+| startup_time_stretch | ff_hot_high_rc | met on the schematic | 1.4153 us (at most 2.5) at ff_hot_high_rc |
+| first_trip_vout | ff_hot_high_rc | met on the schematic | 3.26153 V (at least 3.069) at ff_hot_high_rc |
+| sequencer_ready_delay | ff_hot_high_rc | met on the schematic | 175.182 ns (at least 100, at most 225) at ff_hot_high_rc |
+| sequencer_ready_reenable | ff_hot_high_rc | met on the schematic | 183.141 ns (at least 100, at most 225) at ff_hot_high_rc |
 | sequencer_ready_cleared | ff_hot_high_rc | met on the schematic | 9.732918e-08 V (at most 0.3) at ff_hot_high_rc |
 | sequencer_no_fault | ff_hot_high_rc | met on the schematic | 9.732918e-08 V (at most 0.3) at ff_hot_high_rc |
-| function_typical | sf_hot | met on the schematic | 3.25594 V (at least 3.069, at most 3.531) at sf_hot |
-| function_corners | sf_hot | met on the schematic | 3.25594 V (at least 3.069, at most 3.531) at sf_hot |
-| startup_time | sf_hot | met on the schematic | 2.01863 us (at most 4) at sf_hot |
-| startup_time_stretch | sf_hot | met on the schematic | 2.01863 us (at most 2.5) at sf_hot |
+| function_typical | sf_hot | met on the schematic | 3.25356 V (at least 3.069, at most 3.531) at sf_hot |
+| function_corners | sf_hot | met on the schematic | 3.25356 V (at least 3.069, at most 3.531) at sf_hot |
+| startup_time | sf_hot | met on the schematic | 2.01823 us (at most 4) at sf_hot |
+| startup_time_stretch | sf_hot | met on the schematic | 2.01823 us (at most 2.5) at sf_hot |
 | first_trip_vout | sf_hot | met on the schematic | 3.26813 V (at least 3.069) at sf_hot |
-| sequencer_ready_delay | sf_hot | met on the schematic | 198.715 ns (at least 100, at most 225) at sf_hot |
-| sequencer_ready_reenable | sf_hot | met on the schematic | 197.767 ns (at least 100, at most 225) at sf_hot |
+| sequencer_ready_delay | sf_hot | met on the schematic | 156.313 ns (at least 100, at most 225) at sf_hot |
+| sequencer_ready_reenable | sf_hot | met on the schematic | 166.366 ns (at least 100, at most 225) at sf_hot |
 | sequencer_ready_cleared | sf_hot | met on the schematic | 3.638237e-09 V (at most 0.3) at sf_hot |
 | sequencer_no_fault | sf_hot | met on the schematic | 3.638238e-09 V (at most 0.3) at sf_hot |
-| function_typical | fs_cold | met on the schematic | 3.46965 V (at least 3.069, at most 3.531) at fs_cold |
-| function_corners | fs_cold | met on the schematic | 3.46965 V (at least 3.069, at most 3.531) at fs_cold |
-| startup_time | fs_cold | met on the schematic | 2.07281 us (at most 4) at fs_cold |
-| startup_time_stretch | fs_cold | met on the schematic | 2.07281 us (at most 2.5) at fs_cold |
-| first_trip_vout | fs_cold | met on the schematic | 3.35435 V (at least 3.069) at fs_cold |
-| sequencer_ready_delay | fs_cold | met on the schematic | 199.261 ns (at least 100, at most 225) at fs_cold |
-| sequencer_ready_reenable | fs_cold | met on the schematic | 199.348 ns (at least 100, at most 225) at fs_cold |
+| function_typical | fs_cold | met on the schematic | 3.46247 V (at least 3.069, at most 3.531) at fs_cold |
+| function_corners | fs_cold | met on the schematic | 3.46247 V (at least 3.069, at most 3.531) at fs_cold |
+| startup_time | fs_cold | met on the schematic | 1.56479 us (at most 4) at fs_cold |
+| startup_time_stretch | fs_cold | met on the schematic | 1.56479 us (at most 2.5) at fs_cold |
+| first_trip_vout | fs_cold | met on the schematic | 3.40063 V (at least 3.069) at fs_cold |
+| sequencer_ready_delay | fs_cold | met on the schematic | 196.224 ns (at least 100, at most 225) at fs_cold |
+| sequencer_ready_reenable | fs_cold | met on the schematic | 194.532 ns (at least 100, at most 225) at fs_cold |
 | sequencer_ready_cleared | fs_cold | met on the schematic | 7.242206e-09 V (at most 0.3) at fs_cold |
-| sequencer_no_fault | fs_cold | met on the schematic | 7.242207e-09 V (at most 0.3) at fs_cold |
-| vout_mean | ss_hot | met on the schematic | 3.29136 V (at least 3.069, at most 3.531) at ss_hot iload=5e-06; 2 values from 3.2914 to 3.3031 |
-| ripple | ss_hot | met on the schematic | 58.8839 mV (at most 150) at ss_hot iload=5e-06 |
-| vout_mean | ff_cold | met on the schematic | 3.40601 V (at least 3.069, at most 3.531) at ff_cold iload=0; 2 values from 3.3929 to 3.406 |
-| ripple | ff_cold | met on the schematic | 50.5392 mV (at most 150) at ff_cold iload=5e-06 |
-| vout_mean | ff_low_hot | met on the schematic | 3.20412 V (at least 3.069, at most 3.531) at ff_low_hot iload=5e-06; 2 values from 3.2041 to 3.229 |
-| ripple | ff_low_hot | met on the schematic | 49.4422 mV (at most 150) at ff_low_hot iload=5e-06 |
-| vout_mean | ss_cold_low_rc | met on the schematic | 3.41877 V (at least 3.069, at most 3.531) at ss_cold_low_rc iload=0; 2 values from 3.3941 to 3.4188 |
-| ripple | ss_cold_low_rc | met on the schematic | 39.9055 mV (at most 150) at ss_cold_low_rc iload=5e-06 |
-| vout_mean | ff_hot_high_rc | met on the schematic | 3.33619 V (at least 3.069, at most 3.531) at ff_hot_high_rc iload=0; 2 values from 3.326 to 3.3362 |
-| ripple | ff_hot_high_rc | met on the schematic | 96.6503 mV (at most 150) at ff_hot_high_rc iload=5e-06 |
-| vout_mean | sf_hot | met on the schematic | 3.2309 V (at least 3.069, at most 3.531) at sf_hot iload=5e-06; 2 values from 3.2309 to 3.2547 |
-| ripple | sf_hot | met on the schematic | 46.0265 mV (at most 150) at sf_hot iload=5e-06 |
-| vout_mean | fs_cold | met on the schematic | 3.47087 V (at least 3.069, at most 3.531) at fs_cold iload=0; 2 values from 3.4684 to 3.4709 |
-| ripple | fs_cold | met on the schematic | 78.4114 mV (at most 150) at fs_cold iload=5e-06 |
-| comparator_delay | ss_hot | met | 47.51 ns (at most 60) at ss_hot |
-| comparator_delay | ff_cold | met | 25.255 ns (at most 60) at ff_cold |
-| comparator_delay | ff_low_hot | met | 40.318 ns (at most 60) at ff_low_hot |
-| comparator_delay | ss_cold_low_rc | met | 43.962 ns (at most 60) at ss_cold_low_rc |
-| comparator_delay | ff_hot_high_rc | met | 44.635 ns (at most 60) at ff_hot_high_rc |
-| comparator_delay | sf_hot | met | 38.454 ns (at most 60) at sf_hot |
-| comparator_delay | fs_cold | met | 32.317 ns (at most 60) at fs_cold |
-| clamp_margin_sink | ss_hot | met | 66.9992 deg (at least 45) at ss_hot |
-| clamp_margin_source | ss_hot | met | 56.9089 deg (at least 45) at ss_hot |
-| clamp_margin_sink | ff_cold | met | 55.5843 deg (at least 45) at ff_cold |
-| clamp_margin_source | ff_cold | met | 49.6463 deg (at least 45) at ff_cold |
-| clamp_margin_sink | ff_low_hot | met | 59.3302 deg (at least 45) at ff_low_hot |
-| clamp_margin_source | ff_low_hot | met | 67.8553 deg (at least 45) at ff_low_hot |
-| clamp_margin_sink | ss_cold_low_rc | met | 71.5869 deg (at least 45) at ss_cold_low_rc |
-| clamp_margin_source | ss_cold_low_rc | met | 64.892 deg (at least 45) at ss_cold_low_rc |
-| clamp_margin_sink | ff_hot_high_rc | met | 59.5282 deg (at least 45) at ff_hot_high_rc |
-| clamp_margin_source | ff_hot_high_rc | met | 74.2153 deg (at least 45) at ff_hot_high_rc |
-| clamp_margin_sink | sf_hot | met | 62.2837 deg (at least 45) at sf_hot |
-| clamp_margin_source | sf_hot | met | 52.3971 deg (at least 45) at sf_hot |
-| clamp_margin_sink | fs_cold | met | 61.1412 deg (at least 45) at fs_cold |
-| clamp_margin_source | fs_cold | met | 55.5182 deg (at least 45) at fs_cold |
+| sequencer_no_fault | fs_cold | met on the schematic | 7.242208e-09 V (at most 0.3) at fs_cold |
+| vout_mean | ss_hot | met on the schematic | 3.28797 V (at least 3.069, at most 3.531) at ss_hot iload=5e-06; 2 values from 3.288 to 3.3005 |
+| ripple | ss_hot | met on the schematic | 56.7879 mV (at most 150) at ss_hot iload=5e-06 |
+| vout_mean | ff_cold | met on the schematic | 3.40434 V (at least 3.069, at most 3.531) at ff_cold iload=0; 2 values from 3.3758 to 3.4043 |
+| ripple | ff_cold | met on the schematic | 52.9307 mV (at most 150) at ff_cold iload=5e-06 |
+| vout_mean | ff_low_hot | met on the schematic | 3.20284 V (at least 3.069, at most 3.531) at ff_low_hot iload=5e-06; 2 values from 3.2028 to 3.2268 |
+| ripple | ff_low_hot | met on the schematic | 46.7671 mV (at most 150) at ff_low_hot iload=5e-06 |
+| vout_mean | ss_cold_low_rc | met on the schematic | 3.41724 V (at least 3.069, at most 3.531) at ss_cold_low_rc iload=0; 2 values from 3.3932 to 3.4172 |
+| ripple | ss_cold_low_rc | met on the schematic | 39.5442 mV (at most 150) at ss_cold_low_rc iload=5e-06 |
+| vout_mean | ff_hot_high_rc | met on the schematic | 3.31783 V (at least 3.069, at most 3.531) at ff_hot_high_rc iload=0; 2 values from 3.3083 to 3.3178 |
+| ripple | ff_hot_high_rc | met on the schematic | 87.7041 mV (at most 150) at ff_hot_high_rc iload=5e-06 |
+| vout_mean | sf_hot | met on the schematic | 3.22969 V (at least 3.069, at most 3.531) at sf_hot iload=5e-06; 2 values from 3.2297 to 3.2538 |
+| ripple | sf_hot | met on the schematic | 45.5428 mV (at most 150) at sf_hot iload=5e-06 |
+| vout_mean | fs_cold | met on the schematic | 3.46185 V (at least 3.069, at most 3.531) at fs_cold iload=0; 2 values from 3.4463 to 3.4619 |
+| ripple | fs_cold | met on the schematic | 68.4469 mV (at most 150) at fs_cold iload=5e-06 |
+| comparator_delay | ss_hot | met | 42.431 ns (at most 60) at ss_hot |
+| comparator_delay | ff_cold | met | 26.278 ns (at most 60) at ff_cold |
+| comparator_delay | ff_low_hot | met | 36.699 ns (at most 60) at ff_low_hot |
+| comparator_delay | ss_cold_low_rc | met | 36.978 ns (at most 60) at ss_cold_low_rc |
+| comparator_delay | ff_hot_high_rc | met | 44.177 ns (at most 60) at ff_hot_high_rc |
+| comparator_delay | sf_hot | met | 33.663 ns (at most 60) at sf_hot |
+| comparator_delay | fs_cold | met | 31.983 ns (at most 60) at fs_cold |
+| clamp_margin_sink | ss_hot | met | 66.8642 deg (at least 45) at ss_hot |
+| clamp_margin_source | ss_hot | met | 56.9329 deg (at least 45) at ss_hot |
+| clamp_margin_sink | ff_cold | met | 58.3601 deg (at least 45) at ff_cold |
+| clamp_margin_source | ff_cold | met | 53.1277 deg (at least 45) at ff_cold |
+| clamp_margin_sink | ff_low_hot | met | 59.5079 deg (at least 45) at ff_low_hot |
+| clamp_margin_source | ff_low_hot | met | 67.9585 deg (at least 45) at ff_low_hot |
+| clamp_margin_sink | ss_cold_low_rc | met | 71.4653 deg (at least 45) at ss_cold_low_rc |
+| clamp_margin_source | ss_cold_low_rc | met | 64.7309 deg (at least 45) at ss_cold_low_rc |
+| clamp_margin_sink | ff_hot_high_rc | met | 62.3179 deg (at least 45) at ff_hot_high_rc |
+| clamp_margin_source | ff_hot_high_rc | met | 75.7171 deg (at least 45) at ff_hot_high_rc |
+| clamp_margin_sink | sf_hot | met | 62.1527 deg (at least 45) at sf_hot |
+| clamp_margin_source | sf_hot | met | 52.3807 deg (at least 45) at sf_hot |
+| clamp_margin_sink | fs_cold | met | 63.7549 deg (at least 45) at fs_cold |
+| clamp_margin_source | fs_cold | met | 58.778 deg (at least 45) at fs_cold |
 | clamp_polarity | ss_hot | met | 0 (at most 0) at ss_hot |
 | clamp_polarity | ff_cold | met | 0 (at most 0) at ff_cold |
 | clamp_polarity | ff_low_hot | met | 0 (at most 0) at ff_low_hot |
@@ -280,27 +297,27 @@ Run at: ff_cold temp=85, ff_hot_high_rc temp=85, ff_low_hot temp=85, fs_cold tem
 | clamp_polarity | ff_hot_high_rc | met | 0 (at most 0) at ff_hot_high_rc |
 | clamp_polarity | sf_hot | met | 0 (at most 0) at sf_hot |
 | clamp_polarity | fs_cold | met | 0 (at most 0) at fs_cold |
-| bias_startup | ss_hot | met | 263.1401 ns (at most 500) at ss_hot |
-| bias_startup | ff_cold | met | 171.5508 ns (at most 500) at ff_cold |
-| bias_startup | ff_low_hot | met | 223.0872 ns (at most 500) at ff_low_hot |
-| bias_startup | ss_cold_low_rc | met | 227.3172 ns (at most 500) at ss_cold_low_rc |
-| bias_startup | ff_hot_high_rc | met | 218.1173 ns (at most 500) at ff_hot_high_rc |
-| bias_startup | sf_hot | met | 236.853 ns (at most 500) at sf_hot |
-| bias_startup | fs_cold | met | 186.6099 ns (at most 500) at fs_cold |
-| trip_point | ss_hot | met on the schematic | 3.28665 V (at least 3.069, at most 3.531) at ss_hot |
-| reference_release | ss_hot | met on the schematic | 0.262001 % (at least -1, at most 1) at ss_hot |
-| trip_point | ff_cold | met on the schematic | 3.34131 V (at least 3.069, at most 3.531) at ff_cold |
-| reference_release | ff_cold | met on the schematic | 0.00866416 % (at least -1, at most 1) at ff_cold |
-| trip_point | ff_low_hot | met on the schematic | 3.21914 V (at least 3.069, at most 3.531) at ff_low_hot |
-| reference_release | ff_low_hot | met on the schematic | 0.200634 % (at least -1, at most 1) at ff_low_hot |
-| trip_point | ss_cold_low_rc | met on the schematic | 3.41099 V (at least 3.069, at most 3.531) at ss_cold_low_rc |
-| reference_release | ss_cold_low_rc | met on the schematic | 0.0465214 % (at least -1, at most 1) at ss_cold_low_rc |
-| trip_point | ff_hot_high_rc | met on the schematic | 3.2951 V (at least 3.069, at most 3.531) at ff_hot_high_rc |
-| reference_release | ff_hot_high_rc | met on the schematic | 0.0734251 % (at least -1, at most 1) at ff_hot_high_rc |
-| trip_point | sf_hot | met on the schematic | 3.24678 V (at least 3.069, at most 3.531) at sf_hot |
-| reference_release | sf_hot | met on the schematic | 0.30696 % (at least -1, at most 1) at sf_hot |
-| trip_point | fs_cold | met on the schematic | 3.43424 V (at least 3.069, at most 3.531) at fs_cold |
-| reference_release | fs_cold | met on the schematic | 0.0429422 % (at least -1, at most 1) at fs_cold |
+| bias_startup | ss_hot | met | 263.1501 ns (at most 500) at ss_hot |
+| bias_startup | ff_cold | met | 173.1845 ns (at most 500) at ff_cold |
+| bias_startup | ff_low_hot | met | 223.0719 ns (at most 500) at ff_low_hot |
+| bias_startup | ss_cold_low_rc | met | 227.1286 ns (at most 500) at ss_cold_low_rc |
+| bias_startup | ff_hot_high_rc | met | 218.1307 ns (at most 500) at ff_hot_high_rc |
+| bias_startup | sf_hot | met | 237.41 ns (at most 500) at sf_hot |
+| bias_startup | fs_cold | met | 185.3232 ns (at most 500) at fs_cold |
+| trip_point | ss_hot | met on the schematic | 3.28545 V (at least 3.069, at most 3.531) at ss_hot |
+| reference_release | ss_hot | met on the schematic | 0.263804 % (at least -1, at most 1) at ss_hot |
+| trip_point | ff_cold | met on the schematic | 3.38234 V (at least 3.069, at most 3.531) at ff_cold |
+| reference_release | ff_cold | met on the schematic | 0.00970589 % (at least -1, at most 1) at ff_cold |
+| trip_point | ff_low_hot | met on the schematic | 3.21555 V (at least 3.069, at most 3.531) at ff_low_hot |
+| reference_release | ff_low_hot | met on the schematic | 0.202215 % (at least -1, at most 1) at ff_low_hot |
+| trip_point | ss_cold_low_rc | met on the schematic | 3.40979 V (at least 3.069, at most 3.531) at ss_cold_low_rc |
+| reference_release | ss_cold_low_rc | met on the schematic | 0.0475369 % (at least -1, at most 1) at ss_cold_low_rc |
+| trip_point | ff_hot_high_rc | met on the schematic | 3.28969 V (at least 3.069, at most 3.531) at ff_hot_high_rc |
+| reference_release | ff_hot_high_rc | met on the schematic | 0.0757912 % (at least -1, at most 1) at ff_hot_high_rc |
+| trip_point | sf_hot | met on the schematic | 3.24558 V (at least 3.069, at most 3.531) at sf_hot |
+| reference_release | sf_hot | met on the schematic | 0.304107 % (at least -1, at most 1) at sf_hot |
+| trip_point | fs_cold | met on the schematic | 3.42944 V (at least 3.069, at most 3.531) at fs_cold |
+| reference_release | fs_cold | met on the schematic | 0.0480488 % (at least -1, at most 1) at fs_cold |
 | clamp_threshold | ss_hot | met on the schematic | 4.66343 V (at least 4.4, at most 4.9) at ss_hot |
 | clamp_leak | ss_hot | met on the schematic | 0.492568 nA (at most 10) at ss_hot |
 | clamp_response | ss_hot | met on the schematic | 64.0021 ns (at most 200) at ss_hot |
@@ -350,20 +367,48 @@ Run at: ff_cold temp=85, ff_hot_high_rc temp=85, ff_low_hot temp=85, fs_cold tem
 | shunt_margin_5ua | fs_cold | met on the schematic | 50.3753 deg (at least 0) at fs_cold |
 | shunt_margin_20ua | fs_cold | met on the schematic | 72.0135 deg (at least 0) at fs_cold |
 | shunt_margin_50ua | fs_cold | met on the schematic | 80.3301 deg (at least 0) at fs_cold |
-| shutdown_current | ss_hot | met on the schematic | 2.571178 nA (at most 500) at ss_hot temp=85 |
-| shutdown_current_stretch | ss_hot | met on the schematic | 2.571178 nA (at most 100) at ss_hot temp=85 |
-| shutdown_current | ff_cold | met on the schematic | 20.19863 nA (at most 500) at ff_cold temp=85 |
-| shutdown_current_stretch | ff_cold | met on the schematic | 20.19863 nA (at most 100) at ff_cold temp=85 |
-| shutdown_current | ff_low_hot | met on the schematic | 14.67278 nA (at most 500) at ff_low_hot temp=85 |
-| shutdown_current_stretch | ff_low_hot | met on the schematic | 14.67278 nA (at most 100) at ff_low_hot temp=85 |
-| shutdown_current | ss_cold_low_rc | met on the schematic | 2.570408 nA (at most 500) at ss_cold_low_rc temp=85 |
-| shutdown_current_stretch | ss_cold_low_rc | met on the schematic | 2.570408 nA (at most 100) at ss_cold_low_rc temp=85 |
-| shutdown_current | ff_hot_high_rc | met on the schematic | 20.19865 nA (at most 500) at ff_hot_high_rc temp=85 |
-| shutdown_current_stretch | ff_hot_high_rc | met on the schematic | 20.19865 nA (at most 100) at ff_hot_high_rc temp=85 |
-| shutdown_current | sf_hot | met on the schematic | 6.043099 nA (at most 500) at sf_hot temp=85 |
-| shutdown_current_stretch | sf_hot | met on the schematic | 6.043099 nA (at most 100) at sf_hot temp=85 |
-| shutdown_current | fs_cold | met on the schematic | 25.45618 nA (at most 500) at fs_cold temp=85 |
-| shutdown_current_stretch | fs_cold | met on the schematic | 25.45618 nA (at most 100) at fs_cold temp=85 |
+| trip_margin_0na | ss_hot | met on the schematic | 29.0742 deg (at least 0) at ss_hot |
+| trip_margin_3na | ss_hot | met on the schematic | 28.2821 deg (at least 0) at ss_hot |
+| trip_margin_10na | ss_hot | met on the schematic | 34.2918 deg (at least 0) at ss_hot |
+| trip_edges | ss_hot | met on the schematic | 1 edges (at most 1) at ss_hot |
+| trip_margin_0na | ff_cold | met on the schematic | 61.4675 deg (at least 0) at ff_cold |
+| trip_margin_3na | ff_cold | met on the schematic | 36.7273 deg (at least 0) at ff_cold |
+| trip_margin_10na | ff_cold | met on the schematic | 35.6885 deg (at least 0) at ff_cold |
+| trip_edges | ff_cold | met on the schematic | 1 edges (at most 1) at ff_cold |
+| trip_margin_0na | ff_low_hot | met on the schematic | 27.329 deg (at least 0) at ff_low_hot |
+| trip_margin_3na | ff_low_hot | met on the schematic | 27.3992 deg (at least 0) at ff_low_hot |
+| trip_margin_10na | ff_low_hot | met on the schematic | 30.277 deg (at least 0) at ff_low_hot |
+| trip_edges | ff_low_hot | met on the schematic | 1 edges (at most 1) at ff_low_hot |
+| trip_margin_0na | ss_cold_low_rc | met on the schematic | 34.3216 deg (at least 0) at ss_cold_low_rc |
+| trip_margin_3na | ss_cold_low_rc | met on the schematic | 25.963 deg (at least 0) at ss_cold_low_rc |
+| trip_margin_10na | ss_cold_low_rc | met on the schematic | 32.6544 deg (at least 0) at ss_cold_low_rc |
+| trip_edges | ss_cold_low_rc | met on the schematic | 1 edges (at most 1) at ss_cold_low_rc |
+| trip_margin_0na | ff_hot_high_rc | met on the schematic | 67.7558 deg (at least 0) at ff_hot_high_rc |
+| trip_margin_3na | ff_hot_high_rc | met on the schematic | 45.9178 deg (at least 0) at ff_hot_high_rc |
+| trip_margin_10na | ff_hot_high_rc | met on the schematic | 42.4659 deg (at least 0) at ff_hot_high_rc |
+| trip_edges | ff_hot_high_rc | met on the schematic | 1 edges (at most 1) at ff_hot_high_rc |
+| trip_margin_0na | sf_hot | met on the schematic | 30.1896 deg (at least 0) at sf_hot |
+| trip_margin_3na | sf_hot | met on the schematic | 26.7099 deg (at least 0) at sf_hot |
+| trip_margin_10na | sf_hot | met on the schematic | 29.3259 deg (at least 0) at sf_hot |
+| trip_edges | sf_hot | met on the schematic | 1 edges (at most 1) at sf_hot |
+| trip_margin_0na | fs_cold | met on the schematic | 49.827 deg (at least 0) at fs_cold |
+| trip_margin_3na | fs_cold | met on the schematic | 22.9472 deg (at least 0) at fs_cold |
+| trip_margin_10na | fs_cold | met on the schematic | 41.185 deg (at least 0) at fs_cold |
+| trip_edges | fs_cold | met on the schematic | 1 edges (at most 1) at fs_cold |
+| shutdown_current | ss_hot | met on the schematic | 2.570715 nA (at most 500) at ss_hot temp=85 |
+| shutdown_current_stretch | ss_hot | met on the schematic | 2.570715 nA (at most 100) at ss_hot temp=85 |
+| shutdown_current | ff_cold | met on the schematic | 20.2003 nA (at most 500) at ff_cold temp=85 |
+| shutdown_current_stretch | ff_cold | met on the schematic | 20.2003 nA (at most 100) at ff_cold temp=85 |
+| shutdown_current | ff_low_hot | met on the schematic | 14.67478 nA (at most 500) at ff_low_hot temp=85 |
+| shutdown_current_stretch | ff_low_hot | met on the schematic | 14.67478 nA (at most 100) at ff_low_hot temp=85 |
+| shutdown_current | ss_cold_low_rc | met on the schematic | 2.569915 nA (at most 500) at ss_cold_low_rc temp=85 |
+| shutdown_current_stretch | ss_cold_low_rc | met on the schematic | 2.569915 nA (at most 100) at ss_cold_low_rc temp=85 |
+| shutdown_current | ff_hot_high_rc | met on the schematic | 20.20032 nA (at most 500) at ff_hot_high_rc temp=85 |
+| shutdown_current_stretch | ff_hot_high_rc | met on the schematic | 20.20032 nA (at most 100) at ff_hot_high_rc temp=85 |
+| shutdown_current | sf_hot | met on the schematic | 6.042078 nA (at most 500) at sf_hot temp=85 |
+| shutdown_current_stretch | sf_hot | met on the schematic | 6.042078 nA (at most 100) at sf_hot temp=85 |
+| shutdown_current | fs_cold | met on the schematic | 25.45775 nA (at most 500) at fs_cold temp=85 |
+| shutdown_current_stretch | fs_cold | met on the schematic | 25.45775 nA (at most 100) at fs_cold temp=85 |
 
 ## Failures
 

@@ -61,7 +61,7 @@ An enable sequencer of sky130_fd_sc_hd logic cells runs on the gated clock. It a
 
 ## Electrical characteristics
 
-The figures come from the `signoff run signoff/korlin_boost.toml` of the whole macro inside the CI run on a clean clone of commit 67021c6, in ngspice at the five locked corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, passives high), ff_hot (1.98 V, 85 C, passives low), sf_cold (sf, 1.62 V, -40 C, passives low) and fs_hot (fs, 1.98 V, 85 C, passives high). The four drawn core cells (comparator, comparator_bias, sense_resistor, reference_mirror) are simulated from their extracted layout (capacitance only), and the pump, clock driver, switches, timer and output clamp from their schematics. The enable sequencer is its routed netlist: sky130_fd_sc_hd transistor cells in the supply and shutdown runs, and the same netlist through d_cosim on Icarus in the other whole-pump runs. The run ended SIGNOFF PASS. Minimum and maximum are over the five corners, typical is tt. Mismatch figures are 40 fixed-seed samples.
+The figures come from the `signoff run signoff/korlin_boost.toml` of the whole macro inside the CI run on a clean clone of commit 0eeea5e, in ngspice at the five locked corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, passives high), ff_hot (1.98 V, 85 C, passives low), sf_cold (sf, 1.62 V, -40 C, passives low) and fs_hot (fs, 1.98 V, 85 C, passives high). The four drawn core cells (comparator, comparator_bias, sense_resistor, reference_mirror) are simulated from their extracted layout (capacitance only), and the pump, clock driver, switches, timer and output clamp from their schematics. The enable sequencer is its routed netlist: sky130_fd_sc_hd transistor cells in the supply and shutdown runs, and the same netlist through d_cosim on Icarus in the other whole-pump runs. The run ended SIGNOFF PASS. Minimum and maximum are over the five corners, typical is tt. Mismatch figures are 40 fixed-seed samples.
 
 | Parameter | Conditions | Min | Typ | Max | Limit | Unit |
 |---|---|---|---|---|---|---|
@@ -155,4 +155,4 @@ signoff/pending lists every item that is not met or not built yet; it is empty. 
 
 The bias start-up with EN high while VDD ramps is not yet mended, and the 3.9 V flash-read level is not built. The pump and the output clamp are schematics with estimated wire loads and are not drawn. The p-well junctions of the pump stages are modelled as capacitance alone. A converging model of them (`make well-junction`, page "Forward p-well junctions at start-up") puts 15 to 169 pC into the substrate at a start from 0 V, peaking at 2.8 mA for about 100 ns, with a substrate gain taken from the kit's vertical PNP, a different structure.
 
-The crossings beyond the five corners (`make crossings`, doc/crossings.md) were run on the circuit of commit a85ae65, the one of this release, and met every specification and project row, both stretch rows included. Start-up was at most 2.271 us (ss, -40 C, low RC), the highest mean output 3.471 V (fs, 1.98 V, -40 C), the greatest ripple at 5 uA 96.7 mV (ff, 1.98 V, 85 C, high RC), and the output clamp's shunt-loop margin 50 to 86 degrees. The re-enable gap sweep (doc/reenable_gaps.md) and the open-sense mismatch record (doc/open_mismatch.md) were made on commit 1eebe04, with one bank and level-shifted gates, and were not run again.
+The crossings beyond the five corners (`make crossings`, doc/crossings.md) were run on the circuit of commit 0eeea5e, the one of this release, and met every specification and project row, both stretch rows included. Start-up was at most 2.270 us (ss, -40 C, low RC), the highest mean output 3.462 V (fs, 1.98 V, -40 C), the greatest ripple at 5 uA 87.7 mV (ff, 1.98 V, 85 C, high RC), the output clamp's shunt-loop margin 50 to 86 degrees, and the comparator's clamp-loop margin at the trip 22.9 to 67.8 degrees, with one TRIP edge on each slow crossing. The re-enable gap sweep (doc/reenable_gaps.md) and the open-sense mismatch record (doc/open_mismatch.md) were made on commit 1eebe04, with one bank and level-shifted gates, and were not run again.
