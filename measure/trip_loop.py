@@ -58,6 +58,9 @@ def margins(folder):
             listed = ", ".join(f"{margin:.1f} deg at {frequency / 1e6:.3g} MHz" for frequency, margin in crossings)
             notes.append(f"{current:+d} nA: loop gain {dc_gain:.1f} dB at 1 kHz, peak {peak:.1f} dB; "
                          f"unity crossings {listed}")
+        elif dc_gain > 0:
+            raise MeasureError(f"{current:+d} nA: the loop gain stays above 0 dB up to "
+                               f"{table['frequency'][-1] / 1e6:.4g} MHz, past the sweep")
         else:
             # a loop gain under 1 at every frequency cannot oscillate
             margin, unity = 180.0, 0.0

@@ -128,3 +128,14 @@ def test_missing_point_fails(tmp_path, call_main):
     status, figures, _, errors = run(tmp_path, call_main)
     assert status != 0 and figures == {}
     assert "file not found" in errors
+
+
+def test_loop_above_unity_over_the_sweep_fails(tmp_path, call_main):
+    # a loop gain that never falls to 0 dB has no margin to read, not 180 degrees
+    loops = {suffix: two_pole(35, 0.5e6, 8e6) for suffix, _ in trip_loop.POINTS}
+    loops["p10"] = two_pole(1e9, 1e6, 1e12)
+    write_loops(tmp_path, loops)
+    write_ramp(tmp_path, one_edge_each())
+    status, figures, _, errors = run(tmp_path, call_main)
+    assert status != 0 and figures == {}
+    assert "stays above 0 dB" in errors
